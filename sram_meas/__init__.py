@@ -1,0 +1,1 @@
+"""Measurement of the sram64x4 benches."""
