@@ -1,0 +1,58 @@
+# sram64x4 build and checks
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CORNER ?= tt_1p20V_27C
+CONFIG := signoff/sram64x4.toml
+
+.PHONY: all build netlists check-generated test macro bench signoff pending check clean
+
+all: build
+
+# compile the sequencer for d_cosim
+build: build/seq/sram_seq.vvp
+
+build/seq/sram_seq.vvp: rtl/sram_seq.sv
+	mkdir -p build/seq
+	$(IVERILOG) -g2012 -o $@ $<
+
+# rewrite the generated netlists and bench inputs
+netlists:
+	$(PYTHON) scripts/array_gen.py
+	$(PYTHON) -m sram_meas.pattern
+
+# fail when a committed generated file differs from its generator's output
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated
+	cp -r cells tests build/generated/
+	$(MAKE) --no-print-directory netlists
+	diff -r build/generated/cells cells
+	diff -r build/generated/tests/cases tests/cases
+
+# run the measurement tests
+test: build check-generated
+	$(PYTHON) -m pytest -q tests
+
+# run the whole-macro bench at one corner
+macro: build
+	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+# run any one bench at one corner: make bench BENCH=slice_read
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# sign off every configuration
+signoff: build
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# list what is not met yet
+pending:
+	@echo "== signoff/pending: rows not met and parts not built yet"
+	@cat signoff/pending
+
+# everything that CI runs
+check: test signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,34 @@
+ripple: sram64x4 reads under a 200 MHz square supply ripple, then without it
+
+* supply through the package, rippling for the first 16 reads
+.include tests/cases/ripple_stimulus.spice
+RSUP VDD_SRC VDD_PKG 1
+LSUP VDD_PKG VDD 1n
+
+* macro
+XDUT CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RST_N Q0 Q1 Q2 Q3 VDD 0 sram64x4
+.include cells/sram64x4.spice
+.include cells/array.spice
+.include cells/slice.spice
+
+* output loads
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+
+* checkerboard start of every cell, seeded start of every latch
+.include tests/cases/ripple_ic.spice
+.include tests/cases/ripple_save.spice
+
+.control
+tran 100p 345.3125n
+
+* write the vectors for the measurement
+set wr_vecnames
+set wr_singlescale
+let idd = -i(vsup)
+wrdata ripple.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd
+.include tests/cases/ripple_probe.spice
+.endc
+.end

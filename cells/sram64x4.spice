@@ -1,0 +1,83 @@
+* sram64x4 macro, 64 words of 4 bits
+
+.subckt sram64x4 CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RST_N Q0 Q1 Q2 Q3 VDD VSS
+
+* input buffers
+XIN_CLK CLK CLK_I VDD VSS inbuf
+XIN_RST_N RST_N RST_N_I VDD VSS inbuf
+XIN_A0 A0 A0_I VDD VSS inbuf
+XIN_A1 A1 A1_I VDD VSS inbuf
+XIN_A2 A2 A2_I VDD VSS inbuf
+XIN_A3 A3 A3_I VDD VSS inbuf
+XIN_A4 A4 A4_I VDD VSS inbuf
+XIN_A5 A5 A5_I VDD VSS inbuf
+XIN_WE WE WE_I VDD VSS inbuf
+XIN_D0 D0 D0_I VDD VSS inbuf
+XIN_D1 D1 D1_I VDD VSS inbuf
+XIN_D2 D2 D2_I VDD VSS inbuf
+XIN_D3 D3 D3_I VDD VSS inbuf
+
+* sequencer input pins and wire, about 3 fF each
+CIN_CLK CLK_I VSS 3f
+CIN_RST_N RST_N_I VSS 3f
+CIN_A0 A0_I VSS 3f
+CIN_A1 A1_I VSS 3f
+CIN_A2 A2_I VSS 3f
+CIN_A3 A3_I VSS 3f
+CIN_A4 A4_I VSS 3f
+CIN_A5 A5_I VSS 3f
+CIN_WE WE_I VSS 3f
+CIN_D0 D0_I VSS 3f
+CIN_D1 D1_I VSS 3f
+CIN_D2 D2_I VSS 3f
+CIN_D3 D3_I VSS 3f
+
+* sequencer
+* It runs as RTL in Icarus. Its clock-to-output is fixed at 0.50 ns in d_cosim plus
+* 0.05 ns of bridges, the slow Liberty's flop and XOR figure, conservative at every corner.
+ASEQIN [CLK_I RST_N_I A0_I A1_I A2_I A3_I A4_I A5_I WE_I D0_I D1_I D2_I D3_I] [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] seq_in
+.model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] null sram_seq
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq.vvp"] delay=0.5n
+ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f
+
+* control drivers and ordering
+XCTRL PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D
++ PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS ctrl
+
+* row and column decoders
+XROWDEC RA0 RA1 RA2 RA3 WLEN_B WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
+XCOLDEC CA0 CA1 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 VDD VSS coldec
+
+* array and bitline precharge
+XARRAY BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
+XPRE0 BL0 BLB0 PRE_N VDD precharge
+XPRE1 BL1 BLB1 PRE_N VDD precharge
+XPRE2 BL2 BLB2 PRE_N VDD precharge
+XPRE3 BL3 BLB3 PRE_N VDD precharge
+XPRE4 BL4 BLB4 PRE_N VDD precharge
+XPRE5 BL5 BLB5 PRE_N VDD precharge
+XPRE6 BL6 BLB6 PRE_N VDD precharge
+XPRE7 BL7 BLB7 PRE_N VDD precharge
+XPRE8 BL8 BLB8 PRE_N VDD precharge
+XPRE9 BL9 BLB9 PRE_N VDD precharge
+XPRE10 BL10 BLB10 PRE_N VDD precharge
+XPRE11 BL11 BLB11 PRE_N VDD precharge
+XPRE12 BL12 BLB12 PRE_N VDD precharge
+XPRE13 BL13 BLB13 PRE_N VDD precharge
+XPRE14 BL14 BLB14 PRE_N VDD precharge
+XPRE15 BL15 BLB15 PRE_N VDD precharge
+
+* sense bias
+XBIAS CLKEN VBN VDD VSS bias
+
+* bit slices
+XSLICE0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 PRE_N SAE VBN WEN DIN0 Q0 VDD VSS slice
+XSLICE1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 PRE_N SAE VBN WEN DIN1 Q1 VDD VSS slice
+XSLICE2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 PRE_N SAE VBN WEN DIN2 Q2 VDD VSS slice
+XSLICE3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 CSELB2 CSELB3 PRE_N SAE VBN WEN DIN3 Q3 VDD VSS slice
+
+* supply decoupling
+XDECAP VDD VSS decap
+.ends sram64x4
