@@ -24,8 +24,11 @@ CQ3 Q3 0 10f
 .include tests/cases/macro_ic.spice
 .include tests/cases/macro_save.spice
 
+* Run the whole macro at ngspice's default reltol, to keep its run inside the CI budget.
+.option reltol=1e-3
+
 .control
-tran 100p 665n
+tran 1n 665n
 
 * write the vectors for the measurement
 set wr_vecnames

@@ -42,6 +42,9 @@ CQ3 Q3 0 10f
 .include tests/cases/macro_ic.spice
 .save i(vsup)
 
+* Run the whole macro at ngspice's default reltol, to keep its run inside the CI budget.
+.option reltol=1e-3
+
 .control
 tran 1n 240n
 

@@ -6,11 +6,11 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends ctrl_inv
 
-.subckt ctrl_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u
-XNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.subckt ctrl_nand2 A B Y VDD VSS wp=0.6u wn=0.6u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XNA Y A MID VSS sg13_lv_nmos w={wn} l=0.13u
+XNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends ctrl_nand2
 
 .subckt ctrl_nor2 A B Y VDD VSS
@@ -21,12 +21,12 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends ctrl_nor2
 
 .subckt ctrl_nor3 A B C Y VDD VSS
-XPA M1 A VDD VDD sg13_lv_pmos w=1.8u l=0.13u
-XPB M2 B M1 VDD sg13_lv_pmos w=1.8u l=0.13u
-XPC Y C M2 VDD sg13_lv_pmos w=1.8u l=0.13u
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPA M1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPB M2 B M1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XPC Y C M2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNC Y C VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends ctrl_nor3
 
 .subckt ctrl PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D
@@ -71,11 +71,15 @@ CDL3 WD3 VSS 1.5f
 XDL4 WD3 WLEN_DLY VDD VSS ctrl_inv wp=0.6u wn=0.3u
 
 * wordline enable, held on until SAE and WEN are low
-XWLE WLEN_DLY SAE WEN WLEN_B VDD VSS ctrl_nor3
+* WLEN_B carries 16 NOR3 gates and its wire, about 50 fF.
+XWLE WLEN_DLY SAE WEN WLE_N VDD VSS ctrl_nor3
+XWLI WLE_N WLE VDD VSS ctrl_inv wp=1.2u wn=0.6u
+XWLB WLE WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
 
 * far-end row replica
-* The same NOR3 and wordline driver as a decoded row, into a dummy row of pass-gate
-* loads and the wordline wire estimate, so RWL tracks the far end of a real WL.
+* The same NOR3 and wordline driver as a decoded row, into the wordline wire estimate
+* and three quarters of a row's pass-gate load (24 of its 32 gates of 0.2 um). RWL
+* then leads the far end of a real WL by about the SAE gates' own delay.
 XRNOR VSS VSS WLEN_B RWL_IN VDD VSS ctrl_nor3
 XRDRV RWL_IN RWL VDD VSS wl_driver
 XRL0 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
@@ -90,15 +94,11 @@ XRL8 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL9 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL10 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL11 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL12 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL13 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL14 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL15 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 CRWL RWL VSS 10f
 
 * sense enable, only once the far-end replica is high
-XSAN SAE_D RWL SAEN VDD VSS ctrl_nand2
-XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=1.2u wn=0.6u
+XSAN SAE_D RWL SAEN VDD VSS ctrl_nand2 wp=1.2u wn=1.2u
+XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 XSAD SAE_IN SAE VDD VSS sae_driver
 
 * write enable, only after the column select and data have settled

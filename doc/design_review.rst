@@ -1,0 +1,98 @@
+Design review record
+====================
+
+The plan of sram64x4 was reviewed before any circuit was drawn, by reading only. Each
+finding below has its failing case, its severity, the fix that went into the design and
+the bench or run that now covers it. A second round of cases, also found by reading the
+plan, follows in its own table. Where the cover is still to come, the row says which step
+of the work will bring it.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Everything switched on the clock fall at once, so the column moved while SAE was
+       still high and a write pulled the next column's bitline under the old wordline.
+     - high
+     - Address, write enable and data are registered on the clock rise. On the fall,
+       ``ctrl`` lowers SAE and WEN, holds the wordline until both are low, and holds
+       precharge off until the far-end row replica is low.
+     - ``macro`` bench: column-changing reads with opposite data in the neighbour columns,
+       and ``cells_disturbed`` over every cell of the array.
+   * - R2
+     - The 16 test addresses sat on one checkerboard colour, so Q never changed and a read
+       that never fired scored as correct.
+     - high
+     - Column group CA = floor(r/4), read order 0,1,2,3,5,4,7,6,8,9,10,11,13,12,15,14; the
+       second pass reads in the reverse order so that Q changes at the pass boundary too.
+     - ``macro`` bench: a read bit whose Q does not change counts as wrong
+       (``reads_unchanged``); access is timed on both edges.
+   * - R3
+     - One stage cell for all three stages with SAE on the tail gate: tail current followed
+       the input common mode.
+     - high
+     - Tail current sources mirrored from ``bias``, gated by a separate SAE switch; stage 1
+       sized for inputs at VDD, stages 2 and 3 for the previous output.
+     - ``stage`` bench at each stage's real input common mode.
+   * - R4
+     - Stage headroom budgeted at 1.08 V DC only; ss at -40 C was in no row.
+     - high
+     - Headroom budgeted at 0.95 V on the pin; the locked rows checkerboard, access and
+       sense timing also run at ss and -40 C.
+     - ``stage`` bench run at 0.95 V; rows ``checkerboard_ss_cold``, ``access_ss_cold`` and
+       ``sense_timing_ss_cold``.
+   * - R5
+     - Latch hysteresis set above the output-referred offset, so data could never flip it,
+       and the first Q crossing reported a glitch as access.
+     - high
+     - Hysteresis sized for what it must reject with SAE low; a read is judged on Q at the
+       end of its cycle and timed at the last 50% crossing toward the right value.
+     - ``slice_read`` bench: early-SAE reads at 0 and 0.25 ns after the wordline.
+   * - R6
+     - Row decoder had an odd number of inversions.
+     - high
+     - NAND2 predecode, NOR3 with WLEN_B, two-inverter driver.
+     - ``decoder`` bench: one wordline at a time, glitch on unselected wordlines.
+   * - R7
+     - Access budget too thin.
+     - high
+     - Re-budgeted to 3.0 ns at ss with explicit SAE lag.
+     - Rows ``access`` and ``access_ss_cold`` on the ``macro`` bench.
+   * - R8
+     - Read current under-counted.
+     - medium
+     - Ordering of R1 removes the precharge overlap; latch without crowbar.
+     - Row ``read_current`` on the ``macro`` bench.
+   * - R9
+     - Power-up state undefined, so cells and latches could start near VDD/2.
+     - high
+     - Seeded pseudo-random ``.ic`` on every cell and latch node.
+     - ``macro`` and ``ripple`` benches fail when any storage node starts within 0.3 V of
+       VDD/2 (``start_margin_v``).
+   * - R10
+     - CI time of the macro and ripple runs.
+     - medium
+     - The ripple bench starts from ``.ic`` and reads 32 cycles; each bench's CPU time is
+       measured and kept in the README.
+     - The CPU time table in the README.
+   * - R11
+     - Undamped decap resonated on the ripple.
+     - medium
+     - Series R-C decap from kit devices.
+     - ``ripple`` bench; the tank bench is pending (second step of the work).
+   * - R12
+     - Glitches hidden by RTL in d_cosim.
+     - medium
+     - Each sequencer output changes on one edge of one flop (XOR of a rise flop and a
+       fall flop that copies it).
+     - pending: the gate-level run of the sequencer in the macro bench comes with the
+       logic flow (third step of the work).
