@@ -1,4 +1,5 @@
 """Waveform files written by the benches."""
+import math
 import os
 from pathlib import Path
 
@@ -58,7 +59,15 @@ def vdd():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:
         raise MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
+
+    # refuse text, NaN and a supply of zero, which would pass every comparison against VDD/2
+    try:
+        supply = float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {value!r}") from None
+    if not (math.isfinite(supply) and supply > 0):
+        raise MeasurementError(f"SIGNOFF_VDD is not a positive supply: {value!r}")
+    return supply
 
 
 def _is_number(word):

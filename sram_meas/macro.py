@@ -1,0 +1,264 @@
+"""Macro bench: reads judged on Q, access and read current."""
+import math
+import sys
+from dataclasses import dataclass
+from typing import Optional
+
+from . import current, pattern
+from .timing import first_crossing, last_crossing, value_at
+from .waves import MeasurementError, read_wrdata, run_dir, vdd
+
+NS = 1e-9
+# Q is judged 50 ps before the cycle ends, clear of the next edge.
+JUDGE_BEFORE = 0.05 * NS
+# The measured clock edge may sit this far from the schedule's.
+CLOCK_TOLERANCE = 0.5 * NS
+START_MARGIN_MIN = 0.3
+SCHEDULE_COLUMNS = ["cycle", "clk_rise_ns", "end_ns", "op", "row", "ca", "word", "pass"]
+OPS = {"reset", "write", "read"}
+VECTORS = ["time", "v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "idd"]
+
+
+@dataclass
+class Cycle:
+    index: int
+    start: float
+    clk_rise: float
+    end: float
+    op: str
+    row: int
+    ca: int
+    word: int
+    pass_number: int
+    ripple: int
+
+
+@dataclass
+class BitRead:
+    cycle: Cycle
+    bit: int
+    expected: int
+    got: int
+    checked: bool
+    changed: bool
+    access: Optional[float]
+
+    @property
+    def correct(self):
+        return self.got == self.expected and (self.changed or not self.checked)
+
+
+def read_schedule(path, extra=()):
+    """Cycles of a schedule CSV, each starting where the one before ends."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    columns = SCHEDULE_COLUMNS + list(extra)
+    if not lines or lines[0].split(",") != columns:
+        raise MeasurementError(f"{path}: the header is not {','.join(columns)}")
+
+    cycles = []
+    for number, line in enumerate(lines[1:], start=1):
+        words = line.split(",")
+        if len(words) != len(columns):
+            raise MeasurementError(f"{path}: data row {number} has {len(words)} fields, not {len(columns)}")
+        fields = dict(zip(columns, words))
+        try:
+            cycle = Cycle(index=int(fields["cycle"]), start=cycles[-1].end if cycles else 0.0,
+                          clk_rise=float(fields["clk_rise_ns"]) * NS, end=float(fields["end_ns"]) * NS,
+                          op=fields["op"], row=int(fields["row"]), ca=int(fields["ca"]),
+                          word=int(fields["word"]), pass_number=int(fields["pass"]),
+                          ripple=int(fields.get("ripple", 0)))
+        except ValueError:
+            raise MeasurementError(f"{path}: data row {number} is garbled: {line}") from None
+
+        # check the row against the address map and the cycle before
+        sane = (cycle.index == len(cycles) and cycle.op in OPS and 0 <= cycle.row < pattern.ROWS
+                and 0 <= cycle.ca < 4 and 0 <= cycle.word < 1 << pattern.BITS
+                and cycle.pass_number in (0, 1, 2) and cycle.ripple in (0, 1)
+                and cycle.start < cycle.clk_rise < cycle.end)
+        if not sane:
+            raise MeasurementError(f"{path}: data row {number} is out of range or out of order: {line}")
+        cycles.append(cycle)
+
+    if not any(cycle.op == "read" for cycle in cycles):
+        raise MeasurementError(f"{path}: no read cycle")
+    return cycles
+
+
+def read_nodes(path, nodes):
+    """Values of a file of 'NODE VALUE' lines holding every node once."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    wanted = {node.lower() for node in nodes}
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise MeasurementError(f"{path}:{number}: not 'NODE VALUE': {line[:80]}")
+        node = words[0].lower()
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {line[:80]}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: not finite: {line[:80]}")
+        if node not in wanted:
+            raise MeasurementError(f"{path}:{number}: unknown node {words[0]}")
+        if node in values:
+            raise MeasurementError(f"{path}:{number}: node {words[0]} repeats")
+        values[node] = value
+    missing = wanted - values.keys()
+    if missing:
+        raise MeasurementError(f"{path}: {len(missing)} nodes missing, e.g. {sorted(missing)[0]}")
+    return values
+
+
+def read_waves(path):
+    """Vectors of a macro or ripple run."""
+    waves = read_wrdata(path)
+    missing = [name for name in VECTORS if name not in waves]
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    return waves
+
+
+def start_margin(start, supply):
+    """Smallest distance of a storage node from half the supply at t = 0."""
+    return min(abs(value - supply / 2) for value in start.values())
+
+
+def judge_reads(waves, cycles, supply):
+    """Every read bit judged on Q at its cycle's end, with its access.
+
+    The first read of a run is not checked for a change because the latch starts
+    from a random state. A bit that never crosses toward its right value in its
+    cycle takes the full cycle as its access; only a first-read bit that already
+    held its right value is left untimed (access None).
+    """
+    time = waves["time"]
+    half = supply / 2
+    results = []
+    before = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        # find the clock edge and check it against the schedule
+        edge = first_crossing(time, waves["v(clk)"], half, True, cycle.start, cycle.end)
+        if abs(edge - cycle.clk_rise) > CLOCK_TOLERANCE:
+            raise MeasurementError(f"cycle {cycle.index}: CLK rises at {edge / NS:.3f} ns, "
+                                   f"the schedule has {cycle.clk_rise / NS:.3f} ns")
+
+        # judge each bit at the cycle's end
+        got = []
+        for bit in range(pattern.BITS):
+            q = waves[f"v(q{bit})"]
+            expected = cycle.word >> bit & 1
+            value = int(value_at(time, q, cycle.end - JUDGE_BEFORE) > half)
+            prior = before[bit] if before else int(value_at(time, q, cycle.start) > half)
+
+            # time the last crossing toward the right value
+            try:
+                access = last_crossing(time, q, half, bool(expected), edge, cycle.end) - edge
+            except MeasurementError:
+                untimed = before is None and prior == expected == value
+                access = None if untimed else cycle.end - cycle.start
+
+            results.append(BitRead(cycle, bit, expected, value, before is not None, value != prior, access))
+            got.append(value)
+        before = got
+    return results
+
+
+def worst_access(reads, rising=None):
+    """Worst access of the timed reads, of one Q edge if rising is given."""
+    accesses = [read.access for read in reads if read.access is not None
+                and (rising is None or read.expected == int(rising))]
+    if not accesses:
+        raise MeasurementError("no read bit was timed")
+    return max(accesses)
+
+
+def summary(reads):
+    """Figures shared by the macro and ripple benches."""
+    checked = [read for read in reads if read.checked]
+    return {
+        "bits_correct": sum(read.correct for read in reads),
+        "bits_timed": sum(read.access is not None for read in reads),
+        "reads_change_checked": len({read.cycle.index for read in checked}),
+        "reads_unchanged": sum(not read.changed for read in checked),
+    }
+
+
+def cells_disturbed(end, start, cycles, supply):
+    """Storage nodes of cells that end on another side than their last write or their start."""
+    written = {}
+    for cycle in cycles:
+        if cycle.op == "write":
+            for bit in range(pattern.BITS):
+                written[(cycle.row, pattern.column(bit, cycle.ca))] = cycle.word >> bit & 1
+
+    count = 0
+    for row, col, q, qb in pattern.cell_pairs():
+        q, qb = q.lower(), qb.lower()
+        bit = written.get((row, col), int(start[q] > supply / 2))
+        count += int(end[q] > supply / 2) != bit
+        count += int(end[qb] > supply / 2) != 1 - bit
+    return count
+
+
+def report(name, value):
+    text = str(value) if isinstance(value, int) else f"{value:.6g}"
+    print(f"{name} = {text}", flush=True)
+
+
+def explain(reads):
+    """List every wrong read bit on stderr."""
+    for read in reads:
+        if not read.correct:
+            why = "wrong value" if read.got != read.expected else "Q unchanged"
+            print(f"cycle {read.cycle.index} row {read.cycle.row} ca {read.cycle.ca} bit {read.bit}: "
+                  f"expected {read.expected}, Q {read.got}, {why}", file=sys.stderr)
+
+
+def check_start(margin):
+    if margin < START_MARGIN_MIN:
+        raise SystemExit(f"start_margin_v {margin:.3f} V is under {START_MARGIN_MIN} V: "
+                         "a storage node started near VDD/2, so the operating point failed")
+
+
+def main():
+    folder = run_dir()
+    supply = vdd()
+    cycles = read_schedule(pattern.CASES / "macro_schedule.csv")
+    waves = read_waves(folder / "macro.dat")
+    nodes = pattern.storage_nodes()
+    start = read_nodes(folder / "start.txt", nodes)
+    end = read_nodes(folder / "end.txt", nodes)
+
+    # judge the reads
+    margin = start_margin(start, supply)
+    reads = judge_reads(waves, cycles, supply)
+    figures = summary(reads)
+
+    # read current over pass 1
+    first = [cycle for cycle in cycles if cycle.op == "read" and cycle.pass_number == 1]
+    idd = current.mean(waves["time"], waves["idd"], first[0].clk_rise, first[-1].end)
+    if idd <= 0:
+        raise MeasurementError(f"the mean read current {idd:.3g} A is not positive: check the sign of idd")
+
+    report("start_margin_v", margin)
+    for name, value in figures.items():
+        report(name, value)
+    report("access_ns", worst_access(reads) / NS)
+    report("access_rise_ns", worst_access(reads, True) / NS)
+    report("access_fall_ns", worst_access(reads, False) / NS)
+    report("idd_read_ma", idd * 1e3)
+    report("cells_disturbed", cells_disturbed(end, start, cycles, supply))
+    explain(reads)
+    check_start(margin)
+
+
+if __name__ == "__main__":
+    main()

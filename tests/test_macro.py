@@ -1,0 +1,268 @@
+"""Tests of the macro bench's post script."""
+import numpy as np
+import pytest
+
+from sram_meas import macro, pattern
+from sram_meas.waves import MeasurementError
+
+NS = 1e-9
+VDD = 1.2
+# Q starts at 1010 (Q3..Q0): bits 0 and 2 must fall on the first read, bits 1 and 3 already hold 0.
+FIRST_Q = [1, 0, 1, 0]
+
+
+def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0):
+    """Write the files of a run whose reads all come right, unless events say otherwise.
+
+    events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
+    """
+    cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
+    events = events or {}
+    stop = cycles[-1].end
+    half_edge = 0.05 * NS
+
+    # clock at the scheduled edges
+    clock = [(0.0, 0.0)]
+    for cycle in cycles:
+        begin = cycle.clk_rise - half_edge + clock_shift * NS
+        fall_at = begin + (cycle.end - cycle.start) / 2
+        clock += [(begin, 0.0), (begin + 0.1 * NS, VDD), (fall_at, VDD), (fall_at + 0.1 * NS, 0.0)]
+
+    # Q edges of every read
+    outputs = []
+    for bit in range(pattern.BITS):
+        level = FIRST_Q[bit]
+        points = [(0.0, level * VDD)]
+        for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+            expected = cycle.word >> bit & 1
+            delay = rise if expected else fall
+            for after, target in events.get((cycle.index, bit), [(delay, expected)]):
+                if target != level:
+                    middle = cycle.clk_rise + after * NS
+                    points += [(middle - half_edge, level * VDD), (middle + half_edge, target * VDD)]
+                    level = target
+        outputs.append(points)
+
+    # 1 mA outside pass 1's reads, idd_read inside
+    reads = [cycle for cycle in cycles if cycle.op == "read" and cycle.pass_number == 1]
+    begin, end = reads[0].clk_rise, reads[-1].end
+    current = [(0.0, 1e-3), (begin - 1e-12, 1e-3), (begin, idd_read), (end, idd_read), (end + 1e-12, 1e-3)]
+
+    # sample every vector on the union of the corners
+    vectors = [clock] + outputs + [current]
+    time = np.unique(np.concatenate([[point[0] for point in vector] for vector in vectors] + [[stop]]))
+    time = time[time <= stop]
+    columns = [np.interp(time, *zip(*vector)) for vector in vectors]
+    name = "ripple.dat" if "ripple" in schedule else "macro.dat"
+    with open(folder / name, "w") as stream:
+        stream.write(" ".join(macro.VECTORS) + "\n")
+        for row in zip(time, *columns):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+    # storage nodes at the start and the end
+    ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
+    start = {}
+    for line in (pattern.CASES / ic_name).read_text().splitlines()[1:]:
+        node, level = line[len(".ic v("):].split(")=")
+        start[node] = VDD if level == "{vdd}" else 0.0
+    end = dict(start)
+    for cycle in cycles:
+        if cycle.op == "write":
+            for bit in range(pattern.BITS):
+                cell = pattern.CELL.format(row=cycle.row, column=pattern.column(bit, cycle.ca))
+                value = cycle.word >> bit & 1
+                end[f"{cell}.q"], end[f"{cell}.qb"] = value * VDD, (1 - value) * VDD
+    write_nodes(folder / "start.txt", start)
+    write_nodes(folder / "end.txt", end)
+    return cycles
+
+
+def write_nodes(path, values):
+    path.write_text("".join(f"{node} {value:g}\n" for node, value in values.items()))
+
+
+def run(folder, monkeypatch, module=macro):
+    """Run a post script on a folder of run files."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    module.main()
+
+
+def printed(capsys):
+    """Figures printed on stdout and the text on stderr."""
+    output = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.out.splitlines()
+               if " = " in line}
+    return figures, output.err
+
+
+def read_index(cycles, number):
+    """Cycle index of the numbered read (0 first)."""
+    return [cycle.index for cycle in cycles if cycle.op == "read"][number]
+
+
+def test_clean_run(tmp_path, monkeypatch, capsys):
+    synthetic_run(tmp_path, "macro_schedule.csv", rise=2.0, fall=1.2)
+    run(tmp_path, monkeypatch)
+    figures, errors = printed(capsys)
+    assert figures["bits_correct"] == 128
+    assert figures["reads_change_checked"] == 31
+    assert figures["reads_unchanged"] == 0
+    assert figures["bits_timed"] == 126
+    assert figures["access_ns"] == pytest.approx(2.0, abs=0.005)
+    assert figures["access_rise_ns"] == pytest.approx(2.0, abs=0.005)
+    assert figures["access_fall_ns"] == pytest.approx(1.2, abs=0.005)
+    assert figures["idd_read_ma"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["cells_disturbed"] == 0
+    assert figures["start_margin_v"] == pytest.approx(0.6)
+
+
+def test_falling_worse_than_rising(tmp_path, monkeypatch, capsys):
+    synthetic_run(tmp_path, "macro_schedule.csv", rise=0.9, fall=2.3)
+    run(tmp_path, monkeypatch)
+    figures, errors = printed(capsys)
+    assert figures["access_ns"] == pytest.approx(2.3, abs=0.005)
+    assert figures["access_rise_ns"] == pytest.approx(0.9, abs=0.005)
+    assert figures["access_fall_ns"] == pytest.approx(2.3, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(2.6, 3.1), (3.1, 2.6)])
+def test_worst_of_two_reads(tmp_path, monkeypatch, capsys, first, second):
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    early, late = read_index(cycles, 5), read_index(cycles, 20)
+    word_early = cycles[early].word >> 1 & 1
+    word_late = cycles[late].word >> 2 & 1
+    events = {(early, 1): [(first, word_early)], (late, 2): [(second, word_late)]}
+    synthetic_run(tmp_path, "macro_schedule.csv", rise=1.5, fall=1.5, events=events)
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["access_ns"] == pytest.approx(3.1, abs=0.005)
+
+
+def test_glitch_is_not_access(tmp_path, monkeypatch, capsys):
+    # Q crosses early toward the right value, returns, and settles at 2.4 ns
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    index = read_index(cycles, 7)
+    expected = cycles[index].word & 1
+    events = {(index, 0): [(0.4, expected), (0.8, 1 - expected), (2.4, expected)]}
+    synthetic_run(tmp_path, "macro_schedule.csv", rise=1.0, fall=1.0, events=events)
+    run(tmp_path, monkeypatch)
+    figures, errors = printed(capsys)
+    assert figures["access_ns"] == pytest.approx(2.4, abs=0.005)
+    assert figures["bits_correct"] == 128
+
+
+def test_read_that_never_fires(tmp_path, monkeypatch, capsys):
+    # a stuck bit is wrong, and the next read's right but unchanged bit is an error too
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    index = read_index(cycles, 9)
+    before = cycles[read_index(cycles, 8)].word >> 3 & 1
+    synthetic_run(tmp_path, "macro_schedule.csv", events={(index, 3): [(2.0, before)]})
+    run(tmp_path, monkeypatch)
+    figures, errors = printed(capsys)
+    assert figures["bits_correct"] == 126
+    assert figures["reads_unchanged"] == 2
+    assert figures["access_ns"] == pytest.approx(10.0, abs=0.005)
+    assert errors.count("Q unchanged") == 1 and errors.count("wrong value") == 1
+
+
+def test_wrong_final_value(tmp_path, monkeypatch, capsys):
+    # Q comes right at 2 ns and falls back at 6 ns, so it ends unchanged on this read and the next
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    index = read_index(cycles, 25)
+    expected = cycles[index].word >> 2 & 1
+    events = {(index, 2): [(2.0, expected), (6.0, 1 - expected)]}
+    synthetic_run(tmp_path, "macro_schedule.csv", events=events)
+    run(tmp_path, monkeypatch)
+    figures, errors = printed(capsys)
+    assert figures["bits_correct"] == 126
+    assert figures["reads_unchanged"] == 2
+    assert figures["access_ns"] == pytest.approx(10.0, abs=0.005)
+    assert errors.count("wrong value") == 1 and errors.count("Q unchanged") == 1
+
+
+def test_cells_disturbed(tmp_path, monkeypatch, capsys):
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    end = macro.read_nodes(tmp_path / "end.txt", pattern.storage_nodes())
+
+    # flip one unwritten cell and leave one written cell at the first checkerboard
+    unwritten = pattern.CELL.format(row=0, column=1)
+    written = pattern.CELL.format(row=0, column=0)
+    for cell in (unwritten, written):
+        end[f"{cell}.q"], end[f"{cell}.qb"] = end[f"{cell}.qb"], end[f"{cell}.q"]
+    write_nodes(tmp_path / "end.txt", end)
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["cells_disturbed"] == 4
+
+
+def test_start_near_half_supply_fails(tmp_path, monkeypatch, capsys):
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    start = macro.read_nodes(tmp_path / "start.txt", pattern.storage_nodes())
+    start[pattern.latch_pairs()[2][1]] = VDD / 2 + 0.2
+    write_nodes(tmp_path / "start.txt", start)
+    with pytest.raises(SystemExit) as failure:
+        run(tmp_path, monkeypatch)
+    assert failure.value.code not in (0, None)
+    figures, _ = printed(capsys)
+    assert figures["start_margin_v"] == pytest.approx(0.2)
+    assert figures["bits_correct"] == 128
+
+
+def test_clock_off_schedule_fails(tmp_path, monkeypatch):
+    synthetic_run(tmp_path, "macro_schedule.csv", clock_shift=1.0)
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_negative_current_fails(tmp_path, monkeypatch):
+    synthetic_run(tmp_path, "macro_schedule.csv", idd_read=-0.25e-3)
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("name", ["macro.dat", "start.txt", "end.txt"])
+def test_missing_file_fails(tmp_path, monkeypatch, name):
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("macro.dat", "idd", "i(vsup)"),
+    ("macro.dat", "e-09 ", "e-09x "),
+    ("start.txt", " 1.2\n", " 1,2\n"),
+    ("start.txt", ".q 0\n", ".q\n"),
+    ("end.txt", "xrow3.xc5.q ", "xrow3.xc5.qq "),
+])
+def test_garbled_file_fails(tmp_path, monkeypatch, name, old, new):
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    text = (tmp_path / name).read_text()
+    assert old in text
+    (tmp_path / name).write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_repeated_node_fails(tmp_path):
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    text = (tmp_path / "end.txt").read_text()
+    (tmp_path / "end.txt").write_text(text + text.splitlines()[0] + "\n")
+    with pytest.raises(MeasurementError):
+        macro.read_nodes(tmp_path / "end.txt", pattern.storage_nodes())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("18,185.05,195,read", "18,185.05,195,raed"),
+    ("18,185.05,195,read,0,0,0,1", "18,185.05,195,read,0,0,0"),
+    ("18,185.05,195", "19,185.05,195"),
+    ("18,185.05,195,read,0,0,0", "18,185.05,195,read,0,0,16"),
+    ("cycle,clk_rise_ns", "cycle,clk_ns"),
+])
+def test_garbled_schedule_fails(tmp_path, old, new):
+    text = (pattern.CASES / "macro_schedule.csv").read_text()
+    assert old in text
+    (tmp_path / "schedule.csv").write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasurementError):
+        macro.read_schedule(tmp_path / "schedule.csv")
+    with pytest.raises(MeasurementError):
+        macro.read_schedule(tmp_path / "none.csv")
