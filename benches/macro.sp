@@ -23,9 +23,12 @@ CQ3 Q3 0 10f
 * seeded start of every cell and latch
 .include tests/cases/macro_ic.spice
 .include tests/cases/macro_save.spice
+.save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 
-* Run the whole macro at ngspice's default reltol, to keep its run inside the CI budget.
-.option reltol=1e-3
+* Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
+* the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
+.option reltol=1e-3 klu
 
 .control
 tran 1n 665n
@@ -35,6 +38,8 @@ set wr_vecnames
 set wr_singlescale
 let idd = -i(vsup)
 wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd
+wrdata macro_wl.dat v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
++ v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .include tests/cases/macro_probe.spice
 .endc
 .end

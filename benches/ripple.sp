@@ -21,8 +21,9 @@ CQ3 Q3 0 10f
 .include tests/cases/ripple_ic.spice
 .include tests/cases/ripple_save.spice
 
-* Run the whole macro at ngspice's default reltol, to keep its run inside the CI budget.
-.option reltol=1e-3
+* Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
+* the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
+.option reltol=1e-3 klu
 
 .control
 tran 1n 345.3125n

@@ -60,15 +60,10 @@ XBCKA CLKEN_D CLKENN VDD VSS ctrl_inv
 XBCKB CLKENN CLKEN VDD VSS ctrl_inv
 
 * wordline enable delay
-* Four slow inverters hold WLEN back until the predecoders and column selects, which
-* start from the same sequencer edge, have settled.
+* Two inverters, the NOR3 and its buffer hold WLEN back by five gates, one more than the
+* address buffer, inverter and NAND2 of the predecoders that start from the same edge.
 XDL1 WLEN_D WD1 VDD VSS ctrl_inv wp=0.3u wn=0.15u
-CDL1 WD1 VSS 1.5f
-XDL2 WD1 WD2 VDD VSS ctrl_inv wp=0.3u wn=0.15u
-CDL2 WD2 VSS 1.5f
-XDL3 WD2 WD3 VDD VSS ctrl_inv wp=0.3u wn=0.15u
-CDL3 WD3 VSS 1.5f
-XDL4 WD3 WLEN_DLY VDD VSS ctrl_inv wp=0.6u wn=0.3u
+XDL2 WD1 WLEN_DLY VDD VSS ctrl_inv wp=0.6u wn=0.3u
 
 * wordline enable, held on until SAE and WEN are low
 * WLEN_B carries 16 NOR3 gates and its wire, about 50 fF.
@@ -101,8 +96,10 @@ XSAN SAE_D RWL SAEN VDD VSS ctrl_nand2 wp=1.2u wn=1.2u
 XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 XSAD SAE_IN SAE VDD VSS sae_driver
 
-* write enable, only after the column select and data have settled
-XWEN WEN_D WLEN_DLY WENN VDD VSS ctrl_nand2
+* write enable, only once the far-end replica is high
+* By then the column select and data, which start from the same sequencer edge, have
+* settled, so the write driver never pulls the bitline of the column before.
+XWEN WEN_D RWL WENN VDD VSS ctrl_nand2
 XWEI WENN WEN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 
 * precharge off while the sequencer says so or any wordline may still be high

@@ -15,7 +15,7 @@ JUDGE_BEFORE = 0.05 * NS
 CLOCK_TOLERANCE = 0.5 * NS
 START_MARGIN_MIN = 0.3
 SCHEDULE_COLUMNS = ["cycle", "clk_rise_ns", "end_ns", "op", "row", "ca", "word", "pass"]
-OPS = {"reset", "write", "read"}
+OPS = {"reset", "write", "read", "abort_read", "abort_write"}
 VECTORS = ["time", "v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "idd"]
 
 
@@ -208,6 +208,23 @@ def cells_disturbed(end, start, cycles, supply):
     return count
 
 
+def clock_to_wordline(waves, wordlines, cycles, supply):
+    """Worst delay from the clock's 50% rise to the read row's wordline 50% rise."""
+    time = waves["time"]
+    half = supply / 2
+    worst = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        edge = first_crossing(time, waves["v(clk)"], half, True, cycle.start, cycle.end)
+        line = wordlines.get(f"v(xdut.wl{cycle.row})")
+        if line is None:
+            raise MeasurementError(f"no vector v(xdut.wl{cycle.row})")
+        rise = first_crossing(wordlines["time"], line, half, True, edge, cycle.end)
+        worst = rise - edge if worst is None else max(worst, rise - edge)
+    if worst is None:
+        raise MeasurementError("no read cycle to time the wordline in")
+    return worst
+
+
 def report(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.6g}"
     print(f"{name} = {text}", flush=True)
@@ -256,6 +273,8 @@ def main():
     report("access_fall_ns", worst_access(reads, False) / NS)
     report("idd_read_ma", idd * 1e3)
     report("cells_disturbed", cells_disturbed(end, start, cycles, supply))
+    wordlines = read_wrdata(folder / "macro_wl.dat")
+    report("clk_to_wl_ns", clock_to_wordline(waves, wordlines, cycles, supply) / NS)
     explain(reads)
     check_start(margin)
 

@@ -11,6 +11,9 @@ PINS = ["CLK", "A0", "A1", "A2", "A3", "A4", "A5", "WE", "D0", "D1", "D2", "D3",
 ROWS = 16
 COLUMNS = 16
 BITS = 4
+RESET_ROW = 9
+# RST_N falls this long after the clock's rising edge in an aborted access, with CLK high.
+RESET_LATE = 3_500_000
 ORDER = [0, 1, 2, 3, 5, 4, 7, 6, 8, 9, 10, 11, 13, 12, 15, 14]
 
 # storage nodes, relative to the top instance
@@ -103,6 +106,23 @@ def ripple_cycles():
     return cycles
 
 
+def reset_cycles():
+    """Reset falling late in a read of row 9, then late in a write to row 9, then reads."""
+    return [Cycle(0, "reset"), Cycle(1, "reset"),
+            Cycle(2, "abort_read", RESET_ROW, 0, 15), Cycle(3, "reset"),
+            Cycle(4, "abort_write", RESET_ROW, 1, 0), Cycle(5, "reset"),
+            Cycle(6, "read", 0, 0, 0, 1), Cycle(7, "read", RESET_ROW, 2, 15, 1)]
+
+
+def reset_start():
+    """Row 0 all 0 and row 9 all 1, so a wordline 0 raised onto row 9's bitlines flips row 0."""
+    cells, latches = random_start()
+    for col in range(COLUMNS):
+        cells[(0, col)] = 0
+        cells[(RESET_ROW, col)] = 1
+    return cells, latches
+
+
 def check_reads_change(cycles):
     """Raise unless every read expects a word other than the read before."""
     reads = [cycle for cycle in cycles if cycle.op == "read"]
@@ -118,7 +138,7 @@ def edge_start(cycle, period):
 
 def pin_levels(cycle):
     """Logic level of every pin but CLK during a cycle."""
-    write = cycle.op == "write"
+    write = cycle.op in ("write", "abort_write")
     address = (cycle.row << 2 | cycle.ca) if cycle.op != "reset" else 0
     data = cycle.word if write else 0
     levels = {f"A{k}": address >> k & 1 for k in range(6)}
@@ -171,12 +191,28 @@ def pin_points(cycles, period, pin):
     return points
 
 
+def reset_points(cycles, period):
+    """RST_N that also falls late in the clock-high phase of every aborted access."""
+    points = pin_points(cycles, period, "RST_N")
+    for cycle in cycles:
+        if cycle.op.startswith("abort"):
+            fall = edge_start(cycle.index, period) + RESET_LATE
+            points = [point for point in points if point[0] < fall or point[0] > fall + period]
+            points += [(fall, "{vdd}"), (fall + EDGE, "0")]
+    return sorted(points)
+
+
 def stimulus_lines(cycles, period, title):
     """PWL sources and 100 ohm source resistors on every pin."""
     stop = edge_start(len(cycles), period)
     lines = [f"* {title}, {GENERATED}", f"* the transient stops at {ns(stop)}s", ""]
     for pin in PINS:
-        points = clock_points(cycles, period) if pin == "CLK" else pin_points(cycles, period, pin)
+        if pin == "CLK":
+            points = clock_points(cycles, period)
+        elif pin == "RST_N":
+            points = reset_points(cycles, period)
+        else:
+            points = pin_points(cycles, period, pin)
         lines += pwl(f"{pin}_SRC", f"{pin}_SRC", points)
         lines += [f"R{pin}_SRC {pin}_SRC {pin} 100", ""]
     return lines
@@ -268,6 +304,7 @@ def files():
     """Every generated file's name and text."""
     macro = macro_cycles()
     ripple = ripple_cycles()
+    reset = reset_cycles()
     check_reads_change(macro)
     check_reads_change(ripple)
 
@@ -283,6 +320,11 @@ def files():
         "ripple_ic.spice": ic_lines(*checkerboard_start(), "Ripple bench checkerboard start"),
         "ripple_probe.spice": probe_lines("Ripple bench storage node probes"),
         "ripple_save.spice": save_lines("Ripple bench saved vectors"),
+        "reset_stimulus.spice": stimulus_lines(reset, MACRO_PERIOD, "Reset bench pins"),
+        "reset_schedule.csv": schedule_lines(reset, MACRO_PERIOD, False),
+        "reset_ic.spice": ic_lines(*reset_start(), "Reset bench start"),
+        "reset_probe.spice": probe_lines("Reset bench storage node probes"),
+        "reset_save.spice": save_lines("Reset bench saved vectors"),
     }
     return {name: "\n".join(lines).rstrip("\n") + "\n" for name, lines in texts.items()}
 

@@ -11,7 +11,8 @@ VDD = 1.2
 FIRST_Q = [1, 0, 1, 0]
 
 
-def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0):
+def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
+                  wordline=1.2, slow_row=None):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
@@ -59,6 +60,10 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
         for row in zip(time, *columns):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
+    # wordline of each read row, high from the given delay to the clock fall
+    if name == "macro.dat":
+        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row)
+
     # storage nodes at the start and the end
     ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
     start = {}
@@ -75,6 +80,23 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     write_nodes(folder / "start.txt", start)
     write_nodes(folder / "end.txt", end)
     return cycles
+
+
+def write_wordlines(path, cycles, stop, delay, slow_row=None):
+    """Wordline vectors: the read row rises delay ns after the clock (0.5 ns later on slow_row)."""
+    half_edge = 0.05 * NS
+    lines = {row: [(0.0, 0.0)] for row in range(pattern.ROWS)}
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        extra = 0.5 if cycle.row == slow_row else 0.0
+        middle = cycle.clk_rise + (delay + extra) * NS
+        low = cycle.clk_rise + 4.5 * NS
+        lines[cycle.row] += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+    time = np.unique(np.concatenate([[point[0] for point in line] for line in lines.values()] + [[stop]]))
+    columns = [np.interp(time, *zip(*lines[row])) for row in range(pattern.ROWS)]
+    with open(path, "w") as stream:
+        stream.write("time " + " ".join(f"v(xdut.wl{row})" for row in range(pattern.ROWS)) + "\n")
+        for row in zip(time, *columns):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def write_nodes(path, values):
@@ -266,3 +288,31 @@ def test_garbled_schedule_fails(tmp_path, old, new):
         macro.read_schedule(tmp_path / "schedule.csv")
     with pytest.raises(MeasurementError):
         macro.read_schedule(tmp_path / "none.csv")
+
+
+def test_clock_to_wordline_known(tmp_path, monkeypatch, capsys):
+    print("checking clk_to_wl_ns on wordlines 1.2 ns after the clock")
+    synthetic_run(tmp_path, "macro_schedule.csv", wordline=1.2)
+    run(tmp_path, monkeypatch)
+    figures, _ = printed(capsys)
+    assert figures["clk_to_wl_ns"] == pytest.approx(1.2, abs=0.02)
+
+
+@pytest.mark.parametrize("slow_row", [0, 14])
+def test_clock_to_wordline_worst(tmp_path, monkeypatch, capsys, slow_row):
+    print(f"checking that the slow wordline of row {slow_row} is the worst")
+    synthetic_run(tmp_path, "macro_schedule.csv", wordline=1.0, slow_row=slow_row)
+    run(tmp_path, monkeypatch)
+    figures, _ = printed(capsys)
+    assert figures["clk_to_wl_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_missing_wordline_fails(tmp_path, monkeypatch):
+    print("checking that a missing wordline vector fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro_wl.dat"
+    lines = path.read_text().splitlines()
+    keep = [" ".join(line.split()[:-1]) for line in lines]
+    path.write_text("\n".join(keep) + "\n")
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)

@@ -1,0 +1,41 @@
+reset: sram64x4 reset falling late in a read and in a write
+
+* supply through the package
+VSUP VDD_SRC 0 {vdd}
+RSUP VDD_SRC VDD_PKG 1
+LSUP VDD_PKG VDD 1n
+
+* pins from the bench, 100 ohm sources with 100 ps edges
+.include tests/cases/reset_stimulus.spice
+
+* macro
+XDUT CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RST_N Q0 Q1 Q2 Q3 VDD 0 sram64x4
+.include cells/sram64x4.spice
+.include cells/array.spice
+.include cells/slice.spice
+
+* output loads
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+
+* row 0 at 0, row 9 at 1, the rest seeded
+.include tests/cases/reset_ic.spice
+.include tests/cases/reset_save.spice
+
+* Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
+* the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
+.option reltol=1e-3 klu
+
+.control
+tran 1n 85n
+
+* write the vectors for the measurement
+set wr_vecnames
+set wr_singlescale
+let idd = -i(vsup)
+wrdata reset.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd
+.include tests/cases/reset_probe.spice
+.endc
+.end
