@@ -59,15 +59,12 @@ XBD3B DIN3N DIN3 VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XBCKA CLKEN_D CLKENN VDD VSS ctrl_inv
 XBCKB CLKENN CLKEN VDD VSS ctrl_inv
 
-* wordline enable delay
-* Two inverters, the NOR3 and its buffer hold WLEN back by five gates, one more than the
-* address buffer, inverter and NAND2 of the predecoders that start from the same edge.
-XDL1 WLEN_D WD1 VDD VSS ctrl_inv wp=0.3u wn=0.15u
-XDL2 WD1 WLEN_DLY VDD VSS ctrl_inv wp=0.6u wn=0.3u
-
 * wordline enable, held on until SAE and WEN are low
-* WLEN_B carries 16 NOR3 gates and its wire, about 50 fF.
-XWLE WLEN_DLY SAE WEN WLE_N VDD VSS ctrl_nor3
+* The NOR3 and its two-inverter buffer put three gates between WLEN and WLEN_B, about as
+* many as the address buffer, inverter and NAND2 ahead of the predecoded lines, so a
+* wordline rises only once its row is decoded. WLEN_B carries 16 NOR3 gates and its
+* wire, about 50 fF.
+XWLE WLEN_D SAE WEN WLE_N VDD VSS ctrl_nor3
 XWLI WLE_N WLE VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XWLB WLE WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
 

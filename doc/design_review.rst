@@ -96,3 +96,50 @@ First round
        fall flop that copies it).
      - pending: the gate-level run of the sequencer in the macro bench comes with the
        logic flow (third step of the work).
+
+Second round
+------------
+
+A second reading of the plan against the specification gave three more cases. Each was
+run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The main figure must hold when sense enable fires late, but the macro bench only
+       fires SAE from ``ctrl``, 0 to 0.2 ns after the wordline, and ``slice_read`` only
+       counts correct reads. At ss the clock-to-wordline delay plus the slice's delay with
+       SAE 1 ns late can exceed 3.5 ns while every row passes.
+     - high
+     - The wordline enable delay in ``ctrl`` was cut from four gates to two, which took
+       clock-to-wordline at ss, 125 C from 1.55 to 1.34 ns on the control bench.
+     - Own rows ``clk_to_wl`` (macro) and ``late_sense_delay`` (slice_read) at ss, -40 C
+       and 125 C, and the goal ``late_sae_access_ns`` (their sum, at most 3.5 ns).
+   * - S2
+     - WEN rose with the sequencer's edge, before the column select and data settled, so
+       the write driver could pull a bitline of the column accessed before and an
+       unselected cell of the written row could flip. The macro bench reads only one
+       column group per row, so the corruption was never read.
+     - high
+     - ``ctrl`` raises WEN only once the far-end row replica is high, after the column
+       select has settled at every corner run (tt, ss, ff on the control bench).
+     - Own row ``write_disturb``: the macro bench compares every cell of the array at the
+       end of the run with its start or its last write (``cells_disturbed``).
+   * - S3
+     - A reset falling late in a read with CLK high could clear the row address at once
+       while the wordline enable was still on, so wordline 0 rose onto discharged
+       bitlines and row 0 took another row's data.
+     - high
+     - The sequencer resets RA, CA and DIN synchronously, so they hold until the next
+       clock rise. RST_N acts at once only on the enables, and ``ctrl`` keeps its order
+       (SAE and WEN, then the wordline, then precharge).
+     - Own rows ``reset_reads`` and ``reset_disturb`` on the ``reset`` bench: reset falls
+       3.5 ns into a read of row 9 and into a write to row 9, with row 0 holding the
+       opposite data, and every cell outside the aborted write is compared at the end.

@@ -24,3 +24,49 @@ Whole-macro run over its time budget
    iteration. The configuration now sets ``xtrtol=7``, and the whole-macro decks run at
    ngspice's default ``reltol`` with a 1 ns step ceiling. The ``.ic`` cost stays, since
    the seeded start is a requirement (R9).
+
+Output latch too slow to trip
+   The first ``outlatch`` set its nodes with PMOS against long, weak storage NMOS and
+   flipped only when the stage-3 low output reached about 0.35 V, about 1.4 ns after the
+   wordline at tt. A hold-release NMOS in series with each storage NMOS, gated by the input
+   that sets that node, moved the trip to about 0.5 V below VDD. Wordline to Q went from
+   1.47 to 0.69 ns (``slice_read`` at tt_1p20V_27C).
+
+Bias settled after sense enable
+   With one replica load, about 8 uA at ss, 125 C charged the 35 fF on VBN, which settled
+   2.5 ns after CLKEN, later than SAE. Two replica loads into two diodes now settle VBN in
+   about 1.2 ns (``stage`` and ``slice_read`` at ss_1p08V_125C).
+
+Sense pairs slow to start at ss
+   At SAE rise each pair's source node must fall about 0.4 V from near VDD. With 4 um
+   pairs at 11 uA this took about 0.4 ns at ss, while coupling from the falling SBLB held
+   stage 1 at the wrong sign. Narrower pairs (3 um and 2 um) with 1.33 times the load and
+   tail current cut wordline to Q at ss from 1.72 to 1.19 ns (``slice_read``).
+
+Stage 1 in triode at fs, 125 C
+   Tail sources at L = 0.13 um gave stage 1, whose tail sees more drain voltage, about 13%
+   more current through DIBL. Its pair went into triode at fs, 125 C with a gain of 2.1.
+   Tails at L = 0.2 um fixed it (``stage`` at fs_1p08V_125C).
+
+Ripple operating point did not converge
+   An early ``ripple`` run, with the checkerboard ``.ic`` and the first output latch, spent
+   25 minutes in gmin stepping at tt. The same deck with the macro's random ``.ic``
+   converged, and so did the checkerboard without the latch ``.ic``. With the present
+   latch the ripple run converges at tt. The cause was not isolated, so you should watch
+   the ripple runs of every corner for it.
+
+Write enable ahead of the column select
+   WEN was first made from the delayed WLEN. Once that delay was shortened to bring the
+   wordline earlier, WEN rose 0.3 ns before CSEL settled at ss on a trial deck of the
+   control path, which would let the write driver pull the previous column's bitline.
+   WEN now waits for the far-end row replica, which is high after CSEL at tt, ss and ff.
+
+Budgets missed at the first cut
+   These are block budgets of the architecture, not limits of the specification. The
+   stage tails draw 25.8 uA at tt and 42.9 uA at ff (budget about 15 and at most 25),
+   because a bias that replicates a triode PMOS load follows the process about three
+   times from ss to ff. The latch hysteresis is 40 to 58% of the stage-3 swing (budget at
+   most 40%), since the latch trips at a level below VDD and not relative to the common
+   mode. SAE rises 0.32 ns after the replica wordline at ss (budget 0 to 0.2 ns). The
+   bitcell array alone leaks about 2 uA at ff, 125 C, so the stretch standby row is out of
+   reach without a different cell. Figures are from the ``stage`` bench and trial decks.

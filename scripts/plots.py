@@ -1,0 +1,61 @@
+"""Datasheet plots from the last sign-off run."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sram_meas.waves import read_wrdata  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "sram64x4" / "spec"
+OUT = ROOT / "doc"
+
+
+def butterfly(run):
+    """Read butterfly of one mismatch sample."""
+    force_q = read_wrdata(run / "snm_force_q.txt")
+    force_qb = read_wrdata(run / "snm_force_qb.txt")
+    figure, axes = plt.subplots(figsize=(4, 4), dpi=100)
+    axes.plot(force_q["v(x1.q)"], force_q["v(x1.qb)"], label="QB against forced Q")
+    axes.plot(force_qb["v(x1.q)"], force_qb["v(x1.qb)"], label="Q against forced QB")
+    axes.set_xlabel("Q (V)")
+    axes.set_ylabel("QB (V)")
+    axes.set_title(f"Read butterfly, {run.name}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.set_aspect("equal")
+    figure.tight_layout()
+    return figure
+
+
+def reads(run, start_ns=175, stop_ns=235):
+    """Clock and Q over a few reads of pass 1."""
+    waves = read_wrdata(run / "macro.dat")
+    time = waves["time"] * 1e9
+    keep = (time >= start_ns) & (time <= stop_ns)
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.plot(time[keep], waves["v(clk)"][keep], label="CLK", color="gray")
+    for bit in range(4):
+        axes.plot(time[keep], waves[f"v(q{bit})"][keep], label=f"Q{bit}")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title(f"Macro reads, {run.name}", fontsize=9)
+    axes.legend(fontsize=7, ncol=5)
+    figure.tight_layout()
+    return figure
+
+
+def main():
+    # draw each plot from its run folder
+    plots = {"snm_butterfly.png": (butterfly, RUNS / "snm" / "fs_1p08V_125C_sample_1"),
+             "macro_reads.png": (reads, RUNS / "macro" / "ss_1p08V_125C")}
+    for name, (draw, run) in plots.items():
+        print(f"drawing {name} from {run.relative_to(ROOT)}")
+        draw(run).savefig(OUT / name)
+
+
+if __name__ == "__main__":
+    main()
