@@ -42,13 +42,15 @@ First round
      - high
      - Tail current sources mirrored from ``bias``, gated by a separate SAE switch; stage 1
        sized for inputs at VDD, stages 2 and 3 for the previous output.
-     - ``stage`` bench at each stage's real input common mode.
+     - ``stage`` bench at each stage's real input common mode; own rows ``stage1_gain`` to
+       ``stage3_gain``, ``stage_headroom`` and ``stage_tail_slow``.
    * - R4
      - Stage headroom budgeted at 1.08 V DC only; ss at -40 C was in no row.
      - high
      - Headroom budgeted at 0.95 V on the pin; the locked rows checkerboard, access and
        sense timing also run at ss and -40 C.
-     - ``stage`` bench run at 0.95 V; rows ``checkerboard_ss_cold``, ``access_ss_cold`` and
+     - Own row ``stage_headroom_low_supply`` (``stage`` bench at 0.95 V at ss, sf and fs,
+       -40 C and 125 C); locked rows ``checkerboard_ss_cold``, ``access_ss_cold`` and
        ``sense_timing_ss_cold``.
    * - R5
      - Latch hysteresis set above the output-referred offset, so data could never flip it,
@@ -61,7 +63,8 @@ First round
      - Row decoder had an odd number of inversions.
      - high
      - NAND2 predecode, NOR3 with WLEN_B, two-inverter driver.
-     - ``decoder`` bench: one wordline at a time, glitch on unselected wordlines.
+     - ``decoder`` bench: own rows ``decoder_one_hot``, ``decoder_glitch``,
+       ``decoder_delay``, ``decoder_rise`` and ``column_select``.
    * - R7
      - Access budget too thin.
      - high
@@ -118,8 +121,9 @@ run on the shortest bench that shows it.
        counts correct reads. At ss the clock-to-wordline delay plus the slice's delay with
        SAE 1 ns late can exceed 3.5 ns while every row passes.
      - high
-     - The wordline enable delay in ``ctrl`` was cut from four gates to two, which took
-       clock-to-wordline at ss, 125 C from 1.55 to 1.34 ns on the control bench.
+     - Still open and listed in ``signoff/pending``. The wordline enable delay in ``ctrl``
+       was cut from four gates to none and the input buffers were doubled. The sum fell
+       only from 3.556 to 3.553 ns, since the wordline now waits on the predecoders.
      - Own rows ``clk_to_wl`` (macro) and ``late_sense_delay`` (slice_read) at ss, -40 C
        and 125 C, and the goal ``late_sae_access_ns`` (their sum, at most 3.5 ns).
    * - S2

@@ -22,8 +22,11 @@ Whole-macro run over its time budget
    bridges make ngspice cut ``trtol`` from 7 to 1, which doubled the time steps, and the
    transient's operating point with 520 ``.ic`` nodes spent about 110 ms in every
    iteration. The configuration now sets ``xtrtol=7``, and the whole-macro decks run at
-   ngspice's default ``reltol`` with a 1 ns step ceiling. The ``.ic`` cost stays, since
-   the seeded start is a requirement (R9).
+   ngspice's default ``reltol`` with a 1 ns step ceiling. At ss, 125 C Sparse 1.3 then
+   spent 70 s of a 100 ns slice factoring, against 4 s with KLU, so the whole-macro decks
+   use KLU. The ``.ic`` cost stays, since the seeded start is a requirement (R9). Under
+   the full load of a sign-off run a macro run still takes about 25 minutes, so the
+   configuration doubles the time-outs.
 
 Output latch too slow to trip
    The first ``outlatch`` set its nodes with PMOS against long, weak storage NMOS and
@@ -70,3 +73,12 @@ Budgets missed at the first cut
    mode. SAE rises 0.32 ns after the replica wordline at ss (budget 0 to 0.2 ns). The
    bitcell array alone leaks about 2 uA at ff, 125 C, so the stretch standby row is out of
    reach without a different cell. Figures are from the ``stage`` bench and trial decks.
+
+Access with late sense enable over 3.5 ns
+   Clock to wordline at ss plus the slice's wordline to Q with SAE 1 ns after the
+   wordline must stay within 3.5 ns (goal ``late_sae_access_ns``). With the WLEN delay in
+   ``ctrl`` cut from four gates to two (first attempt) the sum was 3.556 ns. Removing the
+   delay and doubling the input buffers (second attempt) gave 3.553 ns, because the
+   wordline then waits on the address buffers and predecoders. It stays on the pending
+   list. The levers left are a shorter address path into the predecoders, more tail
+   current at ss, and a lighter sense line.

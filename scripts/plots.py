@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sram_meas.waves import read_wrdata  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "sram64x4" / "spec"
 OUT = ROOT / "doc"
 
 
@@ -49,11 +48,15 @@ def reads(run, start_ns=175, stop_ns=235):
 
 
 def main():
+    # take the run folders of a sign-off run, by default this tree's
+    base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
+    runs = base / "build" / "signoff" / "sram64x4" / "spec"
+
     # draw each plot from its run folder
-    plots = {"snm_butterfly.png": (butterfly, RUNS / "snm" / "fs_1p08V_125C_sample_1"),
-             "macro_reads.png": (reads, RUNS / "macro" / "ss_1p08V_125C")}
+    plots = {"snm_butterfly.png": (butterfly, runs / "snm" / "fs_1p08V_125C_sample_1"),
+             "macro_reads.png": (reads, runs / "macro" / "ss_1p08V_125C")}
     for name, (draw, run) in plots.items():
-        print(f"drawing {name} from {run.relative_to(ROOT)}")
+        print(f"drawing {name} from {run}")
         draw(run).savefig(OUT / name)
 
 
