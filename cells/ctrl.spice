@@ -60,10 +60,10 @@ XBCKA CLKEN_D CLKENN VDD VSS ctrl_inv
 XBCKB CLKENN CLKEN VDD VSS ctrl_inv
 
 * wordline enable, held on until SAE and WEN are low
-* The NOR3 and its two-inverter buffer put three gates between WLEN and WLEN_B, about as
-* many as the address buffer, inverter and NAND2 ahead of the predecoded lines, so a
-* wordline rises only once its row is decoded. WLEN_B carries 16 NOR3 gates and its
-* wire, about 50 fF.
+* WLEN_B falls three gates after WLEN, about when the predecoded lines settle, so at ss
+* the wordline rise is set by the predecoders. A stale row's wordline can twitch for that
+* moment; the macro bench's write_disturb row checks every cell for it. WLEN_B carries 16
+* NOR3 gates and its wire, about 50 fF.
 XWLE WLEN_D SAE WEN WLE_N VDD VSS ctrl_nor3
 XWLI WLE_N WLE VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XWLB WLE WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
