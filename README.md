@@ -108,19 +108,19 @@ with eight runs sharing the eight cores, so a run alone takes less.
 
 | Bench | What it runs | Time of one run |
 |---|---|---|
-| macro | whole macro, reset, checkerboard written and read, inverse written and read in reverse order, 66 cycles at 100 MHz, sequencer in d_cosim | 24 to 26 min |
-| ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without | 13 to 14 min |
-| reset | reset falling late in a read and in a write, then reads | 2.5 to 6.5 min |
-| standby | macro idle with the clock low after writes | 2.8 min |
+| macro | whole macro, reset, checkerboard written and read, inverse written and read in reverse order, 66 cycles at 100 MHz, sequencer in d_cosim | 19 to 20 min |
+| ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without | 10 to 12 min |
+| reset | reset falling late in a read and in a write, then reads | 2.5 to 5.5 min |
+| standby | macro idle with the clock low after writes | 2.2 min |
 | slice_read | one slice, 64 cells, SAE 0 to 1 ns after the wordline | about 1 min (36 runs) |
 | decoder | row and column decoders, every address | under 1 min |
 | stage | the three stages at their input common mode, latch hysteresis | under 10 s |
 | snm | read butterfly by DC sweeps | about 1 s (150 runs) |
 | cell | cell read current and write time | about 1 s |
 
-The whole CI run took about 40 minutes of wall time and 290 minutes of CPU on eight
-cores. The macro runs are at the 25-minute mark of the plan, so the configuration doubles
-every time-out (`patience = 2`). You could halve the wall time by splitting the macro bench
+That whole CI run took 32 minutes of wall time and 228 minutes of CPU on eight cores.
+In an earlier run on a busier machine the macro runs took up to 26 minutes, past the
+25-minute mark of the plan, so the configuration doubles every time-out (`patience = 2`). You could halve the wall time by splitting the macro bench
 into its two passes, run side by side, the second starting from the checkerboard by
 `.ic` as the ripple bench does.
 
