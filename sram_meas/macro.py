@@ -191,8 +191,11 @@ def summary(reads):
     }
 
 
-def cells_disturbed(end, start, cycles, supply):
-    """Storage nodes of cells that end on another side than their last write or their start."""
+def cells_disturbed(end, start, cycles, supply, skipped=frozenset()):
+    """Storage nodes of cells that end on another side than their last write or their start.
+
+    Cells in skipped, (row, column) pairs whose end state is not defined, are left out.
+    """
     written = {}
     for cycle in cycles:
         if cycle.op == "write":
@@ -201,6 +204,8 @@ def cells_disturbed(end, start, cycles, supply):
 
     count = 0
     for row, col, q, qb in pattern.cell_pairs():
+        if (row, col) in skipped:
+            continue
         q, qb = q.lower(), qb.lower()
         bit = written.get((row, col), int(start[q] > supply / 2))
         count += int(end[q] > supply / 2) != bit

@@ -1,5 +1,5 @@
 """Reset bench: a reset late in an access must leave every other cell alone."""
-from . import pattern
+from . import macro, pattern
 from .macro import (check_start, explain, judge_reads, read_nodes, read_schedule, read_waves, report,
                     start_margin)
 from .waves import MeasurementError, run_dir, vdd
@@ -18,16 +18,7 @@ def cells_disturbed(end, start, cycles, supply):
     """Storage nodes of cells, outside an aborted write, that end away from their start."""
     if any(cycle.op == "write" for cycle in cycles):
         raise MeasurementError("the reset bench expects no completed write")
-    skipped = aborted_cells(cycles)
-    count = 0
-    for row, col, q, qb in pattern.cell_pairs():
-        if (row, col) in skipped:
-            continue
-        q, qb = q.lower(), qb.lower()
-        bit = int(start[q] > supply / 2)
-        count += int(end[q] > supply / 2) != bit
-        count += int(end[qb] > supply / 2) != 1 - bit
-    return count
+    return macro.cells_disturbed(end, start, cycles, supply, aborted_cells(cycles))
 
 
 def main():
