@@ -24,7 +24,7 @@ XBIAS CLKEN VBN VDD 0 bias
 XS1 INP INN S1P S1N SAE VBN VDD1 0 sa_stage1
 XS2 S1P S1N S2P S2N SAE VBN VDD2 0 sa_stage
 XS3 S2P S2N S3P S3N SAE VBN VDD3 0 sa_stage
-XLAT S3P S3N Q VDD 0 outlatch
+XLAT S3P S3N Q QB SAE VBN VDD 0 outlatch
 CQ Q 0 10f
 
 .control

@@ -19,5 +19,5 @@ XS2 S1P S1N S2P S2N SAE VBN VDD VSS sa_stage
 XS3 S2P S2N S3P S3N SAE VBN VDD VSS sa_stage
 
 * output latch and Q driver
-XLAT S3P S3N Q VDD VSS outlatch
+XLAT S3P S3N Q QB SAE VBN VDD VSS outlatch
 .ends slice

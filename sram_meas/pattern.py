@@ -19,8 +19,10 @@ ORDER = [0, 1, 2, 3, 5, 4, 7, 6, 8, 9, 10, 11, 13, 12, 15, 14]
 # storage nodes, relative to the top instance
 CELL = "xdut.xarray.xrow{row}.xc{column}"
 SLICE = "xdut.xslice{bit}"
-# The output latch's nodes inside a slice, read as pairs of a node and its complement.
-LATCH_NODES = ["xlat.x", "xlat.xb"]
+# The output latch's keeper: Q on the macro's pin and its complement QB inside the slice.
+# QB is a net of the slice itself, so it keeps its name in the extracted slice.
+LATCH_Q = "q{bit}"
+LATCH_QB = "qb"
 SEED = 2412
 
 # Times are whole femtoseconds so that every edge is exact.
@@ -68,10 +70,7 @@ def cell_pairs():
 
 def latch_pairs():
     """Every output latch's (node, complement) pair."""
-    if len(LATCH_NODES) % 2:
-        raise ValueError("LATCH_NODES must hold pairs of a node and its complement")
-    return [(f"{SLICE.format(bit=bit)}.{LATCH_NODES[k]}", f"{SLICE.format(bit=bit)}.{LATCH_NODES[k + 1]}")
-            for bit in range(BITS) for k in range(0, len(LATCH_NODES), 2)]
+    return [(LATCH_Q.format(bit=bit), f"{SLICE.format(bit=bit)}.{LATCH_QB}") for bit in range(BITS)]
 
 
 def storage_nodes():

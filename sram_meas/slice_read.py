@@ -23,8 +23,8 @@ SEED = 4177
 BITLINE_WIRE_FF = 12
 OTHER_BITLINE_FF = 16
 WORDLINE_WIRE_FF = 40
-VBN_OTHER_FF = 25
-SAE_OTHER_FF = 50
+VBN_OTHER_FF = 30
+SAE_OTHER_FF = 56
 Q_LOAD_FF = 10
 
 # Times are whole picoseconds, counted from the start of a read's cycle.
@@ -156,11 +156,11 @@ def deck_text():
     lines.append("")
 
     lines += [
-        "* tail bias; the other three slices' nine tail gates (1.6 fF each) and 10 fF of wire",
+        "* tail bias; the other three slices' nine stage tails (1.6 fF each), six latch tails and 10 fF of wire",
         "XBIAS CLKEN VBN VDD 0 bias",
         f"CVBN VBN 0 {VBN_OTHER_FF}f",
         "",
-        "* sense enable; the other three slices' nine tail switches (4 fF each) and 15 fF of wire",
+        "* sense enable; the other three slices' nine stage switches (4 fF each), six latch switches and 15 fF of wire",
         "XSAED SAE_IN SAE VDD 0 sae_driver",
         f"CSAE SAE 0 {SAE_OTHER_FF}f",
         "",
@@ -175,8 +175,8 @@ def deck_text():
         q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
         lines.append(f".ic v({name}.q)={q} v({name}.qb)={qb}")
     first = plan[0][2]
-    x, xb = ("0", "{vdd}") if first else ("{vdd}", "0")
-    lines.append(f".ic v(xslice.xlat.x)={x} v(xslice.xlat.xb)={xb}")
+    q, qb = ("0", "{vdd}") if first else ("{vdd}", "0")
+    lines.append(f".ic v(q)={q} v(xslice.qb)={qb}")
     lines += [
         "",
         ".control",

@@ -174,7 +174,7 @@ def test_start_state(bench):
         assert match, line
         start[match.group(1)] = match.group(2) == "{vdd}"
     assert list(start) == pattern.storage_nodes()
-    assert len(start) == 2 * 256 + 2 * pattern.BITS * len(pattern.LATCH_NODES) // 2
+    assert len(start) == 2 * 256 + 2 * pattern.BITS
 
     # complementary pairs, random or checkerboard
     for row, col, q, qb in pattern.cell_pairs():
