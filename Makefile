@@ -56,3 +56,34 @@ check: test signoff pending
 
 clean:
 	rm -rf build spec
+
+# crossings outside CI: each bench once at each crossing, at most JOBS runs at a time,
+# then the table doc/crossings.md; runs are named BENCH@CORNER or BENCH@CORNER@SAMPLES
+JOBS ?= 2
+CROSSINGS_CONFIG := crossings/sram64x4_crossings.toml
+CROSSING_BENCHES ?= stage slice_read decoder cell reset macro
+CROSSING_CORNERS ?= ff_1p08V_125C tt_1p20V_27C_wcs tt_1p20V_27C_bcs
+CROSSING_MISMATCH ?= slice_read@ss_1p08V_m40C@30 slice_read@sf_1p08V_m40C@30
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)@$(corner))) \
+	$(CROSSING_MISMATCH)
+
+.PHONY: crossings crossing-runs FORCE
+
+crossings: build
+	$(MAKE) --no-print-directory -j $(JOBS) crossing-runs
+	$(PYTHON) -m sram_meas.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
+
+crossing-runs: $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_RUNS)))
+
+# run one bench at one crossing; a run that fails is kept in its log and shown in the table
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	@bench=$$(echo '$*' | cut -d@ -f1); corner=$$(echo '$*' | cut -d@ -f2); \
+	samples=$$(echo '$*' | cut -s -d@ -f3); samples=$${samples:-0}; \
+	echo "== $$bench at $$corner, $$samples samples"; \
+	signoff sim $(CROSSINGS_CONFIG) $$bench -j 1 --corner $$corner --samples $$samples \
+	  --out build/crossings/runs/$* > $@ 2>&1; \
+	status=$$?; echo "signoff sim exited with $$status" >> $@; \
+	echo "== $$bench at $$corner done, exit $$status"
+
+FORCE:

@@ -82,3 +82,14 @@ Access with late sense enable over 3.5 ns
    wordline then waits on the address buffers and predecoders. It stays on the pending
    list. The levers left are a shorter address path into the predecoders, more tail
    current at ss, and a lighter sense line.
+
+Tank bench operating point with every cell at VDD/2
+   The first ``tank`` run put node sets on the cells and output latches alone. Newton's
+   first pass at the AC run's operating point failed, and ngspice went on to gmin
+   stepping, which drops node sets. Every cell then settled at 0.55 V with 2.2 mA through
+   the array at tt_1p20V_27C, and the impedance peak read 17.6 ohm in place of 21.8 ohm.
+   Node sets on every net of the macro's top level at its idle level let the first pass
+   converge at tt, ss, sf and the crossings. At fs_1p08V_125C it also needs node sets on
+   stage 1's source and tail nodes, while the same node sets on stages 2 and 3 made it fail
+   at ff_1p32V_m40C. ``sram_meas.tank`` now refuses a run whose log shows gmin stepping,
+   source stepping or a transient operating point, so a lost start fails the bench.
