@@ -79,9 +79,75 @@ Access with late sense enable over 3.5 ns
    wordline must stay within 3.5 ns (goal ``late_sae_access_ns``). With the WLEN delay in
    ``ctrl`` cut from four gates to two (first attempt) the sum was 3.556 ns. Removing the
    delay and doubling the input buffers (second attempt) gave 3.553 ns, because the
-   wordline then waits on the address buffers and predecoders. It stays on the pending
-   list. The levers left are a shorter address path into the predecoders, more tail
-   current at ss, and a lighter sense line.
+   wordline then waits on the address buffers and predecoders. The levers left were a
+   shorter address path into the predecoders, more tail current at ss, and a lighter
+   sense line.
+
+   The third attempt went after the output latch, which took most of the sense time. The
+   slice's read with SAE 1 ns late was split at SAE 50%, at the stage-3 differential
+   reaching half its final value, and at Q 50% (trial decks of ``slice_read`` with the
+   slice's inner nodes saved, schematic). Clock to wordline is the macro bench's
+   ``clk_to_wl_ns`` at ss_1p08V_125C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ss, 1.08 V
+        - clock to WL
+        - WL to SAE
+        - SAE to stage 3
+        - stage 3 to Q
+        - WL to Q
+        - sum
+      * - -40 C, first latch
+        - 1.414
+        - 1.009
+        - 0.439
+        - 0.691
+        - 2.139
+        - 3.553
+      * - 125 C, first latch
+        - 1.402
+        - 1.011
+        - 0.507
+        - 0.562
+        - 2.080
+        - 3.482
+      * - -40 C, comparator latch
+        - 1.414
+        - 1.012
+        - 0.446
+        - 0.143
+        - 1.602
+        - 3.016
+      * - 125 C, comparator latch
+        - 1.402
+        - 1.014
+        - 0.512
+        - 0.175
+        - 1.701
+        - 3.103
+
+   The first latch set its nodes with a PMOS on one input against a hold NMOS on the same
+   input, so it tripped only when the low stage-3 output reached about 0.57 V, and then
+   regenerated through 0.3 um devices. The new ``outlatch`` compares the two stage-3
+   outputs in two small 5T comparators whose 2:1 mirrors leave a dead band of about 40 to
+   70 mV, drives Q straight from the comparators, and holds Q in a keeper while both
+   comparators are parked by SAE low. SAE to Q fell from 1.13 to 0.59 ns at -40 C and
+   from 1.07 to 0.69 ns at 125 C. The wordline-to-Q figures are ``slice_read``'s
+   ``delay_max_ns`` on the schematic (``signoff sim`` at ss_1p08V_125C, both
+   temperatures); the clock-to-wordline figures are from the ``macro`` bench at the same
+   corner, run after the change, since the latch is not on the clock path. The price is read current: the comparators draw from VBN while SAE is high,
+   and ``idd_read_ma`` at tt_1p20V_27C rose from 0.260 to 0.287 mA (``macro`` bench,
+   schematic), inside the 0.3 mA limit.
+
+Comparator outputs carry the latch's speed
+   A trial that put 1 fF of wire on each comparator output of the new latch slowed the
+   late read at ss_1p08V_125C by 0.1 ns, and 3 fF on each of the six stage outputs by
+   63 ps. Doubling the comparator tails halves the first figure but adds about 25 uA of
+   read current at tt, which the 0.3 mA limit does not allow. The nodes therefore have a
+   wire budget for the drawn slice: 3 fF on each stage output, 1 fF on each comparator
+   output and on O2B, 3 fF on Q inside the slice, about 0.15 ns in all at ss.
 
 Tank bench operating point with every cell at VDD/2
    The first ``tank`` run put node sets on the cells and output latches alone. Newton's
