@@ -22,8 +22,11 @@ RCA0 CASRC0 CA0 500
 VCA1 CASRC1 0 pulse({vdd} 0 1n 80p 80p 5.92n 12n)
 RCA1 CASRC1 CA1 500
 
-* wordline enable, low from 1 ns to 2.2 ns into each cycle
-VWLEN WLENSRC 0 pulse({vdd} 0 2n 80p 80p 1.12n 3n)
+* wordline enable, low for 1.2 ns in each cycle from wlen_start on
+* The control section moves wlen_start so that WLEN_B falls from 0.2 ns before to 0.2 ns
+* after the predecoded lines settle, the race that ctrl runs in the macro.
+.param wlen_start=2n
+VWLEN WLENSRC 0 pulse({vdd} 0 {wlen_start} 80p 80p 1.12n 3n)
 RWLEN WLENSRC WLEN_B 500
 
 * wordline load, four sections of wire each with four cells' pass gates
@@ -92,11 +95,46 @@ CCSELB3 CSELB3 0 30f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 49n
-wrdata decoder.txt v(wlen_b) v(ra0) v(ra1) v(ra2) v(ra3) v(ca0) v(ca1) v(x1.p0_0) v(x1.p0_1) v(x1.p0_2)
+
+* time the first address step, 15 to 0, and the enable's own lag
+* Each time is the first 5 ps sample past 50%, found by adding 1 s to every sample before it.
+tran 5p 4n
+let half = 0.5 * v(vdd)[0]
+let p00 = vecmin(time + (v(x1.p0_0) gt half))
+let p03 = vecmin(time + (v(x1.p0_3) lt half))
+let p10 = vecmin(time + (v(x1.p1_0) gt half))
+let p13 = vecmin(time + (v(x1.p1_3) lt half))
+let wlen_fall = vecmin(time + (v(wlen_b) gt half))
+let settle = p00
+if p03 > settle
+  let settle = p03
+end
+if p10 > settle
+  let settle = p10
+end
+if p13 > settle
+  let settle = p13
+end
+let lag = wlen_fall - 2n
+echo "decoder: predecode settles at $&settle s, WLEN_B lags its source by $&lag s"
+
+* Keep the two times as variables, since each transient below starts a new plot.
+set settle_time = "$&settle"
+set enable_lag = "$&lag"
+
+* sweep the enable's fall from 0.2 ns before to 0.2 ns after the settling
+foreach step 0 1 2 3 4
+  let start = $settle_time - $enable_lag + ($step - 2) * 100p
+  set start_time = "$&start"
+  alterparam wlen_start = $start_time
+  reset
+  tran 20p 48n
+  echo "decoder: pass $step, WLEN_B source falls at $start_time s"
+  wrdata decoder_{$step}.txt v(wlen_b) v(ra0) v(ra1) v(ra2) v(ra3) v(ca0) v(ca1) v(x1.p0_0) v(x1.p0_1) v(x1.p0_2)
 + v(x1.p0_3) v(x1.p1_0) v(x1.p1_1) v(x1.p1_2) v(x1.p1_3) v(wlf0) v(wlf1) v(wlf2) v(wlf3) v(wlf4)
 + v(wlf5) v(wlf6) v(wlf7) v(wlf8) v(wlf9) v(wlf10) v(wlf11) v(wlf12) v(wlf13) v(wlf14)
 + v(wlf15) v(csel0) v(csel1) v(csel2) v(csel3) v(cselb0) v(cselb1) v(cselb2) v(cselb3)
+end
 .endc
 
 .end

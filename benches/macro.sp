@@ -37,7 +37,7 @@ tran 1n 665n
 set wr_vecnames
 set wr_singlescale
 let idd = -i(vsup)
-wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd
+wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd v(xdut.clken) v(vdd)
 wrdata macro_wl.dat v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .include tests/cases/macro_probe.spice

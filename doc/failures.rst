@@ -82,3 +82,18 @@ Access with late sense enable over 3.5 ns
    wordline then waits on the address buffers and predecoders. It stays on the pending
    list. The levers left are a shorter address path into the predecoders, more tail
    current at ss, and a lighter sense line.
+
+Stale wordline when WLEN_B leads the predecode
+   The ``decoder`` bench sweeps WLEN_B's fall from 0.2 ns before to 0.2 ns after the
+   predecoded lines settle. With WLEN_B 0.2 ns early, and at ff already 0.1 ns early, it
+   falls while the old address is still decoded, so the old row's NOR3 sees all three
+   inputs low and its wordline rises: 824 mV at ss_1p08V_125C and 1351 mV at
+   ff_1p32V_m40C against the 100 mV of ``decoder_glitch``. In the same passes the new row
+   waits on its predecoders, and WLEN_B to wordline takes 0.590 ns at ss against the
+   0.45 ns of ``decoder_delay``. From WLEN_B at the settling on, the glitch is under 0.5 mV
+   and the delay 0.399 ns or less. This is not fixed yet. It needs WLEN_B timed from the
+   predecode itself, for example through a replica of the slowest predecode path, since
+   ``ctrl`` only makes it fall at about the same time. The ``macro`` runs at ss, -40 C
+   and at ff, -40 C show unselected wordlines moving 3.0 mV and 5.0 mV (``wl_glitch_mv``),
+   so at those corners the macro's own WLEN_B lies on the safe side of the race. Its
+   margin there was not measured.

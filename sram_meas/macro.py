@@ -4,6 +4,8 @@ import sys
 from dataclasses import dataclass
 from typing import Optional
 
+import numpy as np
+
 from . import current, pattern
 from .timing import first_crossing, last_crossing, value_at
 from .waves import MeasurementError, read_wrdata, run_dir, vdd
@@ -17,6 +19,9 @@ START_MARGIN_MIN = 0.3
 SCHEDULE_COLUMNS = ["cycle", "clk_rise_ns", "end_ns", "op", "row", "ca", "word", "pass"]
 OPS = {"reset", "write", "read", "abort_read", "abort_write"}
 VECTORS = ["time", "v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "idd"]
+# The macro bench adds the bias enable and the supply node behind the package.
+MACRO_VECTORS = VECTORS + ["v(xdut.clken)", "v(vdd)"]
+ACCESSES = {"read", "write", "abort_read", "abort_write"}
 
 
 @dataclass
@@ -117,10 +122,10 @@ def read_nodes(path, nodes):
     return values
 
 
-def read_waves(path):
-    """Vectors of a macro or ripple run."""
+def read_waves(path, vectors=VECTORS):
+    """Vectors of a macro, ripple or reset run."""
     waves = read_wrdata(path)
-    missing = [name for name in VECTORS if name not in waves]
+    missing = [name for name in vectors if name not in waves]
     if missing:
         raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
     return waves
@@ -230,6 +235,74 @@ def clock_to_wordline(waves, wordlines, cycles, supply):
     return worst
 
 
+def read_wordline(wordlines, cycle, supply, time_from):
+    """50% rise of a read cycle's wordline after time_from."""
+    line = wordlines.get(f"v(xdut.wl{cycle.row})")
+    if line is None:
+        raise MeasurementError(f"no vector v(xdut.wl{cycle.row})")
+    return first_crossing(wordlines["time"], line, supply / 2, True, time_from, cycle.end)
+
+
+def clken_to_wordline(waves, wordlines, cycles, supply):
+    """Smallest delay from CLKEN's 50% rise to the read row's wordline 50% rise."""
+    time = waves["time"]
+    smallest = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        enable = first_crossing(time, waves["v(xdut.clken)"], supply / 2, True, cycle.start, cycle.end)
+        lead = read_wordline(wordlines, cycle, supply, enable) - enable
+        smallest = lead if smallest is None else min(smallest, lead)
+    if smallest is None:
+        raise MeasurementError("no read cycle to time CLKEN in")
+    return smallest
+
+
+def values_between(time, values, start, stop):
+    """Samples of a vector in [start, stop] and its interpolated values at both ends.
+
+    An end up to 1 ps outside the data, the rounding of the last time point, is moved onto it.
+    """
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasurementError(f"[{start:.4e}, {stop:.4e}] s is outside the data")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    return np.concatenate([np.interp([start, stop], time, values), values[inside]])
+
+
+def wordline_glitch(wordlines, cycles):
+    """Largest excursion from 0 V of a wordline that its access cycle does not select, in V."""
+    time = wordlines["time"]
+    worst = None
+    for cycle in (cycle for cycle in cycles if cycle.op in ACCESSES):
+        for row in range(pattern.ROWS):
+            line = wordlines.get(f"v(xdut.wl{row})")
+            if line is None:
+                raise MeasurementError(f"no vector v(xdut.wl{row})")
+            if row != cycle.row:
+                peak = float(np.max(np.abs(values_between(time, line, cycle.start, cycle.end))))
+                worst = peak if worst is None else max(worst, peak)
+    if worst is None:
+        raise MeasurementError("no access cycle to watch the wordlines in")
+    return worst
+
+
+def read_droop(waves, cycles, supply):
+    """Droop of the macro's VDD node during the reads, in V.
+
+    It is the supply's set value less the lowest v(VDD), the node behind the package's
+    1 ohm and 1 nH, over every read cycle from one clock rise to the next. It holds
+    the 1 ohm drop of the mean current as well as the dips of each access, since the
+    pin sees both.
+    """
+    time = waves["time"]
+    lowest = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        low = float(np.min(values_between(time, waves["v(vdd)"], cycle.start, cycle.end)))
+        lowest = low if lowest is None else min(lowest, low)
+    if lowest is None:
+        raise MeasurementError("no read cycle to watch v(vdd) in")
+    return supply - lowest
+
+
 def report(name, value):
     text = str(value) if isinstance(value, int) else f"{value:.6g}"
     print(f"{name} = {text}", flush=True)
@@ -254,7 +327,7 @@ def main():
     folder = run_dir()
     supply = vdd()
     cycles = read_schedule(pattern.CASES / "macro_schedule.csv")
-    waves = read_waves(folder / "macro.dat")
+    waves = read_waves(folder / "macro.dat", MACRO_VECTORS)
     nodes = pattern.storage_nodes()
     start = read_nodes(folder / "start.txt", nodes)
     end = read_nodes(folder / "end.txt", nodes)
@@ -280,6 +353,9 @@ def main():
     report("cells_disturbed", cells_disturbed(end, start, cycles, supply))
     wordlines = read_wrdata(folder / "macro_wl.dat")
     report("clk_to_wl_ns", clock_to_wordline(waves, wordlines, cycles, supply) / NS)
+    report("clken_to_wl_ns", clken_to_wordline(waves, wordlines, cycles, supply) / NS)
+    report("wl_glitch_mv", wordline_glitch(wordlines, cycles) * 1e3)
+    report("read_droop_mv", read_droop(waves, cycles, supply) * 1e3)
     explain(reads)
     check_start(margin)
 

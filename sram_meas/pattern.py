@@ -22,6 +22,8 @@ SLICE = "xdut.xslice{bit}"
 # The output latch's nodes inside a slice, read as pairs of a node and its complement.
 LATCH_NODES = ["xlat.x", "xlat.xb"]
 SEED = 2412
+# The macro bench also saves the bias enable and the supply node behind the package.
+MACRO_EXTRA = ["xdut.clken", "VDD"]
 
 # Times are whole femtoseconds so that every edge is exact.
 NS = 1_000_000
@@ -292,8 +294,11 @@ def probe_lines(title):
     return lines
 
 
-def save_lines(title):
+def save_lines(title, extra=()):
+    """Save lines of the pins, the supply current, any extra nodes and every storage node."""
     lines = [f"* {title}, {GENERATED}", ".save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) i(VSUP)"]
+    if extra:
+        lines.append("+ " + " ".join(f"v({node})" for node in extra))
     nodes = storage_nodes()
     for k in range(0, len(nodes), 4):
         lines.append("+ " + " ".join(f"v({node})" for node in nodes[k:k + 4]))
@@ -313,7 +318,7 @@ def files():
         "macro_schedule.csv": schedule_lines(macro, MACRO_PERIOD, False),
         "macro_ic.spice": ic_lines(*random_start(), "Macro bench random start"),
         "macro_probe.spice": probe_lines("Macro bench storage node probes"),
-        "macro_save.spice": save_lines("Macro bench saved vectors"),
+        "macro_save.spice": save_lines("Macro bench saved vectors", MACRO_EXTRA),
         "ripple_stimulus.spice": stimulus_lines(ripple, RIPPLE_PERIOD, "Ripple bench pins and supply")
         + ripple_supply_lines(ripple, RIPPLE_PERIOD),
         "ripple_schedule.csv": schedule_lines(ripple, RIPPLE_PERIOD, True),

@@ -2,7 +2,10 @@
 import argparse
 import random
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import timing, waves
 
@@ -37,6 +40,14 @@ PRECHARGE = 4_600
 EDGE = 80
 SOURCE_OHMS = 200
 SAE_LAGS = [0, 250, 500, 750, 1_000]
+# Three reads follow the ten, each with SAE at the wordline rise: a 0 after the tenth read's
+# 0, then a 1 that leads a second 1. The latch starts right in the two same-data reads, so a
+# stage that trips the wrong way on offset must show on Q.
+SAME_READS = [(3, 0, 0), (0, 0, 1), (2, 0, 1)]
+# CLKEN rises this long before the WL driver input. CLKEN 50% then leads the wordline 50%
+# by 0.12 ns (ff, -40 C) to 0.20 ns (ss, 125 C), no more than the macro's shortest spacing
+# (0.219 ns at ff_1p32V_m40C), so SAE at the wordline meets a bias no older than the macro's.
+CLKEN_LEAD = 40
 # The SAE driver is about 50 ps slower than the WL driver, so SAE_IN leads to land the lags on time.
 SAE_LEAD = 50
 JUDGE_BEFORE_END = 100
@@ -52,6 +63,29 @@ def reads():
         if previous[2] == current[2]:
             raise ValueError("two reads in a row return the same bit")
     return plan
+
+
+def same_reads():
+    """The reads after the ten as (column, SAE lag in ps, expected bit)."""
+    plan = reads() + SAME_READS
+    pairs = {plan[k][2] for k in same_indices(plan)}
+    if pairs != {0, 1}:
+        raise ValueError("the same-data reads must hold a 0 after a 0 and a 1 after a 1")
+    for column, lag, bit in SAME_READS:
+        if lag != 0 or ROW_DATA[column] != bit:
+            raise ValueError(f"read of column {column} must expect {ROW_DATA[column]} with SAE at the wordline")
+    return list(SAME_READS)
+
+
+def same_indices(plan):
+    """Indices of the reads after the ten that expect the bit of the read before."""
+    first = len(reads())
+    return [k for k in range(first, len(plan)) if plan[k][2] == plan[k - 1][2]]
+
+
+def every_read():
+    """The ten reads, then the same-data reads."""
+    return reads() + same_reads()
 
 
 def cell_states():
@@ -87,9 +121,9 @@ def stimulus_lines(plan):
     stop = PERIOD * len(plan)
     lines = []
 
-    # one window per cycle for the cycle-wide enables
+    # one window per cycle for the cycle-wide enables, CLKEN late as in the macro
     cycles = [(k * PERIOD, k * PERIOD + CLK_FALL) for k in range(len(plan))]
-    lines += pwl("CLKEN", "CLKEN", pulses(cycles))
+    lines += pwl("CLKEN", "CLKEN", pulses([(start + WL_IN - CLKEN_LEAD, fall) for start, fall in cycles]))
     lines += pwl("PRE", "PRE_N", pulses([(start, start + PRECHARGE) for start, _ in cycles]))
     lines += pwl("WL", "WL_IN", pulses([(k * PERIOD + WL_IN, k * PERIOD + WL_OFF) for k in range(len(plan))]))
     lines += pwl("SAE", "SAE_IN", pulses([(k * PERIOD + WL_IN + lag - SAE_LEAD, k * PERIOD + CLK_FALL)
@@ -111,19 +145,20 @@ def stimulus_lines(plan):
 
 
 def deck_text():
-    plan = reads()
+    plan = every_read()
     states = cell_states()
     stimulus, stop = stimulus_lines(plan)
     bitlines = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
     selects = " ".join(f"CSEL{c}" for c in range(COLUMNS)) + " " + " ".join(f"CSELB{c}" for c in range(COLUMNS))
     lines = [
-        "slice_read: one sense slice reads 1010 from a row at five sense-enable timings",
+        "slice_read: one sense slice reads 1010 from a row at five sense-enable timings, then same-data reads",
         f"* {GENERATED}",
         "",
         "* supply",
         "VDD VDD 0 {vdd}",
         "",
-        f"* bench logic through {SOURCE_OHMS} ohm with {EDGE} ps edges; cycle {PERIOD} ps, WL driver input at {WL_IN} ps",
+        f"* bench logic through {SOURCE_OHMS} ohm with {EDGE} ps edges; cycle {PERIOD} ps, WL driver input at {WL_IN} ps,",
+        f"* CLKEN {CLKEN_LEAD} ps before it",
         *stimulus,
         "",
         "* wordline driver loaded by the full row",
@@ -183,7 +218,7 @@ def deck_text():
         f"tran 50p {stop}p",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata {WAVES} v(wl) v(sae) v(q)",
+        f"wrdata {WAVES} v(wl) v(sae) v(q) v(clken) v(vbn)",
         ".endc",
         ".end",
         "",
@@ -191,28 +226,74 @@ def deck_text():
     return "\n".join(lines)
 
 
+@dataclass
+class Result:
+    """Figures of one run; delays and lags in s, None for a read that was not timed."""
+    correct: int
+    delays: list
+    lags: list
+    same_correct: int
+    wrong_way: list
+    clken_leads: list
+    vbn_at_wordline: list
+
+
+def wrong_way(t, q, bit, supply, start, stop):
+    """Largest move of Q away from the rail of bit within [start, stop], in V.
+
+    For a 1 it is the largest fall of Q below the highest value it has reached since
+    start, that value taken no higher than the supply, and for a 0 the mirror image.
+    A read that starts on the right rail shows its whole dip, a read that changes Q
+    shows any step back, and an overshoot beyond the rail that settles back is no
+    wrong-way move.
+    """
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise waves.MeasurementError(f"fewer than two points of Q in [{start:.4e}, {stop:.4e}] s")
+    v = q[inside]
+    if bit:
+        return float(np.max(np.minimum(np.maximum.accumulate(v), supply) - v))
+    return float(np.max(v - np.maximum(np.minimum.accumulate(v), 0.0)))
+
+
 def measure(data, supply):
-    """Judge every read; returns (reads correct, delays in s with None for a wrong read, SAE lags in s)."""
-    for name in ("time", "v(wl)", "v(sae)", "v(q)"):
+    """Judge every read and time the bias enable against the wordline.
+
+    Every read is judged on Q at the end of its cycle, and each of the ten must also
+    cross toward its bit. A same-data read counts only when the read before it also
+    came right, so that its latch did start on the right value.
+    """
+    for name in ("time", "v(wl)", "v(sae)", "v(q)", "v(clken)", "v(vbn)"):
         if name not in data:
             raise waves.MeasurementError(f"the waveform file has no {name}")
     t = data["time"]
     half = supply / 2
-    plan = reads()
+    plan = every_read()
     if t[-1] < PERIOD * len(plan) * 1e-12 - JUDGE_BEFORE_END * 1e-12:
         raise waves.MeasurementError(f"the transient stops at {t[-1]:.3e} s, before the last read is judged")
 
-    correct = 0
+    rights = []
     delays = []
     lags = []
+    excursions = []
+    leads = []
+    vbn_share = []
     for index, (_, _, bit) in enumerate(plan):
         start = index * PERIOD * 1e-12
         judge = start + (PERIOD - JUDGE_BEFORE_END) * 1e-12
 
-        # wordline and sense enable of this read
+        # wordline, sense enable and bias enable of this read
         wordline = timing.first_crossing(t, data["v(wl)"], half, True, start, judge)
         enable = timing.first_crossing(t, data["v(sae)"], half, True, start, judge)
+        bias_on = timing.first_crossing(t, data["v(clken)"], half, True, start, judge)
         lags.append(enable - wordline)
+        leads.append(wordline - bias_on)
+
+        # tail bias at the wordline against its value when CLKEN falls
+        settled = timing.value_at(t, data["v(vbn)"], start + CLK_FALL * 1e-12)
+        if settled <= 0:
+            raise waves.MeasurementError(f"read {index + 1}: VBN is {settled:.3g} V before CLKEN falls")
+        vbn_share.append(timing.value_at(t, data["v(vbn)"], wordline) / settled)
 
         # judge Q after the next precharge, then time its last move toward the right value
         final = timing.value_at(t, data["v(q)"], judge)
@@ -222,22 +303,36 @@ def measure(data, supply):
             try:
                 delay = timing.last_crossing(t, data["v(q)"], half, bool(bit), wordline, judge) - wordline
             except waves.MeasurementError:
-                right = False
-        correct += int(right)
+                right = right and index >= len(reads()) and plan[index - 1][2] == bit
+        rights.append(right)
         delays.append(delay)
-    return correct, delays, lags
+        excursions.append(wrong_way(t, data["v(q)"], bit, supply, start, judge))
+
+    # the ten reads, then the same-data reads
+    ten = len(reads())
+    same = [k for k in same_indices(plan) if rights[k] and rights[k - 1]]
+    return Result(correct=sum(rights[:ten]), delays=delays[:ten], lags=lags, same_correct=len(same),
+                  wrong_way=excursions, clken_leads=leads, vbn_at_wordline=vbn_share)
 
 
-def report(correct, delays, lags):
-    print(f"reads_correct = {correct}")
-    timed = [delay for delay in delays if delay is not None]
+def report(result):
+    print(f"reads_correct = {result.correct}")
+    timed = [delay for delay in result.delays if delay is not None]
     if timed:
         print(f"delay_max_ns = {max(timed) * 1e9:.4f}")
-    for index, delay in enumerate(delays, start=1):
+    for index, delay in enumerate(result.delays, start=1):
         if delay is not None:
             print(f"delay_{index}_ns = {delay * 1e9:.4f}")
-    print(f"sae_lag_min_ns = {min(lags) * 1e9:.4f}")
-    print(f"sae_lag_max_ns = {max(lags) * 1e9:.4f}")
+    print(f"sae_lag_min_ns = {min(result.lags) * 1e9:.4f}")
+    print(f"sae_lag_max_ns = {max(result.lags) * 1e9:.4f}")
+    print(f"same_reads_correct = {result.same_correct}")
+    print(f"q_wrong_way_mv = {max(result.wrong_way) * 1e3:.2f}")
+    print(f"clken_to_wl_ns = {min(result.clken_leads) * 1e9:.4f}")
+    print(f"vbn_at_wl_pct = {min(result.vbn_at_wordline) * 100:.1f}")
+
+    # list each read's wrong-way move for the log
+    for index, excursion in enumerate(result.wrong_way, start=1):
+        print(f"slice_read: read {index} Q wrong way {excursion * 1e3:.2f} mV", file=sys.stderr)
 
 
 def main(argv=None):
@@ -253,7 +348,7 @@ def main(argv=None):
     folder = waves.run_dir()
     print(f"reading {folder / WAVES}", file=sys.stderr)
     data = waves.read_wrdata(folder / WAVES)
-    report(*measure(data, waves.vdd()))
+    report(measure(data, waves.vdd()))
     return 0
 
 

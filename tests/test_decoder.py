@@ -29,13 +29,15 @@ def step(time, initial, changes):
     return pwl(time, corners)
 
 
-def bench(delays=None, rises=None, glitches=(), swap=None, early=None, wrong_select=None, cycles=16):
+def bench(delays=None, rises=None, glitches=(), swap=None, early=None, wrong_select=None, cycles=16,
+          enable_at=1e-9, glitch_at=0.3e-9):
     """Waveforms of a healthy decoder run, with the asked faults planted.
 
     delays and rises map a row to its own WLEN_B-to-WL delay and 10-90% time;
-    glitches is a list of (row, cycle, millivolts); swap = (cycle, row) raises that
-    row in place of the addressed one; early = cycle raises the addressed row before
-    the enable; wrong_select = cycle selects the wrong column.
+    glitches is a list of (row, cycle, millivolts) peaking glitch_at after the cycle's
+    address change; swap = (cycle, row) raises that row in place of the addressed one;
+    early = cycle raises the addressed row before the enable; wrong_select = cycle
+    selects the wrong column; WLEN_B starts to fall enable_at after the address change.
     """
     delays = delays or {}
     rises = rises or {}
@@ -49,10 +51,10 @@ def bench(delays=None, rises=None, glitches=(), swap=None, early=None, wrong_sel
     for bit in range(2):
         data[f"v(ca{bit})"] = step(time, SUPPLY, [(t, SUPPLY * ((k >> bit) & 1)) for k, t in enumerate(cycle_starts)])
 
-    # enable low from 1 ns to 2.2 ns into each cycle
+    # enable low for 1.2 ns from enable_at into each cycle
     changes = []
     for t in cycle_starts:
-        changes += [(t + 1e-9, 0.0), (t + 2.2e-9, SUPPLY)]
+        changes += [(t + enable_at, 0.0), (t + enable_at + 1.2e-9, SUPPLY)]
     data["v(wlen_b)"] = step(time, SUPPLY, changes)
 
     # predecode lines and column selects follow 0.2 ns after the address
@@ -73,16 +75,16 @@ def bench(delays=None, rises=None, glitches=(), swap=None, early=None, wrong_sel
             target = swap[1] if swap and swap[0] == cycle else cycle
             if target != row:
                 continue
-            enable_50 = t + 1e-9 + EDGE / 2
+            enable_50 = t + enable_at + EDGE / 2
             ramp = rises.get(row, 100e-12) / 0.8
             rise_50 = enable_50 - (0.6e-9 if early == cycle else 0.0) + delays.get(row, 0.3e-9)
-            fall_50 = t + 2.2e-9 + EDGE / 2 + 0.25e-9
+            fall_50 = t + enable_at + 1.2e-9 + EDGE / 2 + 0.25e-9
             corners += [(rise_50 - ramp / 2, 0.0), (rise_50 + ramp / 2, SUPPLY),
                         (fall_50 - ramp / 2, SUPPLY), (fall_50 + ramp / 2, 0.0)]
         wave = pwl(time, corners)
         for glitch_row, cycle, millivolts in glitches:
             if glitch_row == row:
-                middle = cycle_starts[cycle] + 0.3e-9
+                middle = cycle_starts[cycle] + glitch_at
                 wave = wave + pwl(time, [(middle - 50e-12, 0.0), (middle, millivolts * 1e-3), (middle + 50e-12, 0.0)])
         data[f"v(wlf{row})"] = wave
     return data
@@ -101,6 +103,19 @@ def test_healthy_run():
     # address 50% at 40 ps, outputs 50% at 0.2 ns and 0.15 ns plus 40 ps
     assert figures["predecode_ns"] == pytest.approx(0.2, abs=0.005)
     assert figures["csel_settle_ns"] == pytest.approx(0.15, abs=0.005)
+    # enable 50% at 1.04 ns, predecode 50% at 0.24 ns after the address change
+    assert figures["race_ns"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_enable_before_the_address():
+    print("enable falls 0.2 ns before the address changes, stale row rises 400 mV")
+    figures, problems = decoder.measure(bench(enable_at=-0.2e-9, glitch_at=-0.1e-9, glitches=[(6, 7, 400.0)]),
+                                        SUPPLY)
+    assert problems == []
+    assert figures["wl_onehot_errors"] == 0
+    assert figures["csel_errors"] == 0
+    assert figures["race_ns"] == pytest.approx(-0.4, abs=0.005)
+    assert figures["wl_glitch_max_mv"] == pytest.approx(400.0, abs=2.0)
 
 
 @pytest.mark.parametrize("slow_row, other_row", [(2, 12), (12, 2)])
@@ -177,4 +192,72 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     with pytest.raises(waves.MeasurementError, match="no such file"):
+        decoder.main()
+
+
+def pass_figures(race, glitch, delay=0.3, errors=0):
+    figures = {"wl_onehot_errors": errors, "wl_glitch_max_mv": glitch, "predecode_ns": 0.2, "csel_errors": 0,
+               "csel_settle_ns": 0.15, "race_ns": race, "wl_rise_ps": 100.0, "wl_off_ns": 0.25}
+    if delay is not None:
+        figures["wl_delay_ns"] = delay
+    return figures
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_passes_combine_to_the_worst(reverse):
+    print("two passes, the worst glitch and delay in either one")
+    passes = [pass_figures(-0.2, 90.0, 0.5, 1), pass_figures(0.2, 3.0, 0.25, 2)]
+    if reverse:
+        passes.reverse()
+    figures = decoder.combine(passes)
+    assert figures["wl_glitch_max_mv"] == pytest.approx(90.0)
+    assert figures["wl_delay_ns"] == pytest.approx(0.5)
+    assert figures["wl_onehot_errors"] == 3
+    assert figures["wlen_race_min_ns"] == pytest.approx(-0.2)
+    assert figures["wlen_race_max_ns"] == pytest.approx(0.2)
+    decoder.check_span(figures)
+
+
+def test_untimed_pass_drops_the_delay():
+    print("one pass without a timed wordline")
+    figures = decoder.combine([pass_figures(-0.2, 1.0), pass_figures(0.2, 1.0, None)])
+    assert "wl_delay_ns" not in figures
+    with pytest.raises(waves.MeasurementError):
+        decoder.combine([])
+
+
+@pytest.mark.parametrize("low, high", [(-0.1, 0.2), (-0.2, 0.1), (0.2, -0.2)])
+def test_short_sweep_fails(low, high):
+    print(f"sweep from {low} to {high} ns")
+    with pytest.raises(waves.MeasurementError, match="swept"):
+        decoder.check_span({"wlen_race_min_ns": low, "wlen_race_max_ns": high})
+
+
+def write_passes(folder, count):
+    """Write the first count pass files, WLEN_B 0.2 ns before to 0.2 ns after the predecode."""
+    for step, name in enumerate(decoder.WAVE_FILES[:count]):
+        data = bench(enable_at=0.2e-9 + (step - 2) * 0.1e-9)
+        rows = np.column_stack(list(data.values()))
+        text = " ".join(data) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows[::4])
+        (folder / name).write_text(text + "\n")
+
+
+def test_five_passes_end_to_end(tmp_path, monkeypatch, capsys):
+    print("five pass files")
+    write_passes(tmp_path, decoder.PASSES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    assert decoder.main() == 0
+    out = capsys.readouterr().out
+    assert "wlen_race_min_ns = -0.2" in out
+    assert "wlen_race_max_ns = 0.2" in out
+    assert "wl_onehot_errors = 0" in out
+
+
+def test_missing_pass_fails(tmp_path, monkeypatch):
+    print("four of the five pass files")
+    write_passes(tmp_path, decoder.PASSES - 1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    with pytest.raises(waves.MeasurementError, match="decoder_4.txt: no such file"):
         decoder.main()

@@ -12,10 +12,12 @@ FIRST_Q = [1, 0, 1, 0]
 
 
 def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
-                  wordline=1.2, slow_row=None):
+                  wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=()):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
+    CLKEN rises clken ns after the clock, late_clken = (cycle, ns) once later; glitches
+    lists (cycle, row, mV) on wordlines, dips (cycle, mV) on v(vdd) below the supply.
     """
     cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
     events = events or {}
@@ -49,20 +51,34 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     begin, end = reads[0].clk_rise, reads[-1].end
     current = [(0.0, 1e-3), (begin - 1e-12, 1e-3), (begin, idd_read), (end, idd_read), (end + 1e-12, 1e-3)]
 
+    # CLKEN high from its delay to the clock fall in every read, VDD at the supply with its dips
+    enable = [(0.0, 0.0)]
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        after = late_clken[1] if late_clken and late_clken[0] == cycle.index else clken
+        middle = cycle.clk_rise + after * NS
+        low = cycle.clk_rise + 5 * NS
+        enable += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+    supply = [(0.0, VDD)]
+    for index, millivolts in dips:
+        middle = cycles[index].clk_rise + 1.5 * NS
+        supply += [(middle - 0.2 * NS, VDD), (middle, VDD - millivolts * 1e-3), (middle + 0.2 * NS, VDD)]
+
     # sample every vector on the union of the corners
     vectors = [clock] + outputs + [current]
+    if "macro" in schedule:
+        vectors += [enable, supply]
     time = np.unique(np.concatenate([[point[0] for point in vector] for vector in vectors] + [[stop]]))
     time = time[time <= stop]
     columns = [np.interp(time, *zip(*vector)) for vector in vectors]
     name = "ripple.dat" if "ripple" in schedule else "macro.dat"
     with open(folder / name, "w") as stream:
-        stream.write(" ".join(macro.VECTORS) + "\n")
+        stream.write(" ".join(macro.MACRO_VECTORS if "macro" in schedule else macro.VECTORS) + "\n")
         for row in zip(time, *columns):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
     # wordline of each read row, high from the given delay to the clock fall
     if name == "macro.dat":
-        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row)
+        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches)
 
     # storage nodes at the start and the end
     ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
@@ -82,15 +98,29 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     return cycles
 
 
-def write_wordlines(path, cycles, stop, delay, slow_row=None):
-    """Wordline vectors: the read row rises delay ns after the clock (0.5 ns later on slow_row)."""
+def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=()):
+    """Wordline vectors: the read row rises delay ns after the clock (0.5 ns later on slow_row).
+
+    glitches lists (cycle, row, mV), a triangle peaking 2 ns after that cycle's clock.
+    """
     half_edge = 0.05 * NS
     lines = {row: [(0.0, 0.0)] for row in range(pattern.ROWS)}
+    bumps = {}
+    for index, row, millivolts in glitches:
+        bumps.setdefault(row, []).append((cycles[index].clk_rise + 2 * NS, millivolts * 1e-3))
+    for cycle in (cycle for cycle in cycles if cycle.op in ("read", "write")):
+        for when, level in bumps.get(cycle.row, []):
+            if cycle.start <= when <= cycle.end:
+                raise ValueError("a glitch lands on the row that its cycle selects")
+    for row, peaks in bumps.items():
+        for when, level in peaks:
+            lines[row] += [(when - 0.1 * NS, 0.0), (when, level), (when + 0.1 * NS, 0.0)]
     for cycle in (cycle for cycle in cycles if cycle.op == "read"):
         extra = 0.5 if cycle.row == slow_row else 0.0
         middle = cycle.clk_rise + (delay + extra) * NS
         low = cycle.clk_rise + 4.5 * NS
         lines[cycle.row] += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+    lines = {row: sorted(points) for row, points in lines.items()}
     time = np.unique(np.concatenate([[point[0] for point in line] for line in lines.values()] + [[stop]]))
     columns = [np.interp(time, *zip(*lines[row])) for row in range(pattern.ROWS)]
     with open(path, "w") as stream:
@@ -314,5 +344,89 @@ def test_missing_wordline_fails(tmp_path, monkeypatch):
     lines = path.read_text().splitlines()
     keep = [" ".join(line.split()[:-1]) for line in lines]
     path.write_text("\n".join(keep) + "\n")
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_clken_to_wordline_known(tmp_path, monkeypatch, capsys):
+    print("checking clken_to_wl_ns with CLKEN 0.7 ns and wordlines 1.2 ns after the clock")
+    synthetic_run(tmp_path, "macro_schedule.csv", wordline=1.2, clken=0.7)
+    run(tmp_path, monkeypatch)
+    figures, _ = printed(capsys)
+    assert figures["clken_to_wl_ns"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("number", [1, 30])
+def test_clken_to_wordline_smallest(tmp_path, monkeypatch, capsys, number):
+    print(f"checking that a late CLKEN in read {number} sets the smallest spacing")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    synthetic_run(tmp_path, "macro_schedule.csv", wordline=1.2, clken=0.5,
+                  late_clken=(read_index(cycles, number), 0.9))
+    run(tmp_path, monkeypatch)
+    figures, _ = printed(capsys)
+    assert figures["clken_to_wl_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_clken_that_never_rises_fails(tmp_path, monkeypatch):
+    print("checking that a CLKEN that never rises fails")
+    synthetic_run(tmp_path, "macro_schedule.csv", clken=20.0)
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("first, second", [(40.0, -70.0), (-70.0, 40.0)])
+def test_wordline_glitch_largest(tmp_path, monkeypatch, capsys, first, second):
+    print(f"checking wordline glitches of {first} and {second} mV")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    one, two = read_index(cycles, 3), read_index(cycles, 28)
+    rows = [row for row in range(pattern.ROWS) if row not in (cycles[one].row, cycles[two].row)]
+    synthetic_run(tmp_path, "macro_schedule.csv", glitches=[(one, rows[0], first), (two, rows[1], second)])
+    run(tmp_path, monkeypatch)
+    figures, _ = printed(capsys)
+    assert figures["wl_glitch_mv"] == pytest.approx(70.0, abs=0.5)
+
+
+def test_wordline_glitch_in_a_write(tmp_path, monkeypatch, capsys):
+    print("checking a 90 mV glitch during a write")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    write = next(cycle for cycle in cycles if cycle.op == "write")
+    synthetic_run(tmp_path, "macro_schedule.csv", glitches=[(write.index, (write.row + 1) % pattern.ROWS, 90.0)])
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["wl_glitch_mv"] == pytest.approx(90.0, abs=0.5)
+
+
+def test_selected_wordline_is_no_glitch(tmp_path, monkeypatch, capsys):
+    print("checking that the read rows' own pulses are no glitch")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["wl_glitch_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(25.0, 45.0), (45.0, 25.0)])
+def test_read_droop_largest(tmp_path, monkeypatch, capsys, first, second):
+    print(f"checking VDD dips of {first} and {second} mV during reads")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    synthetic_run(tmp_path, "macro_schedule.csv",
+                  dips=[(read_index(cycles, 2), first), (read_index(cycles, 25), second)])
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["read_droop_mv"] == pytest.approx(45.0, abs=0.5)
+
+
+def test_droop_outside_the_reads_is_left_out(tmp_path, monkeypatch, capsys):
+    print("checking that a dip in a write is not read droop")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    write = next(cycle for cycle in cycles if cycle.op == "write")
+    synthetic_run(tmp_path, "macro_schedule.csv", dips=[(write.index, 80.0), (read_index(cycles, 4), 20.0)])
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["read_droop_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.clken)", "v(vdd)"])
+def test_missing_macro_vector_fails(tmp_path, monkeypatch, vector):
+    print(f"checking that a macro run without {vector} fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro.dat"
+    text = path.read_text()
+    path.write_text(text.replace(vector, "v(other)", 1))
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch)

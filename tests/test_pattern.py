@@ -204,7 +204,8 @@ def test_probe_and_save(bench):
     assert save[0] == ".save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) i(VSUP)"
     assert all(line.startswith("+ ") for line in save[1:])
     saved = " ".join(line[2:] for line in save[1:]).split()
-    assert saved == [f"v({node})" for node in nodes]
+    extra = ["v(xdut.clken)", "v(VDD)"] if bench == "macro" else []
+    assert saved == extra + [f"v({node})" for node in nodes]
 
 
 def dummy_hierarchy(nodes):

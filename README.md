@@ -112,8 +112,8 @@ with eight runs sharing the eight cores, so a run alone takes less.
 | ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without | 10 to 12 min |
 | reset | reset falling late in a read and in a write, then reads | 2.5 to 5.5 min |
 | standby | macro idle with the clock low after writes | 2.2 min |
-| slice_read | one slice, 64 cells, SAE 0 to 1 ns after the wordline | about 1 min (36 runs) |
-| decoder | row and column decoders, every address | under 1 min |
+| slice_read | one slice, 64 cells, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN 40 ps before the wordline driver input | about 1.5 min (36 runs) |
+| decoder | row and column decoders, every address, in five passes with WLEN_B falling from 0.2 ns before to 0.2 ns after the predecode settles | about 1.5 min |
 | stage | the three stages at their input common mode, latch hysteresis | under 10 s |
 | snm | read butterfly by DC sweeps | about 1 s (150 runs) |
 | cell | cell read current and write time | about 1 s |
