@@ -97,7 +97,7 @@ set wr_vecnames
 set wr_singlescale
 
 * time the first address step, 15 to 0, and the enable's own lag
-* Each time is the first 5 ps sample past 50%, found by adding 1 s to every sample before it.
+* Each time is the first 5 ps sample past 50%, found by adding 1 s to every sample short of it.
 tran 5p 4n
 let half = 0.5 * v(vdd)[0]
 let p00 = vecmin(time + (v(x1.p0_0) gt half))

@@ -93,7 +93,9 @@ Stale wordline when WLEN_B leads the predecode
    0.45 ns of ``decoder_delay``. From WLEN_B at the settling on, the glitch is under 0.5 mV
    and the delay 0.399 ns or less. This is not fixed yet. It needs WLEN_B timed from the
    predecode itself, for example through a replica of the slowest predecode path, since
-   ``ctrl`` only makes it fall at about the same time. The ``macro`` runs at ss, -40 C
-   and at ff, -40 C show unselected wordlines moving 3.0 mV and 5.0 mV (``wl_glitch_mv``),
-   so at those corners the macro's own WLEN_B lies on the safe side of the race. Its
-   margin there was not measured.
+   ``ctrl`` only makes it fall at about the same time. In the ``macro`` runs WLEN_B falls
+   0.091 ns (ss_1p08V_125C at -40 C) and 0.041 ns (ff_1p32V_m40C) before the predecoded
+   lines settle (``wlen_race_ns``), and unselected wordlines move 3.0 mV and 5.0 mV
+   (``wl_glitch_mv``). At ff the decoder bench keeps the glitch at 0.25 mV with WLEN_B at
+   the settling and raises the stale row fully at 0.1 ns early, so the macro has at most
+   about 0.06 ns of margin there.

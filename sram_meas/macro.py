@@ -7,7 +7,7 @@ from typing import Optional
 import numpy as np
 
 from . import current, pattern
-from .timing import first_crossing, last_crossing, value_at
+from .timing import crossings, first_crossing, last_crossing, value_at
 from .waves import MeasurementError, read_wrdata, run_dir, vdd
 
 NS = 1e-9
@@ -285,6 +285,43 @@ def wordline_glitch(wordlines, cycles):
     return worst
 
 
+def enable_race(wordlines, cycles, supply):
+    """Smallest time from the predecoded lines settling to WLEN_B falling, over the accesses.
+
+    In each access whose row differs from the access before, the predecoded lines
+    settle at their last 50% edge between the clock's rise and WLEN_B's fall or, when
+    WLEN_B falls first, the first 2 ns after it. A negative time means that WLEN_B fell
+    before the predecode settled, the case that the decoder bench sweeps.
+    """
+    time = wordlines["time"]
+    lines = [f"v(xdut.xrowdec.p{group}_{k})" for group in range(2) for k in range(4)]
+    for name in lines + ["v(xdut.wlen_b)"]:
+        if name not in wordlines:
+            raise MeasurementError(f"no vector {name}")
+    half = supply / 2
+    smallest = None
+    before = None
+    for cycle in (cycle for cycle in cycles if cycle.op in ACCESSES):
+        changed = before is not None and cycle.row != before
+        before = cycle.row
+        if not changed:
+            continue
+
+        # WLEN_B's fall, then the predecoded lines' last edge around it
+        fall = first_crossing(time, wordlines["v(xdut.wlen_b)"], half, False, cycle.start, cycle.end)
+        edges = []
+        for name in lines:
+            times, _ = crossings(time, wordlines[name], half)
+            edges += [when for when in times if cycle.start <= when <= fall + 2 * NS]
+        if not edges:
+            raise MeasurementError(f"cycle {cycle.index}: the row changes but no predecoded line moves")
+        race = fall - max(edges)
+        smallest = race if smallest is None else min(smallest, race)
+    if smallest is None:
+        raise MeasurementError("no access that changes the row")
+    return smallest
+
+
 def read_droop(waves, cycles, supply):
     """Droop of the macro's VDD node during the reads, in V.
 
@@ -356,6 +393,7 @@ def main():
     report("clken_to_wl_ns", clken_to_wordline(waves, wordlines, cycles, supply) / NS)
     report("wl_glitch_mv", wordline_glitch(wordlines, cycles) * 1e3)
     report("read_droop_mv", read_droop(waves, cycles, supply) * 1e3)
+    report("wlen_race_ns", enable_race(wordlines, cycles, supply) / NS)
     explain(reads)
     check_start(margin)
 

@@ -12,12 +12,13 @@ FIRST_Q = [1, 0, 1, 0]
 
 
 def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
-                  wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=()):
+                  wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=(), races=None):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
     CLKEN rises clken ns after the clock, late_clken = (cycle, ns) once later; glitches
-    lists (cycle, row, mV) on wordlines, dips (cycle, mV) on v(vdd) below the supply.
+    lists (cycle, row, mV) on wordlines, dips (cycle, mV) on v(vdd) below the supply;
+    races maps a cycle to WLEN_B's fall less the predecode's settling in ns (else 0.1).
     """
     cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
     events = events or {}
@@ -78,7 +79,7 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
 
     # wordline of each read row, high from the given delay to the clock fall
     if name == "macro.dat":
-        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches)
+        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {})
 
     # storage nodes at the start and the end
     ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
@@ -98,10 +99,12 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     return cycles
 
 
-def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=()):
+def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races=None):
     """Wordline vectors: the read row rises delay ns after the clock (0.5 ns later on slow_row).
 
     glitches lists (cycle, row, mV), a triangle peaking 2 ns after that cycle's clock.
+    WLEN_B falls 1 ns after the clock of every access, and the predecoded lines of its
+    row settle races[cycle] ns (else 0.1 ns) before that.
     """
     half_edge = 0.05 * NS
     lines = {row: [(0.0, 0.0)] for row in range(pattern.ROWS)}
@@ -120,11 +123,31 @@ def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=()):
         middle = cycle.clk_rise + (delay + extra) * NS
         low = cycle.clk_rise + 4.5 * NS
         lines[cycle.row] += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
-    lines = {row: sorted(points) for row, points in lines.items()}
+    lines = {f"v(xdut.wl{row})": sorted(points) for row, points in lines.items()}
+
+    # enable and active-low predecode of each access, row 0 selected after reset
+    races = races or {}
+    enable = [(0.0, VDD)]
+    selected = {(group, k): k == 0 for group in range(2) for k in range(4)}
+    predecode = {key: [(0.0, 0.0 if on else VDD)] for key, on in selected.items()}
+    for cycle in (cycle for cycle in cycles if cycle.op in ("read", "write")):
+        fall = cycle.clk_rise + 1.0 * NS
+        enable += [(fall - half_edge, VDD), (fall + half_edge, 0.0), (fall + 4 * NS, 0.0), (fall + 4.1 * NS, VDD)]
+        settle = fall - races.get(cycle.index, 0.1) * NS
+        for group in range(2):
+            for k in range(4):
+                on = (cycle.row >> 2 * group & 3) == k
+                if on != selected[(group, k)]:
+                    predecode[(group, k)] += [(settle - half_edge, VDD * on), (settle + half_edge, VDD * (not on))]
+                    selected[(group, k)] = on
+    lines["v(xdut.wlen_b)"] = enable
+    for (group, k), points in predecode.items():
+        lines[f"v(xdut.xrowdec.p{group}_{k})"] = points
+
     time = np.unique(np.concatenate([[point[0] for point in line] for line in lines.values()] + [[stop]]))
-    columns = [np.interp(time, *zip(*lines[row])) for row in range(pattern.ROWS)]
+    columns = [np.interp(time, *zip(*points)) for points in lines.values()]
     with open(path, "w") as stream:
-        stream.write("time " + " ".join(f"v(xdut.wl{row})" for row in range(pattern.ROWS)) + "\n")
+        stream.write("time " + " ".join(lines) + "\n")
         for row in zip(time, *columns):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
@@ -342,7 +365,8 @@ def test_missing_wordline_fails(tmp_path, monkeypatch):
     synthetic_run(tmp_path, "macro_schedule.csv")
     path = tmp_path / "macro_wl.dat"
     lines = path.read_text().splitlines()
-    keep = [" ".join(line.split()[:-1]) for line in lines]
+    column = lines[0].split().index("v(xdut.wl15)")
+    keep = [" ".join(word for k, word in enumerate(line.split()) if k != column) for line in lines]
     path.write_text("\n".join(keep) + "\n")
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch)
@@ -428,5 +452,31 @@ def test_missing_macro_vector_fails(tmp_path, monkeypatch, vector):
     path = tmp_path / "macro.dat"
     text = path.read_text()
     path.write_text(text.replace(vector, "v(other)", 1))
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_enable_race_known(tmp_path, monkeypatch, capsys):
+    print("checking wlen_race_ns with the predecode settling 0.1 ns before WLEN_B")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["wlen_race_ns"] == pytest.approx(0.1, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(-0.15, 0.05), (0.05, -0.15)])
+def test_enable_race_smallest(tmp_path, monkeypatch, capsys, first, second):
+    print(f"checking races of {first} and {second} ns")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    races = {read_index(cycles, 4): first, read_index(cycles, 27): second}
+    synthetic_run(tmp_path, "macro_schedule.csv", races=races)
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["wlen_race_ns"] == pytest.approx(-0.15, abs=0.005)
+
+
+def test_missing_enable_vector_fails(tmp_path, monkeypatch):
+    print("checking that a run without WLEN_B fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro_wl.dat"
+    path.write_text(path.read_text().replace("v(xdut.wlen_b)", "v(xdut.other)", 1))
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch)
