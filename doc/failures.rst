@@ -159,3 +159,24 @@ Tank bench operating point with every cell at VDD/2
    stage 1's source and tail nodes, while the same node sets on stages 2 and 3 made it fail
    at ff_1p32V_m40C. ``sram_meas.tank`` now refuses a run whose log shows gmin stepping,
    source stepping or a transient operating point, so a lost start fails the bench.
+
+   wordline then waits on the address buffers and predecoders. It stays on the pending
+   list. The levers left are a shorter address path into the predecoders, more tail
+   current at ss, and a lighter sense line.
+
+Stale wordline when WLEN_B leads the predecode
+   The ``decoder`` bench sweeps WLEN_B's fall from 0.2 ns before to 0.2 ns after the
+   predecoded lines settle. With WLEN_B 0.2 ns early, and at ff already 0.1 ns early, it
+   falls while the old address is still decoded, so the old row's NOR3 sees all three
+   inputs low and its wordline rises: 824 mV at ss_1p08V_125C and 1351 mV at
+   ff_1p32V_m40C against the 100 mV of ``decoder_glitch``. In the same passes the new row
+   waits on its predecoders, and WLEN_B to wordline takes 0.590 ns at ss against the
+   0.45 ns of ``decoder_delay``. From WLEN_B at the settling on, the glitch is under 0.5 mV
+   and the delay 0.399 ns or less. This is not fixed yet. It needs WLEN_B timed from the
+   predecode itself, for example through a replica of the slowest predecode path, since
+   ``ctrl`` only makes it fall at about the same time. In the ``macro`` runs WLEN_B falls
+   0.091 ns (ss_1p08V_125C at -40 C) and 0.041 ns (ff_1p32V_m40C) before the predecoded
+   lines settle (``wlen_race_ns``), and unselected wordlines move 3.0 mV and 5.0 mV
+   (``wl_glitch_mv``). At ff the decoder bench keeps the glitch at 0.25 mV with WLEN_B at
+   the settling and raises the stale row fully at 0.1 ns early, so the macro has at most
+   about 0.06 ns of margin there.
