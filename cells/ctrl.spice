@@ -60,13 +60,15 @@ XBCKA CLKEN_D CLKENN VDD VSS ctrl_inv
 XBCKB CLKENN CLKEN VDD VSS ctrl_inv
 
 * wordline enable, held on until SAE and WEN are low
-* WLEN_B falls three gates after WLEN, about when the predecoded lines settle, so at ss
-* the wordline rise is set by the predecoders. A stale row's wordline can twitch for that
-* moment; the macro bench's write_disturb row checks every cell for it. WLEN_B carries 16
-* NOR3 gates and its wire, about 50 fF.
+* The inverter pair delays WLEN_B's fall until the predecoded lines have settled. Without
+* it WLEN_B fell 41 ps (ff) to 91 ps (ss, -40 C) before them, and the decoder raises the
+* old row once WLEN_B leads by 0.1 ns at ff. WLEN_B carries 16 NOR3 gates and its wire,
+* about 50 fF.
 XWLE WLEN_D SAE WEN WLE_N VDD VSS ctrl_nor3
 XWLI WLE_N WLE VDD VSS ctrl_inv wp=1.2u wn=0.6u
-XWLB WLE WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
+XWLD1 WLE WLD_N VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XWLD2 WLD_N WLD VDD VSS ctrl_inv wp=0.6u wn=0.3u
+XWLB WLD WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
 
 * far-end row replica
 * The same NOR3 and wordline driver as a decoded row, into the wordline wire estimate

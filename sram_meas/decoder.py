@@ -158,25 +158,38 @@ def measure(data, supply):
 def combine(passes):
     """Figures over every pass: errors added up, the worst of each time and glitch.
 
+    The wordline figures that the rows judge are taken over the passes whose enable falls
+    once the predecode has settled (race_ns no earlier than RACE_TOLERANCE_NS before it),
+    which is the order that ctrl must keep in the macro. The passes with WLEN_B ahead of
+    the predecode are reported apart, as *_early figures, to show what an early enable does.
     wlen_race_min_ns and wlen_race_max_ns are the tightest race of the earliest and of
     the latest pass, so they show the span that the sweep covered.
     """
     if not passes:
         raise waves.MeasurementError("no decoder pass to combine")
+    settled = [one for one in passes if one["race_ns"] >= -RACE_TOLERANCE_NS]
+    early = [one for one in passes if one["race_ns"] < -RACE_TOLERANCE_NS]
+    if not settled:
+        raise waves.MeasurementError("no decoder pass has the enable after the predecode settles")
     figures = {
-        "wl_onehot_errors": sum(one["wl_onehot_errors"] for one in passes),
-        "wl_glitch_max_mv": max(one["wl_glitch_max_mv"] for one in passes),
+        "wl_onehot_errors": sum(one["wl_onehot_errors"] for one in settled),
+        "wl_glitch_max_mv": max(one["wl_glitch_max_mv"] for one in settled),
         "predecode_ns": max(one["predecode_ns"] for one in passes),
         "csel_errors": sum(one["csel_errors"] for one in passes),
         "csel_settle_ns": max(one["csel_settle_ns"] for one in passes),
         "wlen_race_min_ns": min(one["race_ns"] for one in passes),
         "wlen_race_max_ns": max(one["race_ns"] for one in passes),
     }
+    if early:
+        figures["wl_onehot_errors_early"] = sum(one["wl_onehot_errors"] for one in early)
+        figures["wl_glitch_early_mv"] = max(one["wl_glitch_max_mv"] for one in early)
 
     # a worst edge is only known when every pass timed every edge
     for name in ("wl_delay_ns", "wl_rise_ps", "wl_off_ns"):
-        if all(name in one for one in passes):
-            figures[name] = max(one[name] for one in passes)
+        if all(name in one for one in settled):
+            figures[name] = max(one[name] for one in settled)
+    if early and all("wl_delay_ns" in one for one in early):
+        figures["wl_delay_early_ns"] = max(one["wl_delay_ns"] for one in early)
     return figures
 
 

@@ -205,14 +205,17 @@ def pass_figures(race, glitch, delay=0.3, errors=0):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_passes_combine_to_the_worst(reverse):
-    print("two passes, the worst glitch and delay in either one")
-    passes = [pass_figures(-0.2, 90.0, 0.5, 1), pass_figures(0.2, 3.0, 0.25, 2)]
+    print("settled passes give the rows' figures, the worst in either order; early passes apart")
+    passes = [pass_figures(-0.2, 900.0, 0.6, 4), pass_figures(0.0, 8.0, 0.35, 1), pass_figures(0.2, 3.0, 0.25, 2)]
     if reverse:
         passes.reverse()
     figures = decoder.combine(passes)
-    assert figures["wl_glitch_max_mv"] == pytest.approx(90.0)
-    assert figures["wl_delay_ns"] == pytest.approx(0.5)
+    assert figures["wl_glitch_max_mv"] == pytest.approx(8.0)
+    assert figures["wl_delay_ns"] == pytest.approx(0.35)
     assert figures["wl_onehot_errors"] == 3
+    assert figures["wl_glitch_early_mv"] == pytest.approx(900.0)
+    assert figures["wl_delay_early_ns"] == pytest.approx(0.6)
+    assert figures["wl_onehot_errors_early"] == 4
     assert figures["wlen_race_min_ns"] == pytest.approx(-0.2)
     assert figures["wlen_race_max_ns"] == pytest.approx(0.2)
     decoder.check_span(figures)
@@ -224,6 +227,12 @@ def test_untimed_pass_drops_the_delay():
     assert "wl_delay_ns" not in figures
     with pytest.raises(waves.MeasurementError):
         decoder.combine([])
+
+
+def test_only_early_passes_fail():
+    print("no pass with the enable after the predecode")
+    with pytest.raises(waves.MeasurementError, match="after the predecode"):
+        decoder.combine([pass_figures(-0.2, 1.0), pass_figures(-0.1, 1.0)])
 
 
 @pytest.mark.parametrize("low, high", [(-0.1, 0.2), (-0.2, 0.1), (0.2, -0.2)])
