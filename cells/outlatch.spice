@@ -10,9 +10,9 @@ XB1 OUT1 INP C1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XM1 D1 D1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XO1 OUT1 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* tail, half a stage tail from the same VBN, gated by SAE
-XS1 C1 SAE T1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XT1 T1 VBN VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+* tail switches, SAE and the state; only the comparator that can flip Q draws current
+XS1 C1 SAE G1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG1 G1 QB TAIL VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * park the outputs high while SAE is low
 XU1 OUT1 SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -23,10 +23,13 @@ XA2 D2 INP C2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XB2 OUT2 INN C2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XM2 D2 D2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XO2 OUT2 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XS2 C2 SAE T2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XT2 T2 VBN VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+XS2 C2 SAE G2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG2 G2 Q TAIL VSS sg13_lv_nmos w=0.5u l=0.13u
 XU2 OUT2 SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XV2 D2 SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* one tail source shared by both comparators, a stage tail from the same VBN
+XT TAIL VBN VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 
 * Q pull-up straight from OUT1, one stage to Q
 XPQ Q OUT1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u

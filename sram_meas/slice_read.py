@@ -191,7 +191,7 @@ def deck_text():
     lines.append("")
 
     lines += [
-        "* tail bias; the other three slices' nine stage tails (1.6 fF each), six latch tails and 10 fF of wire",
+        "* tail bias; the other three slices' nine stage tails and three latch tails (1.6 fF each) and 10 fF of wire",
         "XBIAS CLKEN VBN VDD 0 bias",
         f"CVBN VBN 0 {VBN_OTHER_FF}f",
         "",
