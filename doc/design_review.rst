@@ -147,3 +147,76 @@ run on the shortest bench that shows it.
      - Own rows ``reset_reads`` and ``reset_disturb`` on the ``reset`` bench: reset falls
        3.5 ns into a read of row 9 and into a write to row 9, with row 0 holding the
        opposite data, and every cell outside the aborted write is compared at the end.
+
+Review of the first cut
+-----------------------
+
+The first cut as it landed was read once more, with its sign-off run and the waveforms of
+a slow, cold slice read. Each finding below is covered by a row or a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With SAE 1 ns after the wordline at ss, -40 C, SAE to Q took 1.13 ns, 0.6 ns of it
+       in the latch, and clock to wordline plus wordline to Q was 3.553 ns against 3.5.
+       The stage and latch nodes carried no wire estimate.
+     - high
+     - Third attempt on the read path, recorded in ``doc/failures.rst``: a comparator
+       latch in place of the set and hold-release latch cut SAE to Q to about 0.6 ns at
+       ss, -40 C. The stage and latch nodes have a wire budget for the drawn slice.
+     - Goal ``late_sae_access_ns`` (own rows ``clk_to_wl`` and ``late_sense_delay`` at
+       ss, both temperatures); locked rows ``access`` and ``access_ss_cold`` on the
+       macro with the slice extracted.
+   * - V2
+     - The first latch tripped 0.32 V below the stage-3 common mode, with a hysteresis of
+       53 to 58% of the stage-3 swing at ss and sf, -40 C.
+     - high
+     - ``outlatch`` compares the two stage-3 outputs in two 5T comparators whose 2:1
+       mirrors set a dead band of 40 to 70 mV about the balance point. SAE low parks both
+       comparators, and a keeper holds Q.
+     - Own rows ``latch_hysteresis`` (at most 40% of the swing, every corner),
+       ``latch_hysteresis_low_supply`` (0.95 V on the pin) and ``latch_hysteresis_floor``
+       (at least 20 mV), on the ``stage`` bench.
+   * - V3
+     - No bench saw a wrong-way trip with SAE early, because every read changed Q.
+     - medium
+     - ``slice_read`` ends with a 0 after a 0 and a 1 after a 1, each with SAE at the
+       wordline rise, judged on the final value, and prints Q's largest wrong-way move.
+     - Own rows ``same_reads``, ``same_reads_ss_cold`` and ``same_reads_mismatch``
+       (30 samples); ``q_wrong_way_mv`` is printed. The 30-sample runs at ss and sf,
+       -40 C are in the crossings table.
+   * - V4
+     - ``slice_read`` enabled the bias 1.3 ns before its wordline, while the macro
+       enables it 0.2 to 0.7 ns before.
+     - medium
+     - ``slice_read`` raises CLKEN 40 ps before its wordline driver input, no earlier
+       than the macro does at its fastest corner.
+     - Own rows ``clken_lead`` and ``clken_lead_cold`` (macro, at least 0.2 ns) and
+       ``slice_clken_lead`` (slice_read, at most 0.2 ns); ``vbn_at_wl_pct`` is printed.
+   * - V5
+     - The decoder bench dropped WLEN_B 0.78 ns after the predecode had settled, so it
+       could not see the race that ``ctrl`` ran in the macro, and no row read the
+       unselected wordlines of the macro.
+     - medium
+     - The decoder bench sweeps WLEN_B from 0.2 ns before to 0.2 ns after the predecode
+       settles. It showed that an enable 0.1 ns early (ff) raises the old row, while the
+       macro's WLEN_B fell 41 to 91 ps early. ``ctrl`` now delays WLEN_B by an inverter
+       pair, so it falls after the predecode.
+     - Own rows ``wl_glitch`` (macro, at most 100 mV), ``wlen_after_predecode`` and
+       ``wlen_after_predecode_cold`` (macro); the decoder rows on the passes at or after
+       the settling. The early passes are printed as ``wl_glitch_early_mv`` and
+       ``wl_delay_early_ns``, and they miss, as listed in the README.
+   * - V6
+     - 151 core-minutes of CI on an idle machine and 228 under load, against 180 for a
+       2-core machine inside CI's 120 minutes.
+     - medium
+     - The reset bench runs at the slow and the fast corner only. Each bench's CPU time
+       is measured and kept in the README.
+     - The CPU table in the README, from the final CI run.
