@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 CORNER ?= tt_1p20V_27C
 CONFIG := signoff/sram64x4.toml
 
-.PHONY: all build netlists check-generated test macro bench signoff pending check clean
+.PHONY: all build netlists check-generated test macro bench signoff pending check clean layout layout-png
 
 all: build
 
@@ -42,7 +42,7 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # sign off every configuration
-signoff: build
+signoff: build layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -53,6 +53,17 @@ pending:
 
 # everything that CI runs
 check: test signoff pending
+
+# draw the sense slice into build/gds/slice.gds; it takes a few seconds, so it always runs
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/slice.py
+
+# picture of the drawn slice for the documents
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/picture.py
 
 clean:
 	rm -rf build spec

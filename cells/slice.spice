@@ -9,9 +9,7 @@ XMUX BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 CSEL0 CSEL1 CSEL2 CSEL3 CSELB0 CSELB1 C
 * sense line precharge and equalizer
 XPRE SBL SBLB PRE_N VDD precharge
 
-* sense line wire, about 50 um of metal 2 across the mux and stage 1
-CSBL SBL VSS 10f
-CSBLB SBLB VSS 10f
+* sense line wire: the drawn layout's extraction carries it
 
 * sense chain
 XS1 SBL SBLB S1P S1N SAE VBN VDD VSS sa_stage1

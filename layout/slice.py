@@ -1,0 +1,515 @@
+# Sense slice layout
+import os
+
+import pya
+
+# device sizes from the netlists under cells/ as (kind, w um, l um); each is one finger there
+SIZES = {
+    "mux_n": ("nmos", 1.0, 0.13),        # colmux XN0..XNB3
+    "mux_p": ("pmos", 1.0, 0.13),        # colmux XP0..XPB3
+    "data_p": ("pmos", 0.3, 0.13),       # colmux XDP
+    "data_n": ("nmos", 0.15, 0.13),      # colmux XDN
+    "write": ("nmos", 2.0, 0.13),        # colmux XW XD XWB XDB
+    "precharge": ("pmos", 0.6, 0.13),    # precharge XP1 XP2
+    "equalizer": ("pmos", 0.4, 0.13),    # precharge XPEQ
+    "load": ("pmos", 0.4, 0.6),          # sa_stage1 and sa_stage XPL1 XPL2, drawn as two halves each
+    "pair1": ("nmos", 3.0, 0.13),        # sa_stage1 XN1 XN2, two halves each
+    "pair": ("nmos", 2.0, 0.13),         # sa_stage XN1 XN2, two halves each
+    "switch": ("nmos", 2.0, 0.13),       # XSW
+    "tail": ("nmos", 0.6, 0.2),          # XT
+}
+
+# output latch from cells/outlatch.spice: name, kind, w, l, gate, left strip, right strip
+LATCH_PMOS = [
+    ("PSX", "pmos", 1.0, 0.13, "INN", "X", "VDD"),
+    ("PA", "pmos", 0.3, 0.13, "XB", "X", "VDD"),
+    ("PB", "pmos", 0.3, 0.13, "X", "XB", "VDD"),
+    ("PSXB", "pmos", 1.0, 0.13, "INP", "XB", "VDD"),
+]
+# two stacks, each strips then gates (left to right): HA and NA, NB and HB
+LATCH_NMOS = [
+    ("nmos", 0.3, 0.13, ["VSS", "HX", "X"], ["INN", "XB"]),
+    ("nmos", 0.3, 0.13, ["XB", "HXB", "VSS"], ["X", "INP"]),
+]
+LATCH_Q = (("PQ", "pmos", 1.2, 0.13), ("NQ", "nmos", 0.6, 0.13))
+
+OUT = os.environ.get("SLICE_GDS", "build/gds/slice.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("slice")
+
+METAL1 = layout.layer(8, 0)
+METAL2 = layout.layer(10, 0)
+NWELL = layout.layer(31, 0)
+POLY = layout.layer(5, 0)
+TEXT1 = layout.layer(8, 25)
+TEXT2 = layout.layer(10, 25)
+
+# distances in nm
+PAD = 150          # gate pad half height beyond the poly end
+TRACK = 420        # channel track pitch
+RAIL = 300         # rail height
+
+
+# build each kit PCell variant once
+cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name} {params}")
+        cells[key] = cell
+    return cells[key]
+
+
+def put(cell, x, y):
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(int(x), int(y)))))
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layer).insert(pya.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1))))
+
+
+def label(layer, text, x, y):
+    top.shapes(layer).insert(pya.Text(text, pya.Trans(pya.Point(int(x), int(y)))))
+
+
+# wire pieces
+def m1h(y, x0, x1, height=210):
+    box(METAL1, min(x0, x1) - 145, y - height // 2, max(x0, x1) + 145, y + height // 2)
+
+
+def m1v(x, y0, y1, width=160):
+    box(METAL1, x - width // 2, y0, x + width // 2, y1)
+
+
+def via(x, y):
+    put(pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), x, y)
+
+
+def stub(x, y0, y1):
+    via(x, y0)
+    via(x, y1)
+    box(METAL2, x - 100, min(y0, y1), x + 100, max(y0, y1))
+
+
+def strip_stub(x, y0, y1, width=290, height=340):
+    """Stub from a source or drain strip; the landing is widened for Metal1 area on small devices."""
+    box(METAL1, x - width // 2, y0 - height // 2, x + width // 2, y0 + height // 2)
+    stub(x, y0, y1)
+
+
+def shape(kind, w, l):
+    """A transistor PCell with its strip centres, finger pitch, poly and active boxes."""
+    cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng="1")
+    metal = [item.bbox() for item in cell.shapes(METAL1).each()]
+    strips = sorted({(item.left + item.right) // 2 for item in metal})
+    return cell, strips, strips[1] - strips[0], metal
+
+
+def sized(name, halves=1):
+    kind, w, l = SIZES[name]
+    return kind, round(w / halves, 3), l
+
+
+def centred(kind, w, l, center):
+    """Origin that puts the middle strip of four abutted fingers on center."""
+    _, strips, pitch, _ = shape(kind, w, l)
+    return center - strips[0] - 2 * pitch
+
+
+class Device:
+    """One kit transistor PCell, or fingers of it abutted at their own pitch."""
+
+    def __init__(self, kind, w, l, x, y, fingers=1):
+        cell, strips, pitch, metal = shape(kind, w, l)
+        poly = cell.bbox_per_layer(POLY)
+        active = cell.bbox_per_layer(layout.layer(1, 0))
+        for index in range(fingers):
+            put(cell, x + index * pitch, y)
+        self.strips = [x + strips[0] + index * pitch for index in range(fingers + 1)]
+        self.gates = [x + (poly.left + poly.right) // 2 + index * pitch for index in range(fingers)]
+        self.poly_top = y + poly.top
+        self.poly_bottom = y + poly.bottom
+        self.top = y + active.top
+        self.bottom = y + active.bottom
+        self.middle = (self.top + self.bottom) // 2
+        self.left = x + active.left
+        self.right = x + active.right + (fingers - 1) * pitch
+        self.width = active.right - active.left
+
+    def pad_top(self, index=0):
+        y = self.poly_top + PAD
+        put(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), self.gates[index], y)
+        return self.gates[index], y
+
+    def pad_bottom(self, index=0):
+        y = self.poly_bottom - PAD
+        put(pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1), self.gates[index], y)
+        return self.gates[index], y
+
+
+def bar(y, x0, x1):
+    box(METAL1, min(x0, x1) - 130, y - 80, max(x0, x1) + 130, y + 80)
+
+
+def ptap(x, y):
+    put(pcell("ptap1", w="0.78u", l="0.78u"), x, y)
+
+
+def ntap(x, y):
+    put(pcell("ntap1", w="1u", l="1u"), x, y)
+
+
+# vertical plan, nm; the mux rows sit on top of the sense rows
+MUX_P_BOTTOM = 0
+MUX_P_PADS = MUX_P_BOTTOM - 330
+SBL_TRACK = MUX_P_PADS - TRACK
+SBLB_TRACK = MUX_P_PADS - 2 * TRACK
+MUX_N_PADS = MUX_P_PADS - 3 * TRACK
+MUX_N_TOP = MUX_N_PADS - 330
+MUX_VDD = MUX_P_BOTTOM + int(SIZES["mux_p"][1] * 1000) + 250 + RAIL // 2
+WRITE_PADS = MUX_N_TOP - int(SIZES["write"][1] * 1000) - 330
+DIN_TRACK = WRITE_PADS - TRACK
+DINB_TRACK = WRITE_PADS - 2 * TRACK
+MUX_VSS = WRITE_PADS - 1500
+
+SENSE_VDD = MUX_VSS - 2000
+P_BOTTOM = SENSE_VDD - 1600
+P_PADS = P_BOTTOM - 330
+TRACKS = [P_PADS - TRACK * k for k in range(1, 5)]
+N_PADS = P_PADS - 5 * TRACK
+N_TOP = N_PADS - 330
+CS_TRACK = N_TOP - int(SIZES["pair1"][1] * 500) - 330 - TRACK
+SWITCH_TOP = CS_TRACK - 400
+SAE_LINE = SWITCH_TOP - int(SIZES["switch"][1] * 1000) - 330
+VBN_LINE = SAE_LINE - TRACK
+TAIL_TOP = VBN_LINE - 330
+SENSE_VSS = TAIL_TOP - int(SIZES["tail"][1] * 1000) - 1400
+
+# horizontal plan
+LEFT = -3000
+SBL_DROP = -1100
+SBLB_DROP = -1600
+VDD_JOIN = -2100
+VSS_JOIN = -2600
+MUX_COLUMN0 = 3300
+MUX_COLUMN = 2200
+DIN_X = 12600
+TILE = 9000
+STAGE_CENTERS = [4500, 4500 + TILE, 4500 + 2 * TILE]
+LATCH_X = STAGE_CENTERS[2] + TILE // 2
+
+
+def precharge():
+    """Sense line precharge and equalizer over the write driver."""
+    p1 = Device(*sized("precharge"), -510, MUX_P_BOTTOM)
+    eq = Device(*sized("equalizer"), 600, MUX_P_BOTTOM)
+    p2 = Device(*sized("precharge"), 2040, MUX_P_BOTTOM)
+    pads = [device.pad_bottom()[0] for device in (p1, eq, p2)]
+    bar(MUX_P_PADS, pads[0], pads[-1])
+    label(TEXT1, "PRE_N", pads[1], MUX_P_PADS)
+
+    # supply strips up to the rail
+    for x, device in ((p1.strips[0], p1), (p2.strips[1], p2)):
+        m1v(x, device.top - 100, MUX_VDD)
+
+    # sense line strips down to their tracks
+    strip_stub(p1.strips[1], p1.middle, SBL_TRACK)
+    strip_stub(eq.strips[0], eq.middle, SBL_TRACK)
+    strip_stub(eq.strips[1], eq.middle, SBLB_TRACK)
+    strip_stub(p2.strips[0], p2.middle, SBLB_TRACK)
+
+
+def column_mux():
+    """Four transmission-gate columns, the write driver and the data inverter."""
+    # write driver, strips SBL W VSS WB SBLB, gates WEN DINB DIN WEN
+    kind, w, l = sized("write")
+    write = Device(kind, w, l, 0, MUX_N_TOP - int(w * 1000), fingers=4)
+    for index in (0, 3):
+        write.pad_top(index)
+    bar(MUX_N_PADS, write.gates[0], write.gates[3])
+    label(TEXT1, "WEN", write.gates[0], MUX_N_PADS)
+    strip_stub(write.strips[0], write.middle, SBL_TRACK)
+    strip_stub(write.strips[4], write.middle, SBLB_TRACK)
+    strip_stub(write.strips[2], write.middle, MUX_VSS)
+    dinb_pickup = write.strips[0] - 500
+    din_pickup = write.strips[4] + 500
+    write.pad_bottom(1)
+    write.pad_bottom(2)
+    bar(WRITE_PADS, dinb_pickup, write.gates[1])
+    bar(WRITE_PADS, write.gates[2], din_pickup)
+    stub(dinb_pickup, WRITE_PADS, DINB_TRACK)
+    stub(din_pickup, WRITE_PADS, DIN_TRACK)
+
+    # columns, PMOS above NMOS so each bitline is one vertical
+    for column in range(4):
+        x = MUX_COLUMN0 + column * MUX_COLUMN
+        kind, w, l = sized("mux_n")
+        p_true = Device(*sized("mux_p"), x, MUX_P_BOTTOM)
+        p_comp = Device(*sized("mux_p"), x + 1100, MUX_P_BOTTOM)
+        n_true = Device(kind, w, l, x, MUX_N_TOP - int(w * 1000))
+        n_comp = Device(kind, w, l, x + 1100, MUX_N_TOP - int(w * 1000))
+        p_true.pad_bottom()
+        p_comp.pad_bottom()
+        n_true.pad_top()
+        n_comp.pad_top()
+        bar(MUX_P_PADS, p_true.gates[0], p_comp.gates[0])
+        bar(MUX_N_PADS, n_true.gates[0], n_comp.gates[0])
+        label(TEXT1, f"CSELB{column}", p_true.gates[0], MUX_P_PADS)
+        label(TEXT1, f"CSEL{column}", n_true.gates[0], MUX_N_PADS)
+
+        # bitlines run from the top edge to the NMOS strips
+        pin = MUX_VDD + 600
+        for name, strip in ((f"BL{column}", p_true.strips[0]), (f"BLB{column}", p_comp.strips[1])):
+            via(strip, p_true.middle)
+            via(strip, n_true.middle)
+            box(METAL2, strip - 100, n_true.middle, strip + 100, pin)
+            label(TEXT2, name, strip, pin - 100)
+
+        # sense line strips, one vertical each with a via on its track
+        strip_stub(p_true.strips[1], p_true.middle, n_true.middle)
+        via(p_true.strips[1], SBL_TRACK)
+        strip_stub(p_comp.strips[0], p_comp.middle, n_comp.middle)
+        via(p_comp.strips[0], SBLB_TRACK)
+
+    last = MUX_COLUMN0 + 3 * MUX_COLUMN
+    m1h(SBL_TRACK, SBL_DROP, last + 660)
+    m1h(SBLB_TRACK, SBLB_DROP, last + 1100 + 150)
+
+    # data inverter, strips DINB then the supply
+    p_din = Device(*sized("data_p"), DIN_X, MUX_P_BOTTOM)
+    n_din = Device(*sized("data_n"), DIN_X, MUX_N_TOP - 300)
+    din = DIN_X + 1300
+    p_din.pad_bottom()
+    n_din.pad_top()
+    bar(MUX_P_PADS, p_din.gates[0], din)
+    bar(MUX_N_PADS, n_din.gates[0], din)
+    stub(din, MUX_P_PADS, MUX_N_PADS)
+    stub(din, MUX_N_PADS, DIN_TRACK)
+    label(TEXT2, "DIN", din, (MUX_P_PADS + MUX_N_PADS) // 2)
+    m1v(p_din.strips[1], p_din.top - 100, MUX_VDD)
+    strip_stub(p_din.strips[0], p_din.middle, n_din.middle)
+    strip_stub(n_din.strips[0], n_din.middle, DINB_TRACK, 330, 290)
+    strip_stub(n_din.strips[1], n_din.middle, MUX_VSS, 330, 290)
+    m1h(DIN_TRACK, din_pickup, din)
+    m1h(DINB_TRACK, dinb_pickup, n_din.strips[0])
+
+    # sense lines down to stage 1
+    stub(SBL_DROP, SBL_TRACK, TRACKS[3])
+    stub(SBLB_DROP, SBLB_TRACK, TRACKS[2])
+
+
+def stage(center, pair_name, own, previous):
+    """One sense stage: ABBA loads, ABBA input pair, switch and tail; own and previous are track pairs (OUTN, OUTP)."""
+    # loads, strips OUTN VDD OUTP VDD OUTN, every gate at VSS
+    kind, w, l = sized("load", halves=2)
+    loads = Device(kind, w, l, centred(kind, w, l, center), P_BOTTOM, fingers=4)
+    for index in range(4):
+        loads.pad_bottom(index)
+    vss_pickup = center - 4200
+    bar(P_PADS, vss_pickup, loads.gates[3])
+    stub(vss_pickup, P_PADS, SENSE_VSS)
+    for index in (1, 3):
+        m1v(loads.strips[index], loads.top - 50, SENSE_VDD)
+    for index, track in ((0, own[0]), (2, own[1]), (4, own[0])):
+        strip_stub(loads.strips[index], loads.middle, track)
+
+    # load dummies, every terminal on the rail
+    for x in (loads.left - 250 - loads.width, loads.right + 250):
+        dummy = Device(kind, w, l, x, P_BOTTOM)
+        dummy.pad_top()
+        box(METAL1, dummy.strips[0] - 80, dummy.top - 50, dummy.strips[1] + 80, SENSE_VDD)
+
+    # input pair, strips OUTN CS OUTP CS OUTN; A fingers take INP, B fingers INN
+    kind, w, l = sized(pair_name, halves=2)
+    pair = Device(kind, w, l, centred(kind, w, l, center), N_TOP - int(w * 1000), fingers=4)
+    pair.pad_top(0)
+    pair.pad_top(3)
+    bar(N_PADS, pair.gates[0], pair.gates[3])
+    pair.pad_bottom(1)
+    pair.pad_bottom(2)
+    inn_pickup = center - 3660
+    bar(pair.poly_bottom - PAD, inn_pickup, pair.gates[2])
+    for index, track in ((0, own[0]), (2, own[1]), (4, own[0])):
+        strip_stub(pair.strips[index], pair.middle, track)
+    strip_stub(pair.strips[1], pair.middle, CS_TRACK)
+    strip_stub(pair.strips[3], pair.middle, CS_TRACK)
+    m1h(CS_TRACK, pair.strips[1], pair.strips[3])
+
+    # inputs from the previous stage's tracks
+    stub(pair.strips[1], N_PADS, previous[1])
+    stub(inn_pickup, pair.poly_bottom - PAD, previous[0])
+
+    # pair dummies, tied to the substrate by a tap beside each
+    for side in (-1, 1):
+        x = pair.left - 300 - pair.width if side < 0 else pair.right + 300
+        dummy = Device(kind, w, l, x, N_TOP - int(w * 1000))
+        dummy.pad_top()
+        box(METAL1, dummy.strips[0] - 80, dummy.top - 100, dummy.strips[1] + 80, dummy.poly_top + 2 * PAD - 40)
+        tap = x - 300 - 780 if side < 0 else x + dummy.width + 300
+        ptap(tap, N_TOP - 500)
+        box(METAL1, min(tap + 140, dummy.strips[0]), dummy.top - 100, max(tap + 640, dummy.strips[1]), dummy.top + 190)
+
+    # switch above the tail source; TAIL is one vertical
+    kind, w, l = sized("switch")
+    switch = Device(kind, w, l, center - 660, SWITCH_TOP - int(w * 1000))
+    switch.pad_bottom()
+    strip_stub(switch.strips[0], switch.middle, CS_TRACK)
+    kind, w, l = sized("tail")
+    tail = Device(kind, w, l, center - 150, TAIL_TOP - int(w * 1000))
+    tail.pad_top()
+    strip_stub(switch.strips[1], switch.middle, tail.middle)
+    m1v(tail.strips[1], SENSE_VSS, tail.bottom + 50)
+
+    # tail dummies, every terminal on the rail
+    for x in (tail.left - 300 - tail.width, tail.right + 300):
+        dummy = Device(kind, w, l, x, TAIL_TOP - int(w * 1000))
+        dummy.pad_bottom()
+        box(METAL1, dummy.strips[0] - 80, SENSE_VSS, dummy.strips[1] + 80, dummy.bottom + 100)
+
+    # well and substrate ties
+    ntap(center - 500, SENSE_VDD - 500)
+    ptap(center - 3000, SENSE_VSS - 390)
+    ptap(center + 3000, SENSE_VSS - 390)
+    return loads.strips[0], pair.strips[1], inn_pickup, switch.gates[0], tail.gates[0]
+
+
+def sense_chain():
+    """Three stages side by side; odd stages drive tracks 1 and 2, stage 2 tracks 3 and 4."""
+    upper = (TRACKS[0], TRACKS[1])
+    lower = (TRACKS[2], TRACKS[3])
+    plan = [("pair1", upper, lower), ("pair", lower, upper), ("pair", upper, lower)]
+    starts, inp_pickups, inn_pickups, sae, vbn = [], [], [], [], []
+    for center, (pair_name, own, previous) in zip(STAGE_CENTERS, plan):
+        start, inp, inn, switch_gate, tail_gate = stage(center, pair_name, own, previous)
+        starts.append(start)
+        inp_pickups.append(inp)
+        inn_pickups.append(inn)
+        sae.append(switch_gate)
+        vbn.append(tail_gate)
+
+    # sense lines in, then each stage's outputs to the next one's inputs
+    m1h(TRACKS[3], SBL_DROP, inp_pickups[0])
+    m1h(TRACKS[2], SBLB_DROP, inn_pickups[0])
+    for stage_index in range(2):
+        own = plan[stage_index][1]
+        m1h(own[0], starts[stage_index], inn_pickups[stage_index + 1])
+        m1h(own[1], starts[stage_index], inp_pickups[stage_index + 1])
+
+    # enable and bias lines across the three stages
+    bar(SAE_LINE, LEFT + 500, sae[-1])
+    bar(VBN_LINE, LEFT + 500, vbn[-1])
+    label(TEXT1, "SAE", LEFT + 600, SAE_LINE)
+    label(TEXT1, "VBN", LEFT + 600, VBN_LINE)
+    return starts[2]
+
+
+def output_latch(stage3_start):
+    """Output latch and Q driver from cells/outlatch.spice; stage 3 drives tracks 1 (INN) and 2 (INP)."""
+    tracks = {"INN": TRACKS[0], "INP": TRACKS[1], "X": TRACKS[2], "XB": TRACKS[3]}
+    spans = {name: [] for name in tracks}
+    spans["INN"].append(stage3_start)
+    spans["INP"].append(stage3_start)
+
+    # PMOS row, each device signal strip then VDD strip, gate picked up on its left
+    x = LATCH_X + 800
+    for name, kind, w, l, gate, signal, _ in LATCH_PMOS:
+        device = Device(kind, w, l, x, P_BOTTOM)
+        device.pad_bottom()
+        pickup = x - 350
+        bar(P_PADS, pickup, device.gates[0])
+        stub(pickup, P_PADS, tracks[gate])
+        strip_stub(device.strips[0], device.middle, tracks[signal])
+        m1v(device.strips[1], device.top - 100, SENSE_VDD)
+        spans[gate].append(pickup)
+        spans[signal].append(device.strips[0])
+        x += 1300
+
+    # one implant over the row so the devices' own pSD does not leave gaps
+    box(layout.layer(14, 0), LATCH_X + 800 - 180, P_BOTTOM - 300, x - 1300 + 990, P_BOTTOM + 1300)
+
+    # NMOS stacks; outer gates picked up beside the stack, supply strips straight down
+    x += 900
+    for kind, w, l, strips, gates in LATCH_NMOS:
+        stack = Device(kind, w, l, x, N_TOP - int(w * 1000), fingers=2)
+        for index, gate in enumerate(gates):
+            stack.pad_top(index)
+            pickup = stack.strips[0] - 500 if index == 0 else stack.strips[2] + 500
+            bar(N_PADS, pickup, stack.gates[index])
+            stub(pickup, N_PADS, tracks[gate])
+            spans[gate].append(pickup)
+        for strip, net in zip(stack.strips, strips):
+            if net == "VSS":
+                m1v(strip, SENSE_VSS, stack.bottom + 50)
+            elif net in tracks:
+                strip_stub(strip, stack.middle, tracks[net])
+                spans[net].append(strip)
+            else:
+                box(METAL1, strip - 145, stack.middle - 170, strip + 145, stack.middle + 170)
+        x += 2520
+    ntap(x - 3500, SENSE_VDD - 500)
+    island = stack
+
+    # Q driver, PMOS over NMOS with one gate pickup and one Q vertical
+    (_, p_kind, p_w, p_l), (_, n_kind, n_w, n_l) = LATCH_Q
+    x = island.right + 1700
+    driver_p = Device(p_kind, p_w, p_l, x, P_BOTTOM)
+    driver_n = Device(n_kind, n_w, n_l, x, N_TOP - int(n_w * 1000))
+    driver_p.pad_bottom()
+    driver_n.pad_top()
+    pickup = x - 350
+    bar(P_PADS, pickup, driver_p.gates[0])
+    bar(N_PADS, pickup, driver_n.gates[0])
+    stub(pickup, P_PADS, N_PADS)
+    via(pickup, tracks["XB"])
+    spans["XB"].append(pickup)
+    strip_stub(driver_p.strips[0], driver_p.middle, driver_n.middle)
+    label(TEXT2, "Q", driver_p.strips[0], (P_PADS + N_PADS) // 2)
+    m1v(driver_p.strips[1], driver_p.top - 100, SENSE_VDD)
+    m1v(driver_n.strips[1], SENSE_VSS, driver_n.bottom + 50)
+    ptap(x - 1500, SENSE_VSS - 390)
+
+    for name, xs in spans.items():
+        m1h(tracks[name], min(xs), max(xs))
+    return driver_n.right + 1500
+
+
+def supplies(right):
+    """Rails, their ties and the two joins between the mux and sense rows."""
+    mux_right = DIN_X + 2800
+    for y, x1 in ((MUX_VDD, mux_right), (MUX_VSS, mux_right), (SENSE_VDD, right), (SENSE_VSS, right)):
+        box(METAL1, LEFT, y - RAIL // 2, x1, y + RAIL // 2)
+    stub(VDD_JOIN, MUX_VDD, SENSE_VDD)
+    stub(VSS_JOIN, MUX_VSS, SENSE_VSS)
+    label(TEXT1, "VDD", LEFT + 200, MUX_VDD)
+    label(TEXT1, "VSS", LEFT + 200, SENSE_VSS)
+
+    # well ties under the VDD rails, substrate ties under the VSS rails
+    ntap(-2300, MUX_VDD - 500)
+    ntap(DIN_X + 1600, MUX_VDD - 500)
+    for x in (3000, 7000, 11000):
+        ptap(x, MUX_VSS - 390)
+
+    # one implant over the mux PMOS row, as in the latch
+    box(layout.layer(14, 0), -690, MUX_P_BOTTOM - 300, DIN_X + 990, MUX_P_BOTTOM + 1300)
+
+    # one well along each PMOS row
+    box(NWELL, LEFT, MUX_P_BOTTOM - 310, mux_right, MUX_VDD + 740)
+    box(NWELL, LEFT, P_BOTTOM - 310, right, SENSE_VDD + 740)
+
+
+precharge()
+column_mux()
+stage3_start = sense_chain()
+right = output_latch(stage3_start)
+supplies(right)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"wrote {OUT}: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
