@@ -19,19 +19,27 @@ SIZES = {
     "tail": ("nmos", 0.6, 0.2),          # XT
 }
 
-# output latch from cells/outlatch.spice: name, kind, w, l, gate, left strip, right strip
-LATCH_PMOS = [
-    ("PSX", "pmos", 1.0, 0.13, "INN", "X", "VDD"),
-    ("PA", "pmos", 0.3, 0.13, "XB", "X", "VDD"),
-    ("PB", "pmos", 0.3, 0.13, "X", "XB", "VDD"),
-    ("PSXB", "pmos", 1.0, 0.13, "INP", "XB", "VDD"),
+# sense chain as in cells/slice.spice: pair size, INP, INN, OUTP, OUTN
+STAGES = [
+    ("pair1", "SBL", "SBLB", "S1P", "S1N"),
+    ("pair", "S1P", "S1N", "S2P", "S2N"),
+    ("pair", "S2P", "S2N", "S3P", "S3N"),
 ]
-# two stacks, each strips then gates (left to right): HA and NA, NB and HB
-LATCH_NMOS = [
-    ("nmos", 0.3, 0.13, ["VSS", "HX", "X"], ["INN", "XB"]),
-    ("nmos", 0.3, 0.13, ["XB", "HXB", "VSS"], ["X", "INP"]),
+
+# output latch from cells/outlatch.spice, left to right: kind, w, l, gates, strips.
+# A PMOS is one device, gate picked up on its left, signal strip then VDD strip.
+# An NMOS entry is a stack of two fingers, outer gates picked up on either side.
+LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
+LATCH = [
+    ("pmos", 1.0, 0.13, ["INN"], ["X", "VDD"]),                # PSX
+    ("pmos", 1.0, 0.13, ["INP"], ["XB", "VDD"]),               # PSXB
+    ("nmos", 0.3, 0.13, ["INN", "XB"], ["VSS", "HX", "X"]),    # HA, NA
+    ("nmos", 0.3, 0.13, ["X", "INP"], ["XB", "HXB", "VSS"]),   # NB, HB
+    ("pmos", 0.3, 0.13, ["XB"], ["X", "VDD"]),                 # PA
+    ("pmos", 0.3, 0.13, ["X"], ["XB", "VDD"]),                 # PB
 ]
-LATCH_Q = (("PQ", "pmos", 1.2, 0.13), ("NQ", "nmos", 0.6, 0.13))
+# Q driver, PMOS over NMOS, gate XB
+LATCH_Q = (("pmos", 1.2, 0.13), ("nmos", 0.6, 0.13))
 
 OUT = os.environ.get("SLICE_GDS", "build/gds/slice.gds")
 
@@ -80,7 +88,7 @@ def label(layer, text, x, y):
 
 
 # wire pieces
-def m1h(y, x0, x1, height=210):
+def m1h(y, x0, x1, height=160):
     box(METAL1, min(x0, x1) - 145, y - height // 2, max(x0, x1) + 145, y + height // 2)
 
 
@@ -170,8 +178,8 @@ def ntap(x, y):
 MUX_P_BOTTOM = 0
 MUX_P_PADS = MUX_P_BOTTOM - 330
 SBL_TRACK = MUX_P_PADS - TRACK
-SBLB_TRACK = MUX_P_PADS - 2 * TRACK
-MUX_N_PADS = MUX_P_PADS - 3 * TRACK
+SBLB_TRACK = MUX_P_PADS - 3 * TRACK
+MUX_N_PADS = MUX_P_PADS - 4 * TRACK
 MUX_N_TOP = MUX_N_PADS - 330
 MUX_VDD = MUX_P_BOTTOM + int(SIZES["mux_p"][1] * 1000) + 250 + RAIL // 2
 WRITE_PADS = MUX_N_TOP - int(SIZES["write"][1] * 1000) - 330
@@ -182,26 +190,28 @@ MUX_VSS = WRITE_PADS - 1500
 SENSE_VDD = MUX_VSS - 2000
 P_BOTTOM = SENSE_VDD - 1600
 P_PADS = P_BOTTOM - 330
-TRACKS = [P_PADS - TRACK * k for k in range(1, 5)]
-N_PADS = P_PADS - 5 * TRACK
+# tracks above the pairs (OUTP, latch nodes) and below them (OUTN, alternating by stage)
+ABOVE = [P_PADS - TRACK * k for k in (1, 2, 3)]
+N_PADS = ABOVE[2] - TRACK
 N_TOP = N_PADS - 330
-CS_TRACK = N_TOP - int(SIZES["pair1"][1] * 500) - 330 - TRACK
+BELOW = [N_TOP - int(SIZES["pair1"][1] * 500) - 330 - TRACK * k for k in (1, 2)]
+CS_TRACK = BELOW[1] - 2 * TRACK
 SWITCH_TOP = CS_TRACK - 400
 SAE_LINE = SWITCH_TOP - int(SIZES["switch"][1] * 1000) - 330
-VBN_LINE = SAE_LINE - TRACK
+VBN_LINE = SAE_LINE - 2 * TRACK
 TAIL_TOP = VBN_LINE - 330
 SENSE_VSS = TAIL_TOP - int(SIZES["tail"][1] * 1000) - 1400
 
 # horizontal plan
 LEFT = -3000
 SBL_DROP = -1100
-SBLB_DROP = -1600
-VDD_JOIN = -2100
+VDD_JOIN = -1600
+SBLB_DROP = -2100
 VSS_JOIN = -2600
 MUX_COLUMN0 = 3300
 MUX_COLUMN = 2200
 DIN_X = 12600
-TILE = 9000
+TILE = 5700
 STAGE_CENTERS = [4500, 4500 + TILE, 4500 + 2 * TILE]
 LATCH_X = STAGE_CENTERS[2] + TILE // 2
 
@@ -301,60 +311,81 @@ def column_mux():
     m1h(DINB_TRACK, dinb_pickup, n_din.strips[0])
 
     # sense lines down to stage 1
-    stub(SBL_DROP, SBL_TRACK, TRACKS[3])
-    stub(SBLB_DROP, SBLB_TRACK, TRACKS[2])
+    stub(SBL_DROP, SBL_TRACK, NET_TRACKS["SBL"])
+    stub(SBLB_DROP, SBLB_TRACK, NET_TRACKS["SBLB"])
 
 
-def stage(center, pair_name, own, previous):
-    """One sense stage: ABBA loads, ABBA input pair, switch and tail; own and previous are track pairs (OUTN, OUTP)."""
-    # loads, strips OUTN VDD OUTP VDD OUTN, every gate at VSS
-    kind, w, l = sized("load", halves=2)
-    loads = Device(kind, w, l, centred(kind, w, l, center), P_BOTTOM, fingers=4)
-    for index in range(4):
+# nets on the sense tracks; nets sharing a track must not overlap
+NET_TRACKS = {
+    "SBL": ABOVE[2], "S1P": ABOVE[2], "S2P": ABOVE[2], "S3P": ABOVE[2],
+    "SBLB": BELOW[1], "S1N": BELOW[0], "S2N": BELOW[1], "S3N": BELOW[0],
+    "X": ABOVE[0], "XB": BELOW[1],
+}
+spans = {net: [] for net in NET_TRACKS}
+load_rows = []
+
+
+def stage(center, pair_name, inp, inn, outp, outn):
+    """One sense stage: loads, ABBA input pair, switch and tail, each with dummies."""
+    # input pair, strips OUTN CS OUTP CS OUTN; A fingers take INP, B fingers INN
+    kind, w, l = sized(pair_name, halves=2)
+    pair = Device(kind, w, l, centred(kind, w, l, center), N_TOP - int(w * 1000), fingers=4)
+
+    # Loads as one mirrored pair, strips OUTN VDD OUTP; halves of 0.2 um would be narrow
+    # devices that run slower than the schematic's, so they are not split for ABBA.
+    kind, w, l = sized("load")
+    _, strips, _, _ = shape(kind, w, l)
+    loads = Device(kind, w, l, pair.strips[0] - strips[0], P_BOTTOM, fingers=2)
+    for index in range(2):
         loads.pad_bottom(index)
-    vss_pickup = center - 4200
-    bar(P_PADS, vss_pickup, loads.gates[3])
+    vss_pickup = center + 2900
+    bar(P_PADS, loads.gates[0], vss_pickup)
     stub(vss_pickup, P_PADS, SENSE_VSS)
-    for index in (1, 3):
-        m1v(loads.strips[index], loads.top - 50, SENSE_VDD)
-    for index, track in ((0, own[0]), (2, own[1]), (4, own[0])):
-        strip_stub(loads.strips[index], loads.middle, track)
+    m1v(loads.strips[1], loads.top - 50, SENSE_VDD)
+    strip_stub(loads.strips[2], loads.middle, NET_TRACKS[outp])
+    spans[outp].append(loads.strips[2])
 
-    # load dummies, every terminal on the rail
+    # OUTN is one vertical from the load through the pair's outer strip to its track
+    strip_stub(loads.strips[0], loads.middle, pair.middle)
     for x in (loads.left - 250 - loads.width, loads.right + 250):
         dummy = Device(kind, w, l, x, P_BOTTOM)
         dummy.pad_top()
         box(METAL1, dummy.strips[0] - 80, dummy.top - 50, dummy.strips[1] + 80, SENSE_VDD)
+        load_rows.append(dummy)
 
-    # input pair, strips OUTN CS OUTP CS OUTN; A fingers take INP, B fingers INN
-    kind, w, l = sized(pair_name, halves=2)
-    pair = Device(kind, w, l, centred(kind, w, l, center), N_TOP - int(w * 1000), fingers=4)
-    pair.pad_top(0)
-    pair.pad_top(3)
-    bar(N_PADS, pair.gates[0], pair.gates[3])
-    pair.pad_bottom(1)
-    pair.pad_bottom(2)
-    inn_pickup = center - 3660
-    bar(pair.poly_bottom - PAD, inn_pickup, pair.gates[2])
-    for index, track in ((0, own[0]), (2, own[1]), (4, own[0])):
-        strip_stub(pair.strips[index], pair.middle, track)
+    # gate bars face their input's track: the A fingers (0, 3) take INP, the B fingers INN;
+    # the top bar is picked up at a tail strip, the bottom one at the OUTP strip
+    above = NET_TRACKS[inp] > N_TOP
+    if above == (NET_TRACKS[inn] > N_TOP):
+        raise RuntimeError(f"stage inputs {inp} and {inn} must arrive from opposite sides")
+    top, bottom = (((0, 3), inp), ((1, 2), inn)) if above else (((1, 2), inn), ((0, 3), inp))
+    top_pickup = pair.strips[1]
+    for index in top[0]:
+        pair.pad_top(index)
+    bar(N_PADS, min(pair.gates[top[0][0]], top_pickup), pair.gates[top[0][1]])
+    for index in bottom[0]:
+        pair.pad_bottom(index)
+    bar(pair.poly_bottom - PAD, pair.gates[bottom[0][0]], pair.gates[bottom[0][1]])
+    for index, net in ((0, outn), (2, outp), (4, outn)):
+        strip_stub(pair.strips[index], pair.middle, NET_TRACKS[net])
+        spans[net].append(pair.strips[index])
     strip_stub(pair.strips[1], pair.middle, CS_TRACK)
     strip_stub(pair.strips[3], pair.middle, CS_TRACK)
-    m1h(CS_TRACK, pair.strips[1], pair.strips[3])
+    stub(top_pickup, N_PADS, NET_TRACKS[top[1]])
+    spans[top[1]].append(top_pickup)
+    stub(pair.strips[2], pair.poly_bottom - PAD, NET_TRACKS[bottom[1]])
+    spans[bottom[1]].append(pair.strips[2])
 
-    # inputs from the previous stage's tracks
-    stub(pair.strips[1], N_PADS, previous[1])
-    stub(inn_pickup, pair.poly_bottom - PAD, previous[0])
-
-    # pair dummies, tied to the substrate by a tap beside each
-    for side in (-1, 1):
-        x = pair.left - 300 - pair.width if side < 0 else pair.right + 300
+    # pair dummies, every terminal on the tail node so they add nothing to the outputs
+    tails = [pair.strips[1], pair.strips[3]]
+    kind, w, l = sized(pair_name, halves=2)
+    for x in (pair.left - 300 - pair.width, pair.right + 300):
         dummy = Device(kind, w, l, x, N_TOP - int(w * 1000))
-        dummy.pad_top()
-        box(METAL1, dummy.strips[0] - 80, dummy.top - 100, dummy.strips[1] + 80, dummy.poly_top + 2 * PAD - 40)
-        tap = x - 300 - 780 if side < 0 else x + dummy.width + 300
-        ptap(tap, N_TOP - 500)
-        box(METAL1, min(tap + 140, dummy.strips[0]), dummy.top - 100, max(tap + 640, dummy.strips[1]), dummy.top + 190)
+        _, pad_y = dummy.pad_bottom()
+        box(METAL1, dummy.strips[0] - 80, pad_y - 80, dummy.strips[1] + 80, dummy.bottom + 100)
+        stub(dummy.gates[0], pad_y, CS_TRACK)
+        tails.append(dummy.gates[0])
+    m1h(CS_TRACK, min(tails), max(tails))
 
     # switch above the tail source; TAIL is one vertical
     kind, w, l = sized("switch")
@@ -375,90 +406,74 @@ def stage(center, pair_name, own, previous):
 
     # well and substrate ties
     ntap(center - 500, SENSE_VDD - 500)
-    ptap(center - 3000, SENSE_VSS - 390)
-    ptap(center + 3000, SENSE_VSS - 390)
-    return loads.strips[0], pair.strips[1], inn_pickup, switch.gates[0], tail.gates[0]
+    ptap(center - 2400, SENSE_VSS - 390)
+    ptap(center + 2100, SENSE_VSS - 390)
+    return switch.gates[0], tail.gates[0]
 
 
 def sense_chain():
-    """Three stages side by side; odd stages drive tracks 1 and 2, stage 2 tracks 3 and 4."""
-    upper = (TRACKS[0], TRACKS[1])
-    lower = (TRACKS[2], TRACKS[3])
-    plan = [("pair1", upper, lower), ("pair", lower, upper), ("pair", upper, lower)]
-    starts, inp_pickups, inn_pickups, sae, vbn = [], [], [], [], []
-    for center, (pair_name, own, previous) in zip(STAGE_CENTERS, plan):
-        start, inp, inn, switch_gate, tail_gate = stage(center, pair_name, own, previous)
-        starts.append(start)
-        inp_pickups.append(inp)
-        inn_pickups.append(inn)
+    """Three stages side by side, joined through the sense tracks."""
+    spans["SBL"].append(SBL_DROP)
+    spans["SBLB"].append(SBLB_DROP)
+    sae, vbn = [], []
+    for center, (pair_name, inp, inn, outp, outn) in zip(STAGE_CENTERS, STAGES):
+        switch_gate, tail_gate = stage(center, pair_name, inp, inn, outp, outn)
         sae.append(switch_gate)
         vbn.append(tail_gate)
 
-    # sense lines in, then each stage's outputs to the next one's inputs
-    m1h(TRACKS[3], SBL_DROP, inp_pickups[0])
-    m1h(TRACKS[2], SBLB_DROP, inn_pickups[0])
-    for stage_index in range(2):
-        own = plan[stage_index][1]
-        m1h(own[0], starts[stage_index], inn_pickups[stage_index + 1])
-        m1h(own[1], starts[stage_index], inp_pickups[stage_index + 1])
+    # one implant over the load rows, so the dummies' own pSD leaves no narrow gaps
+    box(layout.layer(14, 0), min(d.left for d in load_rows) - 180, P_BOTTOM - 300,
+        max(d.right for d in load_rows) + 180, max(d.top for d in load_rows) + 300)
 
     # enable and bias lines across the three stages
     bar(SAE_LINE, LEFT + 500, sae[-1])
     bar(VBN_LINE, LEFT + 500, vbn[-1])
     label(TEXT1, "SAE", LEFT + 600, SAE_LINE)
     label(TEXT1, "VBN", LEFT + 600, VBN_LINE)
-    return starts[2]
 
 
-def output_latch(stage3_start):
-    """Output latch and Q driver from cells/outlatch.spice; stage 3 drives tracks 1 (INN) and 2 (INP)."""
-    tracks = {"INN": TRACKS[0], "INP": TRACKS[1], "X": TRACKS[2], "XB": TRACKS[3]}
-    spans = {name: [] for name in tracks}
-    spans["INN"].append(stage3_start)
-    spans["INP"].append(stage3_start)
+def output_latch():
+    """Output latch and Q driver, drawn from the LATCH list left to right."""
+    def net(name):
+        return LATCH_INPUTS.get(name, name)
 
-    # PMOS row, each device signal strip then VDD strip, gate picked up on its left
-    x = LATCH_X + 800
-    for name, kind, w, l, gate, signal, _ in LATCH_PMOS:
-        device = Device(kind, w, l, x, P_BOTTOM)
-        device.pad_bottom()
-        pickup = x - 350
-        bar(P_PADS, pickup, device.gates[0])
-        stub(pickup, P_PADS, tracks[gate])
-        strip_stub(device.strips[0], device.middle, tracks[signal])
-        m1v(device.strips[1], device.top - 100, SENSE_VDD)
-        spans[gate].append(pickup)
-        spans[signal].append(device.strips[0])
-        x += 1300
+    # PMOS and NMOS entries share the channel, spaced so no two verticals meet
+    x = LATCH_X + 1100
+    first = x
+    for kind, w, l, gates, strips in LATCH:
+        if kind == "pmos":
+            device = Device(kind, w, l, x, P_BOTTOM)
+            device.pad_bottom()
+            pickup = x - 350
+            bar(P_PADS, pickup, device.gates[0])
+            stub(pickup, P_PADS, NET_TRACKS[net(gates[0])])
+            spans[net(gates[0])].append(pickup)
+            strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])])
+            spans[net(strips[0])].append(device.strips[0])
+            m1v(device.strips[1], device.top - 100, SENSE_VDD)
+            x += 1300
+            continue
 
-    # one implant over the row so the devices' own pSD does not leave gaps
-    box(layout.layer(14, 0), LATCH_X + 800 - 180, P_BOTTOM - 300, x - 1300 + 990, P_BOTTOM + 1300)
-
-    # NMOS stacks; outer gates picked up beside the stack, supply strips straight down
-    x += 900
-    for kind, w, l, strips, gates in LATCH_NMOS:
-        stack = Device(kind, w, l, x, N_TOP - int(w * 1000), fingers=2)
+        # NMOS stack; supply strips go straight down in Metal1
+        stack = Device(kind, w, l, x, N_TOP - int(w * 1000), fingers=len(gates))
         for index, gate in enumerate(gates):
             stack.pad_top(index)
-            pickup = stack.strips[0] - 500 if index == 0 else stack.strips[2] + 500
+            pickup = stack.strips[0] - 500 if index == 0 else stack.strips[-1] + 500
             bar(N_PADS, pickup, stack.gates[index])
-            stub(pickup, N_PADS, tracks[gate])
-            spans[gate].append(pickup)
-        for strip, net in zip(stack.strips, strips):
-            if net == "VSS":
-                m1v(strip, SENSE_VSS, stack.bottom + 50)
-            elif net in tracks:
-                strip_stub(strip, stack.middle, tracks[net])
-                spans[net].append(strip)
+            stub(pickup, N_PADS, NET_TRACKS[net(gate)])
+            spans[net(gate)].append(pickup)
+        for strip, name in zip(stack.strips, strips):
+            if name == "VSS":
+                strip_stub(strip, stack.middle, SENSE_VSS)
+            elif net(name) in NET_TRACKS:
+                strip_stub(strip, stack.middle, NET_TRACKS[net(name)])
+                spans[net(name)].append(strip)
             else:
                 box(METAL1, strip - 145, stack.middle - 170, strip + 145, stack.middle + 170)
-        x += 2520
-    ntap(x - 3500, SENSE_VDD - 500)
-    island = stack
+        x = stack.strips[-1] + 1000 + 350
 
     # Q driver, PMOS over NMOS with one gate pickup and one Q vertical
-    (_, p_kind, p_w, p_l), (_, n_kind, n_w, n_l) = LATCH_Q
-    x = island.right + 1700
+    (p_kind, p_w, p_l), (n_kind, n_w, n_l) = LATCH_Q
     driver_p = Device(p_kind, p_w, p_l, x, P_BOTTOM)
     driver_n = Device(n_kind, n_w, n_l, x, N_TOP - int(n_w * 1000))
     driver_p.pad_bottom()
@@ -466,18 +481,31 @@ def output_latch(stage3_start):
     pickup = x - 350
     bar(P_PADS, pickup, driver_p.gates[0])
     bar(N_PADS, pickup, driver_n.gates[0])
-    stub(pickup, P_PADS, N_PADS)
-    via(pickup, tracks["XB"])
+    stub(pickup, P_PADS, NET_TRACKS["XB"])
+    via(pickup, N_PADS)
     spans["XB"].append(pickup)
     strip_stub(driver_p.strips[0], driver_p.middle, driver_n.middle)
     label(TEXT2, "Q", driver_p.strips[0], (P_PADS + N_PADS) // 2)
     m1v(driver_p.strips[1], driver_p.top - 100, SENSE_VDD)
-    m1v(driver_n.strips[1], SENSE_VSS, driver_n.bottom + 50)
-    ptap(x - 1500, SENSE_VSS - 390)
+    strip_stub(driver_n.strips[1], driver_n.middle, SENSE_VSS)
 
+    # one implant over the PMOS row so the devices' own pSD leaves no gaps; ties past the driver
+    box(layout.layer(14, 0), first - 180, P_BOTTOM - 300, driver_p.right + 180, P_BOTTOM + 1500)
+    ntap(driver_p.right + 800, SENSE_VDD - 500)
+    ptap(x - 1500, SENSE_VSS - 390)
+    return driver_p.right + 2300
+
+
+def sense_tracks():
+    """Draw each net's track across all it joins; nets sharing a track must not overlap."""
+    drawn = []
     for name, xs in spans.items():
-        m1h(tracks[name], min(xs), max(xs))
-    return driver_n.right + 1500
+        y, left, right = NET_TRACKS[name], min(xs), max(xs)
+        for other, other_y, other_left, other_right in drawn:
+            if other_y == y and left < other_right + 470 and other_left < right + 470:
+                raise RuntimeError(f"{name} and {other} overlap on the track at {y} nm")
+        drawn.append((name, y, left, right))
+        m1h(y, left, right)
 
 
 def supplies(right):
@@ -506,8 +534,9 @@ def supplies(right):
 
 precharge()
 column_mux()
-stage3_start = sense_chain()
-right = output_latch(stage3_start)
+sense_chain()
+right = output_latch()
+sense_tracks()
 supplies(right)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
