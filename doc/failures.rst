@@ -82,3 +82,24 @@ Access with late sense enable over 3.5 ns
    wordline then waits on the address buffers and predecoders. It stays on the pending
    list. The levers left are a shorter address path into the predecoders, more tail
    current at ss, and a lighter sense line.
+
+Split loads slowed the sense chain
+   The first drawing of the slice split each 0.4 um stage load into two 0.2 um halves so
+   that the loads could be common-centroid like the pairs. On the schematic, halves alone
+   raised the slice's worst wordline-to-Q at sf_1p08V_m40C from 1.85 to 2.17 ns and
+   dropped the stage 2 and 3 gains to 2.8 (``stage``), because such narrow PMOS carry less
+   current for their width. Each load is now drawn whole, as a mirrored pair with a
+   dummy on either side, and only the input pairs are ABBA.
+
+Slice wiring missed a read at sf, -40 C
+   The first drawn slice ran every sense net across a four-track channel and put 4.7 to
+   7.3 fF of wire on each stage and latch node. With the tracks spread apart it still had
+   3.3 to 6.1 fF, and extracted it returned 9 of 10 reads at sf_1p08V_m40C (the read with
+   SAE 1 ns late had not finished when SAE fell), with 3.11 ns worst wordline to Q against
+   1.85 ns on the schematic. Placing OUTP on one track
+   above each pair and OUTN on two tracks below it, lining the outer load up with the
+   pair's outer strip and tying the pair dummies to the tail node brought the stage
+   outputs to 2.5 to 5.0 fF and the latch nodes to 3.4 and 5.5 fF. The extracted slice
+   then read 10 of 10 at every corner, at 2.31 ns at sf_1p08V_m40C and 2.67 ns at
+   ss_1p08V_125C (``signoff run signoff/slice.toml``), still 0.5 to 0.6 ns over the
+   schematic.
