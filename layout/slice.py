@@ -32,9 +32,9 @@ STAGES = [
 LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
 LATCH = [
     ("pmos", 1.0, 0.13, ["INN"], ["X", "VDD"]),                # PSX
-    ("pmos", 1.0, 0.13, ["INP"], ["XB", "VDD"]),               # PSXB
     ("nmos", 0.3, 0.13, ["INN", "XB"], ["VSS", "HX", "X"]),    # HA, NA
-    ("nmos", 0.3, 0.13, ["X", "INP"], ["XB", "HXB", "VSS"]),   # NB, HB
+    ("pmos", 1.0, 0.13, ["INP"], ["XB", "VDD"]),               # PSXB
+    ("nmos", 0.3, 0.13, ["INP", "X"], ["VSS", "HXB", "XB"]),   # HB, NB
     ("pmos", 0.3, 0.13, ["XB"], ["X", "VDD"]),                 # PA
     ("pmos", 0.3, 0.13, ["X"], ["XB", "VDD"]),                 # PB
 ]
@@ -481,8 +481,9 @@ def output_latch():
     pickup = x - 350
     bar(P_PADS, pickup, driver_p.gates[0])
     bar(N_PADS, pickup, driver_n.gates[0])
-    stub(pickup, P_PADS, NET_TRACKS["XB"])
-    via(pickup, N_PADS)
+    low, middle, high = sorted((P_PADS, N_PADS, NET_TRACKS["XB"]))
+    stub(pickup, low, high)
+    via(pickup, middle)
     spans["XB"].append(pickup)
     strip_stub(driver_p.strips[0], driver_p.middle, driver_n.middle)
     label(TEXT2, "Q", driver_p.strips[0], (P_PADS + N_PADS) // 2)
