@@ -98,8 +98,10 @@ Slice wiring missed a read at sf, -40 C
    SAE 1 ns late had not finished when SAE fell), with 3.11 ns worst wordline to Q against
    1.85 ns on the schematic. Placing OUTP on one track
    above each pair and OUTN on two tracks below it, lining the outer load up with the
-   pair's outer strip and tying the pair dummies to the tail node brought the stage
-   outputs to 2.5 to 5.0 fF and the latch nodes to 3.4 and 5.5 fF. The extracted slice
-   then read 10 of 10 at every corner, at 2.31 ns at sf_1p08V_m40C and 2.67 ns at
-   ss_1p08V_125C (``signoff run signoff/slice.toml``), still 0.5 to 0.6 ns over the
-   schematic.
+   pair's outer strip, tying the pair dummies to the tail node and placing each latch
+   input's two gates side by side brought the stage outputs to 2.5 to 4.4 fF and the
+   latch nodes X and XB to 3.3 and 4.9 fF. The extracted slice then read 10 of 10 at
+   every corner, at 2.26 ns at sf_1p08V_m40C and 2.62 ns at ss_1p08V_125C (``signoff run
+   signoff/slice.toml``), still 0.4 to 0.55 ns over the schematic. On the ss deck with
+   groups of extracted capacitors removed, the latch nodes cost about 0.46 ns, the stage
+   outputs 0.38 ns and the sense lines 0.02 ns.
