@@ -103,5 +103,5 @@ Slice wiring missed a read at sf, -40 C
    latch nodes X and XB to 3.3 and 4.9 fF. The extracted slice then read 10 of 10 at
    every corner, at 2.26 ns at sf_1p08V_m40C and 2.62 ns at ss_1p08V_125C (``signoff run
    signoff/slice.toml``), still 0.4 to 0.55 ns over the schematic. On the ss deck with
-   groups of extracted capacitors removed, the latch nodes cost about 0.46 ns, the stage
-   outputs 0.38 ns and the sense lines 0.02 ns.
+   groups of extracted capacitors removed, the latch nodes cost about 0.41 ns, the stage
+   outputs 0.32 ns and the sense lines 0.02 ns, of 0.63 ns for all the wire together.
