@@ -12,7 +12,7 @@ SIZES = {
     "write": ("nmos", 2.0, 0.13),        # colmux XW XD XWB XDB
     "precharge": ("pmos", 0.6, 0.13),    # precharge XP1 XP2
     "equalizer": ("pmos", 0.4, 0.13),    # precharge XPEQ
-    "load": ("pmos", 0.4, 0.6),          # sa_stage1 and sa_stage XPL1 XPL2, drawn as two halves each
+    "load": ("pmos", 0.4, 0.6),          # sa_stage1 and sa_stage XPL1 XPL2, a mirrored pair
     "pair1": ("nmos", 3.0, 0.13),        # sa_stage1 XN1 XN2, two halves each
     "pair": ("nmos", 2.0, 0.13),         # sa_stage XN1 XN2, two halves each
     "switch": ("nmos", 2.0, 0.13),       # XSW
@@ -41,7 +41,7 @@ LATCH = [
 # Q driver, PMOS over NMOS, gate XB
 LATCH_Q = (("pmos", 1.2, 0.13), ("nmos", 0.6, 0.13))
 
-OUT = os.environ.get("SLICE_GDS", "build/gds/slice.gds")
+OUT = "build/gds/slice.gds"
 
 layout = pya.Layout()
 layout.dbu = 0.001
