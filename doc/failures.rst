@@ -180,3 +180,26 @@ Stale wordline when WLEN_B leads the predecode
    (``wl_glitch_mv``). At ff the decoder bench keeps the glitch at 0.25 mV with WLEN_B at
    the settling and raises the stale row fully at 0.1 ns early, so the macro has at most
    about 0.06 ns of margin there.
+
+Split loads slowed the sense chain
+   The first drawing of the slice split each 0.4 um stage load into two 0.2 um halves so
+   that the loads could be common-centroid like the pairs. On the schematic, halves alone
+   raised the slice's worst wordline-to-Q at sf_1p08V_m40C from 1.85 to 2.17 ns and
+   dropped the stage 2 and 3 gains to 2.8 (``stage``), because such narrow PMOS carry less
+   current for their width. Each load is now drawn whole, as a mirrored pair with a
+   dummy on either side, and only the input pairs are ABBA.
+
+Slice wiring missed a read at sf, -40 C
+   The first drawn slice ran every sense net across a four-track channel and put 4.7 to
+   7.3 fF of wire on each stage and latch node. With the tracks spread apart it still had
+   3.3 to 6.1 fF, and extracted it returned 9 of 10 reads at sf_1p08V_m40C (the read with
+   SAE 1 ns late had not finished when SAE fell), with 3.11 ns worst wordline to Q against
+   1.85 ns on the schematic. Placing OUTP on one track
+   above each pair and OUTN on two tracks below it, lining the outer load up with the
+   pair's outer strip, tying the pair dummies to the tail node and placing each latch
+   input's two gates side by side brought the stage outputs to 2.5 to 4.4 fF and the
+   latch nodes X and XB to 3.3 and 4.9 fF. The extracted slice then read 10 of 10 at
+   every corner, at 2.26 ns at sf_1p08V_m40C and 2.62 ns at ss_1p08V_125C (``signoff run
+   signoff/slice.toml``), still 0.4 to 0.55 ns over the schematic. On the ss deck with
+   groups of extracted capacitors removed, the latch nodes cost about 0.41 ns, the stage
+   outputs 0.32 ns and the sense lines 0.02 ns, of 0.63 ns for all the wire together.
