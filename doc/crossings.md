@@ -9,75 +9,73 @@ The verdict on each row is the one that `signoff sim` printed. A run listed as n
 
 | Bench | Crossing | Samples | Case | Figures |
 |---|---|---|---|---|
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C | stage1_gain = 2.7955, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 7.0558e-06, stage3_swing_mv = 1709.3, hysteresis_mv = 625.45, hysteresis_pct = 36.591 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 vdd=0.95 | stage1_gain = 3.4239, stage2_gain = 3.0319, stage3_gain = 3.057, stage1_out_cm_v = 0.75803, stage2_out_cm_v = 0.77682, stage3_out_cm_v = 0.77429, headroom_mv = 267.67, tail_ua = 16.717, tail_min_ua = 16.199, tail_max_ua = 17.565, offset_mv = 8.817e-07, stage3_swing_mv = 1477.9, hysteresis_mv = 778.43, hysteresis_pct = 52.672 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 vdd=0.95 | stage1_gain = 2.8663, stage2_gain = 2.9807, stage3_gain = 2.9899, stage1_out_cm_v = 0.70233, stage2_out_cm_v = 0.73259, stage3_out_cm_v = 0.72765, headroom_mv = 317.2, tail_ua = 14.592, tail_min_ua = 14.033, tail_max_ua = 15.466, offset_mv = 5.2239e-06, stage3_swing_mv = 1496.2, hysteresis_mv = 595.74, hysteresis_pct = 39.816 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | stage1_gain = 3.8308, stage2_gain = 3.4114, stage3_gain = 3.4474, stage1_out_cm_v = 0.82996, stage2_out_cm_v = 0.85739, stage3_out_cm_v = 0.85329, headroom_mv = 313.47, tail_ua = 24.843, tail_min_ua = 23.972, tail_max_ua = 26.237, offset_mv = 7.9153e-07, stage3_swing_mv = 1727.4, hysteresis_mv = 814.97, hysteresis_pct = 47.178 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 | stage1_gain = 2.7955, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 7.0558e-06, stage3_swing_mv = 1709.3, hysteresis_mv = 625.45, hysteresis_pct = 36.591 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92662, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 8.6041e-07, stage3_swing_mv = 1979, hysteresis_mv = 852.1, hysteresis_pct = 43.057 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9553, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 5.486e-07, stage3_swing_mv = 1484.5, hysteresis_mv = 822.99, hysteresis_pct = 55.437 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 1.8112e-06, stage3_swing_mv = 1515.5, hysteresis_mv = 664.27, hysteresis_pct = 43.833 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 5.0303e-07, stage3_swing_mv = 1968.5, hysteresis_mv = 909.49, hysteresis_pct = 46.202 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 3.0113e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 733.96, hysteresis_pct = 37.551 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92662, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 8.6041e-07, stage3_swing_mv = 1979, hysteresis_mv = 852.1, hysteresis_pct = 43.057 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9553, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 5.486e-07, stage3_swing_mv = 1484.5, hysteresis_mv = 822.99, hysteresis_pct = 55.437 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 1.8112e-06, stage3_swing_mv = 1515.5, hysteresis_mv = 664.27, hysteresis_pct = 43.833 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 5.0303e-07, stage3_swing_mv = 1968.5, hysteresis_mv = 909.49, hysteresis_pct = 46.202 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 3.0113e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 733.96, hysteresis_pct = 37.551 |
-| slice_read | ff_1p08V_125C | 0 | not run | |
-| slice_read | tt_1p20V_27C_wcs | 0 | not run | |
-| slice_read | tt_1p20V_27C_bcs | 0 | not run | |
-| decoder | ff_1p08V_125C | 0 | ff_1p08V_125C | wl_onehot_errors = 0, wl_glitch_max_mv = 0.17, predecode_ns = 0.1525, csel_errors = 0, csel_settle_ns = 0.1487, wl_delay_ns = 0.1908, wl_rise_ps = 81.12, wl_off_ns = 0.2043 |
-| decoder | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.1287, predecode_ns = 0.1451, csel_errors = 0, csel_settle_ns = 0.1466, wl_delay_ns = 0.1974, wl_rise_ps = 76.57, wl_off_ns = 0.2027 |
-| decoder | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.1287, predecode_ns = 0.1451, csel_errors = 0, csel_settle_ns = 0.1466, wl_delay_ns = 0.1974, wl_rise_ps = 76.57, wl_off_ns = 0.2027 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C | stage1_gain = 2.7954, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 3.8865e-08, stage3_swing_mv = 1709.3, hysteresis_mv = 141.43, hysteresis_pct = 8.2741 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 vdd=0.95 | stage1_gain = 3.4239, stage2_gain = 3.0319, stage3_gain = 3.057, stage1_out_cm_v = 0.75803, stage2_out_cm_v = 0.77682, stage3_out_cm_v = 0.77429, headroom_mv = 267.67, tail_ua = 16.717, tail_min_ua = 16.199, tail_max_ua = 17.565, offset_mv = 1.9537e-08, stage3_swing_mv = 1477.9, hysteresis_mv = 113.37, hysteresis_pct = 7.6709 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 vdd=0.95 | stage1_gain = 2.8663, stage2_gain = 2.9807, stage3_gain = 2.9899, stage1_out_cm_v = 0.70233, stage2_out_cm_v = 0.73259, stage3_out_cm_v = 0.72765, headroom_mv = 317.2, tail_ua = 14.592, tail_min_ua = 14.033, tail_max_ua = 15.466, offset_mv = 4.4628e-08, stage3_swing_mv = 1496.2, hysteresis_mv = 127, hysteresis_pct = 8.4883 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | stage1_gain = 3.8308, stage2_gain = 3.4114, stage3_gain = 3.4474, stage1_out_cm_v = 0.82996, stage2_out_cm_v = 0.85739, stage3_out_cm_v = 0.85329, headroom_mv = 313.47, tail_ua = 24.843, tail_min_ua = 23.972, tail_max_ua = 26.237, offset_mv = 1.3762e-08, stage3_swing_mv = 1727.4, hysteresis_mv = 129.67, hysteresis_pct = 7.5063 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 | stage1_gain = 2.7954, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 3.8865e-08, stage3_swing_mv = 1709.3, hysteresis_mv = 141.43, hysteresis_pct = 8.2741 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 6.1997e-09, stage3_swing_mv = 1979, hysteresis_mv = 143.46, hysteresis_pct = 7.249 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 9.0104e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 114.66, hysteresis_pct = 7.7236 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 8.6411e-07, stage3_swing_mv = 1515.5, hysteresis_mv = 125.02, hysteresis_pct = 8.2497 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 4.6962e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 143.01, hysteresis_pct = 7.265 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 2.3341e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 155.04, hysteresis_pct = 7.9324 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 6.1997e-09, stage3_swing_mv = 1979, hysteresis_mv = 143.46, hysteresis_pct = 7.249 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 9.0104e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 114.66, hysteresis_pct = 7.7236 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 8.6411e-07, stage3_swing_mv = 1515.5, hysteresis_mv = 125.02, hysteresis_pct = 8.2497 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 4.6962e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 143.01, hysteresis_pct = 7.265 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 2.3341e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 155.04, hysteresis_pct = 7.9324 |
+| decoder | ff_1p08V_125C | 0 | ff_1p08V_125C | wl_onehot_errors = 0, wl_glitch_max_mv = 0.3015, predecode_ns = 0.1526, csel_errors = 0, csel_settle_ns = 0.1489, wlen_race_min_ns = -0.2028, wlen_race_max_ns = 0.197, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1097, wl_delay_ns = 0.2466, wl_rise_ps = 81.93, wl_off_ns = 0.2043, wl_delay_early_ns = 0.4414 |
+| decoder | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
+| decoder | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
 | cell | ff_1p08V_125C | 0 | ff_1p08V_125C | cell_read_ua = 54.43, write_ns = 0.3797 |
 | cell | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | cell_read_ua = 64.72, write_ns = 0.3497 |
 | cell | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | cell_read_ua = 64.72, write_ns = 0.3497 |
-| reset | ff_1p08V_125C | 0 | not run | |
-| reset | tt_1p20V_27C_wcs | 0 | not run | |
-| reset | tt_1p20V_27C_bcs | 0 | not run | |
-| macro | ff_1p08V_125C | 0 | not run | |
-| macro | tt_1p20V_27C_wcs | 0 | not run | |
-| macro | tt_1p20V_27C_bcs | 0 | not run | |
-| slice_read | ss_1p08V_m40C | 30 | not run | |
-| slice_read | sf_1p08V_m40C | 30 | not run | |
 
 ## Rows
 
 | Bench | Crossing | Row | Locked or own | Verdict | Value |
 |---|---|---|---|---|---|
-| stage | ff_1p08V_125C | stage1_gain | own | missed on the schematic | 2.7955 (at least 3, at most 6) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage1_gain | own | missed on the schematic | 2.7954 (at least 3, at most 6) at ff_1p08V_125C |
 | stage | ff_1p08V_125C | stage2_gain | own | met on the schematic | 3.2518 (at least 3, at most 6) at ff_1p08V_125C |
 | stage | ff_1p08V_125C | stage3_gain | own | met on the schematic | 3.2551 (at least 3, at most 6) at ff_1p08V_125C |
 | stage | ff_1p08V_125C | stage_headroom | own | met on the schematic | 363.33 mV (at least 200) at ff_1p08V_125C |
 | stage | ff_1p08V_125C | stage_headroom_low_supply | own | met on the schematic | 267.67 mV (at least 200) at ff_1p08V_125C temp=-40 vdd=0.95; 2 values from 267.67 to 317.2 |
+| stage | ff_1p08V_125C | latch_hysteresis | own | met on the schematic | 8.2741 % (at most 40) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | latch_hysteresis_low_supply | own | met on the schematic | 8.4883 % (at most 40) at ff_1p08V_125C temp=125 vdd=0.95; 2 values from 7.6709 to 8.4883 |
+| stage | ff_1p08V_125C | latch_hysteresis_floor | own | met on the schematic | 141.43 mV (at least 20) at ff_1p08V_125C |
 | stage | ff_1p08V_125C | stage_tail_slow | own | met on the schematic | 19.597 uA (at least 12) at ff_1p08V_125C temp=125; 2 values from 19.597 to 23.972 |
 | stage | tt_1p20V_27C_wcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_wcs |
 | stage | tt_1p20V_27C_wcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_wcs |
 | stage | tt_1p20V_27C_wcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_wcs |
 | stage | tt_1p20V_27C_wcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_wcs |
 | stage | tt_1p20V_27C_wcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_wcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.81 |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis | own | met on the schematic | 7.249 % (at most 40) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis_low_supply | own | met on the schematic | 8.2497 % (at most 40) at tt_1p20V_27C_wcs temp=125 vdd=0.95; 2 values from 7.7236 to 8.2497 |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis_floor | own | met on the schematic | 143.46 mV (at least 20) at tt_1p20V_27C_wcs |
 | stage | tt_1p20V_27C_wcs | stage_tail_slow | own | met on the schematic | 21.927 uA (at least 12) at tt_1p20V_27C_wcs temp=125; 2 values from 21.927 to 28.114 |
 | stage | tt_1p20V_27C_bcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_bcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.81 |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis | own | met on the schematic | 7.249 % (at most 40) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis_low_supply | own | met on the schematic | 8.2497 % (at most 40) at tt_1p20V_27C_bcs temp=125 vdd=0.95; 2 values from 7.7236 to 8.2497 |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis_floor | own | met on the schematic | 143.46 mV (at least 20) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage_tail_slow | own | met on the schematic | 21.927 uA (at least 12) at tt_1p20V_27C_bcs temp=125; 2 values from 21.927 to 28.114 |
 | decoder | ff_1p08V_125C | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at ff_1p08V_125C |
-| decoder | ff_1p08V_125C | decoder_glitch | own | met on the schematic | 0.17 mV (at most 100) at ff_1p08V_125C |
-| decoder | ff_1p08V_125C | decoder_delay | own | met on the schematic | 0.1908 ns (at most 0.45) at ff_1p08V_125C |
-| decoder | ff_1p08V_125C | decoder_rise | own | met on the schematic | 81.12 ps (at most 150) at ff_1p08V_125C |
+| decoder | ff_1p08V_125C | decoder_glitch | own | met on the schematic | 0.3015 mV (at most 100) at ff_1p08V_125C |
+| decoder | ff_1p08V_125C | decoder_delay | own | met on the schematic | 0.2466 ns (at most 0.45) at ff_1p08V_125C |
+| decoder | ff_1p08V_125C | decoder_rise | own | met on the schematic | 81.93 ps (at most 150) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | column_select | own | met on the schematic | 0 cycles (at most 0) at ff_1p08V_125C |
 | decoder | tt_1p20V_27C_wcs | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_wcs |
-| decoder | tt_1p20V_27C_wcs | decoder_glitch | own | met on the schematic | 0.1287 mV (at most 100) at tt_1p20V_27C_wcs |
-| decoder | tt_1p20V_27C_wcs | decoder_delay | own | met on the schematic | 0.1974 ns (at most 0.45) at tt_1p20V_27C_wcs |
-| decoder | tt_1p20V_27C_wcs | decoder_rise | own | met on the schematic | 76.57 ps (at most 150) at tt_1p20V_27C_wcs |
+| decoder | tt_1p20V_27C_wcs | decoder_glitch | own | met on the schematic | 0.2864 mV (at most 100) at tt_1p20V_27C_wcs |
+| decoder | tt_1p20V_27C_wcs | decoder_delay | own | met on the schematic | 0.2487 ns (at most 0.45) at tt_1p20V_27C_wcs |
+| decoder | tt_1p20V_27C_wcs | decoder_rise | own | met on the schematic | 77.04 ps (at most 150) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_wcs | column_select | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_bcs | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_glitch | own | met on the schematic | 0.1287 mV (at most 100) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_delay | own | met on the schematic | 0.1974 ns (at most 0.45) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_rise | own | met on the schematic | 76.57 ps (at most 150) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_glitch | own | met on the schematic | 0.2864 mV (at most 100) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_delay | own | met on the schematic | 0.2487 ns (at most 0.45) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_rise | own | met on the schematic | 77.04 ps (at most 150) at tt_1p20V_27C_bcs |
 | decoder | tt_1p20V_27C_bcs | column_select | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
 | cell | ff_1p08V_125C | cell_read_current | own | met on the schematic | 54.43 uA (at least 15) at ff_1p08V_125C |
 | cell | ff_1p08V_125C | cell_write | own | met on the schematic | 0.3797 ns (at most 1.5) at ff_1p08V_125C |
