@@ -80,7 +80,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 .PHONY: crossings crossing-runs FORCE
 
-crossings: build
+crossings: build layout
 	$(MAKE) --no-print-directory -j $(JOBS) crossing-runs
 	$(PYTHON) -m sram_meas.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
 
