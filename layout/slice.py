@@ -28,18 +28,32 @@ STAGES = [
 
 # output latch from cells/outlatch.spice, left to right: kind, w, l, gates, strips.
 # A PMOS is one device, gate picked up on its left, signal strip then VDD strip.
-# An NMOS entry is a stack of two fingers, outer gates picked up on either side.
+# An NMOS entry is a stack of one or two fingers, gates picked up on either side;
+# a strip whose name has no track (G1, G2) is the stack's own junction.
 LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
 LATCH = [
-    ("pmos", 1.0, 0.13, ["INN"], ["X", "VDD"]),                # PSX
-    ("nmos", 0.3, 0.13, ["INN", "XB"], ["VSS", "HX", "X"]),    # HA, NA
-    ("pmos", 1.0, 0.13, ["INP"], ["XB", "VDD"]),               # PSXB
-    ("nmos", 0.3, 0.13, ["INP", "X"], ["VSS", "HXB", "XB"]),   # HB, NB
-    ("pmos", 0.3, 0.13, ["XB"], ["X", "VDD"]),                 # PA
-    ("pmos", 0.3, 0.13, ["X"], ["XB", "VDD"]),                 # PB
+    ("nmos", 0.5, 0.13, ["INN", "INP"], ["D1", "C1", "OUT1"]),    # XA1, XB1
+    ("nmos", 0.5, 0.13, ["INP", "INN"], ["D2", "C2", "OUT2"]),    # XA2, XB2, a copy of the first pair
+    ("pmos", 0.3, 0.13, ["D1"], ["D1", "VDD"]),                   # XM1
+    ("pmos", 0.6, 0.13, ["D1"], ["OUT1", "VDD"]),                 # XO1
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
+    ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
+    ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
+    ("nmos", 0.5, 0.13, ["SAE", "QB"], ["C1", "G1", "TAIL"]),     # XS1, XG1
+    ("nmos", 0.6, 0.2, ["VBN"], ["TAIL", "VSS"]),                 # XT
+    ("nmos", 0.5, 0.13, ["Q", "SAE"], ["TAIL", "G2", "C2"]),      # XG2, XS2
+    ("pmos", 0.3, 0.13, ["D2"], ["D2", "VDD"]),                   # XM2
+    ("pmos", 0.6, 0.13, ["D2"], ["OUT2", "VDD"]),                 # XO2
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT2", "VDD"]),               # XU2
+    ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2
+    ("pmos", 0.6, 0.13, ["OUT2"], ["O2B", "VDD"]),                # XIP
+    ("nmos", 0.3, 0.13, ["OUT2"], ["O2B", "VSS"]),                # XIN
+    ("nmos", 0.6, 0.13, ["O2B"], ["Q", "VSS"]),                   # XNQ
+    ("pmos", 0.3, 0.13, ["Q"], ["QB", "VDD"]),                    # XKP1
+    ("nmos", 0.15, 0.13, ["Q"], ["QB", "VSS"]),                   # XKN1
+    ("pmos", 0.15, 0.5, ["QB"], ["Q", "VDD"]),                    # XKP2
+    ("nmos", 0.15, 0.5, ["QB"], ["Q", "VSS"]),                    # XKN2
 ]
-# Q driver, PMOS over NMOS, gate XB
-LATCH_Q = (("pmos", 1.2, 0.13), ("nmos", 0.6, 0.13))
 
 OUT = "build/gds/slice.gds"
 
@@ -201,6 +215,8 @@ SAE_LINE = SWITCH_TOP - int(SIZES["switch"][1] * 1000) - 330
 VBN_LINE = SAE_LINE - 2 * TRACK
 TAIL_TOP = VBN_LINE - 330
 SENSE_VSS = TAIL_TOP - int(SIZES["tail"][1] * 1000) - 1400
+# latch tracks under the stages' tail track, free right of stage 3
+LOW = [CS_TRACK - TRACK * k for k in range(6)]
 
 # horizontal plan
 LEFT = -3000
@@ -319,7 +335,9 @@ def column_mux():
 NET_TRACKS = {
     "SBL": ABOVE[2], "S1P": ABOVE[2], "S2P": ABOVE[2], "S3P": ABOVE[2],
     "SBLB": BELOW[1], "S1N": BELOW[0], "S2N": BELOW[1], "S3N": BELOW[0],
-    "X": ABOVE[0], "XB": BELOW[1],
+    "OUT1": ABOVE[0], "O2B": ABOVE[0], "D1": ABOVE[1], "OUT2": BELOW[1],
+    "D2": LOW[0], "C1": LOW[1], "C2": LOW[2], "TAIL": LOW[3], "Q": LOW[4], "QB": LOW[5],
+    "SAE": SAE_LINE, "VBN": VBN_LINE,
 }
 spans = {net: [] for net in NET_TRACKS}
 load_rows = []
@@ -428,73 +446,67 @@ def sense_chain():
     # enable and bias lines across the three stages
     bar(SAE_LINE, LEFT + 500, sae[-1])
     bar(VBN_LINE, LEFT + 500, vbn[-1])
+    spans["SAE"].append(sae[-1])
+    spans["VBN"].append(vbn[-1])
     label(TEXT1, "SAE", LEFT + 600, SAE_LINE)
     label(TEXT1, "VBN", LEFT + 600, VBN_LINE)
 
 
 def output_latch():
-    """Output latch and Q driver, drawn from the LATCH list left to right."""
+    """Output latch, drawn from the LATCH list left to right."""
     def net(name):
         return LATCH_INPUTS.get(name, name)
+
+    def pickup(name, x):
+        spans[net(name)].append(x)
 
     # PMOS and NMOS entries share the channel, spaced so no two verticals meet
     x = LATCH_X + 1100
     first = x
+    pmos = []
     for kind, w, l, gates, strips in LATCH:
         if kind == "pmos":
             device = Device(kind, w, l, x, P_BOTTOM)
             device.pad_bottom()
-            pickup = x - 350
-            bar(P_PADS, pickup, device.gates[0])
-            stub(pickup, P_PADS, NET_TRACKS[net(gates[0])])
-            spans[net(gates[0])].append(pickup)
-            strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])])
-            spans[net(strips[0])].append(device.strips[0])
+            bar(P_PADS, x - 350, device.gates[0])
+            stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
+            pickup(gates[0], x - 350)
+            # a short landing on narrow devices keeps clear of the gate bar
+            strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])], 350, 260)
+            pickup(strips[0], device.strips[0])
+            if strips[0] == "Q":
+                label(TEXT2, "Q", device.strips[0], P_PADS)
             m1v(device.strips[1], device.top - 100, SENSE_VDD)
-            x += 1300
+            pmos.append(device)
+            x = device.right + 490
             continue
 
-        # NMOS stack; supply strips go straight down in Metal1
-        stack = Device(kind, w, l, x, N_TOP - int(w * 1000), fingers=len(gates))
+        # NMOS stack, top on the row line; narrow devices are drawn taller than w
+        active = shape(kind, w, l)[0].bbox_per_layer(layout.layer(1, 0)).height()
+        stack = Device(kind, w, l, x, N_TOP - active, fingers=len(gates))
+        # first gate picked up on the left, the second on the right
         for index, gate in enumerate(gates):
-            stack.pad_top(index)
-            pickup = stack.strips[0] - 500 if index == 0 else stack.strips[-1] + 500
-            bar(N_PADS, pickup, stack.gates[index])
-            stub(pickup, N_PADS, NET_TRACKS[net(gate)])
-            spans[net(gate)].append(pickup)
+            _, pad_y = stack.pad_top(index)
+            side = stack.strips[0] - 500 if index == 0 else stack.strips[-1] + 500
+            bar(pad_y, side, stack.gates[index])
+            stub(side, pad_y, NET_TRACKS[net(gate)])
+            pickup(gate, side)
+        landing = (350, 260) if w < 0.3 else (290, 340)
         for strip, name in zip(stack.strips, strips):
             if name == "VSS":
-                strip_stub(strip, stack.middle, SENSE_VSS)
+                strip_stub(strip, stack.middle, SENSE_VSS, *landing)
             elif net(name) in NET_TRACKS:
-                strip_stub(strip, stack.middle, NET_TRACKS[net(name)])
-                spans[net(name)].append(strip)
+                strip_stub(strip, stack.middle, NET_TRACKS[net(name)], *landing)
+                pickup(name, strip)
             else:
                 box(METAL1, strip - 145, stack.middle - 170, strip + 145, stack.middle + 170)
         x = stack.strips[-1] + 1000 + 350
 
-    # Q driver, PMOS over NMOS with one gate pickup and one Q vertical
-    (p_kind, p_w, p_l), (n_kind, n_w, n_l) = LATCH_Q
-    driver_p = Device(p_kind, p_w, p_l, x, P_BOTTOM)
-    driver_n = Device(n_kind, n_w, n_l, x, N_TOP - int(n_w * 1000))
-    driver_p.pad_bottom()
-    driver_n.pad_top()
-    pickup = x - 350
-    bar(P_PADS, pickup, driver_p.gates[0])
-    bar(N_PADS, pickup, driver_n.gates[0])
-    low, middle, high = sorted((P_PADS, N_PADS, NET_TRACKS["XB"]))
-    stub(pickup, low, high)
-    via(pickup, middle)
-    spans["XB"].append(pickup)
-    strip_stub(driver_p.strips[0], driver_p.middle, driver_n.middle)
-    label(TEXT2, "Q", driver_p.strips[0], (P_PADS + N_PADS) // 2)
-    m1v(driver_p.strips[1], driver_p.top - 100, SENSE_VDD)
-    strip_stub(driver_n.strips[1], driver_n.middle, SENSE_VSS)
-
-    # one implant over the PMOS row so the devices' own pSD leaves no gaps; ties past the driver
-    box(layout.layer(14, 0), first - 180, P_BOTTOM - 300, driver_p.right + 180, P_BOTTOM + 1500)
-    ntap(driver_p.right + 800, SENSE_VDD - 500)
-    ptap(x - 1500, SENSE_VSS - 390)
-    return driver_p.right + 2300
+    # one implant over the PMOS row so the devices' own pSD leaves no gaps; ties at the end
+    box(layout.layer(14, 0), first - 180, P_BOTTOM - 300, pmos[-1].right + 180, P_BOTTOM + 1500)
+    ntap(x, SENSE_VDD - 500)
+    ptap(x, SENSE_VSS - 390)
+    return x + 1500
 
 
 def sense_tracks():
