@@ -160,10 +160,6 @@ Tank bench operating point with every cell at VDD/2
    at ff_1p32V_m40C. ``sram_meas.tank`` now refuses a run whose log shows gmin stepping,
    source stepping or a transient operating point, so a lost start fails the bench.
 
-   wordline then waits on the address buffers and predecoders. It stays on the pending
-   list. The levers left are a shorter address path into the predecoders, more tail
-   current at ss, and a lighter sense line.
-
 Stale wordline when WLEN_B leads the predecode
    The ``decoder`` bench sweeps WLEN_B's fall from 0.2 ns before to 0.2 ns after the
    predecoded lines settle. With WLEN_B 0.2 ns early, and at ff already 0.1 ns early, it
@@ -180,6 +176,14 @@ Stale wordline when WLEN_B leads the predecode
    (``wl_glitch_mv``). At ff the decoder bench keeps the glitch at 0.25 mV with WLEN_B at
    the settling and raises the stale row fully at 0.1 ns early, so the macro has at most
    about 0.06 ns of margin there.
+
+   The fix is in ``ctrl``: an inverter pair ahead of the WLEN_B driver delays its fall, and
+   the ``macro`` runs give ``wlen_race_ns`` of +0.015 ns at ff_1p32V_m40C and +0.048 ns at
+   ss_1p08V_125C (both temperatures), with clock to wordline at ss growing from 1.41 to
+   1.45 ns. The own rows ``wlen_after_predecode`` hold the macro to that order, and the
+   decoder rows now judge the passes with WLEN_B at or after the settling. The early
+   passes still raise the stale row and are printed as ``wl_glitch_early_mv`` and
+   ``wl_delay_early_ns``; they are listed misses of the bench, not of the design.
 
 Split loads slowed the sense chain
    The first drawing of the slice split each 0.4 um stage load into two 0.2 um halves so
@@ -203,3 +207,17 @@ Slice wiring missed a read at sf, -40 C
    signoff/slice.toml``), still 0.4 to 0.55 ns over the schematic. On the ss deck with
    groups of extracted capacitors removed, the latch nodes cost about 0.41 ns, the stage
    outputs 0.32 ns and the sense lines 0.02 ns, of 0.63 ns for all the wire together.
+
+Narrow devices sit taller than they are wide
+   The kit draws a 0.15 um device with 0.30 um of active and only 0.105 um of poly past
+   it. Gate bars at the row's usual pad height left a Metal1 notch (M1.b), and the usual
+   strip landings broke M1.b or the Metal1 area rule (M1.d). Such devices are now placed
+   by their real active height, with each bar at its own pad's height and 0.35 by 0.26 um
+   landings.
+
+Comparator latch drawn in one row over its wire budget
+   The first drawing of the comparator latch placed its 12 PMOS in one row over about
+   15 um. It passed DRC and LVS, but ``signoff extract`` gave OUT1 3.9 fF, OUT2 7.75 fF, D2
+   8.1 fF and Q 15.4 fF, against about 1 fF on each comparator output. The extracted
+   slice's worst wordline to Q at ss_1p08V_125C was 2.33 ns against 1.70 ns on the
+   schematic (``signoff sim`` of ``slice_read`` through the macro configuration).
