@@ -26,33 +26,36 @@ STAGES = [
     ("pair", "S2P", "S2N", "S3P", "S3N"),
 ]
 
-# output latch from cells/outlatch.spice, left to right: kind, w, l, gates, strips.
+# output latch from cells/outlatch.spice as two rows, each left to right: kind, w, l, gates, strips.
 # A PMOS is one device, gate picked up on its left, signal strip then VDD strip.
 # An NMOS entry is a stack of one or two fingers, gates picked up on either side;
 # a strip whose name has no track (G1, G2) is the stack's own junction.
+# The rows share x, so the comparators' mirrors sit over their pairs and stacks.
 LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
-LATCH = [
+LATCH_N = [
     ("nmos", 0.5, 0.13, ["INN", "INP"], ["D1", "C1", "OUT1"]),    # XA1, XB1
-    ("nmos", 0.5, 0.13, ["INP", "INN"], ["D2", "C2", "OUT2"]),    # XA2, XB2, a copy of the first pair
-    ("pmos", 0.3, 0.13, ["D1"], ["D1", "VDD"]),                   # XM1
-    ("pmos", 0.6, 0.13, ["D1"], ["OUT1", "VDD"]),                 # XO1
-    ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
-    ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
-    ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
     ("nmos", 0.5, 0.13, ["SAE", "QB"], ["C1", "G1", "TAIL"]),     # XS1, XG1
     ("nmos", 0.6, 0.2, ["VBN"], ["TAIL", "VSS"]),                 # XT
     ("nmos", 0.5, 0.13, ["Q", "SAE"], ["TAIL", "G2", "C2"]),      # XG2, XS2
-    ("pmos", 0.3, 0.13, ["D2"], ["D2", "VDD"]),                   # XM2
-    ("pmos", 0.6, 0.13, ["D2"], ["OUT2", "VDD"]),                 # XO2
-    ("pmos", 0.15, 0.13, ["SAE"], ["OUT2", "VDD"]),               # XU2
-    ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2
-    ("pmos", 0.6, 0.13, ["OUT2"], ["O2B", "VDD"]),                # XIP
+    ("nmos", 0.5, 0.13, ["INP", "INN"], ["D2", "C2", "OUT2"]),    # XA2, XB2, a copy of the first pair
     ("nmos", 0.3, 0.13, ["OUT2"], ["O2B", "VSS"]),                # XIN
     ("nmos", 0.6, 0.13, ["O2B"], ["Q", "VSS"]),                   # XNQ
-    ("pmos", 0.3, 0.13, ["Q"], ["QB", "VDD"]),                    # XKP1
     ("nmos", 0.15, 0.13, ["Q"], ["QB", "VSS"]),                   # XKN1
-    ("pmos", 0.15, 0.5, ["QB"], ["Q", "VDD"]),                    # XKP2
     ("nmos", 0.15, 0.5, ["QB"], ["Q", "VSS"]),                    # XKN2
+]
+LATCH_P = [
+    ("pmos", 0.3, 0.13, ["D1"], ["D1", "VDD"]),                   # XM1
+    ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
+    ("pmos", 0.6, 0.13, ["D1"], ["OUT1", "VDD"]),                 # XO1
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
+    ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
+    ("pmos", 0.3, 0.13, ["D2"], ["D2", "VDD"]),                   # XM2
+    ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2
+    ("pmos", 0.6, 0.13, ["D2"], ["OUT2", "VDD"]),                 # XO2
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT2", "VDD"]),               # XU2
+    ("pmos", 0.6, 0.13, ["OUT2"], ["O2B", "VDD"]),                # XIP
+    ("pmos", 0.3, 0.13, ["Q"], ["QB", "VDD"]),                    # XKP1
+    ("pmos", 0.15, 0.5, ["QB"], ["Q", "VDD"]),                    # XKP2
 ]
 
 OUT = "build/gds/slice.gds"
@@ -335,8 +338,8 @@ def column_mux():
 NET_TRACKS = {
     "SBL": ABOVE[2], "S1P": ABOVE[2], "S2P": ABOVE[2], "S3P": ABOVE[2],
     "SBLB": BELOW[1], "S1N": BELOW[0], "S2N": BELOW[1], "S3N": BELOW[0],
-    "OUT1": ABOVE[0], "O2B": ABOVE[0], "D1": ABOVE[1], "OUT2": BELOW[1],
-    "D2": LOW[0], "C1": LOW[1], "C2": LOW[2], "TAIL": LOW[3], "Q": LOW[4], "QB": LOW[5],
+    "OUT1": ABOVE[0], "O2B": ABOVE[2], "D1": ABOVE[1], "OUT2": ABOVE[0],
+    "D2": ABOVE[1], "C1": LOW[1], "C2": LOW[2], "TAIL": LOW[3], "Q": LOW[4], "QB": LOW[5],
     "SAE": SAE_LINE, "VBN": VBN_LINE,
 }
 spans = {net: [] for net in NET_TRACKS}
@@ -453,36 +456,70 @@ def sense_chain():
 
 
 def output_latch():
-    """Output latch, drawn from the LATCH list left to right."""
+    """Output latch, a PMOS row over an NMOS row, each drawn from its list left to right."""
     def net(name):
         return LATCH_INPUTS.get(name, name)
 
     def pickup(name, x):
         spans[net(name)].append(x)
 
-    # PMOS and NMOS entries share the channel, spaced so no two verticals meet
+    # Metal2 verticals of both rows, so a device is pushed right until none of its own meets one
+    verticals = []
+
+    def clear(lines):
+        return all(abs(x - other_x) >= 480 or y1 <= other_y0 or other_y1 <= y0
+                   for x, y0, y1 in lines for other_x, other_y0, other_y1 in verticals)
+
+    def span(x, y0, y1):
+        return (x, min(y0, y1) - 200, max(y0, y1) + 200)
+
+    # PMOS row
     x = LATCH_X + 1100
     first = x
     pmos = []
-    for kind, w, l, gates, strips in LATCH:
-        if kind == "pmos":
-            device = Device(kind, w, l, x, P_BOTTOM)
-            device.pad_bottom()
-            bar(P_PADS, x - 350, device.gates[0])
-            stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
-            pickup(gates[0], x - 350)
-            # a short landing on narrow devices keeps clear of the gate bar
-            strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])], 350, 260)
-            pickup(strips[0], device.strips[0])
-            if strips[0] == "Q":
-                label(TEXT2, "Q", device.strips[0], P_PADS)
-            m1v(device.strips[1], device.top - 100, SENSE_VDD)
-            pmos.append(device)
-            x = device.right + 490
-            continue
+    for kind, w, l, gates, strips in LATCH_P:
+        _, strip_xs, _, _ = shape(kind, w, l)
+        while True:
+            lines = [span(x - 350, P_PADS, NET_TRACKS[net(gates[0])]),
+                     span(x + strip_xs[0], P_BOTTOM, NET_TRACKS[net(strips[0])])]
+            if clear(lines):
+                break
+            x += 50
+        verticals.extend(lines)
+        device = Device(kind, w, l, x, P_BOTTOM)
+        device.pad_bottom()
+        bar(P_PADS, x - 350, device.gates[0])
+        stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
+        pickup(gates[0], x - 350)
+        # a short landing on narrow devices keeps clear of the gate bar
+        strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])], 350, 260)
+        pickup(strips[0], device.strips[0])
+        if strips[0] == "Q":
+            label(TEXT2, "Q", device.strips[0], P_PADS)
+        m1v(device.strips[1], device.top - 100, SENSE_VDD)
+        pmos.append(device)
+        x = device.right + 490
+    p_right = x
 
-        # NMOS stack, top on the row line; narrow devices are drawn taller than w
-        active = shape(kind, w, l)[0].bbox_per_layer(layout.layer(1, 0)).height()
+    # NMOS row, top on the row line; narrow devices are drawn taller than w
+    x = LATCH_X + 1100
+    for kind, w, l, gates, strips in LATCH_N:
+        cell, strip_xs, pitch, _ = shape(kind, w, l)
+        active = cell.bbox_per_layer(layout.layer(1, 0)).height()
+        middle = N_TOP - active // 2
+        while True:
+            xs = [x + strip_xs[0] + index * pitch for index in range(len(gates) + 1)]
+            lines = [span(xs[0] - 500 if index == 0 else xs[-1] + 500, N_PADS, NET_TRACKS[net(gate)])
+                     for index, gate in enumerate(gates)]
+            for strip, name in zip(xs, strips):
+                if name == "VSS":
+                    lines.append(span(strip, middle, SENSE_VSS))
+                elif net(name) in NET_TRACKS:
+                    lines.append(span(strip, middle, NET_TRACKS[net(name)]))
+            if clear(lines):
+                break
+            x += 50
+        verticals.extend(lines)
         stack = Device(kind, w, l, x, N_TOP - active, fingers=len(gates))
         # first gate picked up on the left, the second on the right
         for index, gate in enumerate(gates):
@@ -503,6 +540,7 @@ def output_latch():
         x = stack.strips[-1] + 1000 + 350
 
     # one implant over the PMOS row so the devices' own pSD leaves no gaps; ties at the end
+    x = max(x, p_right)
     box(layout.layer(14, 0), first - 180, P_BOTTOM - 300, pmos[-1].right + 180, P_BOTTOM + 1500)
     ntap(x, SENSE_VDD - 500)
     ptap(x, SENSE_VSS - 390)
