@@ -26,33 +26,35 @@ STAGES = [
     ("pair", "S2P", "S2N", "S3P", "S3N"),
 ]
 
-# output latch from cells/outlatch.spice as two rows, each left to right: kind, w, l, gates, strips.
+# output latch from cells/outlatch.spice in columns, a PMOS row over an NMOS row;
+# each entry is kind, w, l, gates, strips, and "column" starts both rows at one x.
 # A PMOS is one device, gate picked up on its left, signal strip then VDD strip.
 # An NMOS entry is a stack of one or two fingers, gates picked up on either side;
 # a strip whose name has no track (G1, G2) is the stack's own junction.
-# The rows share x, so the comparators' mirrors sit over their pairs and stacks.
 LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
-LATCH_N = [
+LATCH = [
+    # comparator 1, park devices on one SAE pickup, mirror over the pair
+    ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
     ("nmos", 0.5, 0.13, ["INN", "INP"], ["D1", "C1", "OUT1"]),    # XA1, XB1
+    ("pmos", 0.3, 0.13, ["D1"], ["D1", "VDD"]),                   # XM1
+    ("pmos", 0.6, 0.13, ["D1"], ["OUT1", "VDD"]),                 # XO1
+    # Q pull-up next to the mirror, the shared tail under it
+    ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
     ("nmos", 0.5, 0.13, ["SAE", "QB"], ["C1", "G1", "TAIL"]),     # XS1, XG1
     ("nmos", 0.6, 0.2, ["VBN"], ["TAIL", "VSS"]),                 # XT
     ("nmos", 0.5, 0.13, ["Q", "SAE"], ["TAIL", "G2", "C2"]),      # XG2, XS2
-    ("nmos", 0.5, 0.13, ["INP", "INN"], ["D2", "C2", "OUT2"]),    # XA2, XB2, a copy of the first pair
+    # comparator 2, a copy of the first
+    ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2
+    ("pmos", 0.15, 0.13, ["SAE"], ["OUT2", "VDD"]),               # XU2
+    ("nmos", 0.5, 0.13, ["INP", "INN"], ["D2", "C2", "OUT2"]),    # XA2, XB2
+    ("pmos", 0.3, 0.13, ["D2"], ["D2", "VDD"]),                   # XM2
+    ("pmos", 0.6, 0.13, ["D2"], ["OUT2", "VDD"]),                 # XO2
+    # Q pull-down and keeper
     ("nmos", 0.3, 0.13, ["OUT2"], ["O2B", "VSS"]),                # XIN
     ("nmos", 0.6, 0.13, ["O2B"], ["Q", "VSS"]),                   # XNQ
     ("nmos", 0.15, 0.13, ["Q"], ["QB", "VSS"]),                   # XKN1
     ("nmos", 0.15, 0.5, ["QB"], ["Q", "VSS"]),                    # XKN2
-]
-LATCH_P = [
-    ("pmos", 0.3, 0.13, ["D1"], ["D1", "VDD"]),                   # XM1
-    ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
-    ("pmos", 0.6, 0.13, ["D1"], ["OUT1", "VDD"]),                 # XO1
-    ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
-    ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
-    ("pmos", 0.3, 0.13, ["D2"], ["D2", "VDD"]),                   # XM2
-    ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2
-    ("pmos", 0.6, 0.13, ["D2"], ["OUT2", "VDD"]),                 # XO2
-    ("pmos", 0.15, 0.13, ["SAE"], ["OUT2", "VDD"]),               # XU2
     ("pmos", 0.6, 0.13, ["OUT2"], ["O2B", "VDD"]),                # XIP
     ("pmos", 0.3, 0.13, ["Q"], ["QB", "VDD"]),                    # XKP1
     ("pmos", 0.15, 0.5, ["QB"], ["Q", "VDD"]),                    # XKP2
@@ -220,6 +222,8 @@ TAIL_TOP = VBN_LINE - 330
 SENSE_VSS = TAIL_TOP - int(SIZES["tail"][1] * 1000) - 1400
 # latch tracks under the stages' tail track, free right of stage 3
 LOW = [CS_TRACK - TRACK * k for k in range(6)]
+# latch tracks right under its NMOS row, clear of the stage pairs
+LATCH_LOW = [N_TOP - 1000 - TRACK * k for k in range(3)]
 
 # horizontal plan
 LEFT = -3000
@@ -338,8 +342,8 @@ def column_mux():
 NET_TRACKS = {
     "SBL": ABOVE[2], "S1P": ABOVE[2], "S2P": ABOVE[2], "S3P": ABOVE[2],
     "SBLB": BELOW[1], "S1N": BELOW[0], "S2N": BELOW[1], "S3N": BELOW[0],
-    "OUT1": ABOVE[0], "O2B": ABOVE[2], "D1": ABOVE[1], "OUT2": ABOVE[0],
-    "D2": ABOVE[1], "C1": LOW[1], "C2": LOW[2], "TAIL": LOW[3], "Q": LOW[4], "QB": LOW[5],
+    "OUT1": ABOVE[0], "OUT2": ABOVE[0], "D1": ABOVE[1], "D2": ABOVE[1], "O2B": ABOVE[1],
+    "C1": LATCH_LOW[0], "C2": LATCH_LOW[0], "TAIL": LATCH_LOW[1], "Q": LATCH_LOW[2], "QB": BELOW[1],
     "SAE": SAE_LINE, "VBN": VBN_LINE,
 }
 spans = {net: [] for net in NET_TRACKS}
@@ -456,69 +460,87 @@ def sense_chain():
 
 
 def output_latch():
-    """Output latch, a PMOS row over an NMOS row, each drawn from its list left to right."""
+    """Output latch, a PMOS row over an NMOS row, drawn from the LATCH list column by column."""
     def net(name):
         return LATCH_INPUTS.get(name, name)
 
     def pickup(name, x):
         spans[net(name)].append(x)
 
-    # Metal2 verticals of both rows, so a device is pushed right until none of its own meets one
+    # Metal2 verticals of both rows; a device is pushed right until none of its own meets one,
+    # and verticals of one net either coincide or keep their vias apart
     verticals = []
 
     def clear(lines):
-        return all(abs(x - other_x) >= 480 or y1 <= other_y0 or other_y1 <= y0
-                   for x, y0, y1 in lines for other_x, other_y0, other_y1 in verticals)
+        for x, y0, y1, name in lines:
+            for other_x, other_y0, other_y1, other in verticals:
+                # vias of one net on one track need a little more than the wires
+                gap = 520 if name == other else 480
+                apart = abs(x - other_x) >= gap or y1 <= other_y0 or other_y1 <= y0
+                if not apart and not (name == other and x == other_x):
+                    return False
+        return True
 
-    def span(x, y0, y1):
-        return (x, min(y0, y1) - 200, max(y0, y1) + 200)
+    def span(x, y0, y1, name):
+        return (x, min(y0, y1) - 200, max(y0, y1) + 200, net(name))
 
-    # PMOS row
-    x = LATCH_X + 1100
-    first = x
+    # rows side by side from one start
+    p_x = n_x = first = LATCH_X + 1100
     pmos = []
-    for kind, w, l, gates, strips in LATCH_P:
-        _, strip_xs, _, _ = shape(kind, w, l)
-        while True:
-            lines = [span(x - 350, P_PADS, NET_TRACKS[net(gates[0])]),
-                     span(x + strip_xs[0], P_BOTTOM, NET_TRACKS[net(strips[0])])]
-            if clear(lines):
-                break
-            x += 50
-        verticals.extend(lines)
-        device = Device(kind, w, l, x, P_BOTTOM)
-        device.pad_bottom()
-        bar(P_PADS, x - 350, device.gates[0])
-        stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
-        pickup(gates[0], x - 350)
-        # a short landing on narrow devices keeps clear of the gate bar
-        strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])], 350, 260)
-        pickup(strips[0], device.strips[0])
-        if strips[0] == "Q":
-            label(TEXT2, "Q", device.strips[0], P_PADS)
-        m1v(device.strips[1], device.top - 100, SENSE_VDD)
-        pmos.append(device)
-        x = device.right + 490
-    p_right = x
-
-    # NMOS row, top on the row line; narrow devices are drawn taller than w
-    x = LATCH_X + 1100
-    for kind, w, l, gates, strips in LATCH_N:
+    n_strips = {}
+    last_gate = None
+    for kind, w, l, gates, strips in LATCH:
         cell, strip_xs, pitch, _ = shape(kind, w, l)
+        if kind == "pmos":
+            # a gate shared with the device before joins its bar, with no pickup of its own
+            joined = gates[0] == last_gate
+            x = p_x - (190 if joined else 0)
+            # put the signal strip over the NMOS strip of its net where that lies ahead
+            if n_strips.get(strips[0], -1) - strip_xs[0] >= x:
+                x = n_strips[strips[0]] - strip_xs[0]
+            while True:
+                lines = [span(x + strip_xs[0], P_BOTTOM, NET_TRACKS[net(strips[0])], strips[0])]
+                if not joined:
+                    lines.append(span(x - 350, P_PADS, NET_TRACKS[net(gates[0])], gates[0]))
+                if clear(lines):
+                    break
+                x += 10
+            verticals.extend(lines)
+            device = Device(kind, w, l, x, P_BOTTOM)
+            device.pad_bottom()
+            if joined:
+                bar(P_PADS, pmos[-1].gates[0], device.gates[0])
+            else:
+                bar(P_PADS, x - 350, device.gates[0])
+                stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
+                pickup(gates[0], x - 350)
+            # a short landing on narrow devices keeps clear of the gate bar
+            strip_stub(device.strips[0], device.middle, NET_TRACKS[net(strips[0])], 350, 260)
+            pickup(strips[0], device.strips[0])
+            if strips[0] == "Q":
+                label(TEXT2, "Q", device.strips[0], P_PADS)
+            m1v(device.strips[1], device.top - 100, SENSE_VDD)
+            pmos.append(device)
+            last_gate = gates[0]
+            p_x = device.right + 490
+            continue
+
+        # NMOS, top on the row line; narrow devices are drawn taller than w
+        x = n_x
         active = cell.bbox_per_layer(layout.layer(1, 0)).height()
         middle = N_TOP - active // 2
         while True:
             xs = [x + strip_xs[0] + index * pitch for index in range(len(gates) + 1)]
-            lines = [span(xs[0] - 500 if index == 0 else xs[-1] + 500, N_PADS, NET_TRACKS[net(gate)])
+            lines = [span(xs[0] - 500 if index == 0 else xs[-1] + 500, N_PADS, NET_TRACKS[net(gate)], gate)
                      for index, gate in enumerate(gates)]
             for strip, name in zip(xs, strips):
                 if name == "VSS":
-                    lines.append(span(strip, middle, SENSE_VSS))
+                    lines.append(span(strip, middle, SENSE_VSS, name))
                 elif net(name) in NET_TRACKS:
-                    lines.append(span(strip, middle, NET_TRACKS[net(name)]))
+                    lines.append(span(strip, middle, NET_TRACKS[net(name)], name))
             if clear(lines):
                 break
-            x += 50
+            x += 10
         verticals.extend(lines)
         stack = Device(kind, w, l, x, N_TOP - active, fingers=len(gates))
         # first gate picked up on the left, the second on the right
@@ -530,6 +552,7 @@ def output_latch():
             pickup(gate, side)
         landing = (350, 260) if w < 0.3 else (290, 340)
         for strip, name in zip(stack.strips, strips):
+            n_strips[name] = strip
             if name == "VSS":
                 strip_stub(strip, stack.middle, SENSE_VSS, *landing)
             elif net(name) in NET_TRACKS:
@@ -537,10 +560,10 @@ def output_latch():
                 pickup(name, strip)
             else:
                 box(METAL1, strip - 145, stack.middle - 170, strip + 145, stack.middle + 170)
-        x = stack.strips[-1] + 1000 + 350
+        n_x = stack.strips[-1] + 1000 + 350
 
     # one implant over the PMOS row so the devices' own pSD leaves no gaps; ties at the end
-    x = max(x, p_right)
+    x = max(p_x, n_x)
     box(layout.layer(14, 0), first - 180, P_BOTTOM - 300, pmos[-1].right + 180, P_BOTTOM + 1500)
     ntap(x, SENSE_VDD - 500)
     ptap(x, SENSE_VSS - 390)
