@@ -222,8 +222,9 @@ TAIL_TOP = VBN_LINE - 330
 SENSE_VSS = TAIL_TOP - int(SIZES["tail"][1] * 1000) - 1400
 # latch tracks under the stages' tail track, free right of stage 3
 LOW = [CS_TRACK - TRACK * k for k in range(6)]
-# latch tracks right under its NMOS row, clear of the stage pairs
-LATCH_LOW = [N_TOP - 1000 - TRACK * k for k in range(3)]
+# latch tracks right under its NMOS row, clear of the stage pairs; a free track
+# between them keeps the tail apart from Q
+LATCH_LOW = [N_TOP - 1000, N_TOP - 1000 - 2 * TRACK]
 
 # horizontal plan
 LEFT = -3000
@@ -342,8 +343,8 @@ def column_mux():
 NET_TRACKS = {
     "SBL": ABOVE[2], "S1P": ABOVE[2], "S2P": ABOVE[2], "S3P": ABOVE[2],
     "SBLB": BELOW[1], "S1N": BELOW[0], "S2N": BELOW[1], "S3N": BELOW[0],
-    "OUT1": ABOVE[0], "OUT2": ABOVE[0], "D1": ABOVE[1], "D2": ABOVE[1], "O2B": ABOVE[1],
-    "C1": LATCH_LOW[0], "C2": LATCH_LOW[0], "TAIL": LATCH_LOW[1], "Q": LATCH_LOW[2], "QB": BELOW[1],
+    "OUT1": ABOVE[0], "OUT2": ABOVE[0], "D1": ABOVE[1], "D2": ABOVE[1], "O2B": ABOVE[2],
+    "C1": LATCH_LOW[0], "C2": LATCH_LOW[0], "TAIL": LATCH_LOW[0], "Q": LATCH_LOW[1], "QB": BELOW[1],
     "SAE": SAE_LINE, "VBN": VBN_LINE,
 }
 spans = {net: [] for net in NET_TRACKS}
