@@ -495,13 +495,15 @@ def output_latch():
         if kind == "pmos":
             # a gate shared with the device before joins its bar, with no pickup of its own
             joined = gates[0] == last_gate
+            # a diode-connected device takes its gate from its own strip
+            diode = gates[0] == strips[0]
             x = p_x - (190 if joined else 0)
             # put the signal strip over the NMOS strip of its net where that lies ahead
             if n_strips.get(strips[0], -1) - strip_xs[0] >= x:
                 x = n_strips[strips[0]] - strip_xs[0]
             while True:
                 lines = [span(x + strip_xs[0], P_BOTTOM, NET_TRACKS[net(strips[0])], strips[0])]
-                if not joined:
+                if not joined and not diode:
                     lines.append(span(x - 350, P_PADS, NET_TRACKS[net(gates[0])], gates[0]))
                 if clear(lines):
                     break
@@ -511,6 +513,9 @@ def output_latch():
             device.pad_bottom()
             if joined:
                 bar(P_PADS, pmos[-1].gates[0], device.gates[0])
+            elif diode:
+                bar(P_PADS, device.strips[0], device.gates[0])
+                m1v(device.strips[0], P_PADS, device.middle)
             else:
                 bar(P_PADS, x - 350, device.gates[0])
                 stub(x - 350, P_PADS, NET_TRACKS[net(gates[0])])
