@@ -26,14 +26,15 @@ STAGES = [
     ("pair", "S2P", "S2N", "S3P", "S3N"),
 ]
 
-# output latch from cells/outlatch.spice in columns, a PMOS row over an NMOS row;
-# each entry is kind, w, l, gates, strips, and "column" starts both rows at one x.
-# A PMOS is one device, gate picked up on its left, signal strip then VDD strip.
+# output latch from cells/outlatch.spice, a PMOS row over an NMOS row, each filled
+# left to right in list order; each entry is kind, w, l, gates, strips.
+# A PMOS is one device, gate picked up on its left, signal strip then VDD strip;
+# it shares the gate bar of the PMOS before it when their gates are one net.
 # An NMOS entry is a stack of one or two fingers, gates picked up on either side;
 # a strip whose name has no track (G1, G2) is the stack's own junction.
 LATCH_INPUTS = {"INP": "S3P", "INN": "S3N"}
 LATCH = [
-    # comparator 1, park devices on one SAE pickup, mirror over the pair
+    # comparator 1, park devices on one SAE pickup, then the mirror
     ("pmos", 0.15, 0.13, ["SAE"], ["D1", "VDD"]),                 # XV1
     ("pmos", 0.15, 0.13, ["SAE"], ["OUT1", "VDD"]),               # XU1
     ("nmos", 0.5, 0.13, ["INN", "INP"], ["D1", "C1", "OUT1"]),    # XA1, XB1
@@ -461,7 +462,7 @@ def sense_chain():
 
 
 def output_latch():
-    """Output latch, a PMOS row over an NMOS row, drawn from the LATCH list column by column."""
+    """Output latch, a PMOS row over an NMOS row, drawn from the LATCH list left to right."""
     def net(name):
         return LATCH_INPUTS.get(name, name)
 
@@ -493,7 +494,8 @@ def output_latch():
     for kind, w, l, gates, strips in LATCH:
         cell, strip_xs, pitch, _ = shape(kind, w, l)
         if kind == "pmos":
-            # a gate shared with the device before joins its bar, with no pickup of its own
+            # a gate shared with the device before joins its bar, with no pickup of its own,
+            # so the device sits 190 nm closer
             joined = gates[0] == last_gate
             # a diode-connected device takes its gate from its own strip
             diode = gates[0] == strips[0]
