@@ -221,3 +221,12 @@ Comparator latch drawn in one row over its wire budget
    8.1 fF and Q 15.4 fF, against about 1 fF on each comparator output. The extracted
    slice's worst wordline to Q at ss_1p08V_125C was 2.33 ns against 1.70 ns on the
    schematic (``signoff sim`` of ``slice_read`` through the macro configuration).
+
+   A second drawing puts a PMOS row over an NMOS row with a check that no two Metal2
+   verticals meet, shares gate bars, gives each pair of park devices one SAE pickup and
+   ties each mirror diode's gate to its own drain strip. It brought the comparator nodes to
+   1.0 to 2.9 fF and Q to 7.8 fF, and the worst wordline to Q at ss_1p08V_125C to 2.12 ns
+   (1.80 ns at -40 C). S3P and S3N grew to 4.8 and 7.1 fF, because the second pair sits
+   about 10 um further from stage 3. Two Metal2 verticals of one net that end on the same
+   track 480 nm apart break the Metal2 spacing rule, so they must coincide or sit 520 nm
+   apart.
