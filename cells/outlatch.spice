@@ -28,8 +28,9 @@ XG2 G2 Q TAIL VSS sg13_lv_nmos w=0.5u l=0.13u
 XU2 OUT2 SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XV2 D2 SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
-* one tail source shared by both comparators, a stage tail from the same VBN
-XT TAIL VBN VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+* one tail source shared by both comparators, a third of a stage tail from the same VBN;
+* a full stage tail here put the read current at 0.312 mA with the slice extracted
+XT TAIL VBN VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 
 * Q pull-up straight from OUT1, one stage to Q
 XPQ Q OUT1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u

@@ -43,7 +43,7 @@ LATCH = [
     # Q pull-up next to the mirror, the shared tail under it
     ("pmos", 1.2, 0.13, ["OUT1"], ["Q", "VDD"]),                  # XPQ
     ("nmos", 0.5, 0.13, ["SAE", "QB"], ["C1", "G1", "TAIL"]),     # XS1, XG1
-    ("nmos", 0.6, 0.2, ["VBN"], ["TAIL", "VSS"]),                 # XT
+    ("nmos", 0.3, 0.3, ["VBN"], ["TAIL", "VSS"]),                 # XT
     ("nmos", 0.5, 0.13, ["Q", "SAE"], ["TAIL", "G2", "C2"]),      # XG2, XS2
     # comparator 2, a copy of the first
     ("pmos", 0.15, 0.13, ["SAE"], ["D2", "VDD"]),                 # XV2

@@ -24,12 +24,33 @@ The verdict on each row is the one that `signoff sim` printed. A run listed as n
 | stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 8.6411e-07, stage3_swing_mv = 1515.5, hysteresis_mv = 125.02, hysteresis_pct = 8.2497 |
 | stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 4.6962e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 143.01, hysteresis_pct = 7.265 |
 | stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 2.3341e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 155.04, hysteresis_pct = 7.9324 |
+| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C | reads_correct = 10, delay_max_ns = 1.7824, delay_1_ns = 1.4122, delay_2_ns = 1.4113, delay_3_ns = 1.3381, delay_4_ns = 1.4195, delay_5_ns = 1.3708, delay_6_ns = 1.4525, delay_7_ns = 1.491, delay_8_ns = 1.5767, delay_9_ns = 1.6907, delay_10_ns = 1.7824, sae_lag_min_ns = 0.0018, sae_lag_max_ns = 1.0022, same_reads_correct = 2, q_wrong_way_mv = 60.66, clken_to_wl_ns = 0.1463, vbn_at_wl_pct = 2.6 |
+| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | reads_correct = 10, delay_max_ns = 1.6838, delay_1_ns = 1.2302, delay_2_ns = 1.2279, delay_3_ns = 1.1148, delay_4_ns = 1.2323, delay_5_ns = 1.1566, delay_6_ns = 1.2703, delay_7_ns = 1.3243, delay_8_ns = 1.4475, delay_9_ns = 1.5585, delay_10_ns = 1.6838, sae_lag_min_ns = -0.0014, sae_lag_max_ns = 0.9991, same_reads_correct = 2, q_wrong_way_mv = 57.13, clken_to_wl_ns = 0.146, vbn_at_wl_pct = 5.8 |
+| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | reads_correct = 10, delay_max_ns = 1.7024, delay_1_ns = 1.3016, delay_2_ns = 1.3029, delay_3_ns = 1.1885, delay_4_ns = 1.3076, delay_5_ns = 1.2192, delay_6_ns = 1.3352, delay_7_ns = 1.3564, delay_8_ns = 1.4766, delay_9_ns = 1.578, delay_10_ns = 1.7024, sae_lag_min_ns = 0.0026, sae_lag_max_ns = 1.0034, same_reads_correct = 2, q_wrong_way_mv = 65.65, clken_to_wl_ns = 0.1445, vbn_at_wl_pct = 4 |
+| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | reads_correct = 10, delay_max_ns = 1.6549, delay_1_ns = 1.1968, delay_2_ns = 1.192, delay_3_ns = 1.0663, delay_4_ns = 1.1951, delay_5_ns = 1.1084, delay_6_ns = 1.2342, delay_7_ns = 1.283, delay_8_ns = 1.417, delay_9_ns = 1.5196, delay_10_ns = 1.6549, sae_lag_min_ns = -0.0004, sae_lag_max_ns = 1.0003, same_reads_correct = 2, q_wrong_way_mv = 63.62, clken_to_wl_ns = 0.1433, vbn_at_wl_pct = 5.5 |
+| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | reads_correct = 10, delay_max_ns = 1.7024, delay_1_ns = 1.3016, delay_2_ns = 1.3029, delay_3_ns = 1.1885, delay_4_ns = 1.3076, delay_5_ns = 1.2192, delay_6_ns = 1.3352, delay_7_ns = 1.3564, delay_8_ns = 1.4766, delay_9_ns = 1.578, delay_10_ns = 1.7024, sae_lag_min_ns = 0.0026, sae_lag_max_ns = 1.0034, same_reads_correct = 2, q_wrong_way_mv = 65.65, clken_to_wl_ns = 0.1445, vbn_at_wl_pct = 4 |
+| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | reads_correct = 10, delay_max_ns = 1.6549, delay_1_ns = 1.1968, delay_2_ns = 1.192, delay_3_ns = 1.0663, delay_4_ns = 1.1951, delay_5_ns = 1.1084, delay_6_ns = 1.2342, delay_7_ns = 1.283, delay_8_ns = 1.417, delay_9_ns = 1.5196, delay_10_ns = 1.6549, sae_lag_min_ns = -0.0004, sae_lag_max_ns = 1.0003, same_reads_correct = 2, q_wrong_way_mv = 63.62, clken_to_wl_ns = 0.1433, vbn_at_wl_pct = 5.5 |
 | decoder | ff_1p08V_125C | 0 | ff_1p08V_125C | wl_onehot_errors = 0, wl_glitch_max_mv = 0.3015, predecode_ns = 0.1526, csel_errors = 0, csel_settle_ns = 0.1489, wlen_race_min_ns = -0.2028, wlen_race_max_ns = 0.197, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1097, wl_delay_ns = 0.2466, wl_rise_ps = 81.93, wl_off_ns = 0.2043, wl_delay_early_ns = 0.4414 |
 | decoder | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
 | decoder | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
 | cell | ff_1p08V_125C | 0 | ff_1p08V_125C | cell_read_ua = 54.43, write_ns = 0.3797 |
 | cell | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | cell_read_ua = 64.72, write_ns = 0.3497 |
 | cell | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | cell_read_ua = 64.72, write_ns = 0.3497 |
+| reset | ff_1p08V_125C | 0 | ff_1p08V_125C | start_margin_v = 0.54, reset_bits_correct = 8, reset_cells_disturbed = 0 |
+| reset | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | start_margin_v = 0.6, reset_bits_correct = 8, reset_cells_disturbed = 0 |
+| reset | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, reset_bits_correct = 8, reset_cells_disturbed = 0 |
+| macro | ff_1p08V_125C | 0 | ff_1p08V_125C | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.2296, access_rise_ns = 2.0713, access_fall_ns = 2.2296, idd_read_ma = 0.27626, cells_disturbed = 0, clk_to_wl_ns = 1.122, clken_to_wl_ns = 0.4135, wl_glitch_mv = 5.6282, read_droop_mv = 25.339, wlen_race_ns = 0.026528 |
+| macro | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0548, access_rise_ns = 1.9033, access_fall_ns = 2.0548, idd_read_ma = 0.30117, cells_disturbed = 0, clk_to_wl_ns = 1.1181, clken_to_wl_ns = 0.41189, wl_glitch_mv = 4.4229, read_droop_mv = 24.501, wlen_race_ns = 0.027428 |
+| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0882, access_rise_ns = 1.9366, access_fall_ns = 2.0882, idd_read_ma = 0.3159, cells_disturbed = 0, clk_to_wl_ns = 1.1146, clken_to_wl_ns = 0.41614, wl_glitch_mv = 4.4911, read_droop_mv = 28.317, wlen_race_ns = 0.024434 |
+| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0057, access_rise_ns = 1.858, access_fall_ns = 2.0057, idd_read_ma = 0.34092, cells_disturbed = 0, clk_to_wl_ns = 1.1052, clken_to_wl_ns = 0.40751, wl_glitch_mv = 4.2306, read_droop_mv = 28.245, wlen_race_ns = 0.025417 |
+| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0948, access_rise_ns = 1.9403, access_fall_ns = 2.0948, idd_read_ma = 0.31583, cells_disturbed = 0, clk_to_wl_ns = 1.1171, clken_to_wl_ns = 0.41719, wl_glitch_mv = 4.3103, read_droop_mv = 27.288, wlen_race_ns = 0.027186 |
+| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0003, access_rise_ns = 1.8491, access_fall_ns = 2.0003, idd_read_ma = 0.34061, cells_disturbed = 0, clk_to_wl_ns = 1.1033, clken_to_wl_ns = 0.41004, wl_glitch_mv = 4.1264, read_droop_mv = 26.979, wlen_race_ns = 0.025976 |
+| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C | reads_correct = 10, delay_max_ns = 2.1408, delay_1_ns = 1.9141, delay_2_ns = 1.9236, delay_3_ns = 1.6723, delay_4_ns = 1.9224, delay_5_ns = 1.6801, delay_6_ns = 1.9294, delay_7_ns = 1.7189, delay_8_ns = 1.9738, delay_9_ns = 1.8788, delay_10_ns = 2.1408, sae_lag_min_ns = 0.0312, sae_lag_max_ns = 1.0316, same_reads_correct = 2, q_wrong_way_mv = 53.57, clken_to_wl_ns = 0.1935, vbn_at_wl_pct = 4.2 |
+| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 2.1408, delay_1_ns = 1.9141, delay_2_ns = 1.9236, delay_3_ns = 1.6723, delay_4_ns = 1.9224, delay_5_ns = 1.6801, delay_6_ns = 1.9294, delay_7_ns = 1.7189, delay_8_ns = 1.9738, delay_9_ns = 1.8788, delay_10_ns = 2.1408, sae_lag_min_ns = 0.0312, sae_lag_max_ns = 1.0316, same_reads_correct = 2, q_wrong_way_mv = 53.57, clken_to_wl_ns = 0.1935, vbn_at_wl_pct = 4.2 |
+| slice_read | ss_1p08V_m40C | 30 | failed | ss_1p08V_m40C mismatch: reads_correct=10, delay_max_ns=2.0567..2.296(sigma 0.0522), delay_1_ns=1.7878..2.1638(sigma 0.0814), delay_2_ns=1.7872..2.1214(sigma 0.069), delay_3_ns=1.5725..1.8682(sigma 0.065), delay_4_ns=1.788..2.1349(sigma 0.0702), delay_5_ns=1.5835..1.8724(sigma 0.0639), delay_6_ns=1.7989..2.1376(sigma 0.0683), delay_7_ns=1.6402..1.8969(sigma 0.0582), delay_8_ns=1.8648..2.1661(sigma 0.062), delay_9_ns=1.8142..2.0228(sigma 0.049), delay_10_ns=2.0567..2.296(sigma 0.0522), sae_lag_min_ns=0.0154..0.0436(sigma 0.0077), sae_lag_max_ns=1.0166..1.0444(sigma 0.00761), same_reads_correct=2, q_wrong_way_mv=50.84..55.42(sigma 1), clken_to_wl_ns=0.1869..0.204(sigma 0.0042), vbn_at_wl_pct=2.8..6.5(sigma 0.899) |
+| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C | reads_correct = 10, delay_max_ns = 1.8861, delay_1_ns = 1.5208, delay_2_ns = 1.5325, delay_3_ns = 1.3219, delay_4_ns = 1.5347, delay_5_ns = 1.3381, delay_6_ns = 1.5495, delay_7_ns = 1.4466, delay_8_ns = 1.6641, delay_9_ns = 1.6653, delay_10_ns = 1.8861, sae_lag_min_ns = 0.0101, sae_lag_max_ns = 1.0101, same_reads_correct = 2, q_wrong_way_mv = 56.07, clken_to_wl_ns = 0.1702, vbn_at_wl_pct = 4.3 |
+| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 1.8861, delay_1_ns = 1.5208, delay_2_ns = 1.5325, delay_3_ns = 1.3219, delay_4_ns = 1.5347, delay_5_ns = 1.3381, delay_6_ns = 1.5495, delay_7_ns = 1.4466, delay_8_ns = 1.6641, delay_9_ns = 1.6653, delay_10_ns = 1.8861, sae_lag_min_ns = 0.0101, sae_lag_max_ns = 1.0101, same_reads_correct = 2, q_wrong_way_mv = 56.07, clken_to_wl_ns = 0.1702, vbn_at_wl_pct = 4.3 |
+| slice_read | sf_1p08V_m40C | 30 | failed | sf_1p08V_m40C mismatch: reads_correct=10, delay_max_ns=1.8326..1.9842(sigma 0.0355), delay_1_ns=1.4441..1.6939(sigma 0.0595), delay_2_ns=1.438..1.679(sigma 0.0501), delay_3_ns=1.2563..1.4547(sigma 0.0474), delay_4_ns=1.4412..1.6786(sigma 0.0496), delay_5_ns=1.274..1.4651(sigma 0.0453), delay_6_ns=1.4625..1.689(sigma 0.047), delay_7_ns=1.3871..1.5472(sigma 0.0387), delay_8_ns=1.6034..1.773(sigma 0.0378), delay_9_ns=1.6124..1.7567(sigma 0.0356), delay_10_ns=1.8326..1.9842(sigma 0.0355), sae_lag_min_ns=-0.0045..0.0205(sigma 0.00683), sae_lag_max_ns=0.9966..1.0213(sigma 0.00655), same_reads_correct=2, q_wrong_way_mv=53.61..57.54(sigma 1.05), clken_to_wl_ns=0.1645..0.1797(sigma 0.00371), vbn_at_wl_pct=2.8..6.9(sigma 0.973) |
 
 ## Rows
 
@@ -62,6 +83,27 @@ The verdict on each row is the one that `signoff sim` printed. A run listed as n
 | stage | tt_1p20V_27C_bcs | latch_hysteresis_low_supply | own | met on the schematic | 8.2497 % (at most 40) at tt_1p20V_27C_bcs temp=125 vdd=0.95; 2 values from 7.7236 to 8.2497 |
 | stage | tt_1p20V_27C_bcs | latch_hysteresis_floor | own | met on the schematic | 143.46 mV (at least 20) at tt_1p20V_27C_bcs |
 | stage | tt_1p20V_27C_bcs | stage_tail_slow | own | met on the schematic | 21.927 uA (at least 12) at tt_1p20V_27C_bcs temp=125; 2 values from 21.927 to 28.114 |
+| slice_read | ff_1p08V_125C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | late_sense_delay | own | met on the schematic | 1.7824 ns (at most 2.1) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | late_sense_delay_cold | own | met on the schematic | 1.6838 ns (at most 2.1) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | same_reads | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | slice_clken_lead | own | met on the schematic | 0.1463 ns (at most 0.2) at ff_1p08V_125C |
+| slice_read | tt_1p20V_27C_wcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | late_sense_delay | own | met on the schematic | 1.7024 ns (at most 2.1) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | late_sense_delay_cold | own | met on the schematic | 1.6549 ns (at most 2.1) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | slice_clken_lead | own | met on the schematic | 0.1445 ns (at most 0.2) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_bcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | late_sense_delay | own | met on the schematic | 1.7024 ns (at most 2.1) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | late_sense_delay_cold | own | met on the schematic | 1.6549 ns (at most 2.1) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | slice_clken_lead | own | met on the schematic | 0.1445 ns (at most 0.2) at tt_1p20V_27C_bcs |
 | decoder | ff_1p08V_125C | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | decoder_glitch | own | met on the schematic | 0.3015 mV (at most 100) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | decoder_delay | own | met on the schematic | 0.2466 ns (at most 0.45) at ff_1p08V_125C |
@@ -83,3 +125,72 @@ The verdict on each row is the one that `signoff sim` printed. A run listed as n
 | cell | tt_1p20V_27C_wcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_wcs |
 | cell | tt_1p20V_27C_bcs | cell_read_current | own | met on the schematic | 64.72 uA (at least 15) at tt_1p20V_27C_bcs |
 | cell | tt_1p20V_27C_bcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_bcs |
+| reset | ff_1p08V_125C | reset_reads | own | met on the schematic | 8 bits (at least 8) at ff_1p08V_125C |
+| reset | ff_1p08V_125C | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at ff_1p08V_125C |
+| reset | tt_1p20V_27C_wcs | reset_reads | own | met on the schematic | 8 bits (at least 8) at tt_1p20V_27C_wcs |
+| reset | tt_1p20V_27C_wcs | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_wcs |
+| reset | tt_1p20V_27C_bcs | reset_reads | own | met on the schematic | 8 bits (at least 8) at tt_1p20V_27C_bcs |
+| reset | tt_1p20V_27C_bcs | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
+| macro | ff_1p08V_125C | function_typical | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | checkerboard | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | access | locked | met on the schematic | 2.22962 ns (at most 3.5) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | read_current | locked | met on the schematic | 0.276258 mA (at most 0.3) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | access_ss_cold | locked | met on the schematic | 2.0548 ns (at most 3.5) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | write_disturb | own | met on the schematic | 0 nodes (at most 0) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clk_to_wl | own | met on the schematic | 1.12197 ns (at most 1.4) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clk_to_wl_cold | own | met on the schematic | 1.11809 ns (at most 1.4) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | clken_lead | own | met on the schematic | 0.413499 ns (at least 0.2) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clken_lead_cold | own | met on the schematic | 0.411892 ns (at least 0.2) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | wlen_after_predecode | own | met on the schematic | 0.0265284 ns (at least 0) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | wlen_after_predecode_cold | own | met on the schematic | 0.0274282 ns (at least 0) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | wl_glitch | own | met on the schematic | 5.62818 mV (at most 100) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | read_droop | own | met on the schematic | 25.3389 mV (at most 60) at ff_1p08V_125C |
+| macro | tt_1p20V_27C_wcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | access | locked | met on the schematic | 2.08815 ns (at most 3.5) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | read_current | locked | missed on the schematic | 0.315904 mA (at most 0.3) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | access_ss_cold | locked | met on the schematic | 2.00574 ns (at most 3.5) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clk_to_wl | own | met on the schematic | 1.11457 ns (at most 1.4) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clk_to_wl_cold | own | met on the schematic | 1.10516 ns (at most 1.4) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | clken_lead | own | met on the schematic | 0.416142 ns (at least 0.2) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clken_lead_cold | own | met on the schematic | 0.407511 ns (at least 0.2) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | wlen_after_predecode | own | met on the schematic | 0.0244342 ns (at least 0) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | wlen_after_predecode_cold | own | met on the schematic | 0.0254167 ns (at least 0) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | wl_glitch | own | met on the schematic | 4.49114 mV (at most 100) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | read_droop | own | met on the schematic | 28.3169 mV (at most 60) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_bcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | access | locked | met on the schematic | 2.09478 ns (at most 3.5) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | read_current | locked | missed on the schematic | 0.315826 mA (at most 0.3) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | access_ss_cold | locked | met on the schematic | 2.00032 ns (at most 3.5) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clk_to_wl | own | met on the schematic | 1.11713 ns (at most 1.4) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clk_to_wl_cold | own | met on the schematic | 1.10334 ns (at most 1.4) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | clken_lead | own | met on the schematic | 0.417193 ns (at least 0.2) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clken_lead_cold | own | met on the schematic | 0.410043 ns (at least 0.2) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | wlen_after_predecode | own | met on the schematic | 0.0271858 ns (at least 0) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | wlen_after_predecode_cold | own | met on the schematic | 0.0259761 ns (at least 0) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | wl_glitch | own | met on the schematic | 4.31029 mV (at most 100) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | read_droop | own | met on the schematic | 27.2878 mV (at most 60) at tt_1p20V_27C_bcs |
+| slice_read | ss_1p08V_m40C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C |
+| slice_read | ss_1p08V_m40C | sense_timing_mismatch | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C sample 1; 30 values from 10 to 10 |
+| slice_read | ss_1p08V_m40C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C temp=-40 |
+| slice_read | ss_1p08V_m40C | late_sense_delay | own | missed on the schematic | 2.1408 ns (at most 2.1) at ss_1p08V_m40C |
+| slice_read | ss_1p08V_m40C | late_sense_delay_cold | own | missed on the schematic | 2.1408 ns (at most 2.1) at ss_1p08V_m40C temp=-40 |
+| slice_read | ss_1p08V_m40C | same_reads | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C |
+| slice_read | ss_1p08V_m40C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C temp=-40 |
+| slice_read | ss_1p08V_m40C | same_reads_mismatch | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C sample 1; 30 values from 2 to 2 |
+| slice_read | ss_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.1935 ns (at most 0.2) at ss_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | sense_timing_mismatch | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C sample 1; 30 values from 10 to 10 |
+| slice_read | sf_1p08V_m40C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | late_sense_delay | own | met on the schematic | 1.8861 ns (at most 2.1) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | late_sense_delay_cold | own | met on the schematic | 1.8861 ns (at most 2.1) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | same_reads | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | same_reads_mismatch | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C sample 1; 30 values from 2 to 2 |
+| slice_read | sf_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.1702 ns (at most 0.2) at sf_1p08V_m40C |
