@@ -230,3 +230,12 @@ Comparator latch drawn in one row over its wire budget
    about 10 um further from stage 3. Two Metal2 verticals of one net that end on the same
    track 480 nm apart break the Metal2 spacing rule, so they must coincide or sit 520 nm
    apart.
+
+Read current over its limit with the slice extracted
+   With a full stage tail (0.6 by 0.2 um) under the latch's comparators, the macro drew
+   0.292 mA at tt_1p20V_27C on the schematic and 0.312 mA with the slice extracted, over
+   the 0.3 mA limit (``macro`` bench, ``signoff sim`` at tt). The crossings at tt with wcs
+   and bcs passives, run with that latch, read 0.316 mA. The tail is now 0.3 by 0.3 um,
+   about a third of a stage tail: a third of the tail cut the schematic's read current by
+   15 uA for each halving of the width, and the late read at ss_1p08V_125C on the
+   extracted slice slowed from 2.12 to 2.24 ns.
