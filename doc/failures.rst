@@ -235,7 +235,7 @@ Read current over its limit with the slice extracted
    With a full stage tail (0.6 by 0.2 um) under the latch's comparators, the macro drew
    0.292 mA at tt_1p20V_27C on the schematic and 0.312 mA with the slice extracted, over
    the 0.3 mA limit (``macro`` bench, ``signoff sim`` at tt). The crossings at tt with wcs
-   and bcs passives, run with that latch, read 0.316 mA. The tail is now 0.3 by 0.3 um,
-   about a third of a stage tail: a third of the tail cut the schematic's read current by
-   15 uA for each halving of the width, and the late read at ss_1p08V_125C on the
-   extracted slice slowed from 2.12 to 2.24 ns.
+   and bcs passives, run with that latch, read 0.316 mA. Halving the tail's width cut the
+   schematic's figure to 0.277 mA, too little margin once extracted, so the tail is now
+   0.3 by 0.3 um, about a third of a stage tail. The late read at ss_1p08V_125C on the
+   extracted slice slowed from 2.12 to 2.24 ns (``slice_read``).
