@@ -323,9 +323,10 @@ def nodeset_lines(cells, latches, title):
     # Set stage 1's source 0.1 V under VDD and its tail low, as leakage leaves them with SAE
     # low. Without these Newton's first pass fails at fs, 125 C, and with the same node sets
     # on stages 2 and 3 it fails at ff, -40 C.
+    # The names are those of the extracted slice, which flattens xs1/cs into xs1_cs.
     for bit in range(BITS):
         stage = f"{SLICE.format(bit=bit)}.xs1"
-        lines += [f".nodeset v({stage}.cs)={{vdd-0.1}}", f".nodeset v({stage}.tail)=0"]
+        lines += [f".nodeset v({stage}_cs)={{vdd-0.1}}", f".nodeset v({stage}_tail)=0"]
     return lines
 
 
