@@ -5,11 +5,14 @@ sram64x4 is a 64-word by 4-bit static RAM on IHP SG13G2 (sg13_lv devices, 1.08 t
 through a timing-insensitive sense chain, after the thesis "Research on circuit techniques
 for low power, high reliability and high speed in SRAM" (Kenichi Osada, 2004), section 5.4
 "Timing-insensitive sense amplifier". Each bit slice feeds its sense line through three
-low-gain NMOS-pair stages with PMOS loads and current-source tails gated by sense enable,
-then a static latch with hysteresis. The chain follows the bitline split as it grows and
-never commits early, so the read does not depend on when sense enable fires. A small
-SystemVerilog sequencer makes precharge, wordline and sense enable from the two clock
-edges. Every analog block is hand-written SPICE under `cells/`.
+low-gain NMOS-pair stages with PMOS loads and current-source tails gated by sense enable.
+The third stage drives an output latch made of two small comparators with a dead band of
+about 7% of the stage-3 swing, which drive Q straight, and a keeper that holds Q while
+sense enable is low. The chain follows the bitline split as it grows and never commits
+early, so the read does not depend on when sense enable fires. A small SystemVerilog
+sequencer makes precharge, wordline and sense enable from the two clock edges. Every
+analog block is hand-written SPICE under `cells/`, and one bit slice is drawn by a short
+KLayout script (`layout/slice.py`) whose extracted netlist every macro bench simulates.
 
 ## Block diagram
 
@@ -20,14 +23,14 @@ edges. Every analog block is hand-written SPICE under `cells/`.
    |
  [sram_seq]  rtl/sram_seq.sv in d_cosim: A, WE, D registered on CLK rise;
    |         PRE_N CLKEN WLEN SAE WEN from the two clock edges
- [ctrl]      drivers and ordering: WLEN after the predecode, SAE and WEN after the
-   |         far-end row replica, on CLK fall SAE and WEN, then WL, then precharge
+ [ctrl]      drivers and ordering: WLEN_B after the predecode settles, SAE and WEN after
+   |         the far-end row replica, on CLK fall SAE and WEN, then WL, then precharge
  [rowdec] NAND2 predecode, NOR3 with WLEN_B, wl_driver  ->  WL[15:0]
  [coldec] CA[1:0] -> CSEL[3:0], CSELB[3:0]
  [array]  256 bitcells, BL/BLB[15:0], [precharge] on every column
- [bias]   replica load into a diode, VBN for the stage tails
- [slice] x4: colmux + write driver -> SBL/SBLB (+ precharge) -> sa_stage1 -> sa_stage
-   |         -> sa_stage -> outlatch -> Q[i] (10 fF)
+ [bias]   replica load into a diode, VBN for the stage and latch tails
+ [slice] x4, drawn: colmux + write driver -> SBL/SBLB (+ precharge) -> sa_stage1
+   |         -> sa_stage -> sa_stage -> outlatch (two comparators, keeper) -> Q[i] (10 fF)
  [decap]  33 ohm in series with 8.1 pF MIM on VDD
  VDD pin <- 1 nH <- 1 ohm <- supply
 ```
@@ -37,101 +40,169 @@ within each group of four.
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made on a clean clone
-of commit c42c94b (`signoff run signoff/sram64x4.toml`), on the schematic with estimated
-wire loads. Nothing is extracted yet, and the read-path model is not built yet. A value
-is the worst over the corners that the row names (all five corners where it names none).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c96adad
+with an empty HOME (`signoff run` on both configurations). Every macro, ripple, reset,
+standby and slice_read figure simulates the extracted slice; stage, decoder, cell and snm
+figures are schematic. A value is the worst over the corners that the row names. That run
+stopped with SIGNOFF FAIL on one item: the tank bench could not name the extracted slice's
+nodes. Its node names were mended afterwards, but the bench then stops on its own guard
+(gmin stepping), so `tank_q` is on the pending list, and `.ci/run` was not run again.
 
-| Row | Limit | Value | Worst at | Source |
-|---|---|---|---|---|
-| function_typical | 128 bits | 128 | tt_1p20V_27C | schematic |
-| checkerboard | 128 bits | 128 | every corner | schematic |
-| checkerboard_ss_cold | 128 bits | 128 | ss, 1.08 V, -40 C | schematic |
-| access | <= 3.5 ns | 2.62 ns | ss_1p08V_125C | schematic (the row asks for the slice extracted: not drawn yet) |
-| access_ss_cold | <= 3.5 ns | 2.70 ns | ss, 1.08 V, -40 C | schematic |
-| read_current | <= 0.3 mA | 0.260 mA | tt_1p20V_27C | schematic |
-| sense_timing | 10 reads | 10 | every corner | schematic |
-| sense_timing_mismatch | 10 reads, 30 samples | 10 in every sample | tt_1p20V_27C | schematic |
-| sense_timing_ss_cold | 10 reads | 10 | ss, 1.08 V, -40 C | schematic |
-| ripple_reads | 64 bits | 64 | every corner | schematic |
-| ripple_access | <= 15 % | 11.7 % | sf_1p08V_m40C | schematic |
-| read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C | schematic |
-| standby_current (stretch) | <= 2 uA | 5.49 uA, missed | ff, 1.32 V, 125 C | schematic |
-| model_agreement | <= 10 % | not built | | pending |
-| logic_bench, flow_routed, flow_setup, flow_hold | | not built | | pending |
-
-The project adds rows of its own for the review findings and the block budgets. All are
-met but the goal on late sense enable, which is on the pending list.
-
-| Own row | Limit | Value | Source |
+| Row | Limit | Value | Worst at |
 |---|---|---|---|
-| late_sae_access_ns (goal) | <= 3.5 ns | 3.553 ns, missed | schematic: clk_to_wl 1.414 ns (ss, -40 C) plus late_sense_delay 2.139 ns (ss, -40 C) |
-| write_disturb | 0 nodes | 0 | schematic, every corner |
-| reset_reads, reset_disturb | 8 bits, 0 nodes | 8, 0 | schematic, every corner |
-| decoder_one_hot, column_select | 0 | 0, 0 | schematic |
-| decoder_glitch | <= 100 mV | 0.22 mV | schematic |
-| decoder_delay, decoder_rise | <= 0.45 ns, <= 150 ps | 0.301 ns, 117 ps | schematic, ss |
-| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.9 uA, 0.567 ns | schematic |
-| stage1_gain to stage3_gain | 3 to 6 | 3.12 to 4.31 | schematic |
-| stage_headroom, stage_headroom_low_supply | >= 200 mV | 278 mV, 227 mV at 0.95 V | schematic |
-| stage_tail_slow | >= 12 uA | 14.0 uA | schematic, ss |
+| function_typical | 128 bits | 128 | tt_1p20V_27C |
+| checkerboard, checkerboard_ss_cold | 128 bits | 128 | every corner, ss at -40 C |
+| access | <= 3.5 ns | 2.979 ns | ss_1p08V_125C |
+| access_ss_cold | <= 3.5 ns | 2.620 ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | 0.2988 mA (0.4% margin) | tt_1p20V_27C |
+| sense_timing, sense_timing_ss_cold | 10 reads | 10 | every corner |
+| sense_timing_mismatch | 10 reads, 30 samples | 10 in every sample | tt_1p20V_27C |
+| ripple_reads | 64 bits | 64 | every corner |
+| ripple_access | <= 15 % | 9.19 % | sf_1p08V_m40C |
+| read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
+| model_agreement, logic_bench, flow rows | | not built | pending |
 
-![Reads at ss](doc/macro_reads.png)
-![Read butterfly](doc/snm_butterfly.png)
+Own rows, all met in that run but the goal and tank_q:
 
-The plots are drawn by `scripts/plots.py` from the same run.
+| Own row | Limit | Value |
+|---|---|---|
+| late_sae_access_ns (goal) | <= 3.5 ns | 3.682 ns, missed (pending, three attempts) |
+| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.4 %, 9.0 % at 0.95 V, 111.9 mV |
+| same_reads, _ss_cold, _mismatch | 2 reads | 2 everywhere |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.275 ns (ff), 0.195 ns |
+| wlen_after_predecode | >= 0 ns | 0.015 ns (ff) |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.3 mV, 44.1 mV (ff) |
+| decoder rows (WLEN_B 0 to 0.2 ns after predecode) | | glitch 0.41 mV, delay 0.399 ns, rise 118 ps |
+| write_disturb, reset_reads, reset_disturb | | 0, 8, 0 |
+| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.9 uA, 0.567 ns |
+| stage gains, headroom, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.12 to 4.31, 227 mV at 0.95 V, 14.0 uA |
+| decap_leak | <= 0.3 uA | under 1 pA |
+| tank_q | <= 1.5 | not measured on the extracted macro (pending) |
+
+Listed misses that do not fail CI: the decoder's early passes (WLEN_B 0.1 to 0.2 ns before
+the predecode settles) raise the stale row by 1.1 to 1.4 V (`wl_glitch_early_mv`); the
+stretch rows clk_to_wl and late_sense_delay; standby current (stretch).
+
+## The drawn slice
+
+One bit slice (column mux and write driver, sense line precharge, the three stages and the
+output latch) is drawn by `layout/slice.py`, a KLayout script that places the kit's SG13_dev
+PCells and wires them with its own straight segments. `make layout` writes
+`build/gds/slice.gds`, which is never committed. Each stage's input pair is an ABBA common
+centroid with a dummy at each end, and each stage's loads and tail are mirrored pairs with
+dummies. The slice passes the kit's KLayout DRC with no error and LVS through
+`signoff run signoff/slice.toml`, and every macro bench simulates its extracted netlist
+(coupling capacitors only) through the slice's layout key in `signoff/sram64x4.toml`.
+
+| Figure | Value |
+|---|---|
+| size | 47.1 x 24.1 um (1133 um2 as LVS counts it) |
+| devices | 68 in the schematic, 92 drawn (dummies and split pair halves) |
+| wire on the comparator outputs OUT1, OUT2, O2B | 2.3, 2.9, 1.3 fF (budget 1 to 1.5 fF, missed) |
+| wire on S3P, S3N | 4.8, 7.1 fF (budget 3 fF, missed) |
+
+The wire figures are summed from `build/extracted/slice.spice` (`signoff extract
+signoff/slice.toml slice`) of the final drawing. The misses are why the extracted slice
+is about 0.5 ns slower than the schematic at ss, and why the goal on late sense enable
+is still open.
+
+![Drawn slice](doc/slice_layout.png)
+
+## Crossings
+
+`make crossings` runs the stage, slice_read, decoder, cell, reset and macro benches once at
+each crossing of the specification's ranges, outside CI, through
+`crossings/sram64x4_crossings.toml`, and 30 mismatch samples of slice_read at ss and at sf,
+both at -40 C. `doc/crossings.md` holds every figure of that run. It ran on commit e5f67e3,
+which had the first drawing of the comparator latch (more wire than the final one) and a
+full stage tail in the latch. The benches that hold the slice simulated its extracted
+netlist.
+
+| Crossing | What was run | Result |
+|---|---|---|
+| ff, 1.08 V, 125 C (bcs passives) | all six benches | every read right; stage1_gain 2.80, missed (own row, at least 3) |
+| tt, 1.2 V, 27 C, wcs passives | all six benches | every read right; read_current 0.316 mA, missed |
+| tt, 1.2 V, 27 C, bcs passives | all six benches | every read right; read_current 0.316 mA, missed |
+| ss, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 2.30 ns |
+| sf, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 1.98 ns |
+
+The read current miss at the tt crossings came from the latch's full stage tail. The latch
+tail was then cut to a third, and the locked tt corner reads 0.2988 mA in the sign-off
+run, but the crossings were not run again, so that row stands in `signoff/pending`. The
+stage-1 gain miss is listed there too.
 
 ## Using it
 
-You need ngspice 45 with the Icarus bridge (`ivlng`), Icarus Verilog, GNU make, Python 3
-with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the
-sign-off tool `signoff`, which the project needs and does not contain. Only a `signoff
-run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails
-is on the list in `signoff/pending`.
+You need ngspice 45 with the Icarus bridge (`ivlng`), Icarus Verilog, KLayout with the
+kit's PCells, GNU make, `patch`, Python 3 with numpy, scipy, matplotlib and pytest, the IHP
+SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`, which the project needs and
+does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that what fails is on the list in `signoff/pending`.
 
 Run the main job, the whole-macro bench at the typical corner, which prints its figures:
 
     make macro
 
-Pass the tests as CI does (build, measurement tests, `signoff run` on every configuration,
-then the pending list):
+Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
+every configuration, then the pending list):
 
     make check
 
 `make bench BENCH=slice_read CORNER=ss_1p08V_125C` runs any one bench at one corner.
+`make layout` draws the slice and `make layout-png` redraws its picture. `make crossings`
+runs the crossings outside CI (about 140 CPU-minutes) and rewrites `doc/crossings.md`.
+`python3 -m sram_meas.runtimes build/signoff/sram64x4 build/signoff/slice` prints the
+run-time table below from a sign-off run's folders.
 
 ## Benches
 
 Each bench is a plain ngspice deck under `benches/` whose post script in `sram_meas/`
-prints its figures. The times are the wall time of one run in the sign-off run above,
-with eight runs sharing the eight cores, so a run alone takes less.
+prints its figures.
 
-| Bench | What it runs | Time of one run |
-|---|---|---|
-| macro | whole macro, reset, checkerboard written and read, inverse written and read in reverse order, 66 cycles at 100 MHz, sequencer in d_cosim | 19 to 20 min |
-| ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without | 10 to 12 min |
-| reset | reset falling late in a read and in a write, then reads | 2.5 to 5.5 min |
-| standby | macro idle with the clock low after writes | 2.2 min |
-| slice_read | one slice, 64 cells, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN 40 ps before the wordline driver input | about 1.5 min (36 runs) |
-| decoder | row and column decoders, every address, in five passes with WLEN_B falling from 0.2 ns before to 0.2 ns after the predecode settles | about 1.5 min |
-| stage | the three stages at their input common mode, latch hysteresis | under 10 s |
-| snm | read butterfly by DC sweeps | about 1 s (150 runs) |
-| cell | cell read current and write time | about 1 s |
+| Bench | What it runs |
+|---|---|
+| macro | whole macro, reset, checkerboard written and read, inverse written and read in reverse order, 66 cycles at 100 MHz, sequencer in d_cosim |
+| ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without |
+| reset | reset falling late in a read and in a write, then reads |
+| standby | macro idle with the clock low after writes |
+| tank | whole macro idle behind the package, AC impedance at VDD from 10 MHz to 10 GHz |
+| decap | the decap alone behind the package, its DC leakage from a 2 ns transient |
+| slice_read | one slice, 64 cells, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN 40 ps before the wordline driver input |
+| decoder | row and column decoders, every address, in five passes with WLEN_B falling from 0.2 ns before to 0.2 ns after the predecode settles |
+| stage | the three stages at their input common mode, latch hysteresis |
+| snm | read butterfly by DC sweeps |
+| cell | cell read current and write time |
 
-That whole CI run took 32 minutes of wall time and 228 minutes of CPU on eight cores.
-In an earlier run on a busier machine the macro runs took up to 26 minutes, past the
-25-minute mark of the plan, so the configuration doubles every time-out (`patience = 2`). You could halve the wall time by splitting the macro bench
-into its two passes, run side by side, the second starting from the checkerboard by
-`.ic` as the ripple bench does.
+### CPU time
+
+The run above took 29 minutes of wall time and 176 CPU-minutes (user plus system time of
+`.ci/run`) on eight cores, against 180. Its faults check (5 slice_read runs, 3 minutes)
+is included; the tank's five runs stopped at once. The bench run times, from
+`python3 -m sram_meas.runtimes`:
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| macro | 6 | 89.2 | 16.1 |
+| ripple | 5 | 42.9 | 12.2 |
+| slice_read | 46 | 29.1 | 0.9 |
+| reset | 2 | 6.5 | 4.6 |
+| decoder | 2 | 3.1 | 1.7 |
+| others | | 3.6 | |
+
+On a 2-core machine the same 176 CPU-minutes need about 90 minutes of wall time, inside
+CI's 120. The reset and decoder benches run at the slow and fast corners only to stay
+inside the budget.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `scripts/array_gen.py` |
+| `layout/` | the KLayout script of the drawn slice and its picture script |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks |
 | `sram_meas/` | measurement package, post scripts and the stimulus generator (`python3 -m sram_meas.pattern`) |
-| `tests/` | pytest tests; `tests/cases/` holds the generated bench inputs |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review record and the design failures |
+| `tests/` | pytest tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
+| `signoff/` | both configurations, the copies of the locked limits and the pending list |
+| `crossings/` | the crossings configuration, outside CI |
+| `doc/` | the design review record, the design failures, the crossings table and the pictures |
