@@ -170,7 +170,8 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - high
      - Third attempt on the read path, recorded in ``doc/failures.rst``: a comparator
        latch in place of the set and hold-release latch cut SAE to Q to about 0.6 ns at
-       ss, -40 C. The stage and latch nodes have a wire budget for the drawn slice.
+       ss, -40 C on the schematic with a full stage tail in the latch; the final tail is a
+       third of that, and the extracted slice reads 2.24 ns wordline to Q with SAE 1 ns late. The stage and latch nodes have a wire budget for the drawn slice.
      - Goal ``late_sae_access_ns`` (own rows ``clk_to_wl`` and ``late_sense_delay`` at
        ss, both temperatures); locked rows ``access`` and ``access_ss_cold`` on the
        macro with the slice extracted.
