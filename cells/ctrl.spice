@@ -29,6 +29,14 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XNC Y C VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends ctrl_nor3
 
+* half-width wordline driver for the row replica, the wl_driver's ratios at half its widths
+.subckt ctrl_rwl_driver IN WL VDD VSS
+XP1 MID IN VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XN1 MID IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP2 WL MID VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+XN2 WL MID VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends ctrl_rwl_driver
+
 .subckt ctrl PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D
 + DIN0_D DIN1_D DIN2_D DIN3_D
 + PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS
@@ -71,24 +79,20 @@ XWLD2 WLD_N WLD VDD VSS ctrl_inv wp=0.6u wn=0.3u
 XWLB WLD WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
 
 * far-end row replica
-* The same NOR3 and wordline driver as a decoded row, into the wordline wire estimate
-* and three quarters of a row's pass-gate load (24 of its 32 gates of 0.2 um). RWL
-* then leads the far end of a real WL by about the SAE gates' own delay.
+* The same NOR3 as a decoded row into a half-width copy of the wordline driver, with half
+* of a real row's far-end load: half the wordline wire estimate and three eighths of its
+* pass-gate load (12 of its 32 gates of 0.2 um). RWL then leads the far end of a real WL
+* by about the SAE gates' own delay. At full width this replica drew 8.5 uA of the read
+* current at tt; at half width it draws about half of it.
 XRNOR VSS VSS WLEN_B RWL_IN VDD VSS ctrl_nor3
-XRDRV RWL_IN RWL VDD VSS wl_driver
+XRDRV RWL_IN RWL VDD VSS ctrl_rwl_driver
 XRL0 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL1 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL2 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL3 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL4 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL5 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL6 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL7 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL8 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL9 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL10 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XRL11 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-CRWL RWL VSS 10f
+CRWL RWL VSS 5f
 
 * sense enable, only once the far-end replica is high
 XSAN SAE_D RWL SAEN VDD VSS ctrl_nand2 wp=1.2u wn=1.2u

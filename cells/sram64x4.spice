@@ -20,10 +20,10 @@ XIN_D3 D3 D3_I VDD VSS inbuf
 * sequencer input pins and wire
 * Each is the routed net's pin and wire capacitance at the slow Liberty in the flow's
 * parasitics (OpenSTA report_net, the larger of its two figures, rounded up to 1 fF).
-* The clock pin drives its flip-flops without a tree (flow/post_cts.tcl), and RST_N
-* reaches all 16 flip-flops.
-CIN_CLK CLK_I VSS 67f
-CIN_RST_N RST_N_I VSS 76f
+* The clock pin drives one buffer, which charges the flip-flops' clock pins inside the
+* sequencer (flow/post_cts.tcl), and RST_N reaches all 16 flip-flops.
+CIN_CLK CLK_I VSS 11f
+CIN_RST_N RST_N_I VSS 77f
 CIN_A0 A0_I VSS 7f
 CIN_A1 A1_I VSS 6f
 CIN_A2 A2_I VSS 8f
@@ -41,22 +41,22 @@ CIN_D3 D3_I VSS 6f
 * d_cosim adds the flow's latest clock-to-output delay (WLEN, SAE and the other enables)
 * at the Liberty of the supply: slow at 1.08 V (ss, and sf, fs and ff at 1.08 V, which
 * have no Liberty of their own), typical at 1.2 V, fast at 1.32 V, without the derate.
-* The bridges add 0.05 ns. The row, column and data outputs settle 0.31 ns sooner at
+* The bridges add 0.05 ns. The row, column and data outputs settle 0.30 ns sooner at
 * slow in the flow's timing, which this single delay does not show. With the flow's SDF
 * annotated in Icarus, every rejected time step after a clock edge reverses Icarus's
 * time, so the SDF is not used (doc/failures.rst). make build checks these delays
 * against the flow's build/flow/outputs.rpt. The flow times the clock pin with an ideal
-* edge. With the 0.26 ns edge that the input buffer gives into 61 fF at ss_1p08V_125C,
-* OpenSTA puts WLEN 0.10 ns later than this delay.
+* edge, which the input buffer's edge into the 11 fF of the root buffer's pin and wire
+* comes close to.
 ASEQIN [CLK_I RST_N_I A0_I A1_I A2_I A3_I A4_I A5_I WE_I D0_I D1_I D2_I D3_I] [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] seq_in
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] null sram_seq
 .if (vdd < 1.14)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.61n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.75n
 .elseif (vdd > 1.26)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.26n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.31n
 .else
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.385n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.47n
 .endif
 ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f

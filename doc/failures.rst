@@ -332,6 +332,19 @@ Sequencer's setup slack, attempt 3: enables decoded without XOR cells
    the NAND2B's inverter, and a share of the budget that counts the clock input buffer's
    load.
 
+Sequencer's setup slack, attempt 4: one root clock buffer
+   To free read current (see "Read current over its limit with the routed sequencer's
+   input loads"), ``flow/post_cts.tcl`` now puts one buffer between the clock pin and all
+   its sinks after removing the tree. At the slow Liberty the clock to WLEN and SAE took
+   0.805 ns with ``sg13g2_buf_4``, 0.747 ns with ``sg13g2_buf_8`` and 0.725 ns with
+   ``sg13g2_buf_16`` (``flow/run_flow.sh``, against 0.609 ns without a buffer), with the
+   clock pin at about 8, 11 and 20 fF. The kept ``sg13g2_buf_8`` puts ``flow_setup`` at
+   -0.234 ns at slow (+0.058 typical, +0.220 fast), worse than attempt 3 in the flow's own
+   figure. Seen from the macro's clock pin it is better: the clock input buffer now drives
+   11 fF in place of 67 fF, and the macro bench at ss_1p08V_125C read clock to wordline
+   1.723 ns against 1.776 ns and access 3.253 ns against 3.323 ns (``signoff sim`` of
+   ``macro``, extracted slice). The row stays missed; levers left as in attempt 3.
+
 Whole-macro start by gmin stepping
    Every whole-macro deck began its transient with dynamic gmin stepping: 157 s of CPU
    for the tank deck cut to 20 ps at tt_1p20V_27C, 55 s at ss_1p08V_125C, and 101 s and
@@ -358,7 +371,39 @@ Read current over its limit with the routed sequencer's input loads
    tree, 76 fF on RST_N and 6 to 16 fF on the other pins (OpenSTA, slow Liberty). With
    those loads in ``cells/sram64x4.spice`` the macro's input buffers charge some 8.5 uA
    more at 100 MHz, and read_current read 0.3075 mA at tt_1p20V_27C in the CI run of
-   200b114 against 0.2990 mA before. With a clock tree the clock pin would carry about
-   10 fF, but the other pins alone still take the row over 0.3 mA. This is not fixed
-   yet. It needs current freed in the periphery or in the slice.
+   200b114 against 0.2990 mA before.
 
+   A copy of that run's deck with a 0 V source in each block's supply (scratch run, not
+   committed, reads of pass 1) split the 307.6 uA as: four slices 43.1 uA each, ctrl
+   53.3, bitline precharge 34.1, bias 19.5, row decoder 13.1, input buffers 11.9, column
+   decoder 2.5, decap and array leakage 0.7. The same deck with the slice's schematic
+   (288.4 uA in all) split a slice into stage 1, 2 and 3 at 10.4, 10.2 and 10.2 uA, the
+   output latch 7.6 and the sense line precharge 1.8, and ctrl into PRE_N drivers 15.4,
+   SAE 11.3, WLEN_B 9.9, row replica 8.5 and address drivers 2.9. Three changes took
+   read_current to 0.2948 mA (``signoff sim`` of ``macro`` at tt_1p20V_27C, extracted
+   slice, at 27 C only):
+
+   - The clock pin drives one ``sg13g2_buf_8`` in the sequencer (``flow/post_cts.tcl``),
+     so the pin carries 11 fF and the buffer charges the flip-flops' 55 fF inside the
+     sequencer, which the specification's figure excludes. See the setup attempt 4.
+   - The row replica in ``ctrl`` is a half-width copy of the wordline driver into half of
+     its load (8.5 to about 4 uA). With the first two, read_current read 0.2977 mA.
+   - The bias draws one replica load's current in place of two, with a start load of
+     twice a replica load for 0.5 to 1.2 ns after CLKEN (a delay of two long-channel
+     inverters). Alone on the bias cell it draws 154 fC a cycle at tt against 222 fC;
+     in the macro the saving was 2.9 uA, since VBN now reaches its level sooner and the
+     tails draw their full current from the start of each read, which also cut the
+     access at tt from 2.00 to 1.85 ns.
+
+Bias start cut to the sense enable's rise
+   The first try at a lighter bias held the second replica load on from CLKEN until SAE
+   rose, through a PMOS switch on SAE. ``slice_read`` at ss_1p08V_125C, -40 C read every
+   bit, but the read with SAE at the wordline rise took 2.60 ns against 1.81 ns: CLKEN
+   leads the wordline by only 0.19 ns there, so VBN was still charging when SAE cut the
+   start load, and one diode then recovered slowly from the tails' kick at SAE. A fixed
+   start of two long-channel inverters (0.8 ns there) with a second load of the same
+   size took 2.15 ns, still slower, since the enable inverter, now loading the delay's
+   long gates, turned the loads on late. The kept bias has a stronger enable inverter and
+   a start load of twice the width; its ``slice_read`` delays match the first cut's
+   within 3 ps at ss_1p08V_125C, -40 C and are 0.02 to 0.23 ns shorter at the other
+   corners (``signoff sim`` of ``slice_read`` at all five corners, extracted slice).

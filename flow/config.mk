@@ -22,9 +22,9 @@ export DIE_AREA = 0 0 130 130
 export CORE_AREA = 24.96 24.57 105.12 105.42
 export PLACE_DENSITY = 0.5
 
-# clock tree under Liberty's fanout limit of 8, then taken out again
-# The tree's two buffer levels cost 0.30 ns at slow. flow/post_cts.tcl removes them, so
-# the clock pin drives the 13 rising-edge flip-flops and three clock inverters straight.
+# clock tree under Liberty's fanout limit of 8, then replaced by one buffer
+# The tree's two buffer levels cost 0.30 ns at slow. flow/post_cts.tcl removes them and
+# puts one sg13g2_buf_8 before the 13 rising-edge flip-flops and three clock inverters.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
