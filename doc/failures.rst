@@ -345,6 +345,30 @@ Sequencer's setup slack, attempt 4: one root clock buffer
    1.723 ns against 1.776 ns and access 3.253 ns against 3.323 ns (``signoff sim`` of
    ``macro``, extracted slice). The row stays missed; levers left as in attempt 3.
 
+Stage 1 gain under 3 at ff, 1.08 V, 125 C (crossing), three sizing attempts
+   ``stage1_gain`` reads 2.795 at the crossing ff_1p08V_125C (stage bench, schematic).
+   Stage 1's inputs sit at VDD, so its pair's drain-source voltage is its gate-source
+   voltage less the load drop, and at fast, hot and 1.08 V that gate-source voltage is
+   the lowest of any case: the pair works at the edge of triode. Three sizing attempts,
+   each on stage 1 alone with ``signoff sim crossings/sram64x4_crossings.toml stage
+   --corner ff_1p08V_125C`` (schematic, commit 5b3180c):
+
+   1. Pair width 1.5, 2, 2.5, 4.5 and 6 um in place of 3 um: 2.816, 2.840, 2.829, 2.616,
+      2.376. A wider pair runs at a lower gate-source voltage and goes deeper into
+      triode; a narrower one gains 0.05 at most and gives up offset.
+   2. Load length 0.5, 0.7 um in place of 0.6 um, and 0.5 um with a 2 um pair: 2.680,
+      1.764, 2.574. A longer load drops more and pushes the pair into triode; a shorter
+      one drops less and has less gain.
+   3. Tail width 0.45 to 0.9 um in place of 0.6 um, with loads of 0.5 to 0.8 um and pairs
+      of 2 and 3 um: 1.019 to 2.834. More tail current drops more on the load (1.02 at
+      0.75 um); less tail with a longer load holds the drop and reaches 2.80 to 2.83.
+
+   The gain is about the pair's gm/I times the load drop, and the drop that keeps the pair
+   out of triode in this case caps it near 2.84. The stage is left as it was, since every
+   attempt moves the locked corners too. The chain still reads at this crossing
+   (``slice_read``, doc/crossings.md). Lever left: a stage-1 input common mode below VDD,
+   such as sense lines precharged to VDD less a threshold, which changes the topology.
+
 Whole-macro start by gmin stepping
    Every whole-macro deck began its transient with dynamic gmin stepping: 157 s of CPU
    for the tank deck cut to 20 ps at tt_1p20V_27C, 55 s at ss_1p08V_125C, and 101 s and
