@@ -319,27 +319,30 @@ fast Liberty and writes `slacks.rpt` and `outputs.rpt` beside it. `make build` r
 
 The `flow` bench of `signoff/sram64x4.toml` runs the script in its own folder and
 prints the figures through `python3 -m sram_meas.flow`. The figures below come from
-`signoff sim signoff/sram64x4.toml flow` on commit 7ad3029, which took about a
+`signoff sim signoff/sram64x4.toml flow` on commit 5b3180c, which took about a
 CPU-minute, and `make build` gave the same.
 
 | Figure | Value |
 |---|---|
 | die, core | 130 x 130 um, 80.2 x 80.9 um |
-| cells | 62, 1183 um2 (16 flip-flops) |
+| cells | 63, 1207 um2 (16 flip-flops and one clock buffer) |
 | route violations | 0 |
-| setup slack, slow / typical / fast | -0.090 / +0.146 / +0.277 ns (missed at slow) |
-| hold slack, slow / typical / fast | 2.121 / 2.077 / 2.049 ns |
-| clock to WLEN and SAE, slow / typical / fast, no derate | 0.609 / 0.385 / 0.260 ns |
-| clock to RA, CA and DIN, slow / typical / fast, no derate | 0.299 / 0.194 / 0.133 ns |
+| setup slack, slow / typical / fast | -0.234 / +0.058 / +0.220 ns (missed at slow) |
+| hold slack, slow / typical / fast | 1.989 / 1.996 / 1.995 ns |
+| clock to WLEN and SAE, slow / typical / fast, no derate | 0.747 / 0.468 / 0.314 ns |
+| clock to RA, CA and DIN, slow / typical / fast, no derate | 0.442 / 0.281 / 0.188 ns |
+| load on the clock pin | 11 fF (the root buffer's pin and wire) |
 
-The setup slack misses at the slow corner after three recorded attempts
-(doc/failures.rst): a clock tree of strong buffers, no clock tree at all
-(`flow/post_cts.tcl` removes it, so the clock pin drives the 16 flip-flops), and the
-enables decoded by NAND2B and NAND2 in place of XOR. The flip-flop (0.30 ns) and the
-decode (0.27 to 0.32 ns) alone use more than the sequencer's 0.55 ns share of the access
-budget. The SDC keeps that share; the whole access still has to meet, and meets, its
-3.5 ns. With no tree the clock pin loads the macro's clock input buffer with 67 fF, whose
-slower edge gives back about 0.1 ns of the gain (`cells/sram64x4.spice`).
+The setup slack misses at the slow corner after four recorded attempts
+(doc/failures.rst): a clock tree of strong buffers, no clock tree at all, the enables
+decoded by NAND2B and NAND2 in place of XOR, and one root clock buffer. The kept design
+has the last two: `flow/post_cts.tcl` replaces the flow's two-level tree by one
+`sg13g2_buf_8`. The flip-flop (0.30 ns), the decode (0.27 to 0.32 ns) and the root buffer
+(0.14 ns) use more than the sequencer's 0.55 ns share of the access budget. The SDC keeps
+that share; the whole access still has to meet, and meets, its 3.5 ns. Without the root
+buffer the clock pin loaded the macro's clock input buffer with 67 fF, which cost some
+7 uA of read current and a slower edge; with it, the macro's clock to wordline at ss is
+0.05 ns sooner although the flow's own slack is 0.14 ns worse.
 
 Every whole-macro deck (macro, ripple, reset, standby, tank) runs the routed netlist on
 the kit's cell models in d_cosim, compiled by `make build` into
