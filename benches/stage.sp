@@ -27,6 +27,11 @@ XS3 S2P S2N S3P S3N SAE VBN VDD3 0 sa_stage
 XLAT S3P S3N Q QB SAE VBN VDD 0 outlatch
 CQ Q 0 10f
 
+* Give each sweep point more Newton iterations: where the latch trips, the default 50 at
+* ff_1p32V_m40C and at ss, -40 C, and 200 there, ran out, and ngspice fell back to a
+* transient start.
+.option itl2=1000
+
 .control
 set wr_vecnames
 set wr_singlescale
