@@ -47,55 +47,61 @@ bench holds the sequencer to that.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 200b114
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ca2dfc5
 with an empty HOME (`signoff run` on both configurations). Every macro, ripple, reset,
 standby, tank and slice_read figure simulates the extracted slice and the routed
 sequencer; stage, decoder, cell and snm figures are schematic. A value is the worst over
-the corners that the row names. `signoff/slice.toml` ended SIGNOFF OPEN. The sram64x4
-configuration ended SIGNOFF FAIL on one row, read_current, which the routed sequencer's
-measured input loads pushed over its limit; it is now on the pending list. `.ci/run` on a
-clean clone of 7ebd52b, which adds that pending row and changes nothing else that runs,
-passed with both configurations at SIGNOFF OPEN and every figure the same.
+the corners that the row names. Both configurations ended SIGNOFF OPEN: what is open is
+the list in `signoff/pending`.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
 | function_typical | 128 bits | 128 | tt_1p20V_27C |
 | checkerboard, checkerboard_ss_cold | 128 bits | 128 | every corner, ss at -40 C |
-| access | <= 3.5 ns | 3.323 ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | 2.909 ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | 0.3075 mA, missed (pending) | tt_1p20V_27C |
+| access | <= 3.5 ns | 2.978 ns | ss_1p08V_125C |
+| access_ss_cold | <= 3.5 ns | 2.787 ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | 0.2948 mA | tt_1p20V_27C |
 | sense_timing, sense_timing_ss_cold | 10 reads | 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 in every sample | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 7.19 % | sf_1p08V_m40C |
+| ripple_access | <= 15 % | 8.41 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | 0.41 % | tt_1p20V_27C |
+| model_agreement | <= 10 % | 6.74 % | tt_1p20V_27C |
 | logic_bench | 0 failures | 0 | Icarus |
-| flow_routed, flow_hold | 0, >= 0 ns | 0, 2.049 ns | slow and fast Liberty |
-| flow_setup | >= 0 ns | -0.090 ns, missed (pending, three attempts) | slow Liberty |
+| flow_routed, flow_hold | 0, >= 0 ns | 0, 1.989 ns | slow and fast Liberty |
+| flow_setup | >= 0 ns | -0.234 ns, missed (pending, four attempts) | slow Liberty |
 
 Own rows, all met in that run but the goal:
 
 | Own row | Limit | Value |
 |---|---|---|
-| late_sae_access_ns (goal) | <= 3.5 ns | 4.016 ns, missed (pending, three attempts) |
-| model_stage1_offset | <= 10 mV | 8.86 mV |
+| late_sae_access_ns (goal) | <= 3.5 ns | 3.741 ns, missed (pending, four attempts) |
+| model_stage1_offset | <= 10 mV | 7.39 mV |
 | latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.4 %, 9.0 % at 0.95 V, 111.9 mV |
 | same_reads, _ss_cold, _mismatch | 2 reads | 2 everywhere |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.275 ns (ff), 0.195 ns |
-| wlen_after_predecode | >= 0 ns | 0.014 ns (ff) |
-| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.4 mV, 43.6 mV (ff) |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.272 ns (ff), 0.195 ns |
+| wlen_after_predecode | >= 0 ns | 0.015 ns (ff) |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.4 mV, 43.9 mV (ff) |
 | decoder rows (WLEN_B 0 to 0.2 ns after predecode) | | glitch 0.41 mV, delay 0.399 ns, rise 118 ps |
 | write_disturb, reset_reads, reset_disturb | | 0, 8, 0 |
 | cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.9 uA, 0.567 ns |
 | stage gains, headroom, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.12 to 4.31, 227 mV at 0.95 V, 14.0 uA |
 | decap_leak | <= 0.3 uA | under 1 pA |
-| tank_q | <= 1.5 | 0.701 (tt), 0.694 (ff) |
+| tank_q | <= 1.5 | 0.699 (tt), 0.692 (ff) |
 
 Listed misses that do not fail CI: the decoder's early passes (WLEN_B 0.1 to 0.2 ns before
 the predecode settles) raise the stale row by 1.1 to 1.4 V (`wl_glitch_early_mv`); the
-stretch rows clk_to_wl (1.776 ns) and late_sense_delay (2.240 ns); standby current
-(stretch, 5.52 uA against 2 uA).
+stretch rows clk_to_wl (1.726 ns) and standby current (5.49 uA against 2 uA). The stretch
+row late_sense_delay is met in this run (2.015 ns against 2.1).
+
+Against the CI run of 200b114, read current fell from 0.3075 to 0.2948 mA and access at
+ss_1p08V_125C from 3.323 to 2.978 ns. Three changes made it (doc/failures.rst): the
+sequencer's clock pin drives one root buffer, so the macro's clock input buffer charges
+11 fF in place of 67 fF; the row replica in `ctrl` is a half-width copy; and the bias
+draws one replica load's current after a start of 0.5 to 1.2 ns at three times that
+current, which also brings VBN up sooner than before. The model's agreement went from
+0.41 to 6.74 %: the transistors got faster by the bias's start, which the model, with its
+tails at their settled current, does not have.
 
 ## The drawn slice
 
@@ -195,30 +201,29 @@ prints its figures.
 
 ### CPU time
 
-The run of 200b114 took 29.5 minutes of wall time and 188 CPU-minutes (user plus system
-time of `.ci/run`, 11277 s) on eight idle cores, over the budget of 180. The model bench
-(about 6 CPU-minutes) and its planted fault (about as much again), the flow (twice, about
-a minute each), the logic bench and the tank's transient runs came in since the run of
-c96adad (176). The whole-macro decks now start from node sets
-(`tests/cases/macro_start.spice`) without gmin stepping, which saved some 2.5 CPU-minutes
-a run at tt but less at the other corners. The bench run times of the ngspice decks, from
-`python3 -m sram_meas.runtimes` (command benches and faults not included):
+The run of ca2dfc5 took 24.5 minutes of wall time and 155 CPU-minutes (user plus system
+time of `.ci/run`, 9284 s, `/usr/bin/time -v`) on eight idle cores, inside the budget of
+180. The bench run times of the ngspice decks, from `python3 -m sram_meas.runtimes` on
+that run's folders (command benches and faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro | 6 | 92.2 | 16.1 |
-| ripple | 5 | 39.5 | 8.1 |
-| slice_read | 46 | 33.9 | 1.1 |
-| decoder | 2 | 3.3 | 1.8 |
-| reset | 2 | 2.8 | 1.4 |
-| others | | 3.8 | |
+| macro | 6 | 74.8 | 12.8 |
+| ripple | 5 | 32.7 | 6.8 |
+| slice_read | 41 | 24.1 | 0.7 |
+| decoder | 2 | 2.9 | 1.6 |
+| reset | 2 | 2.4 | 1.2 |
+| others (stage, standby, snm, tank, cell, decap) | 172 | 3.4 | |
+| all | 228 | 140.3 | |
 
-The next run, of 7ebd52b on a clean clone of the same idle machine, took 26.8 minutes
-of wall time and 170 CPU-minutes (10222 s), inside the 180, with the same benches; the
-two runs differ by 18 CPU-minutes on the same work, so the margin is thin. On a 2-core
-machine 170 to 188 CPU-minutes need about 85 to 95 minutes of wall time, inside CI's 120.
-The largest levers not yet taken: a lighter bench for the model's planted fault, which
-reruns the whole model bench, and the whole-macro runs at the slow corner.
+The rest, about 15 CPU-minutes, is the model, logic and flow benches, the flow and the
+compiles of `make build`, the layout, its DRC, LVS and extraction, the pytest tests and the
+faults check (189 s for the three faults of sram64x4). The earlier runs of 200b114 and
+7ebd52b took 188 and 170 CPU-minutes on the same machine for the same work, so the
+figure moves by some 10 % between runs. The macro bench's six runs took 74.8 minutes
+against 92.2 in 200b114; none of its runs stepped gmin in either, and the cause of the
+difference was not traced. On a 2-core machine
+155 CPU-minutes need about 80 minutes of wall time, inside CI's 120.
 
 ## Files
 
@@ -275,10 +280,18 @@ The short macro run is a reset, one write of ones and reads of the ones and of a
 set by the cells' start. The bench runs the model on the same reads and prints
 `access_error_pct`, the worst access of the model against that of the transistors.
 
-| Run (`signoff sim ... model` at commit 098eb79) | Transistors | Model | access_error_pct | stage1_offset_sigma_mv | Wall time |
+| Run | Transistors | Model | access_error_pct | stage1_offset_sigma_mv | Wall time |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 1.973 ns | 1.985 ns | 0.61 | 8.86 | 5.2 min |
-| ss_1p08V_125C | 2.873 ns | 2.980 ns | 3.72 | 8.86 | 3.3 min |
+| tt_1p20V_27C, `signoff sim ... model` at 098eb79 | 1.973 ns | 1.985 ns | 0.61 | 8.86 | 5.2 min |
+| ss_1p08V_125C, `signoff sim ... model` at 098eb79 | 2.873 ns | 2.980 ns | 3.72 | 8.86 | 3.3 min |
+| tt_1p20V_27C, CI run of ca2dfc5 | 1.799 ns | 1.920 ns | 6.74 | 7.39 | about 3 min |
+
+The bias of ca2dfc5 starts VBN with three times a replica load's current for its first
+0.5 to 1.2 ns, and VBN stands above its settled level when SAE rises at tt, so the stages
+start with more than their settled tail current. The model's stages have their settled
+figures from the slice decks, where CLKEN is held high, so the model is 6.7 % slow
+against 0.6 % before. The stage-1 offset sigma moved from 8.86 to 7.39 mV since the
+mismatch seeds now draw for a bias of other devices.
 
 The bench's CPU time was about equal to its wall time, on a machine shared with other
 simulations. The short macro run takes about 3 minutes of it. The model's worst edge is Q

@@ -106,7 +106,7 @@ setup and hold times are not characterised beyond that.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-200b114 with an empty HOME (`signoff run` on both configurations), unless the row names
+ca2dfc5 with an empty HOME (`signoff run` on both configurations), unless the row names
 another run. "Extracted" means the macro with the drawn slice's extracted netlist and
 every other block as schematic with estimated wire loads; "schematic" means a block bench
 on the schematic; "model" means the real-number model. A worst value is the worst over
@@ -114,40 +114,42 @@ the corners that the row names; mismatch rows use 30 fixed-seed samples.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Read access, clock 50 % to Q 50 % | worst over the five corners, ss_1p08V_125C | 3.323 ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | 2.035 ns (1.350 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.909 ns | at most 3.5 ns | extracted |
-| Read access with SAE 1 ns late | ss_1p08V_125C, clock to wordline plus wordline to Q | 4.016 ns | goal 3.5 ns, missed | extracted |
+| Read access, clock 50 % to Q 50 % | worst over the five corners, ss_1p08V_125C | 2.978 ns | at most 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | 1.847 ns (1.211 ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.787 ns | at most 3.5 ns | extracted |
+| Read access with SAE 1 ns late | ss_1p08V_125C, clock to wordline plus wordline to Q | 3.741 ns | goal 3.5 ns, missed | extracted |
 | Bits read right, checkerboard and inverse | every corner and ss at -40 C | 128 of 128 | 128 | extracted |
 | Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.3075 mA | at most 0.3 mA, missed | extracted |
-| Standby current | ff_1p32V_m40C at 125 C | 5.52 uA | stretch 2 uA, missed | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2948 mA | at most 0.3 mA | extracted |
+| Standby current | ff_1p32V_m40C at 125 C | 5.49 uA | stretch 2 uA, missed | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst, sf_1p08V_m40C | 7.19 % | at most 15 % | extracted |
+| Access growth under that ripple | worst, sf_1p08V_m40C | 8.41 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 169.8 mV | at least 120 mV | schematic |
 | Cell read current | ss_1p08V_125C | 33.9 uA | at least 15 uA | schematic |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.567 ns | at most 1.5 ns | schematic |
 | Sense stage gains | worst over corners | 3.12 to 4.31 | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | 8.86 mV | at most 10 mV | schematic (model bench) |
+| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | 7.39 mV | at most 10 mV | schematic (model bench) |
 | Latch hysteresis against the stage-3 swing | worst corner | 8.4 % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | 0.701 | at most 1.5 | extracted |
-| Supply droop during reads | worst, ff_1p32V_m40C | 43.6 mV | at most 60 mV | extracted |
+| Supply tank Q | tt and ff_1p32V_m40C | 0.699 | at most 1.5 | extracted |
+| Supply droop during reads | worst, ff_1p32V_m40C | 43.9 mV | at most 60 mV | extracted |
 | Largest unselected wordline excursion | worst, ff_1p32V_m40C | 5.4 mV | at most 100 mV | extracted |
 | Reads right after a reset late in an access | ss and ff | 8 of 8, no other cell disturbed | 8 | extracted |
-| Model access against transistor access | tt_1p20V_27C | 0.41 % | at most 10 % | model and extracted |
+| Model access against transistor access | tt_1p20V_27C | 6.74 % | at most 10 % | model and extracted |
 | Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
-| Sequencer routed, setup slack | slow Liberty, 5 % derate | -0.090 ns | at least 0, missed | flow |
-| Sequencer routed, hold slack, route violations | slow and fast | 2.049 ns, 0 | at least 0, 0 | flow |
+| Sequencer routed, setup slack | slow Liberty, 5 % derate | -0.234 ns | at least 0, missed | flow |
+| Sequencer routed, hold slack, route violations | slow, typical and fast | 1.989 ns, 0 | at least 0, 0 | flow |
 
-The misses are in `signoff/pending` with their causes: the read current went over its
-limit when the sequencer's input nets were given the routed netlist's measured loads, and
-the late-SAE goal and the sequencer's setup slack both stand after three recorded attempts
-each (`doc/failures.rst`).
+The misses are in `signoff/pending` with their causes: the late-SAE goal and the
+sequencer's setup slack both stand after four recorded attempts each
+(`doc/failures.rst`). The setup slack is the flow's figure with an ideal clock edge on
+the sequencer's pin; the sequencer's root clock buffer costs 0.14 ns of it and keeps
+the macro's clock input buffer at 11 fF, which frees some 7 uA of read current and
+makes the macro's clock to wordline sooner.
 
 ## Curves
 
 Each curve names its run. The butterfly and the delay against SAE timing are drawn by
-`scripts/plots.py` from the run folders of the CI run of 200b114, the run of the results
+`scripts/plots.py` from the run folders of the CI run of ca2dfc5, the run of the results
 table.
 
 ### Access against supply and temperature
@@ -176,8 +178,8 @@ The `slice_read` bench fires SAE at 0, 0.25, 0.5, 0.75 and 1 ns after the wordli
 reads a 0 and a 1 at each, on the extracted slice. The plot shows the slower of the two
 reads at each timing and corner. The delay stays within about 0.2 ns while SAE fires up to
 0.5 ns late, and then grows by less than the lag, since the split that SAE meets is
-larger. This bench enables the bias only 40 ps before the wordline, harder than the
-macro's own spacing of 0.28 ns or more, so its delays are longer than the macro's.
+larger. This bench enables the bias 0.12 to 0.19 ns before the wordline, closer than the
+macro's own spacing of 0.27 ns or more, so its delays are longer than the macro's.
 
 ### Offset yield on the model
 
@@ -197,7 +199,7 @@ stage offsets are those of the schematic sense chain.
 model's read path (`doc/records/ripple_sweep.md`). No read was wrong, and access grew by
 1.8 % at tt and 3.4 % at ss at every frequency. The model holds the clock-to-wordline delay
 at its measured value, so these figures leave out the decoder's share. The transistor
-`ripple` bench at 200 MHz, which includes it, measured up to 9.19 % (results table).
+`ripple` bench at 200 MHz, which includes it, measured up to 8.41 % (results table).
 
 ### March C-
 
@@ -220,8 +222,6 @@ written down in the README.
 
 - Read access with SAE 1 ns late (the goal `late_sae_access_ns`) is over 3.5 ns at the slow
   corner. The chain reads right at every SAE timing, but a late SAE costs access time.
-- Read current at typical is 2.5 % over its 0.3 mA limit with the sequencer's measured
-  input loads.
 - The sequencer's setup slack at the slow Liberty is negative against its 0.55 ns share of
   the access budget (row flow_setup), although the whole access still meets 3.5 ns.
 - The bit slice's own sign-off row runs through a stand-in item, since the sign-off tool
