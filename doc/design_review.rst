@@ -73,8 +73,11 @@ First round
    * - R8
      - Read current under-counted.
      - medium
-     - Ordering of R1 removes the precharge overlap; latch without crowbar.
-     - Row ``read_current`` on the ``macro`` bench.
+     - Ordering of R1 removes the precharge overlap; latch without crowbar. With the
+       routed sequencer's measured input loads the row read 0.3075 mA; the sequencer's
+       clock pin now drives one root buffer, the row replica is half width, and the
+       bias draws one replica load's current after a short start (doc/failures.rst).
+     - Row ``read_current`` on the ``macro`` bench: 0.2948 mA in the CI run of ca2dfc5.
    * - R9
      - Power-up state undefined, so cells and latches could start near VDD/2.
      - high
@@ -224,6 +227,5 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - medium
      - The reset bench runs at the slow and the fast corner only. Each bench's CPU time
        is measured and kept in the README.
-     - The CPU table in the README: 188 core-minutes in the CI run of 200b114 and 170 in
-       the run of 7ebd52b on the same work, against 180. The margin is thin; the levers
-       left are named there.
+     - The CPU table in the README: 155 core-minutes in the CI run of ca2dfc5, against
+       180; 188 and 170 in the runs of 200b114 and 7ebd52b on the same work before.

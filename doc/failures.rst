@@ -141,6 +141,14 @@ Access with late sense enable over 3.5 ns
    and ``idd_read_ma`` at tt_1p20V_27C rose from 0.260 to 0.287 mA (``macro`` bench,
    schematic), inside the 0.3 mA limit.
 
+   A fourth change, made for read current (see "Read current over its limit with the
+   routed sequencer's input loads"), moved the goal too: the root clock buffer brought
+   clock to wordline at ss_1p08V_125C from 1.776 to 1.726 ns, and the bias's start brought
+   VBN up sooner, so the read with SAE 1 ns late at ss_1p08V_125C took 2.015 ns from the
+   wordline against 2.240 ns. The goal read 3.741 ns in the CI run of ca2dfc5 (extracted
+   slice, routed sequencer), against 4.016 ns in that of 200b114. It still misses; the
+   drawn latch's wire (README, "The drawn slice") is the largest lever left.
+
 Comparator outputs carry the latch's speed
    A trial that put 1 fF of wire on each comparator output of the new latch slowed the
    late read at ss_1p08V_125C by 0.1 ns, and 3 fF on each of the six stage outputs by
