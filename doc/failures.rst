@@ -377,6 +377,17 @@ Stage 1 gain under 3 at ff, 1.08 V, 125 C (crossing), three sizing attempts
    (``slice_read``, doc/crossings.md). Lever left: a stage-1 input common mode below VDD,
    such as sense lines precharged to VDD less a threshold, which changes the topology.
 
+Model access 7 to 11 % slow with the bias's start
+   With the bias's start load (see "Read current over its limit with the routed
+   sequencer's input loads"), the short transistor run of the macro read 1.799 ns at
+   tt_1p20V_27C and 2.883 ns at ss_1p08V_125C, and the model 1.920 and 3.195 ns:
+   ``access_error_pct`` 6.74 and 10.82 % (``signoff sim`` of ``model``, commit 189164b).
+   The model took its stage enable and latch delays from slice decks that held CLKEN
+   high, with VBN settled, while in the macro VBN stands above its settled level when SAE
+   rises, from the start load. The slice decks now pulse CLKEN low before each SAE rise
+   and raise it the short run's CLKEN-to-SAE lead before it (0.55 to 0.9 ns), long enough
+   low for the start delay to reset. The errors fell to 1.04 % at tt and 2.19 % at ss.
+
 Whole-macro start by gmin stepping
    Every whole-macro deck began its transient with dynamic gmin stepping: 157 s of CPU
    for the tank deck cut to 20 ps at tt_1p20V_27C, 55 s at ss_1p08V_125C, and 101 s and

@@ -95,7 +95,8 @@ wrdata {name}_down.txt v(inp) v(inn) v(s3p) v(s3n) v(q)
 SLICE_CHAIN = """* supply, bias enable and the slice's controls through 200 ohm
 VDD VDD 0 {{vdd{delta:+g}}}
 VHIGH HIGH 0 {{vdd{delta:+g}}}
-RCLKEN HIGH CLKEN 200
+VCLKENSTEP CLKEN_SRC HIGH {clken_step}
+RCLKEN CLKEN_SRC CLKEN 200
 VSAESTEP SAE_SRC HIGH {sae_step}
 RSAE SAE_SRC SAE 200
 RPRE HIGH PRE_N 200
@@ -159,21 +160,29 @@ let h3 = mag(v(xslice.s3p) - v(xslice.s3n)) / mag(v(xslice.s2p) - v(xslice.s2n))
 wrdata {name}_ac.txt h1 h2 h3
 
 * SAE pulsed low while the input changes sides, then rising on the split
-tran 2p 7n
+tran 2p 11n
 wrdata {name}_tran.txt {nodes} v(sae)
 .endc
 .end
 """
 
 # With SAE high BL0 is pulled down by the split, then SAE falls at 1 ns, BLB0 is pulled down
-# in its place and SAE rises at 2 ns; the same again the other way, SAE rising at 5 ns. Both
-# steps start at 0 V, so that they set no DC value during the sweeps.
-STEP_P = "PWL(0 0 0.1n 0 0.15n {minus} 1.3n {minus} 1.35n 0 4.3n 0 4.35n {minus})"
-STEP_N = "PWL(0 0 1.3n 0 1.35n {minus} 4.3n {minus} 4.35n 0)"
-SAE_STEP = "PWL(0 0 1n 0 1.08n {low} 2n {low} 2.08n 0 4n 0 4.08n {low} 5n {low} 5.08n 0)"
-SAE_FIRST_RISE = 1.9 * NS
-SAE_FIRST_END = 4.0 * NS
-SAE_SECOND_RISE = 4.9 * NS
+# in its place and SAE rises at 4 ns; SAE falls at 6 ns and the same happens the other way,
+# SAE rising at 9 ns. CLKEN falls after SAE and rises again the macro's CLKEN-to-SAE lead
+# before each SAE rise, so that the bias starts as in the macro; its low time is long
+# enough for the bias's start delay to reset at every corner. The steps start at 0 V, so
+# that they set no DC value during the sweeps.
+STEP_P = "PWL(0 0 0.1n 0 0.15n {minus} 1.8n {minus} 1.85n 0 6.3n 0 6.35n {minus})"
+STEP_N = "PWL(0 0 1.8n 0 1.85n {minus} 6.3n {minus} 6.35n 0)"
+SAE_STEP = "PWL(0 0 1n 0 1.08n {low} 4n {low} 4.08n 0 6n 0 6.08n {low} 9n {low} 9.08n 0)"
+CLKEN_STEP = "PWL(0 0 1.1n 0 1.18n {low} {first}n {low} {first_end}n 0 6.1n 0 6.18n {low} {second}n {low} {second_end}n 0)"
+SAE_RISES_NS = (4.04, 9.04)
+CLKEN_FALLS_NS = (1.14, 6.14)
+SAE_FIRST_RISE = 3.9 * NS
+SAE_FIRST_END = 6.0 * NS
+SAE_SECOND_RISE = 8.9 * NS
+# CLKEN must stay low this long for the bias's start delay to reset (1.2 ns at ss)
+CLKEN_LOW_MIN_NS = 1.5
 SLICE_NAMES = {"v(xslice.sbl)": "v(inp)", "v(xslice.sblb)": "v(inn)", "v(xslice.s1p)": "v(s1p)",
                "v(xslice.s1n)": "v(s1n)", "v(xslice.s2p)": "v(s2p)", "v(xslice.s2n)": "v(s2n)",
                "v(xslice.s3p)": "v(s3p)", "v(xslice.s3n)": "v(s3n)"}
@@ -215,7 +224,7 @@ CQ3 Q3 0 10f
 * the macro benches' start node sets, for a start without gmin stepping
 .include {start}
 
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) {wordlines} {senses}
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) {wordlines} {senses}
 
 * the macro bench's solver settings, for the same reason
 .option reltol=1e-3 klu
@@ -224,7 +233,7 @@ CQ3 Q3 0 10f
 tran 50p {stop}
 set wr_vecnames
 set wr_singlescale
-wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) {wordlines} {senses}
+wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) {wordlines} {senses}
 .endc
 .end
 """
@@ -495,7 +504,7 @@ def edge_delays(data, cycles, supply):
     t = data["time"]
     half = supply / 2
     rows = {"clk_to_wl": [], "wl_to_sae": [], "clk_fall_to_sae": [], "clk_fall_to_wl": [],
-            "clk_fall_to_pre": [], "clk_to_pre": []}
+            "clk_fall_to_pre": [], "clk_to_pre": [], "clken_to_sae": []}
     for cycle in (cycle for cycle in cycles if cycle.op == "read"):
         clock = first_crossing(t, data["v(clk)"], half, True, cycle.start, cycle.end)
         clock_fall = first_crossing(t, data["v(clk)"], half, False, clock, cycle.end)
@@ -504,8 +513,10 @@ def edge_delays(data, cycles, supply):
             raise MeasurementError(f"no vector v(xdut.wl{cycle.row})")
         wl = first_crossing(t, line, half, True, clock, cycle.end)
         sae = first_crossing(t, data["v(xdut.sae)"], half, True, clock, cycle.end)
+        clken = first_crossing(t, data["v(xdut.clken)"], half, True, cycle.start, cycle.end)
         rows["clk_to_wl"].append(wl - clock)
         rows["wl_to_sae"].append(sae - wl)
+        rows["clken_to_sae"].append(sae - clken)
         rows["clk_fall_to_sae"].append(first_crossing(t, data["v(xdut.sae)"], half, False, clock_fall) - clock_fall)
         rows["clk_fall_to_wl"].append(first_crossing(t, line, half, False, clock_fall) - clock_fall)
         rows["clk_fall_to_pre"].append(first_crossing(t, data["v(xdut.pre_n)"], half, False, clock_fall)
@@ -514,6 +525,19 @@ def edge_delays(data, cycles, supply):
     if not rows["clk_to_wl"]:
         raise MeasurementError("no read cycle in the short run")
     return {name: float(np.mean(values)) for name, values in rows.items()}
+
+
+def clken_step_text(lead, supply):
+    """The slice deck's CLKEN step, rising the macro's CLKEN-to-SAE lead before each SAE rise;
+    {low} is left for the supply of the run."""
+    if not lead > 0:
+        raise MeasurementError(f"CLKEN rises {-lead / NS:.3f} ns after SAE in the short run")
+    first, second = (rise - lead / NS - 0.04 for rise in SAE_RISES_NS)
+    if min(first - CLKEN_FALLS_NS[0], second - CLKEN_FALLS_NS[1]) < CLKEN_LOW_MIN_NS:
+        raise MeasurementError(f"CLKEN leads SAE by {lead / NS:.3f} ns, too long for the slice deck's "
+                               f"{CLKEN_LOW_MIN_NS} ns of CLKEN low")
+    return CLKEN_STEP.format(low="{low}", first=f"{first:.4f}", first_end=f"{first + 0.08:.4f}",
+                             second=f"{second:.4f}", second_end=f"{second + 0.08:.4f}")
 
 
 def split_reached(current, capacitance, start, when, supply):
@@ -665,7 +689,7 @@ def main():
         senses=senses, stop=stop))
     schedule = macro.read_schedule(folder / "model_schedule.csv")
     data = read_wrdata(folder / "model_macro.txt")
-    for name in ["v(clk)", "v(xdut.sae)", "v(xdut.pre_n)"] + [f"v(q{bit})" for bit in range(pattern.BITS)]:
+    for name in ["v(clk)", "v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.clken)"] + [f"v(q{bit})" for bit in range(pattern.BITS)]:
         if name not in data:
             raise MeasurementError(f"the short run wrote no {name}")
     reads = macro.judge_reads(data, schedule, supply)
@@ -680,7 +704,8 @@ def main():
     # the split that SAE meets in the short run, for the slice's SAE steps
     split_at_sae = split_reached(currents[1], capacitance, split_start, delays["wl_to_sae"], supply)
 
-    # the drawn slice's sense chain at three supplies
+    # the drawn slice's sense chain at three supplies, its bias started the macro's lead before SAE
+    clken_step = clken_step_text(delays["clken_to_sae"], supply)
     chains = {}
     for delta in deltas:
         name = f"model_slice_{step_name(delta)}"
@@ -688,7 +713,8 @@ def main():
         minus = f"{-split_at_sae:.4f}"
         chain = SLICE_CHAIN.format(delta=delta, ac=1, step_p=STEP_P.format(minus=minus),
                                    step_n=STEP_N.format(minus=minus),
-                                   sae_step=SAE_STEP.format(low=f"{-(supply + delta):.4f}"))
+                                   sae_step=SAE_STEP.format(low=f"{-(supply + delta):.4f}"),
+                                   clken_step=clken_step.replace("{low}", f"{-(supply + delta):.4f}"))
         ngspice(folder, f"{name}.sp", SLICE_DECK.format(header=header_path, netlist=netlist, chain=chain,
                                                         nodes=SLICE_NODES, name=name))
         chains[delta] = chain_figures(folder, name, supply + delta)
@@ -759,6 +785,7 @@ def main():
     report("split_start_ps", split_start * 1e12)
     report("clk_to_wl_ns", delays["clk_to_wl"] / NS)
     report("wl_to_sae_ps", delays["wl_to_sae"] * 1e12)
+    report("clken_to_sae_ps", delays["clken_to_sae"] * 1e12)
     for k in (1, 2, 3):
         report(f"stage{k}_model_gain", nominal["gains"][k - 1])
         report(f"stage{k}_swing_mv", nominal["swings"][k - 1] * 1e3)

@@ -134,12 +134,13 @@ def test_split_slope_fails_on_the_wrong_value():
         model_bench.split_slope(t, np.full_like(t, 1.2), 1.2 - ramp, 0.0, 2e-9, 0)
 
 
-def enable_events(q_rise=2.7e-9, q_fall=5.45e-9):
+def enable_events(q_rise=4.7e-9, q_fall=9.45e-9):
     """SAE pulsed low twice; S3 crosses its trip points 0.3 and 0.25 ns after SAE rises."""
-    t = np.linspace(0, 7e-9, 7001)
-    sae = np.where(((t > 1.0e-9) & (t < 2.0e-9)) | ((t > 4.0e-9) & (t < 5.0e-9)), 0.0, 1.2)
-    third = np.where(t < 2.3e-9, -0.5, np.where(t < 5.25e-9, 0.5, -0.5))
-    third = np.where(((t > 1.0e-9) & (t < 2.0e-9)) | ((t > 4.0e-9) & (t < 5.0e-9)), 0.0, third)
+    t = np.linspace(0, 11e-9, 11001)
+    low = ((t > 1.0e-9) & (t < 4.0e-9)) | ((t > 6.0e-9) & (t < 9.0e-9))
+    sae = np.where(low, 0.0, 1.2)
+    third = np.where(t < 4.3e-9, -0.5, np.where(t < 9.25e-9, 0.5, -0.5))
+    third = np.where(low, 0.0, third)
     q = np.where((t > q_rise) & (t < q_fall), 1.2, 0.0)
     return {"time": t, "v(s3p)": 0.8 + third / 2, "v(s3n)": 0.8 - third / 2, "v(q)": q, "v(sae)": sae}
 
@@ -154,12 +155,26 @@ def test_latch_delays_rise_and_fall_apart():
 
 def test_latch_delays_fail_when_q_misses_its_window():
     with pytest.raises(MeasurementError):
-        model_bench.latch_delays(enable_events(q_rise=4.5e-9), 0.07, -0.06, 1.2)
+        model_bench.latch_delays(enable_events(q_rise=6.5e-9), 0.07, -0.06, 1.2)
 
 
 def test_latch_delays_fail_when_q_leads_the_trip():
     with pytest.raises(MeasurementError):
-        model_bench.latch_delays(enable_events(q_rise=2.2e-9), 0.07, -0.06, 1.2)
+        model_bench.latch_delays(enable_events(q_rise=4.2e-9), 0.07, -0.06, 1.2)
+
+
+def test_clken_step_leads_each_sae_rise():
+    # a 0.6 ns lead puts CLKEN's 50 % at 3.44 and 8.44 ns, against SAE's at 4.04 and 9.04 ns
+    text = model_bench.clken_step_text(0.6e-9, 1.2)
+    assert "3.4000n {low} 3.4800n 0" in text and "8.4000n {low} 8.4800n 0" in text
+    assert text.startswith("PWL(0 0 1.1n 0 1.18n {low}")
+
+
+def test_clken_step_refuses_a_lag_or_too_long_a_lead():
+    with pytest.raises(MeasurementError):
+        model_bench.clken_step_text(-0.1e-9, 1.2)
+    with pytest.raises(MeasurementError):
+        model_bench.clken_step_text(1.5e-9, 1.2)
 
 
 def test_cell_currents_flow_into_the_cell():
