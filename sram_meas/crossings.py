@@ -12,7 +12,9 @@ OWN = Path("signoff/sram64x4.toml")
 EXIT = re.compile(r"^signoff sim exited with (-?\d+)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 CASE = re.compile(r"^(\S+) ([^:]+): (.*)$")
-PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+|\S+\(sigma \S+\))$")
+# a mismatch summary's spread, as "low..high(sigma s)"
+SPREAD = re.compile(r"^(\S+)\.\.(\S+)\(sigma (\S+)\)$")
 
 
 def run_name(name):
@@ -33,8 +35,14 @@ def figures(text):
         match = PAIR.match(pair)
         if not match:
             return None
+        name, value = match.groups()
+        spread = SPREAD.match(value)
         try:
-            found[match.group(1)] = float(match.group(2))
+            if spread:
+                for suffix, part in zip(("min", "max", "sigma"), spread.groups()):
+                    found[f"{name}_{suffix}"] = float(part)
+            else:
+                found[name] = float(value)
         except ValueError:
             return None
     return found or None

@@ -61,6 +61,14 @@ def test_garbled_figures_are_a_failure(tmp_path):
     assert problems
 
 
+def test_mismatch_spread_is_read_as_figures():
+    values = crossings.figures("reads_correct=10, delay_max_ns=1.8264..2.2177(sigma 0.0882)")
+    assert values == {"reads_correct": 10.0, "delay_max_ns_min": 1.8264, "delay_max_ns_max": 2.2177,
+                      "delay_max_ns_sigma": 0.0882}
+    assert crossings.figures("delay_max_ns=1.8..fast(sigma 0.1)") is None
+    assert crossings.figures("delay_max_ns=1.8..2.2(sigma)") is None
+
+
 def test_run_names():
     assert crossings.run_name("slice_read@ss_1p08V_m40C@30") == ("slice_read", "ss_1p08V_m40C", 30)
     assert crossings.run_name("stage@tt_1p20V_27C_bcs") == ("stage", "tt_1p20V_27C_bcs", 0)

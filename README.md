@@ -133,26 +133,27 @@ is still open.
 `make crossings` runs the stage, slice_read, decoder, cell, reset and macro benches once at
 each crossing of the specification's ranges, outside CI, through
 `crossings/sram64x4_crossings.toml`, and 30 mismatch samples of slice_read at ss and at sf,
-both at -40 C. `doc/crossings.md` holds every figure of that run. It ran on commit e5f67e3,
-which had the first drawing of the comparator latch (more wire than the final one) and a
-full stage tail in the latch. The benches that hold the slice simulated its extracted
-netlist.
+both at -40 C. `doc/crossings.md` holds every figure of that run. It ran on commit e9fbaa8,
+which has the design of the CI run of ca2dfc5 and the stage bench's solver option (the
+later commits change the model bench, which these runs do not use). It took 26 minutes of
+wall time and 123 CPU-minutes with eight runs at a time. The benches that hold the slice
+simulated its extracted netlist.
 
 | Crossing | What was run | Result |
 |---|---|---|
-| ff, 1.08 V, 125 C (bcs passives) | all six benches | every read right; stage1_gain 2.80, missed (own row, at least 3) |
-| tt, 1.2 V, 27 C, wcs passives | all six benches | every read right; read_current 0.316 mA, missed on e5f67e3, 0.2989 mA on 32c5f51 (macro again) |
-| tt, 1.2 V, 27 C, bcs passives | all six benches | every read right; read_current 0.316 mA, missed on e5f67e3, 0.2989 mA on 32c5f51 (macro again) |
-| ss, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 2.30 ns |
-| sf, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 1.98 ns |
+| ff, 1.08 V, 125 C (bcs passives) | all six benches | every read right, access 2.315 ns; stage1_gain 2.795, missed (pending, three attempts); stretch clk_to_wl 1.404 ns, missed |
+| tt, 1.2 V, 27 C, wcs passives | all six benches | every read right, access 1.844 ns; read_current 0.2949 mA, met |
+| tt, 1.2 V, 27 C, bcs passives | all six benches | every read right, access 1.841 ns; read_current 0.2948 mA, met |
+| ss, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 2.22 ns |
+| sf, 1.08 V, -40 C, 30 samples | slice_read | 10 of 10 and both same-data reads in every sample; worst wordline to Q 1.87 ns |
 
-The read current miss at the tt crossings came from the latch's full stage tail. The latch
-tail was then cut to a third. The macro bench alone was run again at both tt crossings
-on commit 32c5f51 (`signoff sim crossings/sram64x4_crossings.toml macro`, extracted
-slice): read_current 0.2989 mA with wcs passives and 0.2989 mA with bcs passives, met,
-with 128 bits right and access 2.014 ns. The other benches were not run again, and
-`doc/crossings.md` still holds the run of e5f67e3. The stage-1 gain miss is listed in
-`signoff/pending`.
+The macro bench also runs each tt crossing at -40 C, where it reads 0.316 mA; the
+specification states read current at 27 C only. In the ss mismatch run some samples
+take longer than the stretch row late_sense_delay's 2.1 ns from wordline to Q (it judges
+the nominal run, 1.893 ns); every reads row holds in every sample. `sram_meas.crossings`
+first listed both mismatch summaries as failed, since it could not read their spreads
+("low..high(sigma s)"); it now reads them as _min, _max and _sigma figures, and the
+table was rewritten from the same logs.
 
 ## Using it
 

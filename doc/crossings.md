@@ -12,188 +12,188 @@ The verdict on each row is the one that `signoff sim` printed. A run listed as n
 
 | Bench | Crossing | Samples | Case | Figures |
 |---|---|---|---|---|
-| cell | ff_1p08V_125C | 0 | ff_1p08V_125C | cell_read_ua = 54.43, write_ns = 0.3797 |
-| cell | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | cell_read_ua = 64.72, write_ns = 0.3497 |
-| cell | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | cell_read_ua = 64.72, write_ns = 0.3497 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C | stage1_gain = 2.7948, stage2_gain = 3.2531, stage3_gain = 3.2565, stage1_out_cm_v = 0.77307, stage2_out_cm_v = 0.81353, stage3_out_cm_v = 0.80643, headroom_mv = 363.14, tail_ua = 20.455, tail_min_ua = 19.603, tail_max_ua = 21.763, offset_mv = 2.8709e-08, stage3_swing_mv = 1709.7, hysteresis_mv = 141.23, hysteresis_pct = 8.2605 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 vdd=0.95 | stage1_gain = 3.4239, stage2_gain = 3.0319, stage3_gain = 3.057, stage1_out_cm_v = 0.75803, stage2_out_cm_v = 0.77682, stage3_out_cm_v = 0.77429, headroom_mv = 267.67, tail_ua = 16.717, tail_min_ua = 16.199, tail_max_ua = 17.565, offset_mv = 1.355e-08, stage3_swing_mv = 1477.9, hysteresis_mv = 110.38, hysteresis_pct = 7.4686 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 vdd=0.95 | stage1_gain = 2.8671, stage2_gain = 2.9822, stage3_gain = 2.9916, stage1_out_cm_v = 0.70214, stage2_out_cm_v = 0.73247, stage3_out_cm_v = 0.72751, headroom_mv = 317.01, tail_ua = 14.599, tail_min_ua = 14.039, tail_max_ua = 15.474, offset_mv = 3.2449e-08, stage3_swing_mv = 1496.7, hysteresis_mv = 126.89, hysteresis_pct = 8.478 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | stage1_gain = 3.8308, stage2_gain = 3.4114, stage3_gain = 3.4474, stage1_out_cm_v = 0.82996, stage2_out_cm_v = 0.85739, stage3_out_cm_v = 0.85329, headroom_mv = 313.47, tail_ua = 24.843, tail_min_ua = 23.972, tail_max_ua = 26.237, offset_mv = 8.4347e-09, stage3_swing_mv = 1727.4, hysteresis_mv = 124.85, hysteresis_pct = 7.2277 |
+| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 | stage1_gain = 2.7948, stage2_gain = 3.2531, stage3_gain = 3.2565, stage1_out_cm_v = 0.77307, stage2_out_cm_v = 0.81353, stage3_out_cm_v = 0.80643, headroom_mv = 363.14, tail_ua = 20.455, tail_min_ua = 19.603, tail_max_ua = 21.763, offset_mv = 2.8709e-08, stage3_swing_mv = 1709.7, hysteresis_mv = 141.23, hysteresis_pct = 8.2605 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 3.2936e-09, stage3_swing_mv = 1979, hysteresis_mv = 138.61, hysteresis_pct = 7.0038 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 6.238e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 111.7, hysteresis_pct = 7.5241 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 vdd=0.95 | stage1_gain = 2.995, stage2_gain = 2.9496, stage3_gain = 2.9603, stage1_out_cm_v = 0.72572, stage2_out_cm_v = 0.75177, stage3_out_cm_v = 0.74768, headroom_mv = 300.77, tail_ua = 11.884, tail_min_ua = 11.455, tail_max_ua = 12.562, offset_mv = 1.0707e-08, stage3_swing_mv = 1515.6, hysteresis_mv = 129.4, hysteresis_pct = 8.5381 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 2.3481e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 137.05, hysteresis_pct = 6.9622 |
+| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4574, stage3_gain = 3.4555, stage1_out_cm_v = 0.86211, stage2_out_cm_v = 0.90735, stage3_out_cm_v = 0.89927, headroom_mv = 389.46, tail_ua = 22.894, tail_min_ua = 21.928, tail_max_ua = 24.371, offset_mv = 6.5842e-09, stage3_swing_mv = 1954.6, hysteresis_mv = 154.69, hysteresis_pct = 7.914 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 3.2936e-09, stage3_swing_mv = 1979, hysteresis_mv = 138.61, hysteresis_pct = 7.0038 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 6.238e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 111.7, hysteresis_pct = 7.5241 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 vdd=0.95 | stage1_gain = 2.995, stage2_gain = 2.9496, stage3_gain = 2.9603, stage1_out_cm_v = 0.72572, stage2_out_cm_v = 0.75177, stage3_out_cm_v = 0.74768, headroom_mv = 300.77, tail_ua = 11.884, tail_min_ua = 11.455, tail_max_ua = 12.562, offset_mv = 1.0707e-08, stage3_swing_mv = 1515.6, hysteresis_mv = 129.4, hysteresis_pct = 8.5381 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 2.3481e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 137.05, hysteresis_pct = 6.9622 |
+| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4574, stage3_gain = 3.4555, stage1_out_cm_v = 0.86211, stage2_out_cm_v = 0.90735, stage3_out_cm_v = 0.89927, headroom_mv = 389.46, tail_ua = 22.894, tail_min_ua = 21.928, tail_max_ua = 24.371, offset_mv = 6.5842e-09, stage3_swing_mv = 1954.6, hysteresis_mv = 154.69, hysteresis_pct = 7.914 |
+| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C | reads_correct = 10, delay_max_ns = 1.7132, delay_1_ns = 1.1933, delay_2_ns = 1.2288, delay_3_ns = 1.1332, delay_4_ns = 1.2314, delay_5_ns = 1.166, delay_6_ns = 1.2669, delay_7_ns = 1.3251, delay_8_ns = 1.4338, delay_9_ns = 1.6151, delay_10_ns = 1.7132, sae_lag_min_ns = -0, sae_lag_max_ns = 1.0004, same_reads_correct = 2, q_wrong_way_mv = 56.02, clken_to_wl_ns = 0.1462, vbn_at_wl_pct = -1.1 |
+| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | reads_correct = 10, delay_max_ns = 1.5549, delay_1_ns = 1.1109, delay_2_ns = 1.0436, delay_3_ns = 0.9976, delay_4_ns = 1.0466, delay_5_ns = 1.0409, delay_6_ns = 1.087, delay_7_ns = 1.2747, delay_8_ns = 1.317, delay_9_ns = 1.5187, delay_10_ns = 1.5549, sae_lag_min_ns = -0.0031, sae_lag_max_ns = 0.9979, same_reads_correct = 2, q_wrong_way_mv = 53.38, clken_to_wl_ns = 0.1459, vbn_at_wl_pct = -0.4 |
+| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | reads_correct = 10, delay_max_ns = 1.5869, delay_1_ns = 1.1452, delay_2_ns = 1.0727, delay_3_ns = 1.0229, delay_4_ns = 1.0737, delay_5_ns = 1.0671, delay_6_ns = 1.1206, delay_7_ns = 1.284, delay_8_ns = 1.334, delay_9_ns = 1.5454, delay_10_ns = 1.5869, sae_lag_min_ns = 0.0007, sae_lag_max_ns = 1.0007, same_reads_correct = 2, q_wrong_way_mv = 58.67, clken_to_wl_ns = 0.1444, vbn_at_wl_pct = -0.7 |
+| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | reads_correct = 10, delay_max_ns = 1.5266, delay_1_ns = 1.0535, delay_2_ns = 0.9984, delay_3_ns = 0.9484, delay_4_ns = 0.999, delay_5_ns = 1.006, delay_6_ns = 1.0556, delay_7_ns = 1.2427, delay_8_ns = 1.2887, delay_9_ns = 1.4863, delay_10_ns = 1.5266, sae_lag_min_ns = -0.0021, sae_lag_max_ns = 0.9984, same_reads_correct = 2, q_wrong_way_mv = 57.19, clken_to_wl_ns = 0.1431, vbn_at_wl_pct = -0.3 |
+| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | reads_correct = 10, delay_max_ns = 1.5869, delay_1_ns = 1.1452, delay_2_ns = 1.0727, delay_3_ns = 1.0229, delay_4_ns = 1.0737, delay_5_ns = 1.0671, delay_6_ns = 1.1206, delay_7_ns = 1.284, delay_8_ns = 1.334, delay_9_ns = 1.5454, delay_10_ns = 1.5869, sae_lag_min_ns = 0.0007, sae_lag_max_ns = 1.0007, same_reads_correct = 2, q_wrong_way_mv = 58.67, clken_to_wl_ns = 0.1444, vbn_at_wl_pct = -0.7 |
+| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | reads_correct = 10, delay_max_ns = 1.5266, delay_1_ns = 1.0535, delay_2_ns = 0.9984, delay_3_ns = 0.9484, delay_4_ns = 0.999, delay_5_ns = 1.006, delay_6_ns = 1.0556, delay_7_ns = 1.2427, delay_8_ns = 1.2887, delay_9_ns = 1.4863, delay_10_ns = 1.5266, sae_lag_min_ns = -0.0021, sae_lag_max_ns = 0.9984, same_reads_correct = 2, q_wrong_way_mv = 57.19, clken_to_wl_ns = 0.1431, vbn_at_wl_pct = -0.3 |
 | decoder | ff_1p08V_125C | 0 | ff_1p08V_125C | wl_onehot_errors = 0, wl_glitch_max_mv = 0.3015, predecode_ns = 0.1526, csel_errors = 0, csel_settle_ns = 0.1489, wlen_race_min_ns = -0.2028, wlen_race_max_ns = 0.197, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1097, wl_delay_ns = 0.2466, wl_rise_ps = 81.93, wl_off_ns = 0.2043, wl_delay_early_ns = 0.4414 |
-| decoder | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
 | decoder | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
-| macro | ff_1p08V_125C | 0 | ff_1p08V_125C | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.2296, access_rise_ns = 2.0713, access_fall_ns = 2.2296, idd_read_ma = 0.27626, cells_disturbed = 0, clk_to_wl_ns = 1.122, clken_to_wl_ns = 0.4135, wl_glitch_mv = 5.6282, read_droop_mv = 25.339, wlen_race_ns = 0.026528 |
-| macro | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0548, access_rise_ns = 1.9033, access_fall_ns = 2.0548, idd_read_ma = 0.30117, cells_disturbed = 0, clk_to_wl_ns = 1.1181, clken_to_wl_ns = 0.41189, wl_glitch_mv = 4.4229, read_droop_mv = 24.501, wlen_race_ns = 0.027428 |
-| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0948, access_rise_ns = 1.9403, access_fall_ns = 2.0948, idd_read_ma = 0.31583, cells_disturbed = 0, clk_to_wl_ns = 1.1171, clken_to_wl_ns = 0.41719, wl_glitch_mv = 4.3103, read_droop_mv = 27.288, wlen_race_ns = 0.027186 |
-| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0003, access_rise_ns = 1.8491, access_fall_ns = 2.0003, idd_read_ma = 0.34061, cells_disturbed = 0, clk_to_wl_ns = 1.1033, clken_to_wl_ns = 0.41004, wl_glitch_mv = 4.1264, read_droop_mv = 26.979, wlen_race_ns = 0.025976 |
-| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0882, access_rise_ns = 1.9366, access_fall_ns = 2.0882, idd_read_ma = 0.3159, cells_disturbed = 0, clk_to_wl_ns = 1.1146, clken_to_wl_ns = 0.41614, wl_glitch_mv = 4.4911, read_droop_mv = 28.317, wlen_race_ns = 0.024434 |
-| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0057, access_rise_ns = 1.858, access_fall_ns = 2.0057, idd_read_ma = 0.34092, cells_disturbed = 0, clk_to_wl_ns = 1.1052, clken_to_wl_ns = 0.40751, wl_glitch_mv = 4.2306, read_droop_mv = 28.245, wlen_race_ns = 0.025417 |
+| decoder | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | wl_onehot_errors = 0, wl_glitch_max_mv = 0.2864, predecode_ns = 0.1453, csel_errors = 0, csel_settle_ns = 0.1467, wlen_race_min_ns = -0.2014, wlen_race_max_ns = 0.1985, wl_onehot_errors_early = 0, wl_glitch_early_mv = 1228, wl_delay_ns = 0.2487, wl_rise_ps = 77.04, wl_off_ns = 0.2027, wl_delay_early_ns = 0.4432 |
+| cell | ff_1p08V_125C | 0 | ff_1p08V_125C | cell_read_ua = 54.43, write_ns = 0.3797 |
+| cell | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | cell_read_ua = 64.72, write_ns = 0.3497 |
+| cell | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | cell_read_ua = 64.72, write_ns = 0.3497 |
 | reset | ff_1p08V_125C | 0 | ff_1p08V_125C | start_margin_v = 0.54, reset_bits_correct = 8, reset_cells_disturbed = 0 |
-| reset | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, reset_bits_correct = 8, reset_cells_disturbed = 0 |
 | reset | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | start_margin_v = 0.6, reset_bits_correct = 8, reset_cells_disturbed = 0 |
-| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C | reads_correct = 10, delay_max_ns = 1.7824, delay_1_ns = 1.4122, delay_2_ns = 1.4113, delay_3_ns = 1.3381, delay_4_ns = 1.4195, delay_5_ns = 1.3708, delay_6_ns = 1.4525, delay_7_ns = 1.491, delay_8_ns = 1.5767, delay_9_ns = 1.6907, delay_10_ns = 1.7824, sae_lag_min_ns = 0.0018, sae_lag_max_ns = 1.0022, same_reads_correct = 2, q_wrong_way_mv = 60.66, clken_to_wl_ns = 0.1463, vbn_at_wl_pct = 2.6 |
-| slice_read | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | reads_correct = 10, delay_max_ns = 1.6838, delay_1_ns = 1.2302, delay_2_ns = 1.2279, delay_3_ns = 1.1148, delay_4_ns = 1.2323, delay_5_ns = 1.1566, delay_6_ns = 1.2703, delay_7_ns = 1.3243, delay_8_ns = 1.4475, delay_9_ns = 1.5585, delay_10_ns = 1.6838, sae_lag_min_ns = -0.0014, sae_lag_max_ns = 0.9991, same_reads_correct = 2, q_wrong_way_mv = 57.13, clken_to_wl_ns = 0.146, vbn_at_wl_pct = 5.8 |
-| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C | reads_correct = 10, delay_max_ns = 1.8861, delay_1_ns = 1.5208, delay_2_ns = 1.5325, delay_3_ns = 1.3219, delay_4_ns = 1.5347, delay_5_ns = 1.3381, delay_6_ns = 1.5495, delay_7_ns = 1.4466, delay_8_ns = 1.6641, delay_9_ns = 1.6653, delay_10_ns = 1.8861, sae_lag_min_ns = 0.0101, sae_lag_max_ns = 1.0101, same_reads_correct = 2, q_wrong_way_mv = 56.07, clken_to_wl_ns = 0.1702, vbn_at_wl_pct = 4.3 |
-| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 1.8861, delay_1_ns = 1.5208, delay_2_ns = 1.5325, delay_3_ns = 1.3219, delay_4_ns = 1.5347, delay_5_ns = 1.3381, delay_6_ns = 1.5495, delay_7_ns = 1.4466, delay_8_ns = 1.6641, delay_9_ns = 1.6653, delay_10_ns = 1.8861, sae_lag_min_ns = 0.0101, sae_lag_max_ns = 1.0101, same_reads_correct = 2, q_wrong_way_mv = 56.07, clken_to_wl_ns = 0.1702, vbn_at_wl_pct = 4.3 |
-| slice_read | sf_1p08V_m40C | 30 | failed | sf_1p08V_m40C mismatch: reads_correct=10, delay_max_ns=1.8326..1.9842(sigma 0.0355), delay_1_ns=1.4441..1.6939(sigma 0.0595), delay_2_ns=1.438..1.679(sigma 0.0501), delay_3_ns=1.2563..1.4547(sigma 0.0474), delay_4_ns=1.4412..1.6786(sigma 0.0496), delay_5_ns=1.274..1.4651(sigma 0.0453), delay_6_ns=1.4625..1.689(sigma 0.047), delay_7_ns=1.3871..1.5472(sigma 0.0387), delay_8_ns=1.6034..1.773(sigma 0.0378), delay_9_ns=1.6124..1.7567(sigma 0.0356), delay_10_ns=1.8326..1.9842(sigma 0.0355), sae_lag_min_ns=-0.0045..0.0205(sigma 0.00683), sae_lag_max_ns=0.9966..1.0213(sigma 0.00655), same_reads_correct=2, q_wrong_way_mv=53.61..57.54(sigma 1.05), clken_to_wl_ns=0.1645..0.1797(sigma 0.00371), vbn_at_wl_pct=2.8..6.9(sigma 0.973) |
-| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C | reads_correct = 10, delay_max_ns = 2.1408, delay_1_ns = 1.9141, delay_2_ns = 1.9236, delay_3_ns = 1.6723, delay_4_ns = 1.9224, delay_5_ns = 1.6801, delay_6_ns = 1.9294, delay_7_ns = 1.7189, delay_8_ns = 1.9738, delay_9_ns = 1.8788, delay_10_ns = 2.1408, sae_lag_min_ns = 0.0312, sae_lag_max_ns = 1.0316, same_reads_correct = 2, q_wrong_way_mv = 53.57, clken_to_wl_ns = 0.1935, vbn_at_wl_pct = 4.2 |
-| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 2.1408, delay_1_ns = 1.9141, delay_2_ns = 1.9236, delay_3_ns = 1.6723, delay_4_ns = 1.9224, delay_5_ns = 1.6801, delay_6_ns = 1.9294, delay_7_ns = 1.7189, delay_8_ns = 1.9738, delay_9_ns = 1.8788, delay_10_ns = 2.1408, sae_lag_min_ns = 0.0312, sae_lag_max_ns = 1.0316, same_reads_correct = 2, q_wrong_way_mv = 53.57, clken_to_wl_ns = 0.1935, vbn_at_wl_pct = 4.2 |
-| slice_read | ss_1p08V_m40C | 30 | failed | ss_1p08V_m40C mismatch: reads_correct=10, delay_max_ns=2.0567..2.296(sigma 0.0522), delay_1_ns=1.7878..2.1638(sigma 0.0814), delay_2_ns=1.7872..2.1214(sigma 0.069), delay_3_ns=1.5725..1.8682(sigma 0.065), delay_4_ns=1.788..2.1349(sigma 0.0702), delay_5_ns=1.5835..1.8724(sigma 0.0639), delay_6_ns=1.7989..2.1376(sigma 0.0683), delay_7_ns=1.6402..1.8969(sigma 0.0582), delay_8_ns=1.8648..2.1661(sigma 0.062), delay_9_ns=1.8142..2.0228(sigma 0.049), delay_10_ns=2.0567..2.296(sigma 0.0522), sae_lag_min_ns=0.0154..0.0436(sigma 0.0077), sae_lag_max_ns=1.0166..1.0444(sigma 0.00761), same_reads_correct=2, q_wrong_way_mv=50.84..55.42(sigma 1), clken_to_wl_ns=0.1869..0.204(sigma 0.0042), vbn_at_wl_pct=2.8..6.5(sigma 0.899) |
-| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | reads_correct = 10, delay_max_ns = 1.7024, delay_1_ns = 1.3016, delay_2_ns = 1.3029, delay_3_ns = 1.1885, delay_4_ns = 1.3076, delay_5_ns = 1.2192, delay_6_ns = 1.3352, delay_7_ns = 1.3564, delay_8_ns = 1.4766, delay_9_ns = 1.578, delay_10_ns = 1.7024, sae_lag_min_ns = 0.0026, sae_lag_max_ns = 1.0034, same_reads_correct = 2, q_wrong_way_mv = 65.65, clken_to_wl_ns = 0.1445, vbn_at_wl_pct = 4 |
-| slice_read | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | reads_correct = 10, delay_max_ns = 1.6549, delay_1_ns = 1.1968, delay_2_ns = 1.192, delay_3_ns = 1.0663, delay_4_ns = 1.1951, delay_5_ns = 1.1084, delay_6_ns = 1.2342, delay_7_ns = 1.283, delay_8_ns = 1.417, delay_9_ns = 1.5196, delay_10_ns = 1.6549, sae_lag_min_ns = -0.0004, sae_lag_max_ns = 1.0003, same_reads_correct = 2, q_wrong_way_mv = 63.62, clken_to_wl_ns = 0.1433, vbn_at_wl_pct = 5.5 |
-| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | reads_correct = 10, delay_max_ns = 1.7024, delay_1_ns = 1.3016, delay_2_ns = 1.3029, delay_3_ns = 1.1885, delay_4_ns = 1.3076, delay_5_ns = 1.2192, delay_6_ns = 1.3352, delay_7_ns = 1.3564, delay_8_ns = 1.4766, delay_9_ns = 1.578, delay_10_ns = 1.7024, sae_lag_min_ns = 0.0026, sae_lag_max_ns = 1.0034, same_reads_correct = 2, q_wrong_way_mv = 65.65, clken_to_wl_ns = 0.1445, vbn_at_wl_pct = 4 |
-| slice_read | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | reads_correct = 10, delay_max_ns = 1.6549, delay_1_ns = 1.1968, delay_2_ns = 1.192, delay_3_ns = 1.0663, delay_4_ns = 1.1951, delay_5_ns = 1.1084, delay_6_ns = 1.2342, delay_7_ns = 1.283, delay_8_ns = 1.417, delay_9_ns = 1.5196, delay_10_ns = 1.6549, sae_lag_min_ns = -0.0004, sae_lag_max_ns = 1.0003, same_reads_correct = 2, q_wrong_way_mv = 63.62, clken_to_wl_ns = 0.1433, vbn_at_wl_pct = 5.5 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C | stage1_gain = 2.7954, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 3.8865e-08, stage3_swing_mv = 1709.3, hysteresis_mv = 141.43, hysteresis_pct = 8.2741 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 vdd=0.95 | stage1_gain = 3.4239, stage2_gain = 3.0319, stage3_gain = 3.057, stage1_out_cm_v = 0.75803, stage2_out_cm_v = 0.77682, stage3_out_cm_v = 0.77429, headroom_mv = 267.67, tail_ua = 16.717, tail_min_ua = 16.199, tail_max_ua = 17.565, offset_mv = 1.9537e-08, stage3_swing_mv = 1477.9, hysteresis_mv = 113.37, hysteresis_pct = 7.6709 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 vdd=0.95 | stage1_gain = 2.8663, stage2_gain = 2.9807, stage3_gain = 2.9899, stage1_out_cm_v = 0.70233, stage2_out_cm_v = 0.73259, stage3_out_cm_v = 0.72765, headroom_mv = 317.2, tail_ua = 14.592, tail_min_ua = 14.033, tail_max_ua = 15.466, offset_mv = 4.4628e-08, stage3_swing_mv = 1496.2, hysteresis_mv = 127, hysteresis_pct = 8.4883 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | stage1_gain = 3.8308, stage2_gain = 3.4114, stage3_gain = 3.4474, stage1_out_cm_v = 0.82996, stage2_out_cm_v = 0.85739, stage3_out_cm_v = 0.85329, headroom_mv = 313.47, tail_ua = 24.843, tail_min_ua = 23.972, tail_max_ua = 26.237, offset_mv = 1.3762e-08, stage3_swing_mv = 1727.4, hysteresis_mv = 129.67, hysteresis_pct = 7.5063 |
-| stage | ff_1p08V_125C | 0 | ff_1p08V_125C temp=125 | stage1_gain = 2.7954, stage2_gain = 3.2518, stage3_gain = 3.2551, stage1_out_cm_v = 0.77326, stage2_out_cm_v = 0.81365, stage3_out_cm_v = 0.80657, headroom_mv = 363.33, tail_ua = 20.447, tail_min_ua = 19.597, tail_max_ua = 21.754, offset_mv = 3.8865e-08, stage3_swing_mv = 1709.3, hysteresis_mv = 141.43, hysteresis_pct = 8.2741 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 6.1997e-09, stage3_swing_mv = 1979, hysteresis_mv = 143.46, hysteresis_pct = 7.249 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 9.0104e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 114.66, hysteresis_pct = 7.7236 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 8.6411e-07, stage3_swing_mv = 1515.5, hysteresis_mv = 125.02, hysteresis_pct = 8.2497 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 4.6962e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 143.01, hysteresis_pct = 7.265 |
-| stage | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 2.3341e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 155.04, hysteresis_pct = 7.9324 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | stage1_gain = 3.8751, stage2_gain = 3.6354, stage3_gain = 3.6639, stage1_out_cm_v = 0.89549, stage2_out_cm_v = 0.93275, stage3_out_cm_v = 0.92661, headroom_mv = 358.18, tail_ua = 25.774, tail_min_ua = 24.777, tail_max_ua = 27.331, offset_mv = 6.1997e-09, stage3_swing_mv = 1979, hysteresis_mv = 143.46, hysteresis_pct = 7.249 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 vdd=0.95 | stage1_gain = 3.3274, stage2_gain = 2.9344, stage3_gain = 2.9554, stage1_out_cm_v = 0.77989, stage2_out_cm_v = 0.79551, stage3_out_cm_v = 0.79351, headroom_mv = 248.59, tail_ua = 13.517, tail_min_ua = 13.127, tail_max_ua = 14.161, offset_mv = 9.0104e-09, stage3_swing_mv = 1484.6, hysteresis_mv = 114.66, hysteresis_pct = 7.7236 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 vdd=0.95 | stage1_gain = 2.9947, stage2_gain = 2.9492, stage3_gain = 2.9599, stage1_out_cm_v = 0.72576, stage2_out_cm_v = 0.75179, stage3_out_cm_v = 0.74771, headroom_mv = 300.81, tail_ua = 11.883, tail_min_ua = 11.454, tail_max_ua = 12.561, offset_mv = 8.6411e-07, stage3_swing_mv = 1515.5, hysteresis_mv = 125.02, hysteresis_pct = 8.2497 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | stage1_gain = 4.1037, stage2_gain = 3.6518, stage3_gain = 3.6944, stage1_out_cm_v = 0.91853, stage2_out_cm_v = 0.95033, stage3_out_cm_v = 0.94541, headroom_mv = 336.5, tail_ua = 29.164, tail_min_ua = 28.114, tail_max_ua = 30.829, offset_mv = 4.6962e-09, stage3_swing_mv = 1968.5, hysteresis_mv = 143.01, hysteresis_pct = 7.265 |
-| stage | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=125 | stage1_gain = 3.1781, stage2_gain = 3.4572, stage3_gain = 3.4553, stage1_out_cm_v = 0.86215, stage2_out_cm_v = 0.90737, stage3_out_cm_v = 0.89929, headroom_mv = 389.5, tail_ua = 22.893, tail_min_ua = 21.927, tail_max_ua = 24.369, offset_mv = 2.3341e-06, stage3_swing_mv = 1954.6, hysteresis_mv = 155.04, hysteresis_pct = 7.9324 |
+| reset | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, reset_bits_correct = 8, reset_cells_disturbed = 0 |
+| macro | ff_1p08V_125C | 0 | ff_1p08V_125C | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.3146, access_rise_ns = 2.1381, access_fall_ns = 2.3146, idd_read_ma = 0.26088, cells_disturbed = 0, clk_to_wl_ns = 1.404, clken_to_wl_ns = 0.40746, wl_glitch_mv = 5.5982, read_droop_mv = 25.591, wlen_race_ns = 0.027377 |
+| macro | ff_1p08V_125C | 0 | ff_1p08V_125C temp=-40 | start_margin_v = 0.54, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 2.0719, access_rise_ns = 2.0071, access_fall_ns = 2.0719, idd_read_ma = 0.28128, cells_disturbed = 0, clk_to_wl_ns = 1.4001, clken_to_wl_ns = 0.40791, wl_glitch_mv = 4.412, read_droop_mv = 23.918, wlen_race_ns = 0.02604 |
+| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 1.8436, access_rise_ns = 1.7491, access_fall_ns = 1.8436, idd_read_ma = 0.29487, cells_disturbed = 0, clk_to_wl_ns = 1.1157, clken_to_wl_ns = 0.41116, wl_glitch_mv = 4.4656, read_droop_mv = 27.597, wlen_race_ns = 0.026723 |
+| macro | tt_1p20V_27C_wcs | 0 | tt_1p20V_27C_wcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 1.7628, access_rise_ns = 1.6928, access_fall_ns = 1.7628, idd_read_ma = 0.31599, cells_disturbed = 0, clk_to_wl_ns = 1.1061, clken_to_wl_ns = 0.40337, wl_glitch_mv = 4.1768, read_droop_mv = 27.77, wlen_race_ns = 0.026585 |
+| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 1.8412, access_rise_ns = 1.7539, access_fall_ns = 1.8412, idd_read_ma = 0.29483, cells_disturbed = 0, clk_to_wl_ns = 1.1191, clken_to_wl_ns = 0.41087, wl_glitch_mv = 4.3817, read_droop_mv = 26.569, wlen_race_ns = 0.026802 |
+| macro | tt_1p20V_27C_bcs | 0 | tt_1p20V_27C_bcs temp=-40 | start_margin_v = 0.6, bits_correct = 128, bits_timed = 124, reads_change_checked = 31, reads_unchanged = 0, access_ns = 1.7585, access_rise_ns = 1.6919, access_fall_ns = 1.7585, idd_read_ma = 0.31536, cells_disturbed = 0, clk_to_wl_ns = 1.1033, clken_to_wl_ns = 0.40427, wl_glitch_mv = 4.0899, read_droop_mv = 26.867, wlen_race_ns = 0.024664 |
+| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C | reads_correct = 10, delay_max_ns = 1.8932, delay_1_ns = 1.8038, delay_2_ns = 1.6141, delay_3_ns = 1.5425, delay_4_ns = 1.6157, delay_5_ns = 1.5494, delay_6_ns = 1.6181, delay_7_ns = 1.6258, delay_8_ns = 1.6957, delay_9_ns = 1.8276, delay_10_ns = 1.8932, sae_lag_min_ns = 0.0287, sae_lag_max_ns = 1.0288, same_reads_correct = 2, q_wrong_way_mv = 47.12, clken_to_wl_ns = 0.1933, vbn_at_wl_pct = -0.7 |
+| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C mismatch | reads_correct = 10, delay_max_ns_min = 1.8264, delay_max_ns_max = 2.2177, delay_max_ns_sigma = 0.0882, delay_1_ns_min = 1.6643, delay_1_ns_max = 2.2177, delay_1_ns_sigma = 0.12, delay_2_ns_min = 1.4714, delay_2_ns_max = 1.8011, delay_2_ns_sigma = 0.0821, delay_3_ns_min = 1.4081, delay_3_ns_max = 1.9436, delay_3_ns_sigma = 0.117, delay_4_ns_min = 1.4781, delay_4_ns_max = 1.7918, delay_4_ns_sigma = 0.0791, delay_5_ns_min = 1.4262, delay_5_ns_max = 1.9229, delay_5_ns_sigma = 0.108, delay_6_ns_min = 1.4927, delay_6_ns_max = 1.7905, delay_6_ns_sigma = 0.0725, delay_7_ns_min = 1.5379, delay_7_ns_max = 1.9396, delay_7_ns_sigma = 0.0843, delay_8_ns_min = 1.5887, delay_8_ns_max = 1.8567, delay_8_ns_sigma = 0.06, delay_9_ns_min = 1.7478, delay_9_ns_max = 2.1069, delay_9_ns_sigma = 0.0742, delay_10_ns_min = 1.7919, delay_10_ns_max = 2.0687, delay_10_ns_sigma = 0.057, sae_lag_min_ns_min = 0.0103, sae_lag_min_ns_max = 0.0431, sae_lag_min_ns_sigma = 0.00697, sae_lag_max_ns_min = 1.0103, sae_lag_max_ns_max = 1.0429, sae_lag_max_ns_sigma = 0.00694, same_reads_correct = 2, q_wrong_way_mv_min = 43.7, q_wrong_way_mv_max = 48.41, q_wrong_way_mv_sigma = 0.874, clken_to_wl_ns_min = 0.1868, clken_to_wl_ns_max = 0.2038, clken_to_wl_ns_sigma = 0.00422, vbn_at_wl_pct_min = -1, vbn_at_wl_pct_max = -0.1, vbn_at_wl_pct_sigma = 0.254 |
+| slice_read | ss_1p08V_m40C | 30 | ss_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 1.8932, delay_1_ns = 1.8038, delay_2_ns = 1.6141, delay_3_ns = 1.5425, delay_4_ns = 1.6157, delay_5_ns = 1.5494, delay_6_ns = 1.6181, delay_7_ns = 1.6258, delay_8_ns = 1.6957, delay_9_ns = 1.8276, delay_10_ns = 1.8932, sae_lag_min_ns = 0.0287, sae_lag_max_ns = 1.0288, same_reads_correct = 2, q_wrong_way_mv = 47.12, clken_to_wl_ns = 0.1933, vbn_at_wl_pct = -0.7 |
+| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C | reads_correct = 10, delay_max_ns = 1.7007, delay_1_ns = 1.3794, delay_2_ns = 1.2995, delay_3_ns = 1.2035, delay_4_ns = 1.297, delay_5_ns = 1.2194, delay_6_ns = 1.3087, delay_7_ns = 1.381, delay_8_ns = 1.4704, delay_9_ns = 1.6162, delay_10_ns = 1.7007, sae_lag_min_ns = 0.0081, sae_lag_max_ns = 1.0079, same_reads_correct = 2, q_wrong_way_mv = 49.43, clken_to_wl_ns = 0.17, vbn_at_wl_pct = -0.7 |
+| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C mismatch | reads_correct = 10, delay_max_ns_min = 1.6339, delay_max_ns_max = 1.8666, delay_max_ns_sigma = 0.0554, delay_1_ns_min = 1.2565, delay_1_ns_max = 1.7026, delay_1_ns_sigma = 0.0977, delay_2_ns_min = 1.1755, delay_2_ns_max = 1.4581, delay_2_ns_sigma = 0.0754, delay_3_ns_min = 1.0739, delay_3_ns_max = 1.4864, delay_3_ns_sigma = 0.0936, delay_4_ns_min = 1.1811, delay_4_ns_max = 1.4423, delay_4_ns_sigma = 0.0713, delay_5_ns_min = 1.1116, delay_5_ns_max = 1.4769, delay_5_ns_sigma = 0.0815, delay_6_ns_min = 1.2071, delay_6_ns_max = 1.4473, delay_6_ns_sigma = 0.0607, delay_7_ns_min = 1.3046, delay_7_ns_max = 1.6148, delay_7_ns_sigma = 0.0677, delay_8_ns_min = 1.3854, delay_8_ns_max = 1.6305, delay_8_ns_sigma = 0.0529, delay_9_ns_min = 1.5445, delay_9_ns_max = 1.8458, delay_9_ns_sigma = 0.0649, delay_10_ns_min = 1.6188, delay_10_ns_max = 1.8666, delay_10_ns_sigma = 0.0512, sae_lag_min_ns_min = -0.0081, sae_lag_min_ns_max = 0.0211, sae_lag_min_ns_sigma = 0.00606, sae_lag_max_ns_min = 0.9932, sae_lag_max_ns_max = 1.0222, sae_lag_max_ns_sigma = 0.00604, same_reads_correct = 2, q_wrong_way_mv_min = 47.01, q_wrong_way_mv_max = 87.35, q_wrong_way_mv_sigma = 8.94, clken_to_wl_ns_min = 0.1644, clken_to_wl_ns_max = 0.1796, clken_to_wl_ns_sigma = 0.00371, vbn_at_wl_pct_min = -1, vbn_at_wl_pct_max = -0.1, vbn_at_wl_pct_sigma = 0.23 |
+| slice_read | sf_1p08V_m40C | 30 | sf_1p08V_m40C temp=-40 | reads_correct = 10, delay_max_ns = 1.7007, delay_1_ns = 1.3794, delay_2_ns = 1.2995, delay_3_ns = 1.2035, delay_4_ns = 1.297, delay_5_ns = 1.2194, delay_6_ns = 1.3087, delay_7_ns = 1.381, delay_8_ns = 1.4704, delay_9_ns = 1.6162, delay_10_ns = 1.7007, sae_lag_min_ns = 0.0081, sae_lag_max_ns = 1.0079, same_reads_correct = 2, q_wrong_way_mv = 49.43, clken_to_wl_ns = 0.17, vbn_at_wl_pct = -0.7 |
 
 ## Rows
 
 | Bench | Crossing | Row | Locked or own | Verdict | Value |
 |---|---|---|---|---|---|
-| cell | ff_1p08V_125C | cell_read_current | own | met on the schematic | 54.43 uA (at least 15) at ff_1p08V_125C |
-| cell | ff_1p08V_125C | cell_write | own | met on the schematic | 0.3797 ns (at most 1.5) at ff_1p08V_125C |
-| cell | tt_1p20V_27C_bcs | cell_read_current | own | met on the schematic | 64.72 uA (at least 15) at tt_1p20V_27C_bcs |
-| cell | tt_1p20V_27C_bcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_bcs |
-| cell | tt_1p20V_27C_wcs | cell_read_current | own | met on the schematic | 64.72 uA (at least 15) at tt_1p20V_27C_wcs |
-| cell | tt_1p20V_27C_wcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_wcs |
+| stage | ff_1p08V_125C | stage1_gain | own | missed on the schematic | 2.7948 (at least 3, at most 6) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage2_gain | own | met on the schematic | 3.2531 (at least 3, at most 6) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage3_gain | own | met on the schematic | 3.2565 (at least 3, at most 6) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage_headroom | own | met on the schematic | 363.14 mV (at least 200) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage_headroom_low_supply | own | met on the schematic | 267.67 mV (at least 200) at ff_1p08V_125C temp=-40 vdd=0.95; 2 values from 267.67 to 317.01 |
+| stage | ff_1p08V_125C | latch_hysteresis | own | met on the schematic | 8.2605 % (at most 40) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | latch_hysteresis_low_supply | own | met on the schematic | 8.478 % (at most 40) at ff_1p08V_125C temp=125 vdd=0.95; 2 values from 7.4686 to 8.478 |
+| stage | ff_1p08V_125C | latch_hysteresis_floor | own | met on the schematic | 141.23 mV (at least 20) at ff_1p08V_125C |
+| stage | ff_1p08V_125C | stage_tail_slow | own | met on the schematic | 19.603 uA (at least 12) at ff_1p08V_125C temp=125; 2 values from 19.603 to 23.972 |
+| stage | tt_1p20V_27C_wcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_wcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.77 |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis | own | met on the schematic | 7.0038 % (at most 40) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis_low_supply | own | met on the schematic | 8.5381 % (at most 40) at tt_1p20V_27C_wcs temp=125 vdd=0.95; 2 values from 7.5241 to 8.5381 |
+| stage | tt_1p20V_27C_wcs | latch_hysteresis_floor | own | met on the schematic | 138.61 mV (at least 20) at tt_1p20V_27C_wcs |
+| stage | tt_1p20V_27C_wcs | stage_tail_slow | own | met on the schematic | 21.928 uA (at least 12) at tt_1p20V_27C_wcs temp=125; 2 values from 21.928 to 28.114 |
+| stage | tt_1p20V_27C_bcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_bcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.77 |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis | own | met on the schematic | 7.0038 % (at most 40) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis_low_supply | own | met on the schematic | 8.5381 % (at most 40) at tt_1p20V_27C_bcs temp=125 vdd=0.95; 2 values from 7.5241 to 8.5381 |
+| stage | tt_1p20V_27C_bcs | latch_hysteresis_floor | own | met on the schematic | 138.61 mV (at least 20) at tt_1p20V_27C_bcs |
+| stage | tt_1p20V_27C_bcs | stage_tail_slow | own | met on the schematic | 21.928 uA (at least 12) at tt_1p20V_27C_bcs temp=125; 2 values from 21.928 to 28.114 |
+| slice_read | ff_1p08V_125C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | late_sense_delay | own | met on the schematic | 1.7132 ns (at most 2.1) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | late_sense_delay_cold | own | met on the schematic | 1.5549 ns (at most 2.1) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | same_reads | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C |
+| slice_read | ff_1p08V_125C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C temp=-40 |
+| slice_read | ff_1p08V_125C | slice_clken_lead | own | met on the schematic | 0.1462 ns (at most 0.2) at ff_1p08V_125C |
+| slice_read | tt_1p20V_27C_wcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | late_sense_delay | own | met on the schematic | 1.5869 ns (at most 2.1) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | late_sense_delay_cold | own | met on the schematic | 1.5266 ns (at most 2.1) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_wcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs temp=-40 |
+| slice_read | tt_1p20V_27C_wcs | slice_clken_lead | own | met on the schematic | 0.1444 ns (at most 0.2) at tt_1p20V_27C_wcs |
+| slice_read | tt_1p20V_27C_bcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | late_sense_delay | own | met on the schematic | 1.5869 ns (at most 2.1) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | late_sense_delay_cold | own | met on the schematic | 1.5266 ns (at most 2.1) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs |
+| slice_read | tt_1p20V_27C_bcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs temp=-40 |
+| slice_read | tt_1p20V_27C_bcs | slice_clken_lead | own | met on the schematic | 0.1444 ns (at most 0.2) at tt_1p20V_27C_bcs |
 | decoder | ff_1p08V_125C | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | decoder_glitch | own | met on the schematic | 0.3015 mV (at most 100) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | decoder_delay | own | met on the schematic | 0.2466 ns (at most 0.45) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | decoder_rise | own | met on the schematic | 81.93 ps (at most 150) at ff_1p08V_125C |
 | decoder | ff_1p08V_125C | column_select | own | met on the schematic | 0 cycles (at most 0) at ff_1p08V_125C |
-| decoder | tt_1p20V_27C_bcs | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_glitch | own | met on the schematic | 0.2864 mV (at most 100) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_delay | own | met on the schematic | 0.2487 ns (at most 0.45) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | decoder_rise | own | met on the schematic | 77.04 ps (at most 150) at tt_1p20V_27C_bcs |
-| decoder | tt_1p20V_27C_bcs | column_select | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
 | decoder | tt_1p20V_27C_wcs | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_wcs | decoder_glitch | own | met on the schematic | 0.2864 mV (at most 100) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_wcs | decoder_delay | own | met on the schematic | 0.2487 ns (at most 0.45) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_wcs | decoder_rise | own | met on the schematic | 77.04 ps (at most 150) at tt_1p20V_27C_wcs |
 | decoder | tt_1p20V_27C_wcs | column_select | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_wcs |
-| macro | ff_1p08V_125C | function_typical | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | checkerboard | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | access | locked | met on the schematic | 2.22962 ns (at most 3.5) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | read_current | locked | met on the schematic | 0.276258 mA (at most 0.3) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C temp=-40 |
-| macro | ff_1p08V_125C | access_ss_cold | locked | met on the schematic | 2.0548 ns (at most 3.5) at ff_1p08V_125C temp=-40 |
-| macro | ff_1p08V_125C | write_disturb | own | met on the schematic | 0 nodes (at most 0) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | clk_to_wl | own | met on the schematic | 1.12197 ns (at most 1.4) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | clk_to_wl_cold | own | met on the schematic | 1.11809 ns (at most 1.4) at ff_1p08V_125C temp=-40 |
-| macro | ff_1p08V_125C | clken_lead | own | met on the schematic | 0.413499 ns (at least 0.2) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | clken_lead_cold | own | met on the schematic | 0.411892 ns (at least 0.2) at ff_1p08V_125C temp=-40 |
-| macro | ff_1p08V_125C | wlen_after_predecode | own | met on the schematic | 0.0265284 ns (at least 0) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | wlen_after_predecode_cold | own | met on the schematic | 0.0274282 ns (at least 0) at ff_1p08V_125C temp=-40 |
-| macro | ff_1p08V_125C | wl_glitch | own | met on the schematic | 5.62818 mV (at most 100) at ff_1p08V_125C |
-| macro | ff_1p08V_125C | read_droop | own | met on the schematic | 25.3389 mV (at most 60) at ff_1p08V_125C |
-| macro | tt_1p20V_27C_bcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | access | locked | met on the schematic | 2.09478 ns (at most 3.5) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | read_current | locked | missed on the schematic | 0.315826 mA (at most 0.3) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs temp=-40 |
-| macro | tt_1p20V_27C_bcs | access_ss_cold | locked | met on the schematic | 2.00032 ns (at most 3.5) at tt_1p20V_27C_bcs temp=-40 |
-| macro | tt_1p20V_27C_bcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | clk_to_wl | own | met on the schematic | 1.11713 ns (at most 1.4) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | clk_to_wl_cold | own | met on the schematic | 1.10334 ns (at most 1.4) at tt_1p20V_27C_bcs temp=-40 |
-| macro | tt_1p20V_27C_bcs | clken_lead | own | met on the schematic | 0.417193 ns (at least 0.2) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | clken_lead_cold | own | met on the schematic | 0.410043 ns (at least 0.2) at tt_1p20V_27C_bcs temp=-40 |
-| macro | tt_1p20V_27C_bcs | wlen_after_predecode | own | met on the schematic | 0.0271858 ns (at least 0) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | wlen_after_predecode_cold | own | met on the schematic | 0.0259761 ns (at least 0) at tt_1p20V_27C_bcs temp=-40 |
-| macro | tt_1p20V_27C_bcs | wl_glitch | own | met on the schematic | 4.31029 mV (at most 100) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_bcs | read_droop | own | met on the schematic | 27.2878 mV (at most 60) at tt_1p20V_27C_bcs |
-| macro | tt_1p20V_27C_wcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | access | locked | met on the schematic | 2.08815 ns (at most 3.5) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | read_current | locked | missed on the schematic | 0.315904 mA (at most 0.3) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs temp=-40 |
-| macro | tt_1p20V_27C_wcs | access_ss_cold | locked | met on the schematic | 2.00574 ns (at most 3.5) at tt_1p20V_27C_wcs temp=-40 |
-| macro | tt_1p20V_27C_wcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | clk_to_wl | own | met on the schematic | 1.11457 ns (at most 1.4) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | clk_to_wl_cold | own | met on the schematic | 1.10516 ns (at most 1.4) at tt_1p20V_27C_wcs temp=-40 |
-| macro | tt_1p20V_27C_wcs | clken_lead | own | met on the schematic | 0.416142 ns (at least 0.2) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | clken_lead_cold | own | met on the schematic | 0.407511 ns (at least 0.2) at tt_1p20V_27C_wcs temp=-40 |
-| macro | tt_1p20V_27C_wcs | wlen_after_predecode | own | met on the schematic | 0.0244342 ns (at least 0) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | wlen_after_predecode_cold | own | met on the schematic | 0.0254167 ns (at least 0) at tt_1p20V_27C_wcs temp=-40 |
-| macro | tt_1p20V_27C_wcs | wl_glitch | own | met on the schematic | 4.49114 mV (at most 100) at tt_1p20V_27C_wcs |
-| macro | tt_1p20V_27C_wcs | read_droop | own | met on the schematic | 28.3169 mV (at most 60) at tt_1p20V_27C_wcs |
+| decoder | tt_1p20V_27C_bcs | decoder_one_hot | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_glitch | own | met on the schematic | 0.2864 mV (at most 100) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_delay | own | met on the schematic | 0.2487 ns (at most 0.45) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | decoder_rise | own | met on the schematic | 77.04 ps (at most 150) at tt_1p20V_27C_bcs |
+| decoder | tt_1p20V_27C_bcs | column_select | own | met on the schematic | 0 cycles (at most 0) at tt_1p20V_27C_bcs |
+| cell | ff_1p08V_125C | cell_read_current | own | met on the schematic | 54.43 uA (at least 15) at ff_1p08V_125C |
+| cell | ff_1p08V_125C | cell_write | own | met on the schematic | 0.3797 ns (at most 1.5) at ff_1p08V_125C |
+| cell | tt_1p20V_27C_wcs | cell_read_current | own | met on the schematic | 64.72 uA (at least 15) at tt_1p20V_27C_wcs |
+| cell | tt_1p20V_27C_wcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_wcs |
+| cell | tt_1p20V_27C_bcs | cell_read_current | own | met on the schematic | 64.72 uA (at least 15) at tt_1p20V_27C_bcs |
+| cell | tt_1p20V_27C_bcs | cell_write | own | met on the schematic | 0.3497 ns (at most 1.5) at tt_1p20V_27C_bcs |
 | reset | ff_1p08V_125C | reset_reads | own | met on the schematic | 8 bits (at least 8) at ff_1p08V_125C |
 | reset | ff_1p08V_125C | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at ff_1p08V_125C |
-| reset | tt_1p20V_27C_bcs | reset_reads | own | met on the schematic | 8 bits (at least 8) at tt_1p20V_27C_bcs |
-| reset | tt_1p20V_27C_bcs | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
 | reset | tt_1p20V_27C_wcs | reset_reads | own | met on the schematic | 8 bits (at least 8) at tt_1p20V_27C_wcs |
 | reset | tt_1p20V_27C_wcs | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_wcs |
-| slice_read | ff_1p08V_125C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C |
-| slice_read | ff_1p08V_125C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at ff_1p08V_125C temp=-40 |
-| slice_read | ff_1p08V_125C | late_sense_delay | own | met on the schematic | 1.7824 ns (at most 2.1) at ff_1p08V_125C |
-| slice_read | ff_1p08V_125C | late_sense_delay_cold | own | met on the schematic | 1.6838 ns (at most 2.1) at ff_1p08V_125C temp=-40 |
-| slice_read | ff_1p08V_125C | same_reads | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C |
-| slice_read | ff_1p08V_125C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at ff_1p08V_125C temp=-40 |
-| slice_read | ff_1p08V_125C | slice_clken_lead | own | met on the schematic | 0.1463 ns (at most 0.2) at ff_1p08V_125C |
-| slice_read | sf_1p08V_m40C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C |
-| slice_read | sf_1p08V_m40C | sense_timing_mismatch | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C sample 1; 30 values from 10 to 10 |
-| slice_read | sf_1p08V_m40C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C temp=-40 |
-| slice_read | sf_1p08V_m40C | late_sense_delay | own | met on the schematic | 1.8861 ns (at most 2.1) at sf_1p08V_m40C |
-| slice_read | sf_1p08V_m40C | late_sense_delay_cold | own | met on the schematic | 1.8861 ns (at most 2.1) at sf_1p08V_m40C temp=-40 |
-| slice_read | sf_1p08V_m40C | same_reads | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C |
-| slice_read | sf_1p08V_m40C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C temp=-40 |
-| slice_read | sf_1p08V_m40C | same_reads_mismatch | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C sample 1; 30 values from 2 to 2 |
-| slice_read | sf_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.1702 ns (at most 0.2) at sf_1p08V_m40C |
+| reset | tt_1p20V_27C_bcs | reset_reads | own | met on the schematic | 8 bits (at least 8) at tt_1p20V_27C_bcs |
+| reset | tt_1p20V_27C_bcs | reset_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
+| macro | ff_1p08V_125C | function_typical | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | checkerboard | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | access | locked | met on the schematic | 2.31458 ns (at most 3.5) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | read_current | locked | met on the schematic | 0.260882 mA (at most 0.3) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | access_ss_cold | locked | met on the schematic | 2.07187 ns (at most 3.5) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | write_disturb | own | met on the schematic | 0 nodes (at most 0) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clk_to_wl | own | missed on the schematic | 1.40401 ns (at most 1.4) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clk_to_wl_cold | own | missed on the schematic | 1.40014 ns (at most 1.4) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | clken_lead | own | met on the schematic | 0.407459 ns (at least 0.2) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | clken_lead_cold | own | met on the schematic | 0.40791 ns (at least 0.2) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | wlen_after_predecode | own | met on the schematic | 0.0273775 ns (at least 0) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | wlen_after_predecode_cold | own | met on the schematic | 0.0260402 ns (at least 0) at ff_1p08V_125C temp=-40 |
+| macro | ff_1p08V_125C | wl_glitch | own | met on the schematic | 5.59821 mV (at most 100) at ff_1p08V_125C |
+| macro | ff_1p08V_125C | read_droop | own | met on the schematic | 25.5911 mV (at most 60) at ff_1p08V_125C |
+| macro | tt_1p20V_27C_wcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | access | locked | met on the schematic | 1.8436 ns (at most 3.5) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | read_current | locked | met on the schematic | 0.294867 mA (at most 0.3) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | access_ss_cold | locked | met on the schematic | 1.76284 ns (at most 3.5) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clk_to_wl | own | met on the schematic | 1.11565 ns (at most 1.4) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clk_to_wl_cold | own | met on the schematic | 1.10607 ns (at most 1.4) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | clken_lead | own | met on the schematic | 0.411162 ns (at least 0.2) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | clken_lead_cold | own | met on the schematic | 0.403375 ns (at least 0.2) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | wlen_after_predecode | own | met on the schematic | 0.0267233 ns (at least 0) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | wlen_after_predecode_cold | own | met on the schematic | 0.0265853 ns (at least 0) at tt_1p20V_27C_wcs temp=-40 |
+| macro | tt_1p20V_27C_wcs | wl_glitch | own | met on the schematic | 4.4656 mV (at most 100) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_wcs | read_droop | own | met on the schematic | 27.5967 mV (at most 60) at tt_1p20V_27C_wcs |
+| macro | tt_1p20V_27C_bcs | function_typical | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | checkerboard | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | access | locked | met on the schematic | 1.84117 ns (at most 3.5) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | read_current | locked | met on the schematic | 0.294833 mA (at most 0.3) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | checkerboard_ss_cold | locked | met on the schematic | 128 bits (at least 128) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | access_ss_cold | locked | met on the schematic | 1.7585 ns (at most 3.5) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | write_disturb | own | met on the schematic | 0 nodes (at most 0) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clk_to_wl | own | met on the schematic | 1.11906 ns (at most 1.4) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clk_to_wl_cold | own | met on the schematic | 1.10325 ns (at most 1.4) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | clken_lead | own | met on the schematic | 0.410872 ns (at least 0.2) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | clken_lead_cold | own | met on the schematic | 0.404273 ns (at least 0.2) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | wlen_after_predecode | own | met on the schematic | 0.0268019 ns (at least 0) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | wlen_after_predecode_cold | own | met on the schematic | 0.0246638 ns (at least 0) at tt_1p20V_27C_bcs temp=-40 |
+| macro | tt_1p20V_27C_bcs | wl_glitch | own | met on the schematic | 4.38173 mV (at most 100) at tt_1p20V_27C_bcs |
+| macro | tt_1p20V_27C_bcs | read_droop | own | met on the schematic | 26.5691 mV (at most 60) at tt_1p20V_27C_bcs |
 | slice_read | ss_1p08V_m40C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C |
 | slice_read | ss_1p08V_m40C | sense_timing_mismatch | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C sample 1; 30 values from 10 to 10 |
 | slice_read | ss_1p08V_m40C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at ss_1p08V_m40C temp=-40 |
-| slice_read | ss_1p08V_m40C | late_sense_delay | own | missed on the schematic | 2.1408 ns (at most 2.1) at ss_1p08V_m40C |
-| slice_read | ss_1p08V_m40C | late_sense_delay_cold | own | missed on the schematic | 2.1408 ns (at most 2.1) at ss_1p08V_m40C temp=-40 |
+| slice_read | ss_1p08V_m40C | late_sense_delay | own | met on the schematic | 1.8932 ns (at most 2.1) at ss_1p08V_m40C |
+| slice_read | ss_1p08V_m40C | late_sense_delay_cold | own | met on the schematic | 1.8932 ns (at most 2.1) at ss_1p08V_m40C temp=-40 |
 | slice_read | ss_1p08V_m40C | same_reads | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C |
 | slice_read | ss_1p08V_m40C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C temp=-40 |
 | slice_read | ss_1p08V_m40C | same_reads_mismatch | own | met on the schematic | 2 reads (at least 2) at ss_1p08V_m40C sample 1; 30 values from 2 to 2 |
-| slice_read | ss_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.1935 ns (at most 0.2) at ss_1p08V_m40C |
-| slice_read | tt_1p20V_27C_bcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs |
-| slice_read | tt_1p20V_27C_bcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_bcs temp=-40 |
-| slice_read | tt_1p20V_27C_bcs | late_sense_delay | own | met on the schematic | 1.7024 ns (at most 2.1) at tt_1p20V_27C_bcs |
-| slice_read | tt_1p20V_27C_bcs | late_sense_delay_cold | own | met on the schematic | 1.6549 ns (at most 2.1) at tt_1p20V_27C_bcs temp=-40 |
-| slice_read | tt_1p20V_27C_bcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs |
-| slice_read | tt_1p20V_27C_bcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_bcs temp=-40 |
-| slice_read | tt_1p20V_27C_bcs | slice_clken_lead | own | met on the schematic | 0.1445 ns (at most 0.2) at tt_1p20V_27C_bcs |
-| slice_read | tt_1p20V_27C_wcs | sense_timing | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs |
-| slice_read | tt_1p20V_27C_wcs | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at tt_1p20V_27C_wcs temp=-40 |
-| slice_read | tt_1p20V_27C_wcs | late_sense_delay | own | met on the schematic | 1.7024 ns (at most 2.1) at tt_1p20V_27C_wcs |
-| slice_read | tt_1p20V_27C_wcs | late_sense_delay_cold | own | met on the schematic | 1.6549 ns (at most 2.1) at tt_1p20V_27C_wcs temp=-40 |
-| slice_read | tt_1p20V_27C_wcs | same_reads | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs |
-| slice_read | tt_1p20V_27C_wcs | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at tt_1p20V_27C_wcs temp=-40 |
-| slice_read | tt_1p20V_27C_wcs | slice_clken_lead | own | met on the schematic | 0.1445 ns (at most 0.2) at tt_1p20V_27C_wcs |
-| stage | ff_1p08V_125C | stage1_gain | own | missed on the schematic | 2.7954 (at least 3, at most 6) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | stage2_gain | own | met on the schematic | 3.2518 (at least 3, at most 6) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | stage3_gain | own | met on the schematic | 3.2551 (at least 3, at most 6) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | stage_headroom | own | met on the schematic | 363.33 mV (at least 200) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | stage_headroom_low_supply | own | met on the schematic | 267.67 mV (at least 200) at ff_1p08V_125C temp=-40 vdd=0.95; 2 values from 267.67 to 317.2 |
-| stage | ff_1p08V_125C | latch_hysteresis | own | met on the schematic | 8.2741 % (at most 40) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | latch_hysteresis_low_supply | own | met on the schematic | 8.4883 % (at most 40) at ff_1p08V_125C temp=125 vdd=0.95; 2 values from 7.6709 to 8.4883 |
-| stage | ff_1p08V_125C | latch_hysteresis_floor | own | met on the schematic | 141.43 mV (at least 20) at ff_1p08V_125C |
-| stage | ff_1p08V_125C | stage_tail_slow | own | met on the schematic | 19.597 uA (at least 12) at ff_1p08V_125C temp=125; 2 values from 19.597 to 23.972 |
-| stage | tt_1p20V_27C_bcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_bcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.81 |
-| stage | tt_1p20V_27C_bcs | latch_hysteresis | own | met on the schematic | 7.249 % (at most 40) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | latch_hysteresis_low_supply | own | met on the schematic | 8.2497 % (at most 40) at tt_1p20V_27C_bcs temp=125 vdd=0.95; 2 values from 7.7236 to 8.2497 |
-| stage | tt_1p20V_27C_bcs | latch_hysteresis_floor | own | met on the schematic | 143.46 mV (at least 20) at tt_1p20V_27C_bcs |
-| stage | tt_1p20V_27C_bcs | stage_tail_slow | own | met on the schematic | 21.927 uA (at least 12) at tt_1p20V_27C_bcs temp=125; 2 values from 21.927 to 28.114 |
-| stage | tt_1p20V_27C_wcs | stage1_gain | own | met on the schematic | 3.8751 (at least 3, at most 6) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | stage2_gain | own | met on the schematic | 3.6354 (at least 3, at most 6) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | stage3_gain | own | met on the schematic | 3.6639 (at least 3, at most 6) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | stage_headroom | own | met on the schematic | 358.18 mV (at least 200) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | stage_headroom_low_supply | own | met on the schematic | 248.59 mV (at least 200) at tt_1p20V_27C_wcs temp=-40 vdd=0.95; 2 values from 248.59 to 300.81 |
-| stage | tt_1p20V_27C_wcs | latch_hysteresis | own | met on the schematic | 7.249 % (at most 40) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | latch_hysteresis_low_supply | own | met on the schematic | 8.2497 % (at most 40) at tt_1p20V_27C_wcs temp=125 vdd=0.95; 2 values from 7.7236 to 8.2497 |
-| stage | tt_1p20V_27C_wcs | latch_hysteresis_floor | own | met on the schematic | 143.46 mV (at least 20) at tt_1p20V_27C_wcs |
-| stage | tt_1p20V_27C_wcs | stage_tail_slow | own | met on the schematic | 21.927 uA (at least 12) at tt_1p20V_27C_wcs temp=125; 2 values from 21.927 to 28.114 |
+| slice_read | ss_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.1933 ns (at most 0.2) at ss_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | sense_timing | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | sense_timing_mismatch | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C sample 1; 30 values from 10 to 10 |
+| slice_read | sf_1p08V_m40C | sense_timing_ss_cold | locked | met on the schematic | 10 reads (at least 10) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | late_sense_delay | own | met on the schematic | 1.7007 ns (at most 2.1) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | late_sense_delay_cold | own | met on the schematic | 1.7007 ns (at most 2.1) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | same_reads | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C |
+| slice_read | sf_1p08V_m40C | same_reads_ss_cold | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C temp=-40 |
+| slice_read | sf_1p08V_m40C | same_reads_mismatch | own | met on the schematic | 2 reads (at least 2) at sf_1p08V_m40C sample 1; 30 values from 2 to 2 |
+| slice_read | sf_1p08V_m40C | slice_clken_lead | own | met on the schematic | 0.17 ns (at most 0.2) at sf_1p08V_m40C |
