@@ -286,17 +286,22 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | tt_1p20V_27C, `signoff sim ... model` at 098eb79 | 1.973 ns | 1.985 ns | 0.61 | 8.86 | 5.2 min |
 | ss_1p08V_125C, `signoff sim ... model` at 098eb79 | 2.873 ns | 2.980 ns | 3.72 | 8.86 | 3.3 min |
 | tt_1p20V_27C, CI run of ca2dfc5 | 1.799 ns | 1.920 ns | 6.74 | 7.39 | about 3 min |
+| tt_1p20V_27C, `make model-parameters` on cf72658 | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
+| ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
 
 The bias of ca2dfc5 starts VBN with three times a replica load's current for its first
-0.5 to 1.2 ns, and VBN stands above its settled level when SAE rises at tt, so the stages
-start with more than their settled tail current. The model's stages have their settled
-figures from the slice decks, where CLKEN is held high, so the model is 6.7 % slow
-against 0.6 % before. The stage-1 offset sigma moved from 8.86 to 7.39 mV since the
-mismatch seeds now draw for a bias of other devices.
+0.5 to 1.2 ns, and VBN stands above its settled level when SAE rises, so the stages start
+with more than their settled tail current. In the CI run of ca2dfc5 the model's stage
+enable and latch delays still came from slice decks that held CLKEN high, and the model
+was 6.7 % slow at tt (10.8 % at ss). The slice decks now pulse CLKEN low before each SAE
+rise and raise it the short run's CLKEN-to-SAE lead before SAE (`clken_to_sae_ps`, 622 ps
+at tt), so that the bias starts as in the macro; the model is then 1.0 % fast at tt and
+2.2 % fast at ss. The stage-1 offset sigma moved from 8.86 to 7.39 mV at ca2dfc5, since
+the fixed mismatch seeds now draw for a bias of other devices.
 
-The bench's CPU time was about equal to its wall time, on a machine shared with other
-simulations. The short macro run takes about 3 minutes of it. The model's worst edge is Q
-falling at both corners, while the transistors' worst is Q rising.
+The bench's CPU time was about equal to its wall time. With the node sets of the
+whole-macro decks the short macro run takes about a minute of it. In the runs of cf72658
+the worst edge is Q falling at both corners, for the model and for the transistors alike.
 
 The own row `model_stage1_offset` holds the stage-1 offset sigma to 10 mV at tt. The planted
 fault `tests/faults/stage1_pair_narrow.patch` draws stage 1's input pair at a tenth of its
