@@ -1,6 +1,6 @@
 # Ripple frequency sweep on the model
 
-Run: `make ripple-sweep` at commit 3b0db1d+changes. A 100 mV peak-to-peak square ripple on the read path model's supply, 16 wordline phases a frequency and both data values, then the same 32 reads without ripple. Figures come from the model. The ripple moves the cell current, the stage poles and the latch delay by their supply sensitivities, measured by the model bench at 50 mV either side of the corner's supply. The clock-to-wordline delay is held at its measured value, so the decoder's share of the growth is not in these figures.
+Run: `make ripple-sweep` at commit 84094ee. A 100 mV peak-to-peak square ripple on the read path model's supply, 16 wordline phases a frequency and both data values, then the same 32 reads without ripple. Figures come from the model. The ripple moves the cell current, the stage poles and the latch delay by their supply sensitivities, measured by the model bench at 50 mV either side of the corner's supply. The clock-to-wordline delay is held at its measured value, so the decoder's share of the growth is not in these figures.
 
 | Corner | Ripple (MHz) | Errors with ripple | Access with (ns) | Access without (ns) | Growth (%) |
 |---|---|---|---|---|---|
