@@ -1,6 +1,6 @@
 # March C- on the macro model
 
-Run: `make march` at commit 3b0db1d+changes. March C- over all 64 addresses of sram64x4_model (the sequencer's RTL, the behavioural array and four read path models), words of all zeros and all ones, at 100 MHz with the macro bench's pin timing. Figures come from the model.
+Run: `make march` at commit e1ccf5a. March C- over all 64 addresses of sram64x4_model (the sequencer's RTL, the behavioural array and four read path models), words of all zeros and all ones, at 100 MHz with the macro bench's pin timing. Figures come from the model.
 
 ## tt_1p20V_27C
 
