@@ -227,5 +227,5 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - medium
      - The reset bench runs at the slow and the fast corner only. Each bench's CPU time
        is measured and kept in the README.
-     - The CPU table in the README: 155 core-minutes in the CI run of ca2dfc5, against
-       180; 188 and 170 in the runs of 200b114 and 7ebd52b on the same work before.
+     - The CPU table in the README: 155 core-minutes in the CI run of ca2dfc5 and 158 in
+       that of 3b0db1d, against 180; 188 and 170 in the runs of 200b114 and 7ebd52b.

@@ -47,8 +47,10 @@ bench holds the sequencer to that.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ca2dfc5
-with an empty HOME (`signoff run` on both configurations). Every macro, ripple, reset,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3b0db1d
+with an empty HOME (`signoff run` on both configurations). The run of ca2dfc5 before it
+gave the same figure for every row but model_agreement (6.74 % then, see "The read path's
+real-number model"). Every macro, ripple, reset,
 standby, tank and slice_read figure simulates the extracted slice and the routed
 sequencer; stage, decoder, cell and snm figures are schematic. A value is the worst over
 the corners that the row names. Both configurations ended SIGNOFF OPEN: what is open is
@@ -66,7 +68,7 @@ the list in `signoff/pending`.
 | ripple_reads | 64 bits | 64 | every corner |
 | ripple_access | <= 15 % | 8.41 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | 6.74 % | tt_1p20V_27C |
+| model_agreement | <= 10 % | 1.04 % | tt_1p20V_27C |
 | logic_bench | 0 failures | 0 | Icarus |
 | flow_routed, flow_hold | 0, >= 0 ns | 0, 1.989 ns | slow and fast Liberty |
 | flow_setup | >= 0 ns | -0.234 ns, missed (pending, four attempts) | slow Liberty |
@@ -100,8 +102,9 @@ sequencer's clock pin drives one root buffer, so the macro's clock input buffer 
 11 fF in place of 67 fF; the row replica in `ctrl` is a half-width copy; and the bias
 draws one replica load's current after a start of 0.5 to 1.2 ns at three times that
 current, which also brings VBN up sooner than before. The model's agreement went from
-0.41 to 6.74 %: the transistors got faster by the bias's start, which the model, with its
-tails at their settled current, does not have.
+0.41 to 6.74 % in the run of ca2dfc5, since the transistors got faster by the bias's start;
+with the model bench's slice decks starting the bias as the macro does, it is 1.04 % in
+the run of 3b0db1d.
 
 ## The drawn slice
 
@@ -202,29 +205,29 @@ prints its figures.
 
 ### CPU time
 
-The run of ca2dfc5 took 24.5 minutes of wall time and 155 CPU-minutes (user plus system
-time of `.ci/run`, 9284 s, `/usr/bin/time -v`) on eight idle cores, inside the budget of
-180. The bench run times of the ngspice decks, from `python3 -m sram_meas.runtimes` on
-that run's folders (command benches and faults not included):
+The run of 3b0db1d took 26.3 minutes of wall time and 158 CPU-minutes (user plus system
+time of `.ci/run`, 9498 s, `/usr/bin/time -v`) on eight cores, inside the budget of 180;
+the model records ran on one other core beside it. The run of ca2dfc5 took 24.5 minutes
+and 155 CPU-minutes on the idle machine. The bench run times of the ngspice decks in the
+run of 3b0db1d, from `python3 -m sram_meas.runtimes` on its folders (command benches and
+faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro | 6 | 74.8 | 12.8 |
-| ripple | 5 | 32.7 | 6.8 |
-| slice_read | 41 | 24.1 | 0.7 |
-| decoder | 2 | 2.9 | 1.6 |
-| reset | 2 | 2.4 | 1.2 |
-| others (stage, standby, snm, tank, cell, decap) | 172 | 3.4 | |
-| all | 228 | 140.3 | |
+| macro | 6 | 81.9 | 14.0 |
+| ripple | 5 | 34.6 | 7.4 |
+| slice_read | 41 | 26.3 | 0.7 |
+| decoder | 2 | 3.1 | 1.6 |
+| reset | 2 | 2.8 | 1.4 |
+| others (stage, standby, snm, tank, cell, decap) | 172 | 3.6 | |
+| all | 228 | 152.2 | |
 
-The rest, about 15 CPU-minutes, is the model, logic and flow benches, the flow and the
+The rest, about 6 CPU-minutes, is the model, logic and flow benches, the flow and the
 compiles of `make build`, the layout, its DRC, LVS and extraction, the pytest tests and the
-faults check (189 s for the three faults of sram64x4). The earlier runs of 200b114 and
-7ebd52b took 188 and 170 CPU-minutes on the same machine for the same work, so the
-figure moves by some 10 % between runs. The macro bench's six runs took 74.8 minutes
-against 92.2 in 200b114; none of its runs stepped gmin in either, and the cause of the
-difference was not traced. On a 2-core machine
-155 CPU-minutes need about 80 minutes of wall time, inside CI's 120.
+faults check (192 s for the three faults of sram64x4). The earlier runs of 200b114 and
+7ebd52b took 188 and 170 CPU-minutes on the same machine for the same work, so the figure
+moves by some 10 % between runs. On a 2-core machine 155 to 158 CPU-minutes need about 80
+minutes of wall time, inside CI's 120.
 
 ## Files
 
@@ -288,6 +291,7 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | tt_1p20V_27C, CI run of ca2dfc5 | 1.799 ns | 1.920 ns | 6.74 | 7.39 | about 3 min |
 | tt_1p20V_27C, `make model-parameters` on cf72658 | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 | ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
+| tt_1p20V_27C, CI run of 3b0db1d | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 
 The bias of ca2dfc5 starts VBN with three times a replica load's current for its first
 0.5 to 1.2 ns, and VBN stands above its settled level when SAE rises, so the stages start
@@ -316,14 +320,19 @@ slice is not patched, so the macro run does not change.
 | `make ripple-sweep` | `doc/records/ripple_sweep.md`, `.csv`, `.png` | 100 mV p-p square ripple from 10 MHz to 1 GHz at tt and ss, 16 phases, against the same reads without it |
 | `make march` | `doc/records/march.md` | March C- over all 64 addresses of `sram64x4_model`, zeros and ones, at tt and ss |
 
-Each record names the commit of its run and that of the parameters. The offset-yield bench
-steps the model in 10 ps (the others in 5 ps), which shows as gaps in its histograms. Over the
-100,000 reads at each corner no read was wrong, and the worst wordline to Q was 1.70 ns at tt
-and 2.29 ns at ss with SAE 1 ns late. The march read all 1280 bits right at both corners, and
-the ripple record grew the access by 1.8 % at tt and 3.4 % at ss at every frequency, with no
-error. The ripple record moves
-the cell current, the stage poles and the latch delay with the supply, but holds the clock to
+Each record names the commit of its run and that of the parameters: the offset yield ran
+on 964a2ef, the ripple sweep on 84094ee and the march on e1ccf5a, all with the parameters
+that `make model-parameters` measured on cf72658 (the bias started as in the macro). The
+offset-yield bench steps the model in 10 ps (the others in 5 ps), which shows as gaps in
+its histograms. Over the 100,000 reads at each corner no read was wrong, and the worst
+wordline to Q was 1.51 ns at tt and 1.86 ns at ss with SAE 1 ns late. The march read all
+1280 bits right at both corners, and the ripple record grew the access by 1.4 to 1.7 % at
+tt and 2.0 % at ss, with no error at any frequency. The ripple record moves the cell
+current, the stage poles and the latch delay with the supply, but holds the clock to
 wordline delay at its measured value, so it leaves out the decoder's share of the growth.
+The model's wordline to Q is shorter than the extracted slice's in `slice_read` (1.59 ns
+at tt with SAE 1 ns late), whose bench starts the bias 0.14 ns before the wordline where
+the macro starts it 0.41 ns before; the two were not compared further.
 
 ## The sequencer through the OpenROAD flow
 

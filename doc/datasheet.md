@@ -106,7 +106,7 @@ setup and hold times are not characterised beyond that.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-ca2dfc5 with an empty HOME (`signoff run` on both configurations), unless the row names
+3b0db1d with an empty HOME (`signoff run` on both configurations), unless the row names
 another run. "Extracted" means the macro with the drawn slice's extracted netlist and
 every other block as schematic with estimated wire loads; "schematic" means a block bench
 on the schematic; "model" means the real-number model. A worst value is the worst over
@@ -134,7 +134,7 @@ the corners that the row names; mismatch rows use 30 fixed-seed samples.
 | Supply droop during reads | worst, ff_1p32V_m40C | 43.9 mV | at most 60 mV | extracted |
 | Largest unselected wordline excursion | worst, ff_1p32V_m40C | 5.4 mV | at most 100 mV | extracted |
 | Reads right after a reset late in an access | ss and ff | 8 of 8, no other cell disturbed | 8 | extracted |
-| Model access against transistor access | tt_1p20V_27C | 6.74 % | at most 10 % | model and extracted |
+| Model access against transistor access | tt_1p20V_27C | 1.04 % | at most 10 % | model and extracted |
 | Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
 | Sequencer routed, setup slack | slow Liberty, 5 % derate | -0.234 ns | at least 0, missed | flow |
 | Sequencer routed, hold slack, route violations | slow, typical and fast | 1.989 ns, 0 | at least 0, 0 | flow |
@@ -149,8 +149,8 @@ makes the macro's clock to wordline sooner.
 ## Curves
 
 Each curve names its run. The butterfly and the delay against SAE timing are drawn by
-`scripts/plots.py` from the run folders of the CI run of ca2dfc5, the run of the results
-table.
+`scripts/plots.py` from the run folders of the CI run of ca2dfc5, whose figures are those
+of the results table but for the model's agreement.
 
 ### Access against supply and temperature
 
@@ -185,8 +185,8 @@ macro's own spacing of 0.27 ns or more, so its delays are longer than the macro'
 
 ![Offset yield](records/offset_yield.png)
 
-`make offset-yield` on commit f31cbf8, with model parameters from the model bench on
-098eb79 (the sequencer then ran as RTL with a 0.50 ns clock to output), reads a 1 and a 0 at five SAE timings for each of 10,000 offset draws
+`make offset-yield` on commit 964a2ef, with model parameters from the model bench on
+cf72658 (`make model-parameters`, the design of the results table), reads a 1 and a 0 at five SAE timings for each of 10,000 offset draws
 from the sigmas that the model bench measured, at tt and at ss (`doc/records/offset_yield.md`).
 No read of the 100,000 at either corner was wrong. These figures come from the model, whose
 stage offsets are those of the schematic sense chain.
@@ -195,15 +195,15 @@ stage offsets are those of the schematic sense chain.
 
 ![Ripple sweep](records/ripple_sweep.png)
 
-`make ripple-sweep` on commit f31cbf8 (the same parameters) puts a 100 mV peak-to-peak square ripple from 10 MHz to 1 GHz on the
+`make ripple-sweep` on commit 84094ee (the same parameters) puts a 100 mV peak-to-peak square ripple from 10 MHz to 1 GHz on the
 model's read path (`doc/records/ripple_sweep.md`). No read was wrong, and access grew by
-1.8 % at tt and 3.4 % at ss at every frequency. The model holds the clock-to-wordline delay
+1.4 to 1.7 % at tt and 2.0 % at ss. The model holds the clock-to-wordline delay
 at its measured value, so these figures leave out the decoder's share. The transistor
 `ripple` bench at 200 MHz, which includes it, measured up to 8.41 % (results table).
 
 ### March C-
 
-`make march` on commit f31cbf8 (the same parameters) runs the full March C- over all 64 addresses on the model of the whole macro
+`make march` on commit e1ccf5a (the same parameters) runs the full March C- over all 64 addresses on the model of the whole macro
 (`doc/records/march.md`): 1280 of 1280 bits right at tt and at ss. The same march was not
 run on transistors. At about 640 cycles it would take some ten times the macro bench's
 66 cycles, well over an hour of CPU at one corner.
