@@ -29,14 +29,6 @@ XNB Y B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XNC Y C VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends ctrl_nor3
 
-* half-width wordline driver for the row replica, the wl_driver's ratios at half its widths
-.subckt ctrl_rwl_driver IN WL VDD VSS
-XP1 MID IN VDD VDD sg13_lv_pmos w=0.75u l=0.13u
-XN1 MID IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XP2 WL MID VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-XN2 WL MID VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-.ends ctrl_rwl_driver
-
 .subckt ctrl PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D
 + DIN0_D DIN1_D DIN2_D DIN3_D
 + PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS
@@ -85,7 +77,7 @@ XWLB WLD WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
 * by about the SAE gates' own delay. At full width this replica drew 8.5 uA of the read
 * current at tt; at half width it draws about half of it.
 XRNOR VSS VSS WLEN_B RWL_IN VDD VSS ctrl_nor3
-XRDRV RWL_IN RWL VDD VSS ctrl_rwl_driver
+XRDRV RWL_IN RWL VDD VSS wl_driver scale=0.5
 XRL0 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL1 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL2 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u

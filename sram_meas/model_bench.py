@@ -527,16 +527,16 @@ def edge_delays(data, cycles, supply):
     return {name: float(np.mean(values)) for name, values in rows.items()}
 
 
-def clken_step_text(lead, supply):
-    """The slice deck's CLKEN step, rising the macro's CLKEN-to-SAE lead before each SAE rise;
-    {low} is left for the supply of the run."""
+def clken_step_text(lead, low):
+    """The slice deck's CLKEN step down to low (minus the run's supply), rising the macro's
+    CLKEN-to-SAE lead before each SAE rise."""
     if not lead > 0:
         raise MeasurementError(f"CLKEN rises {-lead / NS:.3f} ns after SAE in the short run")
     first, second = (rise - lead / NS - 0.04 for rise in SAE_RISES_NS)
     if min(first - CLKEN_FALLS_NS[0], second - CLKEN_FALLS_NS[1]) < CLKEN_LOW_MIN_NS:
         raise MeasurementError(f"CLKEN leads SAE by {lead / NS:.3f} ns, too long for the slice deck's "
                                f"{CLKEN_LOW_MIN_NS} ns of CLKEN low")
-    return CLKEN_STEP.format(low="{low}", first=f"{first:.4f}", first_end=f"{first + 0.08:.4f}",
+    return CLKEN_STEP.format(low=low, first=f"{first:.4f}", first_end=f"{first + 0.08:.4f}",
                              second=f"{second:.4f}", second_end=f"{second + 0.08:.4f}")
 
 
@@ -705,16 +705,16 @@ def main():
     split_at_sae = split_reached(currents[1], capacitance, split_start, delays["wl_to_sae"], supply)
 
     # the drawn slice's sense chain at three supplies, its bias started the macro's lead before SAE
-    clken_step = clken_step_text(delays["clken_to_sae"], supply)
     chains = {}
     for delta in deltas:
         name = f"model_slice_{step_name(delta)}"
         say(f"model: drawn slice's sense chain, supply {supply + delta:.3f} V")
         minus = f"{-split_at_sae:.4f}"
+        low = f"{-(supply + delta):.4f}"
         chain = SLICE_CHAIN.format(delta=delta, ac=1, step_p=STEP_P.format(minus=minus),
                                    step_n=STEP_N.format(minus=minus),
-                                   sae_step=SAE_STEP.format(low=f"{-(supply + delta):.4f}"),
-                                   clken_step=clken_step.replace("{low}", f"{-(supply + delta):.4f}"))
+                                   sae_step=SAE_STEP.format(low=low),
+                                   clken_step=clken_step_text(delays["clken_to_sae"], low))
         ngspice(folder, f"{name}.sp", SLICE_DECK.format(header=header_path, netlist=netlist, chain=chain,
                                                         nodes=SLICE_NODES, name=name))
         chains[delta] = chain_figures(folder, name, supply + delta)

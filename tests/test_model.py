@@ -165,16 +165,16 @@ def test_latch_delays_fail_when_q_leads_the_trip():
 
 def test_clken_step_leads_each_sae_rise():
     # a 0.6 ns lead puts CLKEN's 50 % at 3.44 and 8.44 ns, against SAE's at 4.04 and 9.04 ns
-    text = model_bench.clken_step_text(0.6e-9, 1.2)
-    assert "3.4000n {low} 3.4800n 0" in text and "8.4000n {low} 8.4800n 0" in text
-    assert text.startswith("PWL(0 0 1.1n 0 1.18n {low}")
+    text = model_bench.clken_step_text(0.6e-9, "-1.2000")
+    assert "3.4000n -1.2000 3.4800n 0" in text and "8.4000n -1.2000 8.4800n 0" in text
+    assert text.startswith("PWL(0 0 1.1n 0 1.18n -1.2000")
 
 
 def test_clken_step_refuses_a_lag_or_too_long_a_lead():
     with pytest.raises(MeasurementError):
-        model_bench.clken_step_text(-0.1e-9, 1.2)
+        model_bench.clken_step_text(-0.1e-9, "-1.2000")
     with pytest.raises(MeasurementError):
-        model_bench.clken_step_text(1.5e-9, 1.2)
+        model_bench.clken_step_text(1.5e-9, "-1.2000")
 
 
 def test_cell_currents_flow_into_the_cell():
