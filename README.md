@@ -50,7 +50,9 @@ bench holds the sequencer to that.
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 3b0db1d
 with an empty HOME (`signoff run` on both configurations). The run of ca2dfc5 before it
 gave the same figure for every row but model_agreement (6.74 % then, see "The read path's
-real-number model"). Every macro, ripple, reset,
+real-number model"). The run of 35bfa47, which draws the row replica's driver as
+`wl_driver` at half scale in place of a second copy of the same netlist, gave every
+figure the same as 3b0db1d, in 24.9 minutes and 158 CPU-minutes (9456 s). Every macro, ripple, reset,
 standby, tank and slice_read figure simulates the extracted slice and the routed
 sequencer; stage, decoder, cell and snm figures are schematic. A value is the worst over
 the corners that the row names. Both configurations ended SIGNOFF OPEN: what is open is
