@@ -18,7 +18,7 @@ build/seq/sram_seq.vvp: rtl/sram_seq.sv
 
 # run the sequencer through the OpenROAD flow, about a minute
 FLOW_FILES := rtl/sram_seq.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/delays.tcl \
-	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/canonicalize.tcl flow/cells_latch.v
 
 build/flow/6_final.v: $(FLOW_FILES)
 	flow/run_flow.sh build/flow
@@ -29,7 +29,7 @@ build/flow/sram_seq_slow.sdf build/flow/sram_seq_fast.sdf &: build/flow/6_final.
 	  || { cat build/flow/sdf.log; exit 1; }
 
 # Compile the routed netlist on the kit's cell models at zero delay, after checking that
-# the clock-to-output delays in cells/sram64x4.spice are the flow's. The compiler's
+# the sequencer delays in cells/sram64x4.spice are the flow's latest output delays. The compiler's
 # 68 warnings about the cells' specify blocks, which zero delay leaves out, go to
 # build/seq/sram_seq_gate.log.
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -58,12 +58,14 @@ check-generated:
 test: build check-generated
 	$(PYTHON) -m pytest -q tests
 
-# run the whole-macro bench at one corner
-macro: build
+# run the whole-macro bench at one corner; it simulates the drawn slice, so it draws it first
+macro: build layout
+	@echo "== macro bench at $(CORNER): two whole-macro runs side by side (the corner, and the corner at -40 C for"
+	@echo "   the cold rows), each about 15 to 20 CPU-minutes; signoff prints the figures when both have ended"
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
 # run any one bench at one corner: make bench BENCH=slice_read
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # sign off every configuration

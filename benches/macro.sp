@@ -37,6 +37,9 @@ CQ3 Q3 0 10f
 .save v(xdut.wlen_b) v(xdut.xrowdec.p0_0) v(xdut.xrowdec.p0_1) v(xdut.xrowdec.p0_2) v(xdut.xrowdec.p0_3)
 + v(xdut.xrowdec.p1_0) v(xdut.xrowdec.p1_1) v(xdut.xrowdec.p1_2) v(xdut.xrowdec.p1_3)
 
+* clock inside, precharge release and tail bias, against the wordline's rise
+.save v(xdut.clk_i) v(xdut.pre_n) v(xdut.vbn)
+
 * Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
 * the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
 .option reltol=1e-3 klu
@@ -52,7 +55,8 @@ wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd v(xdut.clken) v(vdd)
 wrdata macro_wl.dat v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
 + v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.wlen_b) v(xdut.xrowdec.p0_0) v(xdut.xrowdec.p0_1) v(xdut.xrowdec.p0_2) v(xdut.xrowdec.p0_3)
-+ v(xdut.xrowdec.p1_0) v(xdut.xrowdec.p1_1) v(xdut.xrowdec.p1_2) v(xdut.xrowdec.p1_3)
++ v(xdut.xrowdec.p1_0) v(xdut.xrowdec.p1_1) v(xdut.xrowdec.p1_2) v(xdut.xrowdec.p1_3) v(xdut.pre_n) v(xdut.vbn)
++ v(xdut.clk_i)
 .include tests/cases/macro_probe.spice
 .endc
 .end

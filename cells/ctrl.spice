@@ -1,4 +1,4 @@
-* Control drivers and access ordering
+* Control drivers, clock gates and access ordering
 
 * gates local to this block
 .subckt ctrl_inv A Y VDD VSS wp=0.6u wn=0.3u
@@ -7,30 +7,24 @@ XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends ctrl_inv
 
 .subckt ctrl_nand2 A B Y VDD VSS wp=0.6u wn=0.6u
+* B sits nearest the output
 XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XNA Y A MID VSS sg13_lv_nmos w={wn} l=0.13u
-XNB MID B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XNA MID A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XNB Y B MID VSS sg13_lv_nmos w={wn} l=0.13u
 .ends ctrl_nand2
 
-.subckt ctrl_nor2 A B Y VDD VSS
-XPA MID A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPB Y B MID VDD sg13_lv_pmos w=1.2u l=0.13u
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-.ends ctrl_nor2
+.subckt ctrl_nand3 A B C Y VDD VSS wp=0.6u wn=0.9u
+* C sits nearest the output
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XNA M1 A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XNB M2 B M1 VSS sg13_lv_nmos w={wn} l=0.13u
+XNC Y C M2 VSS sg13_lv_nmos w={wn} l=0.13u
+.ends ctrl_nand3
 
-.subckt ctrl_nor3 A B C Y VDD VSS
-XPA M1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XPB M2 B M1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XPC Y C M2 VDD sg13_lv_pmos w=1.5u l=0.13u
-XNA Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XNB Y B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XNC Y C VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-.ends ctrl_nor3
-
-.subckt ctrl PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D
-+ DIN0_D DIN1_D DIN2_D DIN3_D
+.subckt ctrl CLK_I ACC_D RD_D WR_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D
 + PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS
 
 * address and data drivers
@@ -55,27 +49,29 @@ XBD2B DIN2N DIN2 VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XBD3A DIN3_D DIN3N VDD VSS ctrl_inv
 XBD3B DIN3N DIN3 VDD VSS ctrl_inv wp=1.2u wn=0.6u
 
-* bias enable
-XBCKA CLKEN_D CLKENN VDD VSS ctrl_inv
-XBCKB CLKENN CLKEN VDD VSS ctrl_inv
+* access, read and write levels, settled while CLK is low
+XBACA ACC_D ACCN VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XBACB ACCN ACC VDD VSS ctrl_inv
+XBRDA RD_D RDN VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XBRDB RDN RD VDD VSS ctrl_inv
+XBWRA WR_D WRN VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XBWRB WRN WR VDD VSS ctrl_inv
+
+* access clock gate, the edge that fires the wordline and releases precharge
+XGATE ACC CLK_I GATE_N VDD VSS ctrl_nand2 wp=0.9u wn=1.2u
 
 * wordline enable, held on until SAE and WEN are low
-* The inverter pair delays WLEN_B's fall until the predecoded lines have settled. Without
-* it WLEN_B fell 41 ps (ff) to 91 ps (ss, -40 C) before them, and the decoder raises the
-* old row once WLEN_B leads by 0.1 ns at ff. WLEN_B carries 16 NOR3 gates and its wire,
-* about 50 fF.
-XWLE WLEN_D SAE WEN WLE_N VDD VSS ctrl_nor3
-XWLI WLE_N WLE VDD VSS ctrl_inv wp=1.2u wn=0.6u
-XWLD1 WLE WLD_N VDD VSS ctrl_inv wp=0.3u wn=0.15u
-XWLD2 WLD_N WLD VDD VSS ctrl_inv wp=0.6u wn=0.3u
-XWLB WLD WLEN_B VDD VSS ctrl_inv wp=4u wn=2u
+* WLEN_B carries 16 NOR3 gates and about 50 fF of wire.
+XSAEB SAE SAE_B VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XWENB WEN WEN_B VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XWLE SAE_B WEN_B GATE_N WLE VDD VSS ctrl_nand3 wp=1.5u wn=0.9u
+XWLB WLE WLEN_B VDD VSS ctrl_inv wp=5u wn=3u
 
 * far-end row replica
 * The same NOR3 as a decoded row into a half-width copy of the wordline driver, with half
 * of a real row's far-end load: half the wordline wire estimate and three eighths of its
 * pass-gate load (12 of its 32 gates of 0.2 um). RWL then leads the far end of a real WL
-* by about the SAE gates' own delay. At full width this replica drew 8.5 uA of the read
-* current at tt; at half width it draws about half of it.
+* by about the SAE gates' own delay.
 XRNOR VSS VSS WLEN_B RWL_IN VDD VSS ctrl_nor3
 XRDRV RWL_IN RWL VDD VSS wl_driver scale=0.5
 XRL0 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
@@ -86,20 +82,36 @@ XRL4 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL5 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 CRWL RWL VSS 5f
 
-* sense enable, only once the far-end replica is high
-XSAN SAE_D RWL SAEN VDD VSS ctrl_nand2 wp=1.2u wn=1.2u
+* sense enable, the clock on a read once the far-end replica is high
+XSAN CLK_I RD RWL SAEN VDD VSS ctrl_nand3 wp=1.2u wn=1.8u
 XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 XSAD SAE_IN SAE VDD VSS sae_driver
 
-* write enable, only once the far-end replica is high
-* By then the column select and data, which start from the same sequencer edge, have
-* settled, so the write driver never pulls the bitline of the column before.
-XWEN WEN_D RWL WENN VDD VSS ctrl_nand2
+* write enable, the clock on a write once the far-end replica is high
+* By then the column select has settled, so the write driver never pulls the bitline
+* of another column.
+XWEN CLK_I WR RWL WENN VDD VSS ctrl_nand3 wp=0.6u wn=0.9u
 XWEI WENN WEN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 
-* precharge off while the sequencer says so or any wordline may still be high
-XPRN PRE_N_D RWL PREN_N VDD VSS ctrl_nor2
-XPR1 PREN_N PR1 VDD VSS ctrl_inv wp=1.2u wn=0.6u
-XPR2 PR1 PR2 VDD VSS ctrl_inv wp=3.6u wn=1.8u
+* precharge off from the access edge until the far-end replica is low again
+* Three stages from the gate against the wordline's five, so precharge lets go of the
+* bitlines before any wordline starts to rise.
+XRWLB RWL RWL_B VDD VSS ctrl_inv
+XPRX RWL_B GATE_N PREX VDD VSS ctrl_nand2 wp=1.5u wn=1.2u
+XPR2 PREX PR2 VDD VSS ctrl_inv wp=4u wn=2u
 XPR3 PR2 PRE_N VDD VSS ctrl_inv wp=10u wn=5u
+
+* bias enable, the clock on a read, and on through reset so that VBN is charged
+* The bias holds VBN between reads, so CLKEN on the access edge finds it settled.
+XCKX RD CLK_I CLKENX VDD VSS ctrl_nand2 wp=1.2u wn=1.2u
+XCKE ACC CLKENX CLKEN VDD VSS ctrl_nand2 wp=1.5u wn=0.9u
 .ends ctrl
+
+.subckt ctrl_nor3 A B C Y VDD VSS
+XPA M1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPB M2 B M1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XPC Y C M2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNC Y C VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends ctrl_nor3

@@ -35,22 +35,25 @@ CIN_D0 D0_I VSS 7f
 CIN_D1 D1_I VSS 7f
 CIN_D2 D2_I VSS 9f
 CIN_D3 D3_I VSS 6f
+CIN_RWL RWL VSS 3f
 
 * sequencer
 * It runs in Icarus as the flow's routed netlist on the kit's cell models at zero delay.
-* d_cosim adds the flow's latest clock-to-output delay (WLEN, SAE and the other enables)
-* at the Liberty of the supply: slow at 1.08 V (ss, and sf, fs and ff at 1.08 V, which
-* have no Liberty of their own), typical at 1.2 V, fast at 1.32 V, without the derate.
-* The bridges add 0.05 ns. The row, column and data outputs settle 0.30 ns sooner at
-* slow in the flow's timing, which this single delay does not show. With the flow's SDF
-* annotated in Icarus, every rejected time step after a clock edge reverses Icarus's
-* time, so the SDF is not used (doc/failures.rst). make build checks these delays
-* against the flow's build/flow/outputs.rpt. The flow times the clock pin with an ideal
-* edge, which the input buffer's edge into the 11 fF of the root buffer's pin and wire
-* comes close to.
+* Its outputs are levels that settle while CLK is low (row, column, access, read and
+* write, through latches open while CLK and the row replica are low) and the write data
+* (flip-flops on the CLK rise). d_cosim adds the flow's latest output delay at the
+* Liberty of the supply: slow at 1.08 V (ss, and sf, fs and ff at 1.08 V, which have no
+* Liberty of their own), typical at 1.2 V, fast at 1.32 V, without the derate. With the
+* flow's SDF annotated in Icarus, every rejected time step after a clock edge reverses
+* Icarus's time, so the SDF is not used (doc/failures.rst). make build checks these
+* delays against the flow's build/flow/outputs.rpt. No edge that times the array passes
+* through the sequencer: the clock gates are transistors in ctrl.
 ASEQIN [CLK_I RST_N_I A0_I A1_I A2_I A3_I A4_I A5_I WE_I D0_I D1_I D2_I D3_I] [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] seq_in
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] null sram_seq
+
+* the row replica into the sequencer, which holds the latches closed while it is high
+ASEQRWL [RWL] [rwl_dig] seq_in
+ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig rwl_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] null sram_seq
 .if (vdd < 1.14)
 .model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.75n
 .elseif (vdd > 1.26)
@@ -58,11 +61,11 @@ ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig 
 .else
 .model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.47n
 .endif
-ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig pre_n_dig clken_dig wlen_dig sae_dig wen_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D] seq_out
+ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D ACC_D RD_D WR_D] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f
 
-* control drivers and ordering
-XCTRL PRE_N_D CLKEN_D WLEN_D SAE_D WEN_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D
+* control drivers, clock gates and ordering
+XCTRL CLK_I ACC_D RD_D WR_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D
 + PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS ctrl
 
 * row and column decoders

@@ -7,79 +7,63 @@ module sram_seq (
     input  logic a0, a1, a2, a3, a4, a5,
     input  logic we,
     input  logic d0, d1, d2, d3,
+    input  logic rwl,
     output logic ra0, ra1, ra2, ra3,
     output logic ca0, ca1,
     output logic din0, din1, din2, din3,
-    output logic pre_n,
-    output logic clken,
-    output logic wlen,
-    output logic sae,
-    output logic wen
+    output logic acc,
+    output logic rd,
+    output logic wr
 );
 
-    // address and data registers
-    // These reset synchronously, so a reset in the middle of an access leaves the row and
-    // column alone until the next clock rise, after the enables are already low.
-    logic [3:0] row_q, din_q;
-    logic [1:0] col_q;
+    // latches open while CLK and the row replica are low
+    // A new row reaches the predecoders only once the replica, and so every wordline, is
+    // off. The latches close at the CLK rise, so the pins are taken at that edge.
+    logic open_latch;
+    assign open_latch = ~clk & ~rwl;
+
+    // address and write enable latches
+    // Reset clears them only while they are open, so a reset in the middle of an access
+    // leaves the row and column alone while the wordline may still be high.
+    logic [3:0] row_l;
+    logic [1:0] col_l;
+    logic we_l;
+
+    always_latch begin
+        if (open_latch) begin
+            row_l = rst_n ? {a5, a4, a3, a2} : 4'b0;
+            col_l = rst_n ? {a1, a0} : 2'b0;
+            we_l = rst_n & we;
+        end
+    end
+
+    // access level, cleared at once by reset and set again while the latches are open
+    logic acc_l;
+
+    always_latch begin
+        if (!rst_n)
+            acc_l = 1'b0;
+        else if (open_latch)
+            acc_l = 1'b1;
+    end
+
+    // write data, needed only once the write enable rises after the replica
+    logic [3:0] din_q;
 
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            row_q <= '0;
-            col_q <= '0;
+        if (!rst_n)
             din_q <= '0;
-        end else begin
-            row_q <= {a5, a4, a3, a2};
-            col_q <= {a1, a0};
+        else
             din_q <= {d3, d2, d1, d0};
-        end
     end
 
-    assign {ra3, ra2, ra1, ra0} = row_q;
-    assign {ca1, ca0} = col_q;
+    // levels for the clock gates in ctrl
+    // Each settles while CLK is low, so a gate ANDing it with the clock cannot glitch.
+    assign {ra3, ra2, ra1, ra0} = row_l;
+    assign {ca1, ca0} = col_l;
     assign {din3, din2, din1, din0} = din_q;
-
-    // enable pairs
-    // Each enable is the XOR of a rise-edge flop and a fall-edge flop that copies it, so
-    // every change of an enable is the change of exactly one flop.
-    logic access_rise, access_fall;
-    logic read_rise, read_fall;
-    logic write_rise, write_fall;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            access_rise <= 1'b0;
-            read_rise <= 1'b0;
-            write_rise <= 1'b0;
-        end else begin
-            access_rise <= ~access_fall;
-            read_rise <= we ? read_fall : ~read_fall;
-            write_rise <= we ? ~write_fall : write_fall;
-        end
-    end
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            access_fall <= 1'b0;
-            read_fall <= 1'b0;
-            write_fall <= 1'b0;
-        end else begin
-            access_fall <= access_rise;
-            read_fall <= read_rise;
-            write_fall <= write_rise;
-        end
-    end
-
-    // decode the enables
-    logic access_on, read_on, write_on;
-    assign access_on = access_rise ^ access_fall;
-    assign read_on = read_rise ^ read_fall;
-    assign write_on = write_rise ^ write_fall;
-
-    assign pre_n = access_on;
-    assign wlen = access_on;
-    assign clken = read_on;
-    assign sae = read_on;
-    assign wen = write_on;
+    assign acc = acc_l;
+    assign rd = acc_l & ~we_l;
+    assign wr = acc_l & we_l;
 
 endmodule

@@ -235,6 +235,29 @@ def clock_to_wordline(waves, wordlines, cycles, supply):
     return worst
 
 
+def clock_path(waves, wordlines, cycles, supply):
+    """Worst delays from the clock pin's 50% rise to CLK_I's rise and to WLEN_B's fall, over the reads.
+
+    They split clk_to_wl_ns into the input buffer, the clock gate with the WLEN_B driver,
+    and the decoder with the wordline.
+    """
+    time = waves["time"]
+    half = supply / 2
+    for name in ("v(xdut.clk_i)", "v(xdut.wlen_b)"):
+        if name not in wordlines:
+            raise MeasurementError(f"no vector {name}")
+    buffer = enable = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        edge = first_crossing(time, waves["v(clk)"], half, True, cycle.start, cycle.end)
+        inside = first_crossing(wordlines["time"], wordlines["v(xdut.clk_i)"], half, True, edge, cycle.end) - edge
+        fall = first_crossing(wordlines["time"], wordlines["v(xdut.wlen_b)"], half, False, edge, cycle.end) - edge
+        buffer = inside if buffer is None else max(buffer, inside)
+        enable = fall if enable is None else max(enable, fall)
+    if buffer is None:
+        raise MeasurementError("no read cycle to time the clock path in")
+    return buffer, enable
+
+
 def read_wordline(wordlines, cycle, supply, time_from):
     """50% rise of a read cycle's wordline after time_from."""
     line = wordlines.get(f"v(xdut.wl{cycle.row})")
@@ -289,9 +312,10 @@ def enable_race(wordlines, cycles, supply):
     """Smallest time from the predecoded lines settling to WLEN_B falling, over the accesses.
 
     In each access whose row differs from the access before, the predecoded lines
-    settle at their last 50% edge between the clock's rise and WLEN_B's fall or, when
-    WLEN_B falls first, the first 2 ns after it. A negative time means that WLEN_B fell
-    before the predecode settled, the case that the decoder bench sweeps.
+    settle at their last 50% edge between the clock's fall before the access (the
+    sequencer's latches pass the new row while the clock is low) and WLEN_B's fall or,
+    when WLEN_B falls first, the first 2 ns after it. A negative time means that WLEN_B
+    fell before the predecode settled, the case that the decoder bench sweeps.
     """
     time = wordlines["time"]
     lines = [f"v(xdut.xrowdec.p{group}_{k})" for group in range(2) for k in range(4)]
@@ -307,12 +331,13 @@ def enable_race(wordlines, cycles, supply):
         if not changed:
             continue
 
-        # WLEN_B's fall, then the predecoded lines' last edge around it
+        # WLEN_B's fall, then the predecoded lines' last edge since the clock's fall before
         fall = first_crossing(time, wordlines["v(xdut.wlen_b)"], half, False, cycle.start, cycle.end)
+        low_phase = cycle.start - (cycle.end - cycle.start) / 2
         edges = []
         for name in lines:
             times, _ = crossings(time, wordlines[name], half)
-            edges += [when for when in times if cycle.start <= when <= fall + 2 * NS]
+            edges += [when for when in times if low_phase <= when <= fall + 2 * NS]
         if not edges:
             raise MeasurementError(f"cycle {cycle.index}: the row changes but no predecoded line moves")
         race = fall - max(edges)
@@ -320,6 +345,53 @@ def enable_race(wordlines, cycles, supply):
     if smallest is None:
         raise MeasurementError("no access that changes the row")
     return smallest
+
+
+def precharge_lead(wordlines, cycles, supply):
+    """Smallest time from PRE_N above the supply less 0.3 V to the access's wordline at 10%.
+
+    Precharge must have let go of the bitlines before the selected row starts to rise
+    in every access (review finding W1). A negative time means that the wordline rose
+    into a precharge still on.
+    """
+    time = wordlines["time"]
+    if "v(xdut.pre_n)" not in wordlines:
+        raise MeasurementError("no vector v(xdut.pre_n)")
+    smallest = None
+    for cycle in (cycle for cycle in cycles if cycle.op in ACCESSES):
+        line = wordlines.get(f"v(xdut.wl{cycle.row})")
+        if line is None:
+            raise MeasurementError(f"no vector v(xdut.wl{cycle.row})")
+        start = first_crossing(time, line, 0.1 * supply, True, cycle.start, cycle.end)
+        off = first_crossing(time, wordlines["v(xdut.pre_n)"], supply - 0.3, True, cycle.start, cycle.end)
+        lead = start - off
+        smallest = lead if smallest is None else min(smallest, lead)
+    if smallest is None:
+        raise MeasurementError("no access cycle to time precharge in")
+    return smallest
+
+
+def bias_error(wordlines, cycles, supply):
+    """Largest deviation of VBN at each read's wordline 50% from its settled level, in percent.
+
+    The settled level is VBN at the clock's fall, after the bias has drawn its current
+    through the clock-high phase. Both signs count.
+    """
+    time = wordlines["time"]
+    if "v(xdut.vbn)" not in wordlines:
+        raise MeasurementError("no vector v(xdut.vbn)")
+    vbn = wordlines["v(xdut.vbn)"]
+    worst = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
+        rise = read_wordline(wordlines, cycle, supply, cycle.start)
+        settled = value_at(time, vbn, cycle.start + (cycle.end - cycle.start) / 2)
+        if not settled > 0:
+            raise MeasurementError(f"cycle {cycle.index}: VBN is {settled:.3g} V at the clock's fall")
+        error = abs(100 * (value_at(time, vbn, rise) / settled - 1))
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise MeasurementError("no read cycle to watch VBN in")
+    return worst
 
 
 def read_droop(waves, cycles, supply):
@@ -389,11 +461,16 @@ def main():
     report("idd_read_ma", idd * 1e3)
     report("cells_disturbed", cells_disturbed(end, start, cycles, supply))
     wordlines = read_wrdata(folder / "macro_wl.dat")
+    buffer, enable = clock_path(waves, wordlines, cycles, supply)
+    report("clk_to_clk_i_ns", buffer / NS)
+    report("clk_to_wlen_b_ns", enable / NS)
     report("clk_to_wl_ns", clock_to_wordline(waves, wordlines, cycles, supply) / NS)
     report("clken_to_wl_ns", clken_to_wordline(waves, wordlines, cycles, supply) / NS)
     report("wl_glitch_mv", wordline_glitch(wordlines, cycles) * 1e3)
     report("read_droop_mv", read_droop(waves, cycles, supply) * 1e3)
     report("wlen_race_ns", enable_race(wordlines, cycles, supply) / NS)
+    report("pre_off_lead_ns", precharge_lead(wordlines, cycles, supply) / NS)
+    report("vbn_error_pct", bias_error(wordlines, cycles, supply))
     explain(reads)
     check_start(margin)
 

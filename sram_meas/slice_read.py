@@ -48,6 +48,8 @@ SAME_READS = [(3, 0, 0), (0, 0, 1), (2, 0, 1)]
 # by 0.12 ns (ff, -40 C) to 0.20 ns (ss, 125 C), no more than the macro's shortest spacing
 # (0.219 ns at ff_1p32V_m40C), so SAE at the wordline meets a bias no older than the macro's.
 CLKEN_LEAD = 40
+# CLKEN window that charges VBN before the first read, as the macro's reset does
+BIAS_CHARGE = (100, 900)
 # The SAE driver is about 50 ps slower than the WL driver, so SAE_IN leads to land the lags on time.
 SAE_LEAD = 50
 JUDGE_BEFORE_END = 100
@@ -122,8 +124,11 @@ def stimulus_lines(plan):
     lines = []
 
     # one window per cycle for the cycle-wide enables, CLKEN late as in the macro
+    # The bias holds VBN between its windows, so a first window charges it as the macro's
+    # reset does.
     cycles = [(k * PERIOD, k * PERIOD + CLK_FALL) for k in range(len(plan))]
-    lines += pwl("CLKEN", "CLKEN", pulses([(start + WL_IN - CLKEN_LEAD, fall) for start, fall in cycles]))
+    bias_windows = [BIAS_CHARGE] + [(start + WL_IN - CLKEN_LEAD, fall) for start, fall in cycles]
+    lines += pwl("CLKEN", "CLKEN", pulses(bias_windows))
     lines += pwl("PRE", "PRE_N", pulses([(start, start + PRECHARGE) for start, _ in cycles]))
     lines += pwl("WL", "WL_IN", pulses([(k * PERIOD + WL_IN, k * PERIOD + WL_OFF) for k in range(len(plan))]))
     lines += pwl("SAE", "SAE_IN", pulses([(k * PERIOD + WL_IN + lag - SAE_LEAD, k * PERIOD + CLK_FALL)

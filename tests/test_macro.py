@@ -12,13 +12,17 @@ FIRST_Q = [1, 0, 1, 0]
 
 
 def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
-                  wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=(), races=None):
+                  wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=(), races=None,
+                  late_precharge=None, vbn_steps=()):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
     CLKEN rises clken ns after the clock, late_clken = (cycle, ns) once later; glitches
     lists (cycle, row, mV) on wordlines, dips (cycle, mV) on v(vdd) below the supply;
     races maps a cycle to WLEN_B's fall less the predecode's settling in ns (else 0.1).
+    PRE_N rises 0.3 ns after every access's clock, late_precharge = (cycle, ns) once
+    later; VBN sits at 0.6 V, vbn_steps lists (cycle, percent) by which it stands off
+    that level from the clock to 0.5 ns before its fall.
     """
     cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
     events = events or {}
@@ -79,7 +83,8 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
 
     # wordline of each read row, high from the given delay to the clock fall
     if name == "macro.dat":
-        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {})
+        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {},
+                        late_precharge, vbn_steps)
 
     # storage nodes at the start and the end
     ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
@@ -99,8 +104,9 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     return cycles
 
 
-def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races=None):
-    """Wordline vectors: the read row rises delay ns after the clock (0.5 ns later on slow_row).
+def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races=None, late_precharge=None,
+                    vbn_steps=()):
+    """Wordline vectors: the accessed row rises delay ns after the clock (0.5 ns later on slow_row's reads).
 
     glitches lists (cycle, row, mV), a triangle peaking 2 ns after that cycle's clock.
     WLEN_B falls 1 ns after the clock of every access, and the predecoded lines of its
@@ -118,8 +124,8 @@ def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races
     for row, peaks in bumps.items():
         for when, level in peaks:
             lines[row] += [(when - 0.1 * NS, 0.0), (when, level), (when + 0.1 * NS, 0.0)]
-    for cycle in (cycle for cycle in cycles if cycle.op == "read"):
-        extra = 0.5 if cycle.row == slow_row else 0.0
+    for cycle in (cycle for cycle in cycles if cycle.op in ("read", "write")):
+        extra = 0.5 if cycle.row == slow_row and cycle.op == "read" else 0.0
         middle = cycle.clk_rise + (delay + extra) * NS
         low = cycle.clk_rise + 4.5 * NS
         lines[cycle.row] += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
@@ -141,6 +147,30 @@ def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races
                     predecode[(group, k)] += [(settle - half_edge, VDD * on), (settle + half_edge, VDD * (not on))]
                     selected[(group, k)] = on
     lines["v(xdut.wlen_b)"] = enable
+
+    # precharge release and tail bias of each access
+    release = [(0.0, 0.0)]
+    bias = [(0.0, 0.6)]
+    steps = dict(vbn_steps)
+    for cycle in (cycle for cycle in cycles if cycle.op in ("read", "write")):
+        after = late_precharge[1] if late_precharge and late_precharge[0] == cycle.index else 0.3
+        middle = cycle.clk_rise + after * NS
+        low = cycle.clk_rise + 5.5 * NS
+        release += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+        if cycle.index in steps:
+            level = 0.6 * (1 + steps[cycle.index] / 100)
+            begin, end = cycle.clk_rise, cycle.clk_rise + 4.4 * NS
+            bias += [(begin, 0.6), (begin + 0.01 * NS, level), (end, level), (end + 0.01 * NS, 0.6)]
+    lines["v(xdut.pre_n)"] = release
+    lines["v(xdut.vbn)"] = bias
+
+    # clock inside the macro, 0.15 ns after the pin's edge
+    inside = [(0.0, 0.0)]
+    for cycle in cycles:
+        middle = cycle.clk_rise + 0.15 * NS
+        low = middle + (cycle.end - cycle.start) / 2
+        inside += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+    lines["v(xdut.clk_i)"] = inside
     for (group, k), points in predecode.items():
         lines[f"v(xdut.xrowdec.p{group}_{k})"] = points
 
@@ -478,5 +508,68 @@ def test_missing_enable_vector_fails(tmp_path, monkeypatch):
     synthetic_run(tmp_path, "macro_schedule.csv")
     path = tmp_path / "macro_wl.dat"
     path.write_text(path.read_text().replace("v(xdut.wlen_b)", "v(xdut.other)", 1))
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_precharge_lead_known(tmp_path, monkeypatch, capsys):
+    print("checking pre_off_lead_ns with PRE_N 0.3 ns and the wordline 1.2 ns after the clock")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    # the wordline's ramp reaches 10 % 0.04 ns before its middle, PRE_N's VDD - 0.3 V 0.025 ns after
+    assert printed(capsys)[0]["pre_off_lead_ns"] == pytest.approx(1.2 - 0.3 - 0.065, abs=0.005)
+
+
+@pytest.mark.parametrize("number", [3, 30])
+def test_precharge_lead_smallest(tmp_path, monkeypatch, capsys, number):
+    print(f"checking that a late PRE_N in access {number} sets the figure, negative past the wordline")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    index = [cycle.index for cycle in cycles if cycle.op in ("read", "write")][number]
+    synthetic_run(tmp_path, "macro_schedule.csv", late_precharge=(index, 1.4))
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["pre_off_lead_ns"] == pytest.approx(1.2 - 1.4 - 0.065, abs=0.005)
+
+
+def test_bias_error_known(tmp_path, monkeypatch, capsys):
+    print("checking vbn_error_pct with VBN settled in every read")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["vbn_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-8.0, 4.0), (4.0, -8.0)])
+def test_bias_error_largest_either_sign(tmp_path, monkeypatch, capsys, first, second):
+    print(f"checking VBN off by {first} and {second} % at two reads' wordline")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    steps = [(read_index(cycles, 2), first), (read_index(cycles, 20), second)]
+    synthetic_run(tmp_path, "macro_schedule.csv", vbn_steps=steps)
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["vbn_error_pct"] == pytest.approx(8.0, abs=0.05)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.pre_n)", "v(xdut.vbn)"])
+def test_missing_precharge_or_bias_vector_fails(tmp_path, monkeypatch, vector):
+    print(f"checking that a run without {vector} fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro_wl.dat"
+    path.write_text(path.read_text().replace(vector, "v(xdut.other)", 1))
+    with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_clock_path_known(tmp_path, monkeypatch, capsys):
+    print("checking the clock path with CLK_I 0.15 ns and WLEN_B 1.0 ns after the pin")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    figures = printed(capsys)[0]
+    assert figures["clk_to_clk_i_ns"] == pytest.approx(0.15, abs=0.005)
+    assert figures["clk_to_wlen_b_ns"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_missing_clock_inside_fails(tmp_path, monkeypatch):
+    print("checking that a run without CLK_I fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro_wl.dat"
+    path.write_text(path.read_text().replace("v(xdut.clk_i)", "v(xdut.other)", 1))
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch)
