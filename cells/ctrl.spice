@@ -101,10 +101,14 @@ XPRX RWL_B GATE_N PREX VDD VSS ctrl_nand2 wp=1.5u wn=1.2u
 XPR2 PREX PR2 VDD VSS ctrl_inv wp=4u wn=2u
 XPR3 PR2 PRE_N VDD VSS ctrl_inv wp=10u wn=5u
 
-* bias enable, the clock on a read, and on through reset so that VBN is charged
-* The bias holds VBN between reads, so CLKEN on the access edge finds it settled.
-XCKX RD CLK_I CLKENX VDD VSS ctrl_nand2 wp=1.2u wn=1.2u
-XCKE ACC CLKENX CLKEN VDD VSS ctrl_nand2 wp=1.5u wn=0.9u
+* bias enable, the clock on a read until the far-end replica is low again, and on through
+* reset so that VBN is charged
+* The bias holds VBN between reads, so CLKEN on the access edge finds it settled. It stays
+* on until RWL falls, after SAE, so that SAE's fall, which kicks VBN through the tails,
+* is corrected before VBN is left to hold.
+XCKX RD CLK_I CLKENX VDD VSS ctrl_nand2 wp=0.6u wn=1.5u
+XCKY RD RWL CLKENY VDD VSS ctrl_nand2 wp=0.3u wn=0.3u
+XCKE ACC CLKENY CLKENX CLKEN VDD VSS ctrl_nand3 wp=2u wn=0.9u
 .ends ctrl
 
 .subckt ctrl_nor3 A B C Y VDD VSS
