@@ -20,22 +20,24 @@ XIN_D3 D3 D3_I VDD VSS inbuf
 * sequencer input pins and wire
 * Each is the routed net's pin and wire capacitance at the slow Liberty in the flow's
 * parasitics (OpenSTA report_net, the larger of its two figures, rounded up to 1 fF).
-* The clock pin drives one buffer, which charges the flip-flops' clock pins inside the
-* sequencer (flow/post_cts.tcl), and RST_N reaches all 16 flip-flops.
-CIN_CLK CLK_I VSS 11f
-CIN_RST_N RST_N_I VSS 77f
-CIN_A0 A0_I VSS 7f
-CIN_A1 A1_I VSS 6f
+* The clock pin drives one buffer, which charges the flip-flops' clock pins and the
+* latches' enable gate inside the sequencer (flow/post_cts.tcl). RST_N reaches the four
+* data flip-flops and the latches' reset and data gates, and RWL the enable gate placed
+* at its pin.
+CIN_CLK CLK_I VSS 7f
+CIN_RST_N RST_N_I VSS 48f
+CIN_A0 A0_I VSS 8f
+CIN_A1 A1_I VSS 9f
 CIN_A2 A2_I VSS 8f
 CIN_A3 A3_I VSS 6f
-CIN_A4 A4_I VSS 11f
-CIN_A5 A5_I VSS 8f
-CIN_WE WE_I VSS 16f
-CIN_D0 D0_I VSS 7f
-CIN_D1 D1_I VSS 7f
+CIN_A4 A4_I VSS 8f
+CIN_A5 A5_I VSS 6f
+CIN_WE WE_I VSS 6f
+CIN_D0 D0_I VSS 10f
+CIN_D1 D1_I VSS 10f
 CIN_D2 D2_I VSS 9f
-CIN_D3 D3_I VSS 6f
-CIN_RWL RWL VSS 3f
+CIN_D3 D3_I VSS 7f
+CIN_RWL RWL VSS 11f
 
 * sequencer
 * It runs in Icarus as the flow's routed netlist on the kit's cell models at zero delay.
@@ -55,11 +57,11 @@ ASEQIN [CLK_I RST_N_I A0_I A1_I A2_I A3_I A4_I A5_I WE_I D0_I D1_I D2_I D3_I] [c
 ASEQRWL [RWL] [rwl_dig] seq_in
 ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig rwl_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] null sram_seq
 .if (vdd < 1.14)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.75n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.99n
 .elseif (vdd > 1.26)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.31n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.40n
 .else
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.47n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.62n
 .endif
 ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D ACC_D RD_D WR_D] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f

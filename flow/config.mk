@@ -8,6 +8,9 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sram_seq.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# access latch with its reset on a reset pin (flow/canonicalize.tcl)
+export SYNTH_CANONICALIZE_TCL = $(PROJECT_ROOT)/flow/canonicalize.tcl
+
 # time both Liberty corners in every repair
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -23,11 +26,19 @@ export CORE_AREA = 24.96 24.57 105.12 105.42
 export PLACE_DENSITY = 0.5
 
 # clock tree under Liberty's fanout limit of 8, then replaced by one buffer
-# The tree's two buffer levels cost 0.30 ns at slow. flow/post_cts.tcl removes them and
-# puts one sg13g2_buf_8 before the 13 rising-edge flip-flops and three clock inverters.
+# flow/post_cts.tcl removes the trees on the clock and on the latches' enable and puts
+# one root buffer before the clock's sinks.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+# The tree step's own repair would time the tree that post_cts.tcl removes and leave hold
+# buffers for its insertion delay, so only post_cts.tcl repairs.
+export SKIP_CTS_REPAIR_TIMING = 1
+
+# the root buffer and the latches' enable gate that post_cts.tcl puts in
+# A buf_4 charges the sinks' 20 fF and presents 3.5 fF to the clock pin, a buf_8 8 fF.
+export SEQ_ROOT_BUFFER ?= sg13g2_buf_4
+export SEQ_ENABLE_GATE ?= sg13g2_nor2_2
 
 # tracks on the cells' grid
 # The platform's tracks miss the cells' pitch of 0.48 by 0.42 um.
@@ -38,16 +49,6 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # no port buffers
-# The ports only reach the macro's own input buffers and ctrl. Without a buffer on each
-# port the flow buffers only the net that drives both PRE_N and WLEN, 0.03 ns sooner at
-# slow, with 60 cells in place of 81.
+# The ports face the macro's own input buffers and ctrl's gates, whose loads the macro's
+# netlist carries, so the flow adds no buffer at a port.
 export DONT_BUFFER_PORTS = 1
-
-# no XOR cells
-# The kit's only XOR and XNOR come in one weak size. At slow the XOR took 0.16 ns into
-# 3 fF, with a buffer of 0.18 ns after it, and 0.40 ns into both of an enable's ports
-# without the buffer. Without them, synthesis decodes each enable pair as two NAND2B
-# gates into a NAND2. The flip-flop that does not change holds one of the two NAND2B
-# gates off, so each change of an enable still follows one flip-flop (review finding R12).
-# The platform adds its own cells to this list.
-export DONT_USE_CELLS = sg13g2_xor2_1 sg13g2_xnor2_1

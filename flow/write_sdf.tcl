@@ -16,6 +16,16 @@ read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
 # write one SDF a corner
+# OpenSTA leaves the typical value out of the header's voltage and temperature, which
+# Icarus reports as an SDF error, so the header gets the corner's one value three times.
 foreach corner {slow fast} {
-    write_sdf -corner $corner -divider . -digits 4 -include_typ $work/sram_seq_$corner.sdf
+    set path $work/sram_seq_$corner.sdf
+    write_sdf -corner $corner -divider . -digits 4 -include_typ $path
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set text [regsub -all -line {^( *\((VOLTAGE|TEMPERATURE) )([-0-9.]+)::([-0-9.]+)\)} $text {\1\3:\3:\4)}]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
 }

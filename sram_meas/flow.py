@@ -1,4 +1,4 @@
-"""Flow bench: route violations, worst slacks and clock-to-output delays of the routed sequencer."""
+"""Flow bench: route violations, worst slacks, output delays and pin holds of the routed sequencer."""
 import json
 import math
 import re
@@ -11,13 +11,26 @@ from .waves import MeasurementError
 ROUTE_METRICS = "logs/ihp-sg13g2/sram_seq/base/5_2_route.json"
 FINAL_METRICS = "logs/ihp-sg13g2/sram_seq/base/6_report.json"
 SLACKS = "slacks.rpt"
+HOLDS = "holds.rpt"
 OUTPUTS = "outputs.rpt"
 
 # the corners that the rows judge; the typical one is printed beside them
 JUDGED = ("slow", "fast")
 
 SLACK_NAMES = ("setup_slack_ns", "hold_slack_ns")
-OUTPUT_NAMES = ("enable_ns", "registered_ns")
+# pin to latched output through the open latch, latch opening to latched output, clock
+# rise to write data
+OUTPUT_NAMES = ("pin_ns", "open_ns", "din_ns")
+# hold that each group of pins needs at the sequencer, the worst pin of the group (for
+# RST_N the latest of its hold and the removal of the access latch's reset)
+HOLD_NAMES = ("a_ns", "we_ns", "d_ns", "rst_n_ns")
+
+# The CLK pin and every other pin each pass one inbuf, and the clock's, which drives the
+# clock gates in ctrl and the sequencer's root buffer, is the slower. The architecture's
+# whole delay of the clock's buffer at ss, 0.12 ns from the CLK pin to CLK_I, is taken as
+# that lag and added to the hold a pin needs at the sequencer, at both Liberty corners.
+# flow/constraint.sdc takes the same 0.12 ns from the stated hold.
+INBUF_LAG_NS = 0.12
 
 # OpenSTA gives a corner without a timed path a slack of about 1e30, so a slack this large
 # means nothing was timed.
@@ -51,10 +64,10 @@ def route_violations(folder):
 
 
 def read_corners(path, names):
-    """The two named figures of each corner in one of run_flow.sh's reports, in ns."""
+    """The named figures of each corner in one of run_flow.sh's reports, in ns."""
     if not path.is_file():
         raise MeasurementError(f"no report {path}")
-    pattern = re.compile(rf"corner (\w+) {names[0]} (\S+) {names[1]} (\S+)")
+    pattern = re.compile("corner (\\w+) " + " ".join(f"{name} (\\S+)" for name in names))
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -62,13 +75,15 @@ def read_corners(path, names):
         match = pattern.fullmatch(line.strip())
         if not match:
             raise MeasurementError(f"{path}:{number}: unparsed line {line!r}")
-        corner, first, second = match.groups()
+        corner, *texts = match.groups()
         try:
-            values = (float(first), float(second))
+            values = tuple(float(text) for text in texts)
         except ValueError as error:
             raise MeasurementError(f"{path}:{number}: {error}") from error
         if not all(math.isfinite(value) and abs(value) < UNTIMED_NS for value in values):
             raise MeasurementError(f"{path}:{number}: the {corner} corner has no timed path")
+        if corner in figures:
+            raise MeasurementError(f"{path}:{number}: the {corner} corner comes twice")
         figures[corner] = values
     for corner in JUDGED:
         if corner not in figures:
@@ -118,19 +133,30 @@ def deck_delays(text):
     return delays
 
 
+def sequencer_delay(outputs):
+    """d_cosim's one delay for a corner: the latest of its output delays, in ns."""
+    return max(outputs)
+
+
 def check_deck(netlist, folder):
-    """Fail unless the netlist's sequencer delays are the flow's latest clock-to-enable delays."""
+    """Fail unless the netlist's sequencer delays are the flow's latest output delays."""
     delays = deck_delays(Path(netlist).read_text())
     flow = read_corners(Path(folder) / OUTPUTS, OUTPUT_NAMES)
     for corner, delay in delays.items():
         if corner not in flow:
-            raise MeasurementError(f"the flow has no clock-to-output delay at {corner}")
-        enable = flow[corner][0]
-        if abs(delay - enable) > DECK_TOLERANCE_NS:
+            raise MeasurementError(f"the flow has no output delays at {corner}")
+        latest = sequencer_delay(flow[corner])
+        if abs(delay - latest) > DECK_TOLERANCE_NS:
             raise MeasurementError(f"{netlist} delays the sequencer by {delay} ns at {corner}, "
-                                   f"the flow by {enable:.4f} ns: update the netlist")
-        print(f"sequencer delay at {corner}: {delay} ns in {netlist}, {enable:.4f} ns from the flow",
+                                   f"the flow by {latest:.4f} ns: update the netlist")
+        print(f"sequencer delay at {corner}: {delay} ns in {netlist}, {latest:.4f} ns from the flow",
               file=sys.stderr)
+
+
+def pin_holds(holds):
+    """Hold each group of pins needs at the macro's pins at each judged corner, in ns."""
+    return {(group.removesuffix("_ns"), corner): holds[corner][index] + INBUF_LAG_NS
+            for corner in JUDGED for index, group in enumerate(HOLD_NAMES)}
 
 
 def main():
@@ -147,6 +173,7 @@ def main():
     slacks = read_slacks(folder / SLACKS)
     (setup, setup_corner), (hold, hold_corner) = worst(slacks)
     outputs = read_corners(folder / OUTPUTS, OUTPUT_NAMES)
+    holds = pin_holds(read_corners(folder / HOLDS, HOLD_NAMES))
     final = read_metrics(folder / FINAL_METRICS, ("finish__design__instance__area__stdcell",
                                                   "finish__design__instance__count__stdcell"))
 
@@ -158,9 +185,18 @@ def main():
     for corner, (corner_setup, corner_hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
         print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
-    for corner, (enable, registered) in outputs.items():
-        print(f"clock_to_enable_{corner}_ns = {enable:.4f}")
-        print(f"clock_to_registered_{corner}_ns = {registered:.4f}")
+    for corner, (pin, opening, data) in outputs.items():
+        print(f"pin_to_output_{corner}_ns = {pin:.4f}")
+        print(f"open_to_output_{corner}_ns = {opening:.4f}")
+        print(f"clock_to_din_{corner}_ns = {data:.4f}")
+        print(f"sequencer_delay_{corner}_ns = {sequencer_delay((pin, opening, data)):.4f}")
+
+    # pin holds at the macro's pins, and the worst of them
+    for (group, corner), value in holds.items():
+        print(f"pin_hold_{group}_{corner}_ns = {value:.4f}")
+    worst_group, worst_corner = max(holds, key=holds.get)
+    print(f"worst pin hold: {worst_group} at {worst_corner}", file=sys.stderr)
+    print(f"pin_hold_ns = {holds[worst_group, worst_corner]:.4f}")
     print(f"cell_area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
     print(f"cells = {final['finish__design__instance__count__stdcell']}", flush=True)
 

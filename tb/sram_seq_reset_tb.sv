@@ -28,12 +28,23 @@ module sram_seq_reset_trial #(
 
     logic [3:0] ra, din;
     logic [1:0] ca;
-    logic pre_n, clken, wlen, sae, wen;
-    wire [14:0] outputs = {pre_n, clken, wlen, sae, wen, din, ca, ra};
-    wire [4:0] enables = {pre_n, clken, wlen, sae, wen};
+    logic acc, rd, wr;
+    wire [12:0] outputs = {wr, rd, acc, din, ca, ra};
+    wire [2:0] levels = {wr, rd, acc};
 
     integer seed = SEED;
     logic watching = 1'b0;
+    logic released = 1'b0;
+
+    // row replica
+    // It follows the clock gate, CLK and ACC, with the replica's delays, and stays low
+    // while the gate is unknown: at power-up the wordline driver's NOR holds it low until
+    // the gate is known high.
+    logic rwl = 1'b0;
+    wire fire = clk & acc;
+    always @(fire)
+        if (fire === 1'b1) rwl <= #0.8 1'b1;
+        else rwl <= #0.7 1'b0;
 
     sram_seq dut (
         .clk(clk), .rst_n(rst_n),
@@ -41,10 +52,11 @@ module sram_seq_reset_trial #(
         .a3(address[3]), .a4(address[4]), .a5(address[5]),
         .we(write),
         .d0(data[0]), .d1(data[1]), .d2(data[2]), .d3(data[3]),
+        .rwl(rwl),
         .ra0(ra[0]), .ra1(ra[1]), .ra2(ra[2]), .ra3(ra[3]),
         .ca0(ca[0]), .ca1(ca[1]),
         .din0(din[0]), .din1(din[1]), .din2(din[2]), .din3(din[3]),
-        .pre_n(pre_n), .clken(clken), .wlen(wlen), .sae(sae), .wen(wen)
+        .acc(acc), .rd(rd), .wr(wr)
     );
 
     // count a failure
@@ -53,35 +65,45 @@ module sram_seq_reset_trial #(
         $display("FAIL in trial %0d at %0.3f ns: %s", NUMBER, $realtime, message);
     endtask
 
-    // check the enables, which reset at once
-    task automatic check_enables(input string when);
-        if ($isunknown(enables))
-            fail($sformatf("%s, PRE_N CLKEN WLEN SAE WEN are %b, unknown", when, enables));
-        else if (enables !== 5'b0)
-            fail($sformatf("%s, PRE_N CLKEN WLEN SAE WEN are %b, not their reset value", when, enables));
+    // check the access, read and write levels, which reset at once
+    task automatic check_levels(input string when);
+        if ($isunknown(levels))
+            fail($sformatf("%s, WR RD ACC are %b, unknown", when, levels));
+        else if (levels !== 3'b0)
+            fail($sformatf("%s, WR RD ACC are %b, not their reset value", when, levels));
     endtask
 
-    // check every output, after a CLK rise in reset
+    // check every output, once the latches have been open in reset and CLK has risen
     task automatic check_outputs(input string when);
         if ($isunknown(outputs))
-            fail($sformatf("%s, outputs %b (PRE_N CLKEN WLEN SAE WEN DIN CA RA), unknown", when, outputs));
-        else if (outputs !== 15'b0)
-            fail($sformatf("%s, outputs %b (PRE_N CLKEN WLEN SAE WEN DIN CA RA), not their reset value",
-                           when, outputs));
+            fail($sformatf("%s, outputs %b (WR RD ACC DIN CA RA), unknown", when, outputs));
+        else if (outputs !== 13'b0)
+            fail($sformatf("%s, outputs %b (WR RD ACC DIN CA RA), not their reset value", when, outputs));
+    endtask
+
+    // check the outputs against the pins after the release, with the latches open
+    task automatic check_released(input string when);
+        logic [12:0] expected;
+        expected = {write, !write, 1'b1, din, address[1:0], address[5:2]};
+        if ($isunknown(outputs))
+            fail($sformatf("%s, outputs %b (WR RD ACC DIN CA RA), unknown", when, outputs));
+        else if (outputs !== expected)
+            fail($sformatf("%s, outputs %b (WR RD ACC DIN CA RA), expected %b", when, outputs, expected));
     endtask
 
     // watch every output once reset has taken hold
     always @(outputs) if (watching && $isunknown(outputs))
         fail($sformatf("an output went unknown, outputs %b", outputs));
 
-    // drive the data inputs
+    // drive the data inputs, unknown, random or floating until the release
     initial begin
         logic [10:0] value, mask;
         if (INPUTS == FLOATING) {address, write, data} = 'z;
-        while (INPUTS == RANDOM || INPUTS == RANDOM_UNKNOWN) begin
+        while ((INPUTS == RANDOM || INPUTS == RANDOM_UNKNOWN) && !released) begin
             #(0.7);
             value = $random(seed);
             mask = $random(seed) & $random(seed);
+            if (released) break;
             if (INPUTS == RANDOM) {address, write, data} = value;
             else {address, write, data} = value ^ (mask & {11{1'bx}});
         end
@@ -94,31 +116,41 @@ module sram_seq_reset_trial #(
     end
 
     // reset, release and check
+    // The pins take known values, a read of address 37, just before the release.
     initial begin
         failures = 0;
         done = 1'b0;
         #(RESET_FALL) rst_n = 1'b0;
-        #(0.1) check_enables("just after RST_N fell");
+        #(0.1) check_levels("just after RST_N fell");
 
         repeat (RESET_RISES) begin
             @(posedge clk);
-            #(0.1) check_outputs("after a CLK rise in reset");
+            #(0.1) check_levels("after a CLK rise in reset");
         end
+        @(negedge clk);
+        #(PERIOD / 4) check_outputs("in the low phase in reset");
         watching = 1'b1;
 
         if (RELEASE_HIGH) begin
+            @(posedge clk);
             #(PERIOD / 5) check_outputs("before release in the high phase");
-            rst_n = 1'b1;
+            released = 1'b1;
+            {address, write, data} = {6'd37, 1'b0, 4'b0110};
+            #(0.05) rst_n = 1'b1;
             #(0.1) check_outputs("after release in the high phase");
             #(PERIOD * 0.27) check_outputs("before the CLK fall after release");
-            #(PERIOD / 2) check_outputs("before the CLK rise after release");
+            #(PERIOD / 2) check_released("before the CLK rise after release");
         end else begin
-            @(negedge clk);
-            #(PERIOD / 4) check_outputs("before release in the low phase");
-            rst_n = 1'b1;
-            #(0.1) check_outputs("after release in the low phase");
-            #(PERIOD * 0.23) check_outputs("before the CLK rise after release");
+            #(PERIOD / 10) check_outputs("before release in the low phase");
+            released = 1'b1;
+            {address, write, data} = {6'd37, 1'b0, 4'b0110};
+            #(0.05) rst_n = 1'b1;
+            #(0.1) check_released("after release in the low phase");
+            #(PERIOD * 0.1) check_released("before the CLK rise after release");
         end
+        @(posedge clk);
+        #(0.1) if ($isunknown(outputs) || din !== 4'b0110)
+            fail($sformatf("after the first CLK rise out of reset, outputs %b, DIN not 0110", outputs));
 
         watching = 1'b0;
         done = 1'b1;
@@ -128,7 +160,7 @@ endmodule
 
 module sram_seq_reset_tb;
 
-    localparam integer TRIALS = 5;
+    localparam integer TRIALS = 6;
     localparam integer CYCLE_LIMIT = 20;
     localparam real PERIOD = 10.0;
 
@@ -151,6 +183,9 @@ module sram_seq_reset_tb;
     sram_seq_reset_trial #(.NUMBER(5), .INPUTS(2), .SEED(23), .CLOCK_START(6.0), .RESET_FALL(12.2),
                            .RESET_RISES(2), .RELEASE_HIGH(1'b1))
         trial5 (.failures(trial_failures[5]), .done(done[5]));
+    sram_seq_reset_trial #(.NUMBER(6), .INPUTS(2), .SEED(5), .CLOCK_START(0.2), .CLOCK_STARTS_HIGH(1'b1),
+                           .RESET_FALL(2.6), .RESET_RISES(1))
+        trial6 (.failures(trial_failures[6]), .done(done[6]));
 
     // stop a test that runs away
     initial begin

@@ -15,7 +15,7 @@ FIXTURES = Path(__file__).parent / "fixtures" / "flow"
 def make_folder(folder):
     """A flow work folder holding the reports of a real run (tests/fixtures/flow)."""
     for name, place in (("5_2_route.json", flow.ROUTE_METRICS), ("6_report.json", flow.FINAL_METRICS),
-                        ("slacks.rpt", flow.SLACKS), ("outputs.rpt", flow.OUTPUTS)):
+                        ("slacks.rpt", flow.SLACKS), ("holds.rpt", flow.HOLDS), ("outputs.rpt", flow.OUTPUTS)):
         target = folder / place
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(FIXTURES / name, target)
@@ -26,6 +26,10 @@ def write_slacks(folder, lines):
     (folder / flow.SLACKS).write_text("\n".join(lines) + "\n")
 
 
+def write_report(folder, place, lines):
+    (folder / place).write_text("\n".join(lines) + "\n")
+
+
 def run(folder, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["flow", str(folder)])
     flow.main()
@@ -34,15 +38,67 @@ def run(folder, monkeypatch, capsys):
 
 
 def test_known_reports(tmp_path, monkeypatch, capsys):
+    print("reading the reports of a real run")
     figures = run(make_folder(tmp_path), monkeypatch, capsys)
     assert figures["route_violations"] == 0
-    assert figures["setup_slack_ns"] == pytest.approx(-0.4079)
-    assert figures["hold_slack_ns"] == pytest.approx(1.8144)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(0.1538)
-    assert figures["clock_to_enable_slow_ns"] == pytest.approx(0.9123)
-    assert figures["clock_to_registered_fast_ns"] == pytest.approx(0.2495)
-    assert figures["cells"] == 60
-    assert figures["cell_area_um2"] == pytest.approx(1219.3, abs=0.1)
+    assert figures["setup_slack_ns"] == pytest.approx(0.0775)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0740)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(0.3533)
+    assert figures["pin_to_output_slow_ns"] == pytest.approx(0.6348)
+    assert figures["open_to_output_typ_ns"] == pytest.approx(0.6242)
+    assert figures["clock_to_din_fast_ns"] == pytest.approx(0.1873)
+    assert figures["sequencer_delay_slow_ns"] == pytest.approx(0.9896)
+    # the hold at the sequencer plus the clock buffer's lag of 0.12 ns
+    assert figures["pin_hold_a_slow_ns"] == pytest.approx(0.2251)
+    assert figures["pin_hold_d_fast_ns"] == pytest.approx(0.1210)
+    assert figures["pin_hold_ns"] == pytest.approx(0.2260)
+    assert figures["cells"] == 33
+    assert figures["cell_area_um2"] == pytest.approx(640.5, abs=0.1)
+
+
+def test_typical_hold_is_not_judged(tmp_path, monkeypatch, capsys):
+    print("checking that a pin hold at the typical Liberty alone does not set the worst")
+    folder = make_folder(tmp_path)
+    write_report(folder, flow.HOLDS, ["corner slow a_ns 0.1000 we_ns 0.0500 d_ns 0.0000 rst_n_ns 0.0200",
+                                      "corner typ a_ns 0.9000 we_ns 0.9000 d_ns 0.9000 rst_n_ns 0.9000",
+                                      "corner fast a_ns 0.0300 we_ns 0.0400 d_ns -0.1000 rst_n_ns 0.0100"])
+    figures = run(folder, monkeypatch, capsys)
+    assert figures["pin_hold_ns"] == pytest.approx(0.1000 + flow.INBUF_LAG_NS)
+    assert "pin_hold_a_typ_ns" not in figures
+
+
+@pytest.mark.parametrize("slow, fast", [((0.1, 0.3), (0.2, 0.0)), ((0.2, 0.0), (0.1, 0.3))])
+def test_worst_pin_hold_in_either_order(tmp_path, monkeypatch, capsys, slow, fast):
+    print(f"worst pin hold of WE {slow} at slow and {fast} at fast (A, WE)")
+    folder = make_folder(tmp_path)
+    write_report(folder, flow.HOLDS, [f"corner slow a_ns {slow[0]} we_ns {slow[1]} d_ns 0.0 rst_n_ns 0.0",
+                                      f"corner fast a_ns {fast[0]} we_ns {fast[1]} d_ns 0.0 rst_n_ns 0.0"])
+    figures = run(folder, monkeypatch, capsys)
+    assert figures["pin_hold_ns"] == pytest.approx(0.3 + flow.INBUF_LAG_NS)
+    assert figures["pin_hold_we_slow_ns"] == pytest.approx(slow[1] + flow.INBUF_LAG_NS)
+    assert figures["pin_hold_a_fast_ns"] == pytest.approx(fast[0] + flow.INBUF_LAG_NS)
+
+
+@pytest.mark.parametrize("line", ["corner slow a_ns 0.1 we_ns 0.1 d_ns 0.1",
+                                  "corner slow we_ns 0.1 a_ns 0.1 d_ns 0.1 rst_n_ns 0.1",
+                                  "corner slow a_ns 0.1 we_ns 0.1 d_ns 0.1 rst_n_ns 1e30",
+                                  "corner slow a_ns 0.1 we_ns 0.1 d_ns NaN rst_n_ns 0.1"])
+def test_garbled_holds_fail(tmp_path, monkeypatch, capsys, line):
+    print(f"checking that the hold line {line!r} fails")
+    folder = make_folder(tmp_path)
+    write_report(folder, flow.HOLDS, [line, "corner fast a_ns 0.1 we_ns 0.1 d_ns 0.1 rst_n_ns 0.1"])
+    with pytest.raises(MeasurementError):
+        run(folder, monkeypatch, capsys)
+
+
+def test_corner_given_twice_fails(tmp_path, monkeypatch, capsys):
+    print("checking that a corner given twice fails")
+    folder = make_folder(tmp_path)
+    write_slacks(folder, ["corner slow setup_slack_ns 0.2000 hold_slack_ns 0.9000",
+                          "corner fast setup_slack_ns 0.7000 hold_slack_ns 0.0500",
+                          "corner slow setup_slack_ns -0.2000 hold_slack_ns 0.9000"])
+    with pytest.raises(MeasurementError, match="twice"):
+        run(folder, monkeypatch, capsys)
 
 
 def test_violations_add_drc_errors_and_antenna_nets(tmp_path, monkeypatch, capsys):
@@ -68,7 +124,7 @@ def test_worst_slack_in_either_order(tmp_path, monkeypatch, capsys):
     assert (figures["setup_slack_ns"], figures["hold_slack_ns"]) == (pytest.approx(-0.3), pytest.approx(0.3))
 
 
-@pytest.mark.parametrize("place", [flow.ROUTE_METRICS, flow.FINAL_METRICS, flow.SLACKS, flow.OUTPUTS])
+@pytest.mark.parametrize("place", [flow.ROUTE_METRICS, flow.FINAL_METRICS, flow.SLACKS, flow.HOLDS, flow.OUTPUTS])
 def test_missing_report_fails(tmp_path, monkeypatch, capsys, place):
     folder = make_folder(tmp_path)
     (folder / place).unlink()
@@ -85,7 +141,7 @@ def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
 
 def test_missing_output_corner_fails(tmp_path, monkeypatch, capsys):
     folder = make_folder(tmp_path)
-    (folder / flow.OUTPUTS).write_text("corner fast enable_ns 0.3773 registered_ns 0.2495\n")
+    (folder / flow.OUTPUTS).write_text("corner fast pin_ns 0.2663 open_ns 0.4023 din_ns 0.1873\n")
     with pytest.raises(MeasurementError):
         run(folder, monkeypatch, capsys)
 
@@ -120,7 +176,7 @@ def test_garbled_metrics_fail(tmp_path, monkeypatch, capsys):
 
 
 DECK = """\
-ASEQ [clk_dig] [wlen_dig] null sram_seq
+ASEQ [clk_dig] [acc_dig] null sram_seq
 .if (vdd < 1.14)
 .model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={slow}n
 .elseif (vdd > 1.26)
@@ -132,20 +188,23 @@ ASEQ [clk_dig] [wlen_dig] null sram_seq
 
 
 def test_deck_delays_by_branch():
-    assert flow.deck_delays(DECK.format(slow=0.91, fast=0.38, typ=0.57)) == {
-        "slow": pytest.approx(0.91), "fast": pytest.approx(0.38), "typ": pytest.approx(0.57)}
+    print("reading the sequencer delay of each branch")
+    assert flow.deck_delays(DECK.format(slow=0.99, fast=0.40, typ=0.62)) == {
+        "slow": pytest.approx(0.99), "fast": pytest.approx(0.40), "typ": pytest.approx(0.62)}
 
 
 def test_deck_matching_the_flow_passes(tmp_path):
+    print("checking the fixture's latest output delays, 0.9896, 0.6242 and 0.4023 ns, against the deck")
     folder = make_folder(tmp_path)
     netlist = tmp_path / "sram64x4.spice"
-    netlist.write_text(DECK.format(slow=0.91, fast=0.38, typ=0.57))
+    netlist.write_text(DECK.format(slow=0.99, fast=0.40, typ=0.62))
     flow.check_deck(netlist, folder)
 
 
-@pytest.mark.parametrize("delays", [dict(slow=0.50, fast=0.38, typ=0.57), dict(slow=0.38, fast=0.91, typ=0.57),
-                                    dict(slow=0.91, fast=0.38, typ=1.14)])
+@pytest.mark.parametrize("delays", [dict(slow=0.63, fast=0.40, typ=0.62), dict(slow=0.45, fast=0.40, typ=0.62),
+                                    dict(slow=0.40, fast=0.99, typ=0.62), dict(slow=0.99, fast=0.40, typ=1.24)])
 def test_deck_off_the_flow_fails(tmp_path, delays):
+    print(f"checking that the deck delays {delays} fail")
     folder = make_folder(tmp_path)
     netlist = tmp_path / "sram64x4.spice"
     netlist.write_text(DECK.format(**delays))
@@ -153,12 +212,30 @@ def test_deck_off_the_flow_fails(tmp_path, delays):
         flow.check_deck(netlist, folder)
 
 
+@pytest.mark.parametrize("latest", ["pin", "open", "din"])
+def test_deck_takes_the_latest_output(tmp_path, latest):
+    print(f"checking that the deck's delay is the latest output delay, here {latest}")
+    folder = make_folder(tmp_path)
+    values = {name: 0.3 for name in ("pin", "open", "din")}
+    values[latest] = 0.8
+    line = " ".join(f"{name}_ns {value}" for name, value in values.items())
+    write_report(folder, flow.OUTPUTS, [f"corner {corner} {line}" for corner in ("slow", "typ", "fast")])
+    netlist = tmp_path / "sram64x4.spice"
+    netlist.write_text(DECK.format(slow=0.80, fast=0.80, typ=0.80))
+    flow.check_deck(netlist, folder)
+    netlist.write_text(DECK.format(slow=0.30, fast=0.80, typ=0.80))
+    with pytest.raises(MeasurementError):
+        flow.check_deck(netlist, folder)
+
+
 def test_deck_missing_a_branch_fails():
-    text = DECK.format(slow=0.91, fast=0.38, typ=0.57).replace(".else\n", "").rsplit(".model", 1)[0] + ".endif\n"
+    print("checking that a deck without the typical branch fails")
+    text = DECK.format(slow=0.99, fast=0.40, typ=0.62).replace(".else\n", "").rsplit(".model", 1)[0] + ".endif\n"
     with pytest.raises(MeasurementError):
         flow.deck_delays(text)
 
 
 def test_deck_without_a_delay_fails():
+    print("checking that a delay not in ns fails")
     with pytest.raises(MeasurementError):
-        flow.deck_delays(DECK.format(slow=0.91, fast=0.38, typ=0.57).replace("delay=0.91n", "delay=1e-9"))
+        flow.deck_delays(DECK.format(slow=0.99, fast=0.40, typ=0.62).replace("delay=0.99n", "delay=1e-9"))

@@ -1,9 +1,15 @@
 """Tests of the logic bench's runner."""
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from sram_meas import logic
 from sram_meas.logic import Bench
 from sram_meas.waves import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write_bench(folder, top, body):
@@ -126,3 +132,41 @@ def test_flags_reach_the_compiler(tmp_path, monkeypatch, capsys):
     bench.flags = ["-DCOUNT=4"]
     assert logic.main([bench], root=tmp_path) == 0
     assert "failures = 4" in capsys.readouterr().out
+
+
+def test_benches_cover_sequencer_reset_model_and_glitches():
+    print("checking the logic bench's list")
+    names = {bench.name: bench for bench in logic.BENCHES}
+    assert set(names) == {"sequencer", "reset", "model", "glitch_slow", "glitch_fast"}
+    assert "rtl/sram_seq.sv" in names["sequencer"].sources
+    assert "model/sram64x4_model.sv" in names["model"].sources
+    for corner in ("slow", "fast"):
+        assert names[f"glitch_{corner}"].inputs == [f"build/flow/sram_seq_{corner}.sdf"]
+        assert "build/flow/6_final.v" in names[f"glitch_{corner}"].sources
+
+
+def copy_sequencer(root, target):
+    """The sequencer's RTL and its bench in a fresh project folder."""
+    for name in ("rtl/sram_seq.sv", "tb/sram_seq_tb.sv"):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, target / name)
+    return [bench for bench in logic.BENCHES if bench.name == "sequencer"]
+
+
+def test_sequencer_bench_passes_the_rtl(tmp_path, monkeypatch, capsys):
+    print("running the sequencer bench on the RTL")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    benches = copy_sequencer(ROOT, tmp_path)
+    assert logic.main(benches, tmp_path) == 0
+    assert "failures = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_sequencer_bench_counts_the_planted_fault(tmp_path, monkeypatch, capsys):
+    print("running the sequencer bench on the RTL with tests/faults/sae_on_write.patch")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    benches = copy_sequencer(ROOT, tmp_path)
+    with open(ROOT / "tests" / "faults" / "sae_on_write.patch") as patch:
+        subprocess.run(["patch", "-p1"], stdin=patch, cwd=tmp_path, check=True, capture_output=True)
+    assert logic.main(benches, tmp_path) == 0
+    counts = [line for line in capsys.readouterr().out.splitlines() if line.startswith("failures = ")]
+    assert len(counts) == 1 and int(counts[0].split(" = ")[1]) > 0
