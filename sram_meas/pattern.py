@@ -1,4 +1,4 @@
-"""Stimulus of the macro and ripple benches."""
+"""Stimulus of the whole-macro benches."""
 import random
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,6 +35,20 @@ SETUP = 2_500_000
 MACRO_PERIOD = 10 * NS
 RIPPLE_PERIOD = 10_312_500
 RIPPLE_HALF = 2_500_000
+
+# Pins bench: A, WE and D change this long before the CLK pin's 50% rise, the setup limit.
+PINS_SETUP = 1_500_000
+# In its address change A, WE and D move this long after the CLK pin's 50% fall in a write.
+PINS_AFTER_FALL = 100_000
+PINS_TIMED = ["A0", "A1", "A2", "A3", "A4", "A5", "WE", "D0", "D1", "D2", "D3"]
+# (op, row, ca, word, whether the pins move right after the CLK fall before it), after two
+# resets. Each address is the complement of the one before, but the first and that of the
+# last write, the words read alternate so that every read changes Q, and row 12, never
+# written, holds the complement of the word written just before it is read.
+PINS_ACCESSES = [("write", 5, 1, 0b0101, False), ("write", 10, 2, 0b1010, False),
+                 ("read", 5, 1, 0b0101, False), ("read", 10, 2, 0b1010, False),
+                 ("write", 3, 3, 0b1010, False), ("read", 12, 0, 0b0101, True),
+                 ("read", 3, 3, 0b1010, False)]
 
 
 @dataclass
@@ -304,13 +318,152 @@ def save_lines(title, extra=()):
     return lines
 
 
+def pins_cycles():
+    """Two resets, then the pins bench's writes and reads."""
+    cycles = [Cycle(0, "reset"), Cycle(1, "reset")]
+    for op, row, ca, data, _ in PINS_ACCESSES:
+        cycles.append(Cycle(len(cycles), op, row, ca, data, 1))
+    return cycles
+
+
+def pins_changes(cycles):
+    """Start of the edge of A, WE and D into each cycle in fs, None for the first cycle.
+
+    They move at the setup limit before the cycle's CLK rise, or PINS_AFTER_FALL after
+    the CLK fall of the write before a cycle that PINS_ACCESSES marks.
+    """
+    early = {2 + k for k, access in enumerate(PINS_ACCESSES) if access[4]}
+    changes = [None]
+    for cycle in cycles[1:]:
+        if cycle.index in early:
+            fall = edge_start(cycle.index - 1, MACRO_PERIOD) + MACRO_PERIOD // 2
+            changes.append(fall + PINS_AFTER_FALL)
+        else:
+            changes.append(edge_start(cycle.index, MACRO_PERIOD) - PINS_SETUP)
+    return changes
+
+
+def pins_levels(cycles):
+    """Level of every pin but CLK in each cycle of the pins bench.
+
+    Outside the writes D holds the complement of the last word written (0 before the
+    first write), so a write moves every D pin that its word sets apart from that.
+    """
+    levels = []
+    last = None
+    for cycle in cycles:
+        level = pin_levels(cycle)
+        if cycle.op == "write":
+            last = cycle.word
+            data = cycle.word
+        else:
+            data = 0 if last is None else (1 << BITS) - 1 - last
+        level.update({f"D{k}": data >> k & 1 for k in range(BITS)})
+        levels.append(level)
+    return levels
+
+
+def pins_moves(cycles):
+    """(pin, cycle index, rising, start in fs) of every edge of A, WE and D."""
+    levels = pins_levels(cycles)
+    changes = pins_changes(cycles)
+    moves = []
+    for cycle, before, after in zip(cycles[1:], levels, levels[1:]):
+        for pin in PINS_TIMED:
+            if after[pin] != before[pin]:
+                moves.append((pin, cycle.index, bool(after[pin]), changes[cycle.index]))
+    return moves
+
+
+def check_pins(cycles):
+    """Raise unless the pins bench covers what it stands for.
+
+    Every read must change Q, every pin of A, WE and D must rise and fall at the setup
+    limit, and each marked cycle must read another row right after a write, holding the
+    complement of the written word, so that a write landing there shows.
+    """
+    check_reads_change(cycles)
+    changes = pins_changes(cycles)
+    at_limit = {(pin, rising) for pin, index, rising, start in pins_moves(cycles)
+                if start == edge_start(index, MACRO_PERIOD) - PINS_SETUP}
+    for pin in PINS_TIMED:
+        for rising in (True, False):
+            if (pin, rising) not in at_limit:
+                edge = "rises" if rising else "falls"
+                raise ValueError(f"{pin} never {edge} at the setup limit")
+
+    for cycle in cycles[1:]:
+        if changes[cycle.index] == edge_start(cycle.index, MACRO_PERIOD) - PINS_SETUP:
+            continue
+        before = cycles[cycle.index - 1]
+        if not (before.op == "write" and cycle.op == "read" and cycle.row != before.row
+                and cycle.word == (1 << BITS) - 1 - before.word):
+            raise ValueError(f"cycle {cycle.index} is no read of another row, holding the complement, "
+                             "right after a write")
+
+
+def pins_start():
+    """Random start, each written row at the complement of its first word, and each row
+    read before any write at the word read, in every column group."""
+    cells, latches = random_start()
+    rows = {}
+    for cycle in pins_cycles():
+        if cycle.op == "write":
+            rows.setdefault(cycle.row, (1 << BITS) - 1 - cycle.word)
+        elif cycle.op == "read":
+            rows.setdefault(cycle.row, cycle.word)
+    for row, data in rows.items():
+        for ca in range(4):
+            for bit in range(BITS):
+                cells[(row, column(bit, ca))] = data >> bit & 1
+    return cells, latches
+
+
+def pins_stimulus_lines(cycles):
+    """PWL sources of the pins bench: CLK and RST_N as in the macro bench, A, WE and D at
+    their own times."""
+    levels = pins_levels(cycles)
+    changes = pins_changes(cycles)
+    stop = edge_start(len(cycles), MACRO_PERIOD)
+    lines = [f"* Pins bench pins, {GENERATED}", f"* the transient stops at {ns(stop)}s", ""]
+    for pin in PINS:
+        if pin == "CLK":
+            points = clock_points(cycles, MACRO_PERIOD)
+        elif pin == "RST_N":
+            points = reset_points(cycles, MACRO_PERIOD)
+        else:
+            points = [(0, logic(levels[0][pin]))]
+            for cycle, before, after in zip(cycles[1:], levels, levels[1:]):
+                if after[pin] != before[pin]:
+                    change = changes[cycle.index]
+                    points += [(change, logic(before[pin])), (change + EDGE, logic(after[pin]))]
+        lines += pwl(f"{pin}_SRC", f"{pin}_SRC", points)
+        lines += [f"R{pin}_SRC {pin}_SRC {pin} 100", ""]
+    return lines
+
+
+def pins_schedule_lines(cycles):
+    """The macro bench's schedule with setup_ns, the time from the 50% point of the last
+    edge of A, WE and D before a cycle's CLK pin's 50% rise (or from the start) to it."""
+    middles = [start + EDGE // 2 for _, _, _, start in pins_moves(cycles)]
+    lines = schedule_lines(cycles, MACRO_PERIOD, False)
+    lines[1] += ",setup_ns"
+    for number, cycle in enumerate(cycles):
+        rise = edge_start(cycle.index, MACRO_PERIOD) + EDGE // 2
+        last = max([middle for middle in middles if middle < rise], default=0)
+        lines[2 + number] += "," + decimal_ns(rise - last)
+    return lines
+
+
 def files():
     """Every generated file's name and text."""
     macro = macro_cycles()
     ripple = ripple_cycles()
     reset = reset_cycles()
+    pins = pins_cycles()
     check_reads_change(macro)
     check_reads_change(ripple)
+    check_pins(pins)
 
     texts = {
         "macro_stimulus.spice": stimulus_lines(macro, MACRO_PERIOD, "Macro bench pins"),
@@ -329,6 +482,11 @@ def files():
         "reset_ic.spice": ic_lines(*reset_start(), "Reset bench start"),
         "reset_probe.spice": probe_lines("Reset bench storage node probes"),
         "reset_save.spice": save_lines("Reset bench saved vectors"),
+        "pins_stimulus.spice": pins_stimulus_lines(pins),
+        "pins_schedule.csv": pins_schedule_lines(pins),
+        "pins_ic.spice": ic_lines(*pins_start(), "Pins bench start"),
+        "pins_probe.spice": probe_lines("Pins bench storage node probes"),
+        "pins_save.spice": save_lines("Pins bench saved vectors", PINS_TIMED),
     }
     return {name: "\n".join(lines).rstrip("\n") + "\n" for name, lines in texts.items()}
 

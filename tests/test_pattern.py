@@ -16,8 +16,8 @@ BENCHES = ["macro", "ripple"]
 
 
 def schedule(bench):
-    return macro.read_schedule(pattern.CASES / f"{bench}_schedule.csv",
-                               extra=["ripple"] if bench == "ripple" else [])
+    extra = {"ripple": ["ripple"], "pins": ["setup_ns"]}.get(bench, [])
+    return macro.read_schedule(pattern.CASES / f"{bench}_schedule.csv", extra=extra)
 
 
 def level(text):
@@ -231,7 +231,7 @@ def dummy_hierarchy(nodes):
     return lines + [f"{instance} {define(child)}" for instance, child in tree.items() if instance]
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", BENCHES + ["pins"])
 def test_in_ngspice(bench, tmp_path):
     # run every generated file on resistors and capacitors, then read the probes back
     ngspice = shutil.which("ngspice")
@@ -242,7 +242,7 @@ def test_in_ngspice(bench, tmp_path):
     deck += [f".include {pattern.CASES / f'{bench}_{part}.spice'}" for part in ("stimulus", "ic", "save")]
     deck += [f"C{pin} {pin} 0 5f" for pin in pattern.PINS]
     deck += [f"RQ{bit} Q{bit} 0 1k" for bit in range(4)]
-    deck += ["VSUP VDD_SRC 0 {vdd}"] if bench == "macro" else []
+    deck += ["VSUP VDD_SRC 0 {vdd}"] if bench in ("macro", "pins") else []
     deck += ["RSUP VDD_SRC 0 1k", f".save {pins} v(VDD_SRC)"]
     deck += dummy_hierarchy(pattern.storage_nodes())
     deck += [".control", "set num_threads=1", f"tran 100p {cycles[-1].end / NS:g}n",
@@ -276,3 +276,185 @@ def test_in_ngspice(bench, tmp_path):
     if bench == "ripple":
         reference = np.interp(waves["time"], *drawn["VDD_SRC"])
         assert np.max(np.abs(waves["v(vdd_src)"] - reference)) < 1e-6
+
+
+# pins bench: the setup limit and the address change after a write's CLK fall, typed here
+PINS_SETUP = 1.5 * NS
+PINS_AFTER_FALL = 0.1 * NS
+PINS_EARLY_READ = 7
+PINS_TIMED = ["A0", "A1", "A2", "A3", "A4", "A5", "WE", "D0", "D1", "D2", "D3"]
+
+
+def clock_edges(waves):
+    """50% rises and falls of the CLK source."""
+    times, directions = crossings(*waves["CLK_SRC"], VDD / 2)
+    return times[directions == 1], times[directions == -1]
+
+
+def pin_timing_errors(waves):
+    """What is wrong with the times of A, WE and D in a pins stimulus, as text."""
+    rises, falls = clock_edges(waves)
+    early = falls[PINS_EARLY_READ - 1] + PINS_AFTER_FALL
+    errors = []
+    for pin in PINS_TIMED:
+        times, directions = crossings(*waves[f"{pin}_SRC"], VDD / 2)
+        at_limit = set()
+        for when, direction in zip(times, directions):
+            leads = rises - when
+            if np.any(np.abs(leads - PINS_SETUP) < 1e-15):
+                at_limit.add(int(direction))
+            elif abs(when - early) >= 1e-15:
+                errors.append(f"{pin} crosses at {when / NS:.4f} ns, neither at the limit nor after the fall")
+        if at_limit != {1, -1}:
+            errors.append(f"{pin} does not both rise and fall at the limit")
+        if not np.any(np.abs(times - early) < 1e-15):
+            errors.append(f"{pin} does not move 0.1 ns after the write's CLK fall")
+    return errors
+
+
+def test_pins_cycles():
+    print("checking the pins bench's cycles")
+    cycles = pattern.pins_cycles()
+    pattern.check_pins(cycles)
+    assert [cycle.op for cycle in cycles] == ["reset", "reset", "write", "write", "read", "read", "write",
+                                              "read", "read"]
+    early = cycles[PINS_EARLY_READ]
+    assert cycles[PINS_EARLY_READ - 1].op == "write" and early.op == "read"
+    assert early.row != cycles[PINS_EARLY_READ - 1].row and early.ca != cycles[PINS_EARLY_READ - 1].ca
+    assert early.word == 15 - cycles[PINS_EARLY_READ - 1].word
+
+    # every written word is read, and each read changes row and column
+    written = {(cycle.row, cycle.ca, cycle.word) for cycle in cycles if cycle.op == "write"}
+    assert written <= {(cycle.row, cycle.ca, cycle.word) for cycle in cycles if cycle.op == "read"}
+    for before, cycle in zip(cycles, cycles[1:]):
+        if cycle.op == "read":
+            assert cycle.row != before.row and cycle.ca != before.ca
+
+
+@pytest.mark.parametrize("accesses", [
+    # WE never falls at the limit
+    [("write", 5, 1, 5, False), ("read", 10, 2, 10, False), ("write", 3, 3, 10, False),
+     ("read", 12, 0, 5, True), ("read", 3, 3, 10, False)],
+    # the address change follows a read
+    [("write", 5, 1, 5, False), ("write", 10, 2, 10, False), ("read", 5, 1, 5, False),
+     ("read", 10, 2, 10, True)],
+    # the row read after the address change holds the written word
+    [("write", 5, 1, 5, False), ("write", 10, 2, 10, False), ("read", 5, 1, 5, False),
+     ("read", 10, 2, 10, False), ("write", 3, 3, 5, False), ("read", 12, 0, 5, True)],
+])
+def test_check_pins_refuses(monkeypatch, accesses):
+    print("checking that check_pins refuses a bench that misses a case")
+    monkeypatch.setattr(pattern, "PINS_ACCESSES", accesses)
+    with pytest.raises(ValueError):
+        pattern.check_pins(pattern.pins_cycles())
+
+
+def test_pins_move_at_the_limit():
+    print("checking that A, WE and D move 1.5 ns before the CLK rise, and 0.1 ns after the write's fall")
+    waves, resistors = sources("pins")
+    for pin in pattern.PINS:
+        assert f"R{pin}_SRC {pin}_SRC {pin} 100" in resistors
+    assert pin_timing_errors(waves) == []
+
+    # the clock on the schedule, and the write's fall 5 ns after its rise
+    cycles = schedule("pins")
+    rises, falls = clock_edges(waves)
+    assert rises == pytest.approx([cycle.clk_rise for cycle in cycles], abs=1e-15)
+    assert falls[PINS_EARLY_READ - 1] - rises[PINS_EARLY_READ - 1] == pytest.approx(5 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("name, value", [("PINS_SETUP", 3_000_000), ("PINS_SETUP", 750_000),
+                                         ("PINS_AFTER_FALL", 200_000), ("PINS_AFTER_FALL", 50_000)])
+def test_pin_timing_check_catches_a_wrong_time(monkeypatch, tmp_path, name, value):
+    print(f"checking that {name} at {value} fs is caught")
+    monkeypatch.setattr(pattern, name, value)
+    text = "\n".join(pattern.pins_stimulus_lines(pattern.pins_cycles())) + "\n"
+    (tmp_path / "pins_stimulus.spice").write_text(text)
+    monkeypatch.setattr(pattern, "CASES", tmp_path)
+    assert pin_timing_errors(sources("pins")[0])
+
+
+def test_pin_timing_check_catches_the_clock_fall():
+    # every edge of A moved from the CLK rise's limit to the CLK fall's
+    print("checking that pins timed from the CLK fall are caught")
+    waves, _ = sources("pins")
+    times, values = waves["A3_SRC"]
+    waves["A3_SRC"] = (np.where(times > 20 * NS, times - 5 * NS, times), values)
+    assert pin_timing_errors(waves)
+
+
+def test_pins_levels_at_each_clock_rise():
+    print("checking every pin's level at each CLK rise of the pins bench")
+    waves, _ = sources("pins")
+    cycles = schedule("pins")
+    last = None
+    for cycle in cycles:
+        sampled = {pin: int(np.interp(cycle.clk_rise, *waves[f"{pin}_SRC"]) > VDD / 2)
+                   for pin in pattern.PINS if pin != "CLK"}
+        address = sum(sampled[f"A{k}"] << k for k in range(6))
+        data = sum(sampled[f"D{k}"] << k for k in range(4))
+        assert sampled["RST_N"] == int(cycle.op != "reset")
+        assert sampled["WE"] == int(cycle.op == "write")
+        if cycle.op != "reset":
+            assert address == cycle.row << 2 | cycle.ca
+        if cycle.op == "write":
+            last = cycle.word
+            assert data == cycle.word
+        else:
+            assert data == (0 if last is None else 15 - last)
+
+    # RST_N rises 2.5 ns before the first access, as in the macro bench
+    times, directions = crossings(*waves["RST_N_SRC"], VDD / 2)
+    assert list(directions) == [1]
+    assert cycles[2].clk_rise - times[0] == pytest.approx(2.5 * NS, abs=1e-15)
+
+
+def test_pins_schedule_setups():
+    print("checking the schedule's setup_ns against the stimulus")
+    waves, _ = sources("pins")
+    cycles = schedule("pins")
+    edges = np.concatenate([crossings(*waves[f"{pin}_SRC"], VDD / 2)[0] for pin in PINS_TIMED])
+    setups = [float(line.split(",")[-1]) * NS
+              for line in (pattern.CASES / "pins_schedule.csv").read_text().splitlines()[2:]]
+    assert len(setups) == len(cycles)
+    for cycle, setup in zip(cycles, setups):
+        before = edges[edges < cycle.clk_rise]
+        assert setup == pytest.approx(cycle.clk_rise - (before.max() if before.size else 0.0), abs=1e-15)
+    assert setups[PINS_EARLY_READ] == pytest.approx(4.9 * NS, abs=1e-15)
+    assert min(setups[2:]) == pytest.approx(PINS_SETUP, abs=1e-15)
+
+    # the deck runs to the schedule's end
+    deck = pattern.CASES.parent.parent / "benches" / "pins.sp"
+    assert f"tran 1n {cycles[-1].end / NS:g}n" in deck.read_text().splitlines()
+
+
+def test_pins_start():
+    print("checking the pins bench's start: written rows at the complement, row 12 at its word")
+    start = {}
+    for line in (pattern.CASES / "pins_ic.spice").read_text().splitlines()[1:]:
+        match = re.fullmatch(r"\.ic v\((\S+)\)=(0|\{vdd\})", line)
+        assert match, line
+        start[match.group(1)] = int(match.group(2) == "{vdd}")
+    assert list(start) == pattern.storage_nodes()
+    for _, _, q, qb in pattern.cell_pairs():
+        assert start[q] != start[qb]
+
+    def held(row, ca):
+        return sum(start[f"{pattern.CELL.format(row=row, column=pattern.column(bit, ca))}.q"] << bit
+                   for bit in range(4))
+
+    # every column group of the rows that the bench writes or reads
+    expected = {5: 0b1010, 10: 0b0101, 3: 0b0101, 12: 0b0101}
+    for row, word in expected.items():
+        assert [held(row, ca) for ca in range(4)] == [word] * 4
+    assert 96 <= sum(start[q] for _, _, q, _ in pattern.cell_pairs()) <= 160
+
+
+def test_pins_probe_and_save():
+    print("checking the pins bench's probe and save files")
+    probe = (pattern.CASES / "pins_probe.spice").read_text().splitlines()[1:]
+    assert probe == (pattern.CASES / "macro_probe.spice").read_text().splitlines()[1:]
+    save = (pattern.CASES / "pins_save.spice").read_text().splitlines()[1:]
+    assert save[0] == ".save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) i(VSUP)"
+    saved = " ".join(line[2:] for line in save[1:]).split()
+    assert saved == [f"v({pin})" for pin in PINS_TIMED] + [f"v({node})" for node in pattern.storage_nodes()]

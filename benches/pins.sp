@@ -1,0 +1,63 @@
+pins: sram64x4 with A, WE and D at their setup limit, and an address change after a write
+
+* supply through the package
+VSUP VDD_SRC 0 {vdd}
+RSUP VDD_SRC VDD_PKG 1
+LSUP VDD_PKG VDD 1n
+
+* pins from the bench, 100 ohm sources with 100 ps edges
+.include tests/cases/pins_stimulus.spice
+
+* macro
+* The sequencer inside runs as the flow's routed netlist with the flow's delay at the
+* Liberty of the supply (cells/sram64x4.spice).
+XDUT CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RST_N Q0 Q1 Q2 Q3 VDD 0 sram64x4
+.include cells/sram64x4.spice
+.include cells/array.spice
+.include cells/slice.spice
+
+* output loads
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+
+* written rows at the complement of their words, row 12 at the word it is read as, the rest seeded
+.include tests/cases/pins_ic.spice
+
+* start the periphery and the slices at their idle levels, so that the first Newton pass
+* finds the start without gmin stepping (python3 -m sram_meas.start)
+.include tests/cases/macro_start.spice
+
+.include tests/cases/pins_save.spice
+.save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+
+* wordline enable, replica, write enable and the latched levels that the pins set
+.save v(xdut.wlen_b) v(xdut.rwl) v(xdut.wen) v(xdut.sae) v(xdut.pre_n)
++ v(xdut.xrowdec.p0_0) v(xdut.xrowdec.p0_1) v(xdut.xrowdec.p0_2) v(xdut.xrowdec.p0_3)
++ v(xdut.xrowdec.p1_0) v(xdut.xrowdec.p1_1) v(xdut.xrowdec.p1_2) v(xdut.xrowdec.p1_3)
++ v(xdut.ca0) v(xdut.ca1) v(xdut.xctrl.rd) v(xdut.xctrl.wr)
+
+* Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
+* the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
+.option reltol=1e-3 klu
+
+.control
+tran 1n 95n
+
+* write the vectors for the measurement
+set wr_vecnames
+set wr_singlescale
+let idd = -i(vsup)
+wrdata pins.dat v(clk) v(q0) v(q1) v(q2) v(q3) idd v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(we)
++ v(d0) v(d1) v(d2) v(d3)
+wrdata pins_wl.dat v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6)
++ v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
++ v(xdut.wlen_b) v(xdut.rwl) v(xdut.wen) v(xdut.sae) v(xdut.pre_n)
++ v(xdut.xrowdec.p0_0) v(xdut.xrowdec.p0_1) v(xdut.xrowdec.p0_2) v(xdut.xrowdec.p0_3)
++ v(xdut.xrowdec.p1_0) v(xdut.xrowdec.p1_1) v(xdut.xrowdec.p1_2) v(xdut.xrowdec.p1_3)
++ v(xdut.ca0) v(xdut.ca1) v(xdut.xctrl.rd) v(xdut.xctrl.wr)
+.include tests/cases/pins_probe.spice
+.endc
+.end
