@@ -25,7 +25,7 @@ XNC Y C M2 VSS sg13_lv_nmos w={wn} l=0.13u
 .ends ctrl_nand3
 
 .subckt ctrl CLK_I ACC_D RD_D WR_D RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D
-+ PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VDD VSS
++ PRE_N CLKEN WLEN_B SAE WEN RA0 RA1 RA2 RA3 CA0 CA1 DIN0 DIN1 DIN2 DIN3 RWL VBN VDD VSS
 
 * address and data drivers
 XBRA0A RA0_D RA0N VDD VSS ctrl_inv
@@ -85,7 +85,7 @@ CRWL RWL VSS 5f
 * sense enable, the clock on a read once the far-end replica is high
 XSAN CLK_I RD RWL SAEN VDD VSS ctrl_nand3 wp=1.2u wn=1.8u
 XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=2.4u wn=1.2u
-XSAD SAE_IN SAE VDD VSS sae_driver
+XSAD SAE_IN SAE VBN VDD VSS sae_driver
 
 * write enable, the clock on a write once the far-end replica is high
 * By then the column select has settled, so the write driver never pulls the bitline

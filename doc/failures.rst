@@ -450,3 +450,25 @@ Bias start cut to the sense enable's rise
    a start load of twice the width; its ``slice_read`` delays match the first cut's
    within 3 ps at ss_1p08V_125C, -40 C and are 0.02 to 0.23 ns shorter at the other
    corners (``signoff sim`` of ``slice_read`` at all five corners, extracted slice).
+
+Bias held between reads: a switch in the diode's path, a half-width replica, SAE's kicks
+   Revision 2 puts CLKEN on the access edge, 0.2 to 0.5 ns before the wordline, where the
+   bias of ca2dfc5 needed about 1 ns to bring VBN up from VSS. The new bias never pulls VBN
+   down: with CLKEN low nothing drives it, and the tails' gates hold it until the next read.
+
+   The first try opened a switch in series with the diode, as each tail sits under its SAE
+   switch. VBN held, but its level moved, and at 0.95 V on the pin the pairs' headroom at
+   ss, -40 C fell from 227 to 179 mV against the row's 200 mV (``stage`` bench, schematic).
+   A replica and a diode at half width, to halve the replica's current, took the headroom
+   to 159 mV and stage 1's gain at fs_1p08V_125C to 2.97 (2.85 with the pass gate below),
+   under the row's 3, so the replica kept its width. The kept bias leaves the replica and
+   its diode as they were and reaches the tails' gates through a pass gate, which CLKEN
+   opens; its DC figures are the old ones (headroom 226.9 mV, stage 1 gain 3.117 at fs).
+
+   In the first macro runs of the pass gate (``signoff sim`` of ``macro`` at tt_1p20V_27C,
+   extracted slice) VBN missed its row by far: SAE's rise kicked it up by 0.17 V and SAE's
+   fall down by as much, through the tails' switches and the slice's wiring, and with
+   CLKEN falling before SAE the held level sat 12 % under the settled one. CLKEN now stays
+   on until the row replica falls, after SAE, and a hold capacitor of about 0.4 pF of gate
+   sits on VBN. The tails' current after SAE's kick had also cost read current, which the
+   capacitor gives back (see the read current of revision 2).

@@ -48,8 +48,10 @@ SAME_READS = [(3, 0, 0), (0, 0, 1), (2, 0, 1)]
 # by 0.12 ns (ff, -40 C) to 0.20 ns (ss, 125 C), no more than the macro's shortest spacing
 # (0.219 ns at ff_1p32V_m40C), so SAE at the wordline meets a bias no older than the macro's.
 CLKEN_LEAD = 40
-# CLKEN window that charges VBN before the first read, as the macro's reset does
-BIAS_CHARGE = (100, 900)
+# The bias holds VBN on its hold capacitor between reads, so the reads start after two
+# cycles of CLKEN high that charge it, as the macro's reset does.
+CHARGE_CYCLES = 2
+BIAS_CHARGE = (100, CHARGE_CYCLES * 6_500 - 500)
 # The SAE driver is about 50 ps slower than the WL driver, so SAE_IN leads to land the lags on time.
 SAE_LEAD = 50
 JUDGE_BEFORE_END = 100
@@ -119,24 +121,29 @@ def pulses(windows):
     return points
 
 
+def read_start(index):
+    """Start of a read's cycle in ps, after the bias's charge."""
+    return (index + CHARGE_CYCLES) * PERIOD
+
+
 def stimulus_lines(plan):
-    stop = PERIOD * len(plan)
+    stop = read_start(len(plan))
     lines = []
 
     # one window per cycle for the cycle-wide enables, CLKEN late as in the macro
     # The bias holds VBN between its windows, so a first window charges it as the macro's
     # reset does.
-    cycles = [(k * PERIOD, k * PERIOD + CLK_FALL) for k in range(len(plan))]
+    cycles = [(read_start(k), read_start(k) + CLK_FALL) for k in range(len(plan))]
     bias_windows = [BIAS_CHARGE] + [(start + WL_IN - CLKEN_LEAD, fall) for start, fall in cycles]
     lines += pwl("CLKEN", "CLKEN", pulses(bias_windows))
     lines += pwl("PRE", "PRE_N", pulses([(start, start + PRECHARGE) for start, _ in cycles]))
-    lines += pwl("WL", "WL_IN", pulses([(k * PERIOD + WL_IN, k * PERIOD + WL_OFF) for k in range(len(plan))]))
-    lines += pwl("SAE", "SAE_IN", pulses([(k * PERIOD + WL_IN + lag - SAE_LEAD, k * PERIOD + CLK_FALL)
+    lines += pwl("WL", "WL_IN", pulses([(read_start(k) + WL_IN, read_start(k) + WL_OFF) for k in range(len(plan))]))
+    lines += pwl("SAE", "SAE_IN", pulses([(read_start(k) + WL_IN + lag - SAE_LEAD, read_start(k) + CLK_FALL)
                                          for k, (_, lag, _) in enumerate(plan)]))
 
     # column selects change at the start of each cycle, as they do at CLK rise
     for column in range(COLUMNS):
-        windows = [(k * PERIOD, (k + 1) * PERIOD) for k, (selected, _, _) in enumerate(plan) if selected == column]
+        windows = [(read_start(k), read_start(k + 1)) for k, (selected, _, _) in enumerate(plan) if selected == column]
         lines += pwl(f"CSEL{column}", f"CSEL{column}", pulses(windows))
         high = [(0, "{vdd}")]
         for rise, fall in windows:
@@ -201,7 +208,7 @@ def deck_text():
         f"CVBN VBN 0 {VBN_OTHER_FF}f",
         "",
         "* sense enable; the other three slices' nine stage switches (4 fF each), six latch switches and 15 fF of wire",
-        "XSAED SAE_IN SAE VDD 0 sae_driver",
+        "XSAED SAE_IN SAE VBN VDD 0 sae_driver",
         f"CSAE SAE 0 {SAE_OTHER_FF}f",
         "",
         "* slice under test",
@@ -274,7 +281,7 @@ def measure(data, supply):
     t = data["time"]
     half = supply / 2
     plan = every_read()
-    if t[-1] < PERIOD * len(plan) * 1e-12 - JUDGE_BEFORE_END * 1e-12:
+    if t[-1] < read_start(len(plan)) * 1e-12 - JUDGE_BEFORE_END * 1e-12:
         raise waves.MeasurementError(f"the transient stops at {t[-1]:.3e} s, before the last read is judged")
 
     rights = []
@@ -284,7 +291,7 @@ def measure(data, supply):
     leads = []
     vbn_share = []
     for index, (_, _, bit) in enumerate(plan):
-        start = index * PERIOD * 1e-12
+        start = read_start(index) * 1e-12
         judge = start + (PERIOD - JUDGE_BEFORE_END) * 1e-12
 
         # wordline, sense enable and bias enable of this read

@@ -36,11 +36,11 @@ def waves_for(delays, finals=None, glitches=(), leads=None, vbn_low=None):
     vbn_low = vbn_low or {}
     if len(delays) < len(plan):
         delays = list(delays) + [None] * (len(plan) - len(delays))
-    t = np.arange(0, slice_read.PERIOD * len(plan) + 1, 5) * PS
+    t = np.arange(0, slice_read.read_start(len(plan)) + 1, 5) * PS
     wordline, enable, clken, vbn, q = [], [], [], [], []
     level = 0.0 if plan[0][2] else SUPPLY
     for index, ((_, lag, bit), delay) in enumerate(zip(plan, delays)):
-        start = index * slice_read.PERIOD * PS
+        start = slice_read.read_start(index) * PS
         rise = start + WORDLINE * PS
         wordline += [(rise, SUPPLY), (start + slice_read.WL_OFF * PS, 0.0)]
         enable += [(rise + lag * PS, SUPPLY), (start + slice_read.CLK_FALL * PS, 0.0)]
@@ -187,9 +187,12 @@ def test_deck_raises_clken_late():
     source = re.search(r"^VCLKEN CLKEN_SRC 0 PWL\((.*)\)$", text, flags=re.M).group(1).split()
     points = [(int(source[k][:-1]), source[k + 1]) for k in range(0, len(source), 2)]
     rises = [points[k][0] for k in range(1, len(points)) if points[k - 1][1] == "0" and points[k][1] == "{vdd}"]
-    assert len(rises) == len(slice_read.every_read())
-    for index, rise in enumerate(rises):
-        assert rise == index * slice_read.PERIOD + slice_read.WL_IN - slice_read.CLKEN_LEAD + slice_read.EDGE
+    # the first rise charges the bias for two cycles before the reads
+    assert len(rises) == len(slice_read.every_read()) + 1
+    assert rises[0] == slice_read.BIAS_CHARGE[0] + slice_read.EDGE
+    assert slice_read.read_start(0) == 2 * slice_read.PERIOD
+    for index, rise in enumerate(rises[1:]):
+        assert rise == slice_read.read_start(index) + slice_read.WL_IN - slice_read.CLKEN_LEAD + slice_read.EDGE
     assert "v(clken) v(vbn)" in text
 
 
