@@ -9,10 +9,12 @@ low-gain NMOS-pair stages with PMOS loads and current-source tails gated by sens
 The third stage drives an output latch made of two small comparators with a dead band of
 about 7% of the stage-3 swing, which drive Q straight, and a keeper that holds Q while
 sense enable is low. The chain follows the bitline split as it grows and never commits
-early, so the read does not depend on when sense enable fires. A small SystemVerilog
-sequencer makes precharge, wordline and sense enable from the two clock edges. Every
-analog block is hand-written SPICE under `cells/`, and one bit slice is drawn by a short
-KLayout script (`layout/slice.py`) whose extracted netlist every macro bench simulates.
+early, so the read does not depend on when sense enable fires. The wordline, precharge
+and sense enable are fired straight from the clock edge by clock gates on transistors,
+and a small SystemVerilog sequencer latches the address and write enable and presents
+levels that settle while the clock is low. Every analog block is hand-written SPICE under
+`cells/`, and one bit slice is drawn by a short KLayout script (`layout/slice.py`) whose
+extracted netlist every macro bench simulates.
 
 The datasheet, `doc/datasheet.md`, tells you how to connect and operate the macro and
 gives its figures over corners and mismatch.
@@ -24,14 +26,16 @@ gives its figures over corners and mismatch.
    |     |    |    |     |
  [inbuf]  two inverters a pin
    |
- [sram_seq]  rtl/sram_seq.sv, routed, in d_cosim: A, WE, D registered on CLK rise;
-   |         PRE_N CLKEN WLEN SAE WEN from the two clock edges
- [ctrl]      drivers and ordering: WLEN_B after the predecode settles, SAE and WEN after
-   |         the far-end row replica, on CLK fall SAE and WEN, then WL, then precharge
+ [sram_seq]  rtl/sram_seq.sv, routed, in d_cosim: A and WE in latches open while CLK and
+   |         RWL are low, D in flip-flops on CLK rise; RA CA DIN and the levels ACC RD WR
+ [ctrl]      clock gates: CLK_I AND ACC fires WLEN_B and releases PRE_N; SAE = CLK_I RD RWL,
+   |         WEN = CLK_I WR RWL, CLKEN = RD (CLK_I or RWL); on CLK fall SAE and WEN, then
+   |         WL, then RWL, then precharge; RWL is the far-end row replica
  [rowdec] NAND2 predecode, NOR3 with WLEN_B, wl_driver  ->  WL[15:0]
  [coldec] CA[1:0] -> CSEL[3:0], CSELB[3:0]
  [array]  256 bitcells, BL/BLB[15:0], [precharge] on every column
- [bias]   replica load into a diode, VBN for the stage and latch tails
+ [bias]   replica load into a diode under a source switch, VBN held between reads on a
+          0.4 pF hold capacitor; the SAE driver takes back SAE's kick on VBN
  [slice] x4, drawn: colmux + write driver -> SBL/SBLB (+ precharge) -> sa_stage1
    |         -> sa_stage -> sa_stage -> outlatch (two comparators, keeper) -> Q[i] (10 fF)
  [decap]  33 ohm in series with 8.1 pF MIM on VDD
@@ -41,9 +45,12 @@ gives its figures over corners and mismatch.
 Bit i of a word lives in columns 4i to 4i+3. A[5:2] selects the row and A[1:0] the column
 within each group of four.
 
-The sequencer raises CLKEN, which enables the sense bias and nothing else, on reads only,
-where the plan had it on every access: on a write it would only draw current. The logic
-bench holds the sequencer to that.
+The sequencer's latches pass A and WE while CLK and the row replica are both low, so a new
+row reaches the predecoders only once every wordline is off, and the rising edge takes
+the pins (setup 1.5 ns, hold 0.3 ns, `doc/datasheet.md`). No edge that times the array
+passes through the sequencer. CLKEN, which enables the sense bias and nothing else, rises
+with the clock on reads only and stays on until the replica falls. The bias holds VBN
+between reads, so a read finds the tails biased, and it charges VBN through reset.
 
 ## Results
 
