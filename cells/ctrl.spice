@@ -84,7 +84,7 @@ CRWL RWL VSS 5f
 
 * sense enable, the clock on a read once the far-end replica is high
 XSAN CLK_I RD RWL SAEN VDD VSS ctrl_nand3 wp=1.2u wn=1.8u
-XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=2.4u wn=1.2u
+XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XSAD SAE_IN SAE VBN VDD VSS sae_driver
 
 * write enable, the clock on a write once the far-end replica is high
@@ -101,14 +101,13 @@ XPRX RWL_B GATE_N PREX VDD VSS ctrl_nand2 wp=1.5u wn=1.2u
 XPR2 PREX PR2 VDD VSS ctrl_inv wp=4u wn=2u
 XPR3 PR2 PRE_N VDD VSS ctrl_inv wp=10u wn=5u
 
-* bias enable, the clock on a read until the far-end replica is low again, and on through
-* reset so that VBN is charged
-* The bias holds VBN between reads, so CLKEN on the access edge finds it settled. It stays
-* on until RWL falls, after SAE, so that SAE's fall, which kicks VBN through the tails,
-* is corrected before VBN is left to hold.
-XCKX RD CLK_I CLKENX VDD VSS ctrl_nand2 wp=0.6u wn=1.5u
-XCKY RD RWL CLKENY VDD VSS ctrl_nand2 wp=0.3u wn=0.3u
-XCKE ACC CLKENY CLKENX CLKEN VDD VSS ctrl_nand3 wp=2u wn=0.9u
+* bias enable, the clock on a read until SAE rises, and on through reset so that VBN is
+* charged
+* The bias holds VBN between reads, so CLKEN on the access edge finds it settled. It only
+* tops VBN up before SAE rises and then leaves it to hold, since the SAE driver takes back
+* SAE's kick on VBN; a replica on through the clock-high phase drew 8 uA more.
+XCKX SAE_B RD CLK_I CLKENX VDD VSS ctrl_nand3 wp=0.45u wn=3u
+XCKE ACC CLKENX CLKEN VDD VSS ctrl_nand2 wp=4u wn=0.6u
 .ends ctrl
 
 .subckt ctrl_nor3 A B C Y VDD VSS

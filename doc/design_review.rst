@@ -4,8 +4,10 @@ Design review record
 The plan of sram64x4 was reviewed before any circuit was drawn, by reading only. Each
 finding below has its failing case, its severity, the fix that went into the design and
 the bench or run that now covers it. A second round of cases, also found by reading the
-plan, follows in its own table. Where the cover is still to come, the row says which step
-of the work will bring it.
+plan, follows in its own table. The first cut as landed, revision 2 of the plan, and the
+design as built through the model, logic and flow were reviewed the same way, each in a
+section of its own. Where the cover is still to come, the row says which step of the work
+will bring it.
 
 First round
 -----------
@@ -23,11 +25,15 @@ First round
      - Everything switched on the clock fall at once, so the column moved while SAE was
        still high and a write pulled the next column's bitline under the old wordline.
      - high
-     - Address, write enable and data are registered on the clock rise. On the fall,
-       ``ctrl`` lowers SAE and WEN, holds the wordline until both are low, and holds
+     - Address and write enable are taken at the clock rise by latches that pass them only
+       while CLK and the far-end row replica are low, so row and column move only once
+       every wordline is off and SAE has fallen. Data are registered on the rise. On the
+       fall, ``ctrl`` lowers SAE and WEN, holds the wordline until both are low, and holds
        precharge off until the far-end row replica is low.
      - ``macro`` bench: column-changing reads with opposite data in the neighbour columns,
-       and ``cells_disturbed`` over every cell of the array.
+       and ``cells_disturbed`` over every cell of the array. ``pins`` bench: the address
+       changes 0.1 ns after a write's clock fall, then another row is read (own row
+       ``pins_disturb``).
    * - R2
      - The 16 test addresses sat on one checkerboard colour, so Q never changed and a read
        that never fired scored as correct.
@@ -75,9 +81,12 @@ First round
      - medium
      - Ordering of R1 removes the precharge overlap; latch without crowbar. With the
        routed sequencer's measured input loads the row read 0.3075 mA; the sequencer's
-       clock pin now drives one root buffer, the row replica is half width, and the
-       bias draws one replica load's current after a short start (doc/failures.rst).
-     - Row ``read_current`` on the ``macro`` bench: 0.2948 mA in the CI run of ca2dfc5.
+       clock pin then got one root buffer, the row replica a half width, and the bias
+       one replica load's current (doc/failures.rst). Since revision 2 precharge lets go
+       on the wordline's own gated edge (W1), and the bias holds VBN between reads.
+     - Row ``read_current`` on the ``macro`` bench: 0.2948 mA in the CI run of ca2dfc5,
+       FIGURE(read_current) mA after revision 2; own row ``read_current_margin`` (at most
+       0.285 mA).
    * - R9
      - Power-up state undefined, so cells and latches could start near VDD/2.
      - high
@@ -98,14 +107,19 @@ First round
    * - R12
      - Glitches hidden by RTL in d_cosim.
      - medium
-     - Each sequencer output changes on one edge of one flop (XOR of a rise flop and a
-       fall flop that copies it).
-     - ``logic`` bench, glitch testbench (``tb/sram_seq_glitch_tb.sv``): the routed netlist
-       on the kit's cell models with the flow's SDF at the slow and at the fast Liberty, 2000
-       random cycles, no output moving twice in a half cycle; an SAE made as CLK AND a flop,
-       run through the flow by hand once, gave 495 such moves. The whole-macro decks run the
-       routed netlist at zero delay with the flow's clock-to-output delay in d_cosim, since
-       the SDF in d_cosim voided the runs (``doc/failures.rst``).
+     - The enables that time the array are clock gates on transistors in ``ctrl``, each
+       the clock ANDed with a level that the sequencer changes only while CLK and the
+       row replica are low (W2). A reset only lowers a level, which ends an access.
+     - ``logic`` bench, glitch testbench (``tb/sram_seq_glitch_tb.sv``): the routed
+       netlist on the kit's cell models with the flow's SDF at the slow and at the fast
+       Liberty, 2000 random cycles with the pins moving at the hold limit, after the clock
+       fall and at the setup limit. The access, read and write levels may move once in a
+       low phase and never while CLK or the replica is high. In the first cut an SAE made
+       as CLK AND a flop, run through the flow by hand once, gave 495 second moves in a
+       half cycle. The whole-macro decks run the routed netlist at zero delay with the
+       flow's latest output delay in d_cosim, since the SDF in d_cosim voided the runs
+       (``doc/failures.rst``). The gates in ``ctrl`` are covered by ``wl_glitch`` and
+       ``pins_wl_glitch``.
 
 Second round
 ------------
@@ -128,11 +142,13 @@ run on the shortest bench that shows it.
        counts correct reads. At ss the clock-to-wordline delay plus the slice's delay with
        SAE 1 ns late can exceed 3.5 ns while every row passes.
      - high
-     - Still open and listed in ``signoff/pending``. The wordline enable delay in ``ctrl``
-       was cut from four gates to none and the input buffers were doubled. The sum fell
-       only from 3.556 to 3.553 ns, since the wordline now waits on the predecoders.
-     - Own rows ``clk_to_wl`` (macro) and ``late_sense_delay`` (slice_read) at ss, -40 C
-       and 125 C, and the goal ``late_sae_access_ns`` (their sum, at most 3.5 ns).
+     - The first attempts cut the wordline enable delay in ``ctrl`` from four gates to
+       none and doubled the input buffers. The sum fell only from 3.556 to 3.553 ns, since
+       the wordline then waited on the predecoders. Revision 2 fires the wordline from the
+       clock edge through a clock gate in ``ctrl`` (W1 to W3, X1).
+     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns) and
+       ``late_sense_delay`` (slice_read) at ss, -40 C and 125 C, and the goal
+       ``late_sae_access_ns`` (their sum, at most 3.5 ns): FIGURE(late_sae_access_ns) ns.
    * - S2
      - WEN rose with the sequencer's edge, before the column select and data settled, so
        the write driver could pull a bitline of the column accessed before and an
@@ -148,9 +164,10 @@ run on the shortest bench that shows it.
        while the wordline enable was still on, so wordline 0 rose onto discharged
        bitlines and row 0 took another row's data.
      - high
-     - The sequencer resets RA, CA and DIN synchronously, so they hold until the next
-       clock rise. RST_N acts at once only on the enables, and ``ctrl`` keeps its order
-       (SAE and WEN, then the wordline, then precharge).
+     - Reset clears the row and column latches only while they are open, with CLK and the
+       row replica low, and DIN at the next clock rise, so the row holds while a wordline
+       may still be high. RST_N acts at once only on the access level, and ``ctrl`` keeps
+       its order (SAE and WEN, then the wordline, then precharge).
      - Own rows ``reset_reads`` and ``reset_disturb`` on the ``reset`` bench: reset falls
        3.5 ns into a read of row 9 and into a write to row 9, with row 0 holding the
        opposite data, and every cell outside the aborted write is compared at the end.
@@ -178,7 +195,8 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - Third attempt on the read path, recorded in ``doc/failures.rst``: a comparator
        latch in place of the set and hold-release latch cut SAE to Q to about 0.6 ns at
        ss, -40 C on the schematic with a full stage tail in the latch; the final tail is a
-       third of that, and the extracted slice reads 2.24 ns wordline to Q with SAE 1 ns late. The stage and latch nodes have a wire budget for the drawn slice.
+       third of that, and the extracted slice then read 2.24 ns wordline to Q with SAE 1
+       ns late. The stage and latch nodes have a wire budget for the drawn slice.
      - Goal ``late_sae_access_ns`` (own rows ``clk_to_wl`` and ``late_sense_delay`` at
        ss, both temperatures); locked rows ``access`` and ``access_ss_cold`` on the
        macro with the slice extracted.
@@ -205,9 +223,15 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
        enables it 0.2 to 0.7 ns before.
      - medium
      - ``slice_read`` raises CLKEN 40 ps before its wordline driver input, no earlier
-       than the macro does at its fastest corner.
-     - Own rows ``clken_lead`` and ``clken_lead_cold`` (macro, at least 0.2 ns) and
-       ``slice_clken_lead`` (slice_read, at most 0.2 ns); ``vbn_at_wl_pct`` is printed.
+       than the macro does at its fastest corner. Since revision 2 the bias holds VBN
+       between reads on the tails' gates and a 0.4 pF hold capacitor through a pass gate,
+       and reset charges it, so a read in the macro finds the tails biased whatever
+       CLKEN's lead. ``slice_read`` charges VBN once at its start in the same way.
+     - Own rows ``clken_lead`` and ``clken_lead_cold`` (macro, at least 0.2 ns),
+       ``slice_clken_lead`` (slice_read, at most 0.2 ns), and ``bias_at_wordline`` and
+       ``bias_at_wordline_cold`` (macro, VBN at each read's wordline within 10 % of its
+       level at the clock's fall: FIGURE(bias_at_wordline) %,
+       FIGURE(bias_at_wordline_cold) %); ``vbn_at_wl_pct`` is printed.
    * - V5
      - The decoder bench dropped WLEN_B 0.78 ns after the predecode had settled, so it
        could not see the race that ``ctrl`` ran in the macro, and no row read the
@@ -215,12 +239,16 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - medium
      - The decoder bench sweeps WLEN_B from 0.2 ns before to 0.2 ns after the predecode
        settles. It showed that an enable 0.1 ns early (ff) raises the old row, while the
-       macro's WLEN_B fell 41 to 91 ps early. ``ctrl`` now delays WLEN_B by an inverter
-       pair, so it falls after the predecode.
+       macro's WLEN_B fell 41 to 91 ps early. ``ctrl`` then delayed WLEN_B by an inverter
+       pair. Since revision 2 WLEN_B falls from the clock edge, long after the predecode
+       has settled in the low phase, because the row latches pass the address only while
+       CLK is low.
      - Own rows ``wl_glitch`` (macro, at most 100 mV), ``wlen_after_predecode`` and
-       ``wlen_after_predecode_cold`` (macro); the decoder rows on the passes at or after
-       the settling. The early passes are printed as ``wl_glitch_early_mv`` and
-       ``wl_delay_early_ns``, and they miss, as listed in the README.
+       ``wlen_after_predecode_cold`` (macro); ``settle_lead_ns`` of the ``pins`` bench
+       (the levels ahead of WLEN_B with the pins at the setup limit); the decoder rows on
+       the passes at or after the settling. The early passes are printed as
+       ``wl_glitch_early_mv`` and ``wl_delay_early_ns``, and they miss, as listed in the
+       README.
    * - V6
      - 151 core-minutes of CI on an idle machine and 228 under load, against 180 for a
        2-core machine inside CI's 120 minutes.
@@ -229,3 +257,154 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
        is measured and kept in the README.
      - The CPU table in the README: 155 core-minutes in the CI run of ca2dfc5 and 158 in
        that of 3b0db1d, against 180; 188 and 170 in the runs of 200b114 and 7ebd52b.
+
+Review of revision 2
+--------------------
+
+Revision 2 of the plan, which fires the wordline from the clock edge and draws the rest
+of the macro, was read against the specification with the netlists of the time for
+reference. Nothing was simulated, and the plan was fixed before the circuits changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Only the wordline enable moved to the clock edge. Precharge release and CLKEN
+       stayed sequencer outputs behind its d_cosim delay of 0.75 ns, so at ss the selected
+       row would fight precharge for about 0.3 ns (6 to 13 uA of read current at tt
+       against a margin of 5 uA), and with SAE at the wordline the tails would start
+       without current.
+     - high
+     - One clock gate in ``ctrl``, the clock ANDed with the access level, lowers WLEN_B
+       and releases precharge from the same edge, three stages to precharge against five
+       to the wordline, so precharge is off before any wordline reaches 10 %. CLKEN is
+       the clock on a read until the row replica falls, and on through reset. The bias
+       holds VBN between reads on the tails' gates and a 0.4 pF hold capacitor through a
+       pass gate, so a read finds the tails biased, and reset charges it.
+     - Own rows ``precharge_release`` and ``precharge_release_cold`` (macro, PRE_N above
+       VDD - 0.3 V before the accessed wordline reaches 10 %, every access:
+       FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns),
+       ``bias_at_wordline`` and ``bias_at_wordline_cold`` (FIGURE(bias_at_wordline) %,
+       FIGURE(bias_at_wordline_cold) %), ``read_current`` and ``read_current_margin``
+       (FIGURE(read_current) mA).
+   * - W2
+     - The sequencer's precharge, sense, bias and write enables were all flip-flop and
+       XOR outputs, so moving the wordline enable alone left them about 0.23 ns short of
+       their 0.55 ns budget in the flow.
+     - medium-high
+     - The sequencer makes no enable. It latches A and WE while CLK and the row replica
+       are low, registers D on the rise, and presents the row, the column and the access,
+       read and write levels, which settle in the low phase, and DIN, its only output that
+       moves after the rise. The SDC holds each output to its role: a latched level within
+       1.0 ns of a pin change and of the replica's fall, DIN within 0.55 ns of the rise,
+       and the pins' earliest change 0.18 ns after the rise at the sequencer.
+     - Locked rows ``flow_setup`` and ``flow_hold`` (flow bench: FIGURE(flow_setup) ns,
+       FIGURE(flow_hold) ns); the logic bench's glitch testbench and reset test on the
+       latched sequencer (FIGURE(logic_bench) failures).
+   * - W3
+     - The sequencer in d_cosim has one delay for every output, so a clock gate inside it
+       would put about 0.75 ns on the wordline (1.55 ns against the 1.0 ns row), setup in
+       simulation came to 1.25 ns against a budget of 1.0 ns, and Icarus closes a latch at
+       the bridge's edge. A hold failure of the drawn latch, which closes about 0.35 ns
+       after the CLK pin, would fire the old row and then the new one.
+     - high
+     - The clock gates that time the array are transistors in ``ctrl``, and no edge that
+       reaches the array passes through the sequencer. Setup is stated at 1.5 ns and comes
+       from the ``pins`` bench on the transistor macro, with A, WE and D changing exactly
+       1.5 ns before the clock rise of every access but one at ss and ff. Hold is stated
+       at 0.3 ns and comes from the flow's timing of the routed latches and flip-flops
+       plus 0.12 ns for the clock's input buffer. At the slow Liberty A needs 0.225 ns, WE
+       0.218 ns, D 0.126 ns and RST_N 0.226 ns, and at the fast Liberty 0.160, 0.156,
+       0.121 and 0.157 ns.
+     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns:
+       FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns); ``pins_reads``, ``pins_disturb``,
+       ``pins_wl_glitch`` and ``pins_setup`` (pins bench at ss and ff: FIGURE(pins_reads)
+       of 16 bits, FIGURE(pins_disturb) cells disturbed, FIGURE(pins_wl_glitch) mV, setup
+       FIGURE(pins_setup) ns); ``pin_hold`` (flow, at most 0.3 ns: 0.226 ns in ``signoff
+       sim`` of ``flow`` on d232f4b, FIGURE(pin_hold) ns in the CI run).
+   * - W4
+     - The butterfly forces one storage node and reads the other, but a drawn bitcell's
+       ports are BL, BLB, WL, VDD and VSS, so the extracted cell has no node to force.
+     - medium
+     - Part of the next step, which draws the bitcell with Q and QB labelled as pins of
+       the cell, left open at array level, in a configuration of its own whose one row is
+       the read SNM on the extracted cell.
+     - The bitcell configuration's SNM row and a measurement test that fails on a swapped
+       or missing node, both with the next step. Until then ``read_snm`` runs on the
+       schematic cell.
+
+Review of the design as built through the model, logic and flow
+-----------------------------------------------------------------
+
+The design as built through the model, logic and flow (commit ed73480) was read once
+more, with a clean-clone CI run, a fresh-clone ``make macro``, the slow slice read's
+waveforms, the model's offset-yield record against the slice bench's delays, and a
+whole-macro run at ss with sense enable held back in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss_1p08V_125C with SAE 0.97 to 1.03 ns after the wordline, the whole macro
+       read 128 of 128 bits in 3.644 ns (3.465 ns at -40 C), and the sum of the two
+       benches for SAE 1.0 ns late was 3.741 ns, of which clock to wordline was 1.726 ns.
+     - high
+     - The front end of revision 2 (W1 to W3): the wordline fires from a clock gate in
+       ``ctrl``, with clock to wordline held to 1.0 ns at ss. The next step draws the
+       slice within its node budget.
+     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (FIGURE(clk_to_wl) ns,
+       FIGURE(clk_to_wl_cold) ns), the goal ``late_sae_access_ns``
+       (FIGURE(late_sae_access_ns) ns), and the locked rows ``access`` and
+       ``access_ss_cold`` (FIGURE(access) ns, FIGURE(access_ss_cold) ns).
+   * - X2
+     - ``make macro`` in a fresh clone stopped at the missing layout of the slice, and
+       after ``make layout`` it ran about 40 CPU-minutes, printing nothing until the end.
+     - high
+     - ``make macro`` and ``make bench`` depend on ``make layout``, so they draw the slice
+       first, and ``make macro`` says before it starts that it runs two whole-macro runs
+       of about 15 to 20 CPU-minutes each. The README says how long the main command
+       takes.
+     - The dependencies of ``macro`` and ``bench`` in the Makefile.
+   * - X3
+     - At tt the extracted slice took 1.15 ns from wordline to Q with SAE at the
+       wordline, since the chain waited on VBN for about 1 ns after CLKEN, while the
+       model, with a settled bias, gave 0.47 ns. Its offset-yield delays were off by a
+       factor of two at early SAE.
+     - medium
+     - The bias holds VBN between reads (W1), so a read starts with its tails biased and
+       no bias start lies on the access path. The model bench reads the extracted slice
+       with its fixtures and the model at the five SAE timings, with CLKEN and precharge
+       at the short macro run's leads, and compares their wordline-to-Q delays.
+     - Own row ``sae_timing_agreement`` (model bench at tt, at most 10 %:
+       FIGURE(sae_timing_agreement) %); ``bias_at_wordline`` and ``bias_at_wordline_cold``
+       (FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) %).
+   * - X4
+     - An open row of the pending list was labelled 'tool:', while the sign-off tool
+       itself reported that the slice bench's fixtures had no layout yet, a part not
+       built.
+     - low
+     - The pending row of ``slice_sense_timing`` is worded as a part not built: the
+       bench's fixtures (bitcell, wordline driver, precharge, bias and SAE driver) have no
+       layout yet, and the next step draws them.
+     - ``signoff/pending``. Until then the item ``slice_sense_timing/schematic`` of the
+       same run simulates the extracted slice with the fixtures as schematics.
+   * - X5
+     - 203 CPU-minutes on a slower machine for the commit that took 158 on another,
+       past the budget of 180 and about 105 minutes on two cores.
+     - medium
+     - CI has a budget of 150 CPU-minutes on the developers' machine, and new cases come
+       as short benches: the ``pins`` bench runs nine cycles at two corners.
+     - The CPU table in the README: FIGURE(ci_run.cpu_minutes) CPU-minutes in the CI run
+       of FIGURE(ci_run.commit), against 150.

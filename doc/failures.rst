@@ -472,3 +472,82 @@ Bias held between reads: a switch in the diode's path, a half-width replica, SAE
    on until the row replica falls, after SAE, and a hold capacitor of about 0.4 pF of gate
    sits on VBN. The tails' current after SAE's kick had also cost read current, which the
    capacitor gives back (see the read current of revision 2).
+
+Clock to wordline through the sequencer (revision 2), attempt 5 on the late-SAE goal
+   In the CI run of ed73480 clock to the far-end wordline took 1.726 ns of the 2.978 ns
+   access at ss_1p08V_125C, because every wordline waited on a flip-flop and a decode in
+   the sequencer (d_cosim's 0.75 ns) and then on five gates in ``ctrl`` that held WLEN_B
+   until the predecode, launched by the same flip-flops, had settled. Revision 2 fires the
+   wordline from a clock gate on transistors in ``ctrl``, with the predecode settled in the
+   low phase through the sequencer's latches. The breakdown before comes from a ten-cycle
+   scratch deck of the macro with the design of ed73480 and the slice's schematic (not
+   committed); after, from the ``macro`` bench's ``clk_to_clk_i_ns``, ``clk_to_wlen_b_ns``
+   and ``clk_to_wl_ns`` in the CI run of FIGURE(ci_run.commit) (slice extracted). The
+   late-SAE sum adds ``slice_read``'s ``delay_max_ns`` at the same corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ss, 1.08 V
+        - CLK pin to CLK_I
+        - to WLEN_B falling
+        - to far-end WL
+        - late-SAE sum
+      * - 125 C, before
+        - 0.159
+        - 1.397
+        - 1.717
+        - 3.741 (CI run of ca2dfc5)
+      * - -40 C, before
+        - 0.158
+        - 1.382
+        - 1.707
+        -
+      * - 125 C, after
+        - FIGURE(macro.clk_to_clk_i_ns@ss_1p08V_125C)
+        - FIGURE(macro.clk_to_wlen_b_ns@ss_1p08V_125C)
+        - FIGURE(macro.clk_to_wl_ns@ss_1p08V_125C)
+        - FIGURE(late_sae_access_ns)
+      * - -40 C, after
+        - FIGURE(macro.clk_to_clk_i_ns@ss_1p08V_125C_temp_-40)
+        - FIGURE(macro.clk_to_wlen_b_ns@ss_1p08V_125C_temp_-40)
+        - FIGURE(macro.clk_to_wl_ns@ss_1p08V_125C_temp_-40)
+        -
+
+   The input buffer is 0.02 to 0.03 ns slower than before, since CLK_I now also drives the
+   clock gates. The goal late_sae_access_ns is met, and the stretch row late_sense_delay
+   is missed (FIGURE(late_sense_delay) ns against 2.1): the held bias starts every read at
+   its settled level, where the bias of ca2dfc5 stood above it when SAE rose.
+
+Read current of revision 2, four attempts on read_current_margin
+   The new front end must keep read current within 0.3 mA at tt_1p20V_27C with 15 uA of
+   margin (own row ``read_current_margin``, at most 0.285 mA). Each figure is the
+   ``macro`` bench's ``idd_read_ma`` at tt_1p20V_27C (``signoff sim``, slice extracted,
+   gear at reltol 1e-3), against 0.2948 mA in the CI run of 3b0db1d.
+
+   - The front end as first built, with the bias held through a pass gate: 0.3066 mA,
+     over the locked 0.3 mA. A ten-cycle scratch deck of the macro with the slice's
+     schematic and an ammeter in each block's supply (not committed) put the growth in
+     the slices and the input buffers, and showed that the held bias starts all 16 tails
+     at full current, where the bias of 3b0db1d starved them for the first half
+     nanosecond after SAE. On the extracted slice SAE's rise also kicked VBN up by
+     0.17 V, which raised the tails' current by some 30 % for about a nanosecond.
+   - A 0.4 pF hold capacitor on VBN: 0.3024 mA.
+   - The SAE driver's kick compensation, 12 fF from its inverted stage into VBN, with the
+     diode under a source switch in place of the pass gate: 0.3045 mA. The kick was gone,
+     but the replica stayed on until the row replica fell.
+   - CLKEN only until SAE rises, since the kick no longer needs the replica, and a smaller
+     SAE_IN inverter: 0.2913 mA, with VBN within 2.6 % of its level at every corner run
+     (tt, ss and ff). Its two gates then made CLKEN 7 ps late against the 0.2 ns of
+     clken_lead at ff_1p32V_m40C, and stronger gates and a lighter CLKEN (the bias's
+     switch behind a second inverter) gave the lead back.
+
+   A reference run on the design of the third attempt at tt_1p20V_27C, 27 C (the
+   bench's deck with reltol 1e-5, gear, 64 CPU-minutes, not committed) read 0.3004 mA and
+   1.494 ns, so gear at the project's reltol of 1e-3 reads read current 0.7 % high and
+   access 0.5 % slow; trap at 1e-3 read 0.3009 mA and 1.532 ns in 13 CPU-minutes against
+   16, and was not adopted, since it moves the access further from the reference. The
+   row stays open with 0.2913 mA. The levers left are the bitlines' full swing on the 12
+   columns that a read does not sense (a read wordline that ends once the split is
+   large, with the latches and precharge still held by the replica) and a tail current
+   that grows less from ss to tt.

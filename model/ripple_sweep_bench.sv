@@ -15,19 +15,23 @@ module ripple_sweep_bench;
 
     localparam real PERIOD_NS = 1.0e3 / FREQUENCY_MHZ;
     localparam real IDLE_NS = 1.5;
-    localparam real PRECHARGE_TO_WL_NS = 0.1;
-    localparam real JUDGE_NS = 5.0 + CLK_FALL_TO_SAE_NS - CLK_TO_WL_NS;
+    localparam real HALF_PERIOD_NS = 5.0;
+    // VBN is charged as through a reset long enough to settle it, four of its rise times
+    localparam real RESET_NS = 4.0 * BIAS_RISE_NS;
+    localparam real JUDGE_NS = HALF_PERIOD_NS + CLK_FALL_TO_SAE_NS - CLK_TO_WL_NS;
     localparam integer PHASES = 16;
 
     logic wl = 1'b0;
     logic sae = 1'b0;
     logic pre_n = 1'b0;
+    logic clken = 1'b0;
     logic stored = 1'b0;
     wire q;
 
     sram_read_model #(
         .SUPPLY(SUPPLY), .CELL_CURRENT(CELL_CURRENT), .CELL_CURRENT_PER_VOLT(CELL_CURRENT_PER_VOLT),
         .SENSE_CAPACITANCE(SENSE_CAPACITANCE), .SPLIT_START_NS(SPLIT_START_NS),
+        .BIAS_LEVEL(BIAS_LEVEL), .BIAS_RISE_NS(BIAS_RISE_NS),
         .STAGE1_GAIN(STAGE1_GAIN), .STAGE1_SWING(STAGE1_SWING), .STAGE1_TAU_NS(STAGE1_TAU_NS),
         .STAGE1_TAU_PER_VOLT(STAGE1_TAU_PER_VOLT), .STAGE1_ENABLE_NS(STAGE1_ENABLE_NS),
         .STAGE2_GAIN(STAGE2_GAIN), .STAGE2_SWING(STAGE2_SWING), .STAGE2_TAU_NS(STAGE2_TAU_NS),
@@ -37,7 +41,7 @@ module ripple_sweep_bench;
         .LATCH_TRIP_RISE(LATCH_TRIP_RISE), .LATCH_TRIP_FALL(LATCH_TRIP_FALL),
         .LATCH_DELAY_RISE_NS(LATCH_DELAY_RISE_NS), .LATCH_DELAY_FALL_NS(LATCH_DELAY_FALL_NS),
         .LATCH_DELAY_PER_VOLT(LATCH_DELAY_PER_VOLT), .STEP_NS(STEP_NS)
-    ) path (.wl(wl), .sae(sae), .pre_n(pre_n), .stored(stored), .q(q));
+    ) path (.wl(wl), .sae(sae), .pre_n(pre_n), .clken(clken), .stored(stored), .q(q));
 
     // square ripple about the supply, high in the first half of each period, while enabled
     logic rippling = 1'b0;
@@ -52,26 +56,33 @@ module ripple_sweep_bench;
     real changed = -1.0;
     always @(q) changed = $realtime;
 
-    // one read with its wordline at a phase of the ripple period, SAE with the macro's lag
+    // one read with its wordline at a phase of the ripple period, the enables as the macro times them
+    // CLKEN rises on the clock edge and falls after SAE rises, so VBN is refreshed by every
+    // read and holds its level in between, as in the macro.
     task automatic read(input logic value, input integer phase, output logic error, output real access);
         real wl_time, start;
-        pre_n = 1'b0;
         #(IDLE_NS);
-        start = $realtime + PRECHARGE_TO_WL_NS;
+        start = $realtime + CLK_TO_WL_NS;
         wl_time = PERIOD_NS * $ceil(start / PERIOD_NS) + PERIOD_NS * phase / PHASES;
-        #(wl_time - PRECHARGE_TO_WL_NS - $realtime);
+        #(wl_time - CLK_TO_WL_NS - $realtime);
         stored = value;
-        pre_n = 1'b1;
-        #(PRECHARGE_TO_WL_NS);
-        wl = 1'b1;
-        #(WL_TO_SAE_NS);
-        sae = 1'b1;
-        #(JUDGE_NS - WL_TO_SAE_NS);
-        error = q !== value;
-        access = changed > wl_time ? changed - wl_time : JUDGE_NS;
-        sae = 1'b0;
-        #(CLK_FALL_TO_WL_NS - CLK_FALL_TO_SAE_NS);
-        wl = 1'b0;
+        fork
+            #(CLK_TO_CLKEN_NS) clken = 1'b1;
+            #(CLK_TO_PRE_NS) pre_n = 1'b1;
+            #(CLK_TO_WL_NS) wl = 1'b1;
+            #(CLK_TO_RWL_NS + RWL_TO_SAE_NS) sae = 1'b1;
+            #(CLK_TO_RWL_NS + RWL_TO_SAE_NS + SAE_TO_CLKEN_FALL_NS) clken = 1'b0;
+        join
+        #(wl_time - CLK_TO_WL_NS + HALF_PERIOD_NS - $realtime);
+        fork
+            #(CLK_FALL_TO_SAE_NS) begin
+                error = q !== value;
+                access = changed > wl_time ? changed - wl_time : JUDGE_NS;
+                sae = 1'b0;
+            end
+            #(CLK_FALL_TO_WL_NS) wl = 1'b0;
+            #(CLK_FALL_TO_RWL_NS + RWL_FALL_TO_PRE_NS) pre_n = 1'b0;
+        join
     endtask
 
     initial begin
@@ -81,6 +92,11 @@ module ripple_sweep_bench;
         errors_off = 0;
         worst_on = 0.0;
         worst_off = 0.0;
+
+        // charge VBN through a reset, as the macro's reset does
+        clken = 1'b1;
+        #(RESET_NS);
+        clken = 1'b0;
         for (int pass = 0; pass < 2; pass++) begin
             rippling = pass == 0;
             for (int phase = 0; phase < PHASES; phase++) begin

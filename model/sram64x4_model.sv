@@ -19,25 +19,48 @@ module sram64x4_model (
 
     // sequencer, unchanged
     logic ra0, ra1, ra2, ra3, ca0, ca1, din0, din1, din2, din3;
-    logic pre_n_seq, clken, wlen, sae_seq, wen_seq;
+    logic acc, rd, wr, rwl;
 
     sram_seq sequencer (
         .clk(clk), .rst_n(rst_n),
         .a0(a[0]), .a1(a[1]), .a2(a[2]), .a3(a[3]), .a4(a[4]), .a5(a[5]),
-        .we(we), .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]),
+        .we(we), .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]), .rwl(rwl),
         .ra0(ra0), .ra1(ra1), .ra2(ra2), .ra3(ra3), .ca0(ca0), .ca1(ca1),
         .din0(din0), .din1(din1), .din2(din2), .din3(din3),
-        .pre_n(pre_n_seq), .clken(clken), .wlen(wlen), .sae(sae_seq), .wen(wen_seq)
+        .acc(acc), .rd(rd), .wr(wr)
     );
 
-    // ordering delays from the clock edges, as the short transistor run measured them
-    // The sequencer's RTL moves its outputs on the clock edges, so each delay is the whole
-    // path from the CLK pin. Writes take the read's SAE timing, which no figure depends on.
-    logic wl, sae, wen, pre_n;
-    assign #(CLK_TO_WL_NS, CLK_FALL_TO_WL_NS) wl = wlen;
-    assign #(CLK_TO_WL_NS + WL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) sae = sae_seq;
-    assign #(CLK_TO_WL_NS + WL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) wen = wen_seq;
-    assign #(CLK_TO_PRE_NS, CLK_FALL_TO_PRE_NS) pre_n = pre_n_seq;
+    // clock gates of ctrl, as delays that the short transistor run measured
+    // Each delay runs from the CLK pin's edge, or from the replica's where the gate waits
+    // on it. The sequencer's levels settle while CLK is low, so its own delay is left out.
+    logic gate, wl, sae, wen, pre_n, clken;
+
+    // access edge, the clock gated by the access level
+    assign gate = clk & acc;
+
+    // wordline and far-end row replica, both from the access edge
+    // Their falls, timed from the CLK fall, hold ctrl's wait for SAE and WEN to go low.
+    assign #(CLK_TO_WL_NS, CLK_FALL_TO_WL_NS) wl = gate;
+    assign #(CLK_TO_RWL_NS, CLK_FALL_TO_RWL_NS) rwl = gate;
+
+    // sense and write enables, the clock on a read or a write once the replica is high
+    // Writes take the read's timing, which no figure depends on.
+    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) sae = clk & rd & rwl;
+    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) wen = clk & wr & rwl;
+
+    // precharge off from the access edge until the replica is low again
+    assign #(CLK_TO_PRE_NS, RWL_FALL_TO_PRE_NS) pre_n = gate | rwl;
+
+    // bias enable, the clock on a read until SAE rises, and on through reset
+    assign #(CLK_TO_CLKEN_NS, SAE_TO_CLKEN_FALL_NS) clken = clk & rd & ~sae | ~acc;
+
+    // refuse a model without its ordering delays
+    initial begin
+        if (!(CLK_TO_WL_NS > 0 && CLK_FALL_TO_WL_NS > 0 && CLK_TO_RWL_NS > 0 && CLK_FALL_TO_RWL_NS > 0
+              && RWL_TO_SAE_NS > 0 && CLK_FALL_TO_SAE_NS > 0 && CLK_TO_PRE_NS > 0 && RWL_FALL_TO_PRE_NS > 0
+              && CLK_TO_CLKEN_NS > 0 && SAE_TO_CLKEN_FALL_NS > 0))
+            $fatal(1, "sram64x4_model: an ordering delay is missing or not positive");
+    end
 
     // array, row A[5:2], bit i in column 4i + A[1:0]
     logic [15:0] cells [0:15];
@@ -60,7 +83,7 @@ module sram64x4_model (
         end
     end
 
-    // four read paths
+    // four read paths, each with its own copy of the one tail bias, all on the same CLKEN
     logic [3:0] word_bits;
     always_comb begin
         for (int b = 0; b < 4; b++)
@@ -74,6 +97,7 @@ module sram64x4_model (
                 .SUPPLY(SUPPLY), .CELL_CURRENT(CELL_CURRENT),
                 .CELL_CURRENT_PER_VOLT(CELL_CURRENT_PER_VOLT),
                 .SENSE_CAPACITANCE(SENSE_CAPACITANCE), .SPLIT_START_NS(SPLIT_START_NS),
+                .BIAS_LEVEL(BIAS_LEVEL), .BIAS_RISE_NS(BIAS_RISE_NS),
                 .STAGE1_GAIN(STAGE1_GAIN), .STAGE1_SWING(STAGE1_SWING), .STAGE1_TAU_NS(STAGE1_TAU_NS),
                 .STAGE1_TAU_PER_VOLT(STAGE1_TAU_PER_VOLT), .STAGE1_ENABLE_NS(STAGE1_ENABLE_NS),
                 .STAGE2_GAIN(STAGE2_GAIN), .STAGE2_SWING(STAGE2_SWING), .STAGE2_TAU_NS(STAGE2_TAU_NS),
@@ -84,7 +108,8 @@ module sram64x4_model (
                 .LATCH_DELAY_RISE_NS(LATCH_DELAY_RISE_NS), .LATCH_DELAY_FALL_NS(LATCH_DELAY_FALL_NS),
                 .LATCH_DELAY_PER_VOLT(LATCH_DELAY_PER_VOLT)
             ) path (
-                .wl(wl), .sae(sae), .pre_n(pre_n), .stored(word_bits[bit_index]), .q(q[bit_index])
+                .wl(wl), .sae(sae), .pre_n(pre_n), .clken(clken), .stored(word_bits[bit_index]),
+                .q(q[bit_index])
             );
         end
     endgenerate

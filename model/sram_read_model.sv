@@ -7,6 +7,8 @@ module sram_read_model #(
     parameter real CELL_CURRENT_PER_VOLT = 0.0,
     parameter real SENSE_CAPACITANCE = 0.0,
     parameter real SPLIT_START_NS = 0.0,
+    parameter real BIAS_LEVEL = 0.0,
+    parameter real BIAS_RISE_NS = 0.0,
     parameter real STAGE1_GAIN = 0.0,
     parameter real STAGE1_SWING = 0.0,
     parameter real STAGE1_TAU_NS = 0.0,
@@ -32,6 +34,7 @@ module sram_read_model #(
     input  logic wl,
     input  logic sae,
     input  logic pre_n,
+    input  logic clken,
     input  logic stored,
     output logic q
 );
@@ -57,6 +60,15 @@ module sram_read_model #(
 
     real shift, rate, target;
 
+    // tail bias: VBN, and when it last came within reach of its settled level
+    // VBN rises after CLKEN as one pole whose 90 % point is the measured rise (ln 10 time
+    // constants), and a stage's tail is taken as on from that point.
+    localparam real BIAS_TAU_NS = BIAS_RISE_NS / 2.302585;
+    localparam real BIAS_READY = 0.9;
+    real vbn = 0.0;
+    logic biased = 1'b0;
+    real biased_time = 0.0;
+
     initial q = 1'b0;
 
     // refuse a model with no parameters
@@ -65,7 +77,7 @@ module sram_read_model #(
               && STAGE2_GAIN > 0 && STAGE3_GAIN > 0 && STAGE1_SWING > 0 && STAGE2_SWING > 0
               && STAGE3_SWING > 0 && STAGE1_TAU_NS > 0 && STAGE2_TAU_NS > 0 && STAGE3_TAU_NS > 0
               && LATCH_TRIP_RISE > LATCH_TRIP_FALL && LATCH_DELAY_RISE_NS > 0
-              && LATCH_DELAY_FALL_NS > 0))
+              && LATCH_DELAY_FALL_NS > 0 && BIAS_LEVEL > 0 && BIAS_RISE_NS > 0))
             $fatal(1, "sram_read_model: a parameter is missing or out of range");
     end
 
@@ -78,8 +90,9 @@ module sram_read_model #(
         settle = goal + (out - goal) * $exp(-STEP_NS / tau);
     endfunction
 
+    // a stage's tail is on a set delay after SAE rose on a biased tail
     function automatic logic enabled(input real delay);
-        enabled = sae && $realtime - sae_time >= delay;
+        enabled = sae && biased && $realtime - (sae_time > biased_time ? sae_time : biased_time) >= delay;
     endfunction
 
     always @(posedge wl) wl_time = $realtime;
@@ -87,6 +100,18 @@ module sram_read_model #(
 
     always #(STEP_NS) begin
         shift = supply - SUPPLY;
+
+        // tail bias: VBN follows CLKEN toward its settled level, and holds while CLKEN is low
+        // Nothing pulls VBN while CLKEN is low; its leakage over a long idle is left out.
+        if (clken === 1'b1)
+            vbn = settle(vbn, BIAS_LEVEL, BIAS_TAU_NS);
+        if (vbn >= BIAS_READY * BIAS_LEVEL) begin
+            if (!biased)
+                biased_time = $realtime;
+            biased = 1'b1;
+        end else begin
+            biased = 1'b0;
+        end
 
         // bitline split, reset by the precharge
         if (!pre_n) begin

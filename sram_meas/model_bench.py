@@ -1,15 +1,16 @@
 """Model bench: read path parameters on transistors, the real-number model, and their agreement."""
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import macro, pattern, stage
-from .timing import crossings, first_crossing
+from . import macro, pattern, slice_read, stage
+from .timing import crossings, first_crossing, last_crossing, value_at
 from .waves import MeasurementError, read_wrdata, run_dir, vdd
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -139,6 +140,10 @@ SLICE_DECK = """model: drawn slice's gain, swing, trip points, poles, enable and
 .include {netlist}
 
 {chain}
+* Q starts the transient low, as its first split sets it, since the latch may take longer
+* than that split lasts at a slow corner and the balanced start may leave it either way.
+.ic v(q)=0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -168,21 +173,23 @@ wrdata {name}_tran.txt {nodes} v(sae)
 
 # With SAE high BL0 is pulled down by the split, then SAE falls at 1 ns, BLB0 is pulled down
 # in its place and SAE rises at 4 ns; SAE falls at 6 ns and the same happens the other way,
-# SAE rising at 9 ns. CLKEN falls after SAE and rises again the macro's CLKEN-to-SAE lead
-# before each SAE rise, so that the bias starts as in the macro; its low time is long
-# enough for the bias's start delay to reset at every corner. The steps start at 0 V, so
-# that they set no DC value during the sweeps.
+# SAE rising at 9 ns. CLKEN is high through the sweeps, as through the macro's reset, so VBN
+# starts settled. It falls at 0.5 ns and rises again the macro's CLKEN-to-SAE lead before
+# each SAE rise, to fall as long after it as in the macro. In between nothing pulls VBN,
+# which holds its level as between the macro's reads. The steps start at 0 V, so that they set no DC
+# value during the sweeps.
 STEP_P = "PWL(0 0 0.1n 0 0.15n {minus} 1.8n {minus} 1.85n 0 6.3n 0 6.35n {minus})"
 STEP_N = "PWL(0 0 1.8n 0 1.85n {minus} 6.3n {minus} 6.35n 0)"
 SAE_STEP = "PWL(0 0 1n 0 1.08n {low} 4n {low} 4.08n 0 6n 0 6.08n {low} 9n {low} 9.08n 0)"
-CLKEN_STEP = "PWL(0 0 1.1n 0 1.18n {low} {first}n {low} {first_end}n 0 6.1n 0 6.18n {low} {second}n {low} {second_end}n 0)"
+CLKEN_STEP = ("PWL(0 0 0.5n 0 0.58n {low} {rise1}n {low} {rise1_end}n 0 {fall1}n 0 {fall1_end}n {low} "
+              "{rise2}n {low} {rise2_end}n 0 {fall2}n 0 {fall2_end}n {low})")
 SAE_RISES_NS = (4.04, 9.04)
-CLKEN_FALLS_NS = (1.14, 6.14)
+CLKEN_FIRST_FALL_NS = 0.54
 SAE_FIRST_RISE = 3.9 * NS
 SAE_FIRST_END = 6.0 * NS
 SAE_SECOND_RISE = 8.9 * NS
-# CLKEN must stay low this long for the bias's start delay to reset (1.2 ns at ss)
-CLKEN_LOW_MIN_NS = 1.5
+# CLKEN stays low at least this long, so that the deck holds VBN as the macro does
+CLKEN_LOW_MIN_NS = 0.5
 SLICE_NAMES = {"v(xslice.sbl)": "v(inp)", "v(xslice.sblb)": "v(inn)", "v(xslice.s1p)": "v(s1p)",
                "v(xslice.s1n)": "v(s1n)", "v(xslice.s2p)": "v(s2p)", "v(xslice.s2n)": "v(s2n)",
                "v(xslice.s3p)": "v(s3p)", "v(xslice.s3n)": "v(s3n)"}
@@ -224,7 +231,7 @@ CQ3 Q3 0 10f
 * the macro benches' start node sets, for a start without gmin stepping
 .include {start}
 
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) {wordlines} {senses}
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl) {wordlines} {senses}
 
 * the macro bench's solver settings, for the same reason
 .option reltol=1e-3 klu
@@ -233,7 +240,7 @@ CQ3 Q3 0 10f
 tran 50p {stop}
 set wr_vecnames
 set wr_singlescale
-wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) {wordlines} {senses}
+wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl) {wordlines} {senses}
 .endc
 .end
 """
@@ -499,45 +506,77 @@ def split_slope(time, sbl, sblb, start, stop, expected):
     return slope, low - SPLIT_LOW / slope
 
 
+EDGE_DELAYS = ["clk_to_wl", "clk_to_rwl", "rwl_to_sae", "wl_to_sae", "clk_to_pre", "clk_to_clken",
+               "clken_to_wl", "clken_to_sae", "sae_to_clken_fall", "clk_fall_to_sae", "clk_fall_to_wl",
+               "clk_fall_to_rwl", "rwl_fall_to_pre", "clk_fall_to_pre"]
+
+
 def edge_delays(data, cycles, supply):
-    """Delays of the read's enables from the clock edges, worst of the reads, in s."""
+    """Delays of the read's clock gates from the clock edges and the replica, mean of the reads, in s.
+
+    Each is taken between 50 % crossings: on the rise from the CLK rise, or from the replica's
+    rise for SAE; on the fall from the CLK fall, or from the replica's fall for precharge, and
+    the bias enable's fall from SAE's rise, which ends it.
+    """
     t = data["time"]
     half = supply / 2
-    rows = {"clk_to_wl": [], "wl_to_sae": [], "clk_fall_to_sae": [], "clk_fall_to_wl": [],
-            "clk_fall_to_pre": [], "clk_to_pre": [], "clken_to_sae": []}
+    for name in ("v(clk)", "v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.clken)", "v(xdut.rwl)"):
+        if name not in data:
+            raise MeasurementError(f"the short run has no {name}")
+    rows = {name: [] for name in EDGE_DELAYS}
     for cycle in (cycle for cycle in cycles if cycle.op == "read"):
-        clock = first_crossing(t, data["v(clk)"], half, True, cycle.start, cycle.end)
-        clock_fall = first_crossing(t, data["v(clk)"], half, False, clock, cycle.end)
         line = data.get(f"v(xdut.wl{cycle.row})")
         if line is None:
             raise MeasurementError(f"no vector v(xdut.wl{cycle.row})")
+
+        # rising edges of the read
+        clock = first_crossing(t, data["v(clk)"], half, True, cycle.start, cycle.end)
+        clock_fall = first_crossing(t, data["v(clk)"], half, False, clock, cycle.end)
         wl = first_crossing(t, line, half, True, clock, cycle.end)
+        rwl = first_crossing(t, data["v(xdut.rwl)"], half, True, clock, cycle.end)
         sae = first_crossing(t, data["v(xdut.sae)"], half, True, clock, cycle.end)
+        pre = first_crossing(t, data["v(xdut.pre_n)"], half, True, cycle.start, cycle.end)
         clken = first_crossing(t, data["v(xdut.clken)"], half, True, cycle.start, cycle.end)
-        rows["clk_to_wl"].append(wl - clock)
-        rows["wl_to_sae"].append(sae - wl)
-        rows["clken_to_sae"].append(sae - clken)
-        rows["clk_fall_to_sae"].append(first_crossing(t, data["v(xdut.sae)"], half, False, clock_fall) - clock_fall)
-        rows["clk_fall_to_wl"].append(first_crossing(t, line, half, False, clock_fall) - clock_fall)
-        rows["clk_fall_to_pre"].append(first_crossing(t, data["v(xdut.pre_n)"], half, False, clock_fall)
-                                       - clock_fall)
-        rows["clk_to_pre"].append(first_crossing(t, data["v(xdut.pre_n)"], half, True, cycle.start) - clock)
+
+        # falling edges after the clock fall
+        sae_fall = first_crossing(t, data["v(xdut.sae)"], half, False, clock_fall)
+        rwl_fall = first_crossing(t, data["v(xdut.rwl)"], half, False, clock_fall)
+        clken_fall = first_crossing(t, data["v(xdut.clken)"], half, False, clken, cycle.end)
+        figures = {
+            "clk_to_wl": wl - clock, "clk_to_rwl": rwl - clock, "rwl_to_sae": sae - rwl,
+            "wl_to_sae": sae - wl, "clk_to_pre": pre - clock, "clk_to_clken": clken - clock,
+            "clken_to_wl": wl - clken, "clken_to_sae": sae - clken,
+            "clk_fall_to_sae": sae_fall - clock_fall,
+            "sae_to_clken_fall": clken_fall - sae,
+            "clk_fall_to_wl": first_crossing(t, line, half, False, clock_fall) - clock_fall,
+            "clk_fall_to_rwl": rwl_fall - clock_fall,
+            "rwl_fall_to_pre": first_crossing(t, data["v(xdut.pre_n)"], half, False, rwl_fall) - rwl_fall,
+            "clk_fall_to_pre": first_crossing(t, data["v(xdut.pre_n)"], half, False, clock_fall) - clock_fall,
+        }
+        for name, value in figures.items():
+            rows[name].append(value)
     if not rows["clk_to_wl"]:
         raise MeasurementError("no read cycle in the short run")
     return {name: float(np.mean(values)) for name, values in rows.items()}
 
 
-def clken_step_text(lead, low):
+def clken_step_text(lead, low, tail):
     """The slice deck's CLKEN step down to low (minus the run's supply), rising the macro's
-    CLKEN-to-SAE lead before each SAE rise."""
+    CLKEN-to-SAE lead before each SAE rise and falling the macro's SAE-to-CLKEN-fall tail
+    after it; times in s, each between 50 % points."""
     if not lead > 0:
         raise MeasurementError(f"CLKEN rises {-lead / NS:.3f} ns after SAE in the short run")
-    first, second = (rise - lead / NS - 0.04 for rise in SAE_RISES_NS)
-    if min(first - CLKEN_FALLS_NS[0], second - CLKEN_FALLS_NS[1]) < CLKEN_LOW_MIN_NS:
-        raise MeasurementError(f"CLKEN leads SAE by {lead / NS:.3f} ns, too long for the slice deck's "
-                               f"{CLKEN_LOW_MIN_NS} ns of CLKEN low")
-    return CLKEN_STEP.format(low=low, first=f"{first:.4f}", first_end=f"{first + 0.08:.4f}",
-                             second=f"{second:.4f}", second_end=f"{second + 0.08:.4f}")
+    if not tail > 0:
+        raise MeasurementError(f"CLKEN falls {-tail / NS:.3f} ns before SAE rises in the short run")
+    rises = [rise - lead / NS - 0.04 for rise in SAE_RISES_NS]
+    falls = [rise + tail / NS - 0.04 for rise in SAE_RISES_NS]
+    if min(rises[0] - CLKEN_FIRST_FALL_NS, rises[1] - falls[0]) < CLKEN_LOW_MIN_NS:
+        raise MeasurementError(f"CLKEN leads SAE by {lead / NS:.3f} ns and trails it by {tail / NS:.3f} ns, "
+                               f"which leaves less than the slice deck's {CLKEN_LOW_MIN_NS} ns of CLKEN low")
+    return CLKEN_STEP.format(low=low, rise1=f"{rises[0]:.4f}", rise1_end=f"{rises[0] + 0.08:.4f}",
+                             fall1=f"{falls[0]:.4f}", fall1_end=f"{falls[0] + 0.08:.4f}",
+                             rise2=f"{rises[1]:.4f}", rise2_end=f"{rises[1] + 0.08:.4f}",
+                             fall2=f"{falls[1]:.4f}", fall2_end=f"{falls[1] + 0.08:.4f}")
 
 
 def split_reached(current, capacitance, start, when, supply):
@@ -563,6 +602,336 @@ def split_figures(data, cycles, supply, current):
             caps.append(current / slope)
             starts.append(zero - wl)
     return float(np.mean(caps)), float(np.mean(starts))
+
+
+# wordline to Q at five SAE timings, the drawn slice against the model
+
+# The deck is slice_read's fixtures around the drawn slice: a wordline driver loaded as a
+# full row, four columns of 16 cells with precharge, the bias and the SAE driver. Times are
+# whole picoseconds. CLKEN is high first as through the macro's reset, with VBN from 0 V,
+# then each read raises it the macro's CLKEN-to-wordline lead before the wordline and drops
+# it as long after SAE's rise as the macro does, and VBN holds between reads as in the macro.
+# Precharge lets go the macro's lead before the wordline too.
+SAE_TIMINGS_PS = [0, 250, 500, 750, 1_000]
+# A first read, left out of the comparison, leaves the latch and the stage nodes as a read
+# does in the macro. Without it the first compared read started from the deck's initial
+# condition and took 0.1 ns (tt) to 0.2 ns (ss) longer than the same read after others.
+WARM_UP = (3, 1_000)
+WARM_UP_READS = 1
+TIMING_PERIOD = 6_500
+# CLKEN's first window charges VBN from 0 V before the first read, as a reset does. It lasts
+# four cycles, so that VBN has settled at every corner, where one reset cycle of the macro
+# leaves it some 5 to 10 % short at tt.
+TIMING_CHARGE = (300, 25_500)
+TIMING_CHARGE_CYCLES = 4
+TIMING_WL_IN = 1_300
+TIMING_CLK_FALL = 4_200
+TIMING_WL_OFF = 4_400
+TIMING_PRECHARGE = 4_600
+TIMING_JUDGE_BEFORE_END = 100
+# Input 50 % to output 50 % of the wordline and SAE drivers with their loads, from a run of
+# this deck at tt_1p20V_27C, where the short run's clock to wordline was 0.498 ns. At another
+# corner both scale with the short run's clock to wordline. The deck measures the edges that
+# it gets, and the model runs on those.
+WL_DRIVER_PS = 105
+SAE_DRIVER_PS = 193
+DRIVER_CLK_TO_WL = 0.498e-9
+# An edge of the deck may land this far from its aim before the deck is refused.
+TIMING_TOLERANCE = 40e-12
+# VBN counts as settled at the end of the charge when it moved less than this share in its last ns.
+SETTLED_DRIFT = 0.01
+TIMING_SOURCES = ["model/sram_read_model.sv", "model/sae_timing_bench.sv"]
+TIMING_WAVES = "model_sae_timing.txt"
+
+TIMING_DECK = """model: drawn slice with its fixtures, wordline to Q at five SAE timings, the bias held as in the macro
+.include {header}
+.include {netlist}
+
+* supply
+VDD VDD 0 {{vdd}}
+
+* bench logic through {ohms} ohm with {edge} ps edges; CLKEN {clken_lead} ps and precharge {pre_lead} ps
+* before the wordline's 50 %, as in the short macro run
+{stimulus}
+
+* wordline driver loaded by the full row, unselected wordlines held low
+XWLD WL_IN WL VDD 0 wl_driver
+CWL WL 0 {wordline_ff}f
+VWLOFF WLOFF 0 0
+
+{array}
+* tail bias with the other three slices' tails and wire
+XBIAS CLKEN VBN VDD 0 bias
+CVBN VBN 0 {vbn_ff}f
+
+* sense enable with the other three slices' switches and wire
+XSAED SAE_IN SAE VBN VDD 0 sae_driver
+CSAE SAE 0 {sae_ff}f
+
+* slice under test
+XSLICE {bitlines} {selects} PRE_N SAE VBN WEN DIN Q VDD 0 slice
+CQ Q 0 {q_ff}f
+
+* cells, latch and VBN from their start; the latch holds the opposite of the first read
+{ics}
+
+.control
+tran 50p {stop}p
+set wr_vecnames
+set wr_singlescale
+wrdata {waves} v(wl) v(sae) v(q) v(clken) v(vbn) v(pre_n)
+.endc
+.end
+"""
+
+
+def timing_plan():
+    """Each read as (column, SAE timing in ps, expected bit): the warm-up read, then two reads a
+    timing, the bit alternating."""
+    plan = [(WARM_UP[0], WARM_UP[1], slice_read.ROW_DATA[WARM_UP[0]])]
+    for index in range(2 * len(SAE_TIMINGS_PS)):
+        column = index % slice_read.COLUMNS
+        plan.append((column, SAE_TIMINGS_PS[index // 2], slice_read.ROW_DATA[column]))
+    for before, after in zip(plan, plan[1:]):
+        if before[2] == after[2]:
+            raise MeasurementError("two reads of the SAE timing deck in a row expect the same bit")
+    return plan
+
+
+def read_start(index):
+    """Start of a read's cycle in ps, after the charge's cycles."""
+    return (index + TIMING_CHARGE_CYCLES) * TIMING_PERIOD
+
+
+def driver_delays(clk_to_wl):
+    """The wordline and SAE drivers' delays in the deck in ps, scaled from tt by the short run's clock to wordline."""
+    if not (math.isfinite(clk_to_wl) and clk_to_wl > 0):
+        raise MeasurementError(f"the short run's clock to wordline is {clk_to_wl}")
+    scale = clk_to_wl / DRIVER_CLK_TO_WL
+    return int(round(WL_DRIVER_PS * scale)), int(round(SAE_DRIVER_PS * scale))
+
+
+def lead_ps(lead, name, wl_driver=WL_DRIVER_PS):
+    """A lead before the wordline in s as whole ps, which must be positive and fit the cycle."""
+    if not (math.isfinite(lead) and 0 < lead < (TIMING_WL_IN + wl_driver - slice_read.EDGE) * 1e-12):
+        raise MeasurementError(f"{name} leads the wordline by {lead / NS:.3f} ns, outside the deck's cycle")
+    return int(round(lead * 1e12))
+
+
+def tail_ps(tail, wl_driver=WL_DRIVER_PS):
+    """CLKEN's fall after SAE's rise in s as whole ps, which must come before the latest SAE's fall."""
+    latest = TIMING_CLK_FALL - TIMING_WL_IN - wl_driver - SAE_TIMINGS_PS[-1] - slice_read.EDGE
+    if not (math.isfinite(tail) and 0 < tail < latest * 1e-12):
+        raise MeasurementError(f"CLKEN falls {tail / NS:.3f} ns after SAE rises, outside the deck's cycle")
+    return int(round(tail * 1e12))
+
+
+def timing_stimulus(plan, clken_lead, pre_lead, drivers=(WL_DRIVER_PS, SAE_DRIVER_PS), clken_tail=0):
+    """PWL sources of the SAE timing deck, leads, driver delays and CLKEN's fall after SAE's
+    rise in ps; every level edge's middle lands on its aim."""
+    wl_driver, sae_driver = drivers
+    half_edge = slice_read.EDGE // 2
+    wordlines = [read_start(k) + TIMING_WL_IN for k in range(len(plan))]
+    aims = [start + half_edge + wl_driver for start in wordlines]
+    clken = [TIMING_CHARGE] + [(aim - clken_lead - half_edge, aim + lag + clken_tail - half_edge)
+                               for aim, (_, lag, _) in zip(aims, plan)]
+    precharge = [(aim - pre_lead - half_edge, read_start(k) + TIMING_PRECHARGE) for k, aim in enumerate(aims)]
+    sense = [(aim + lag - sae_driver - half_edge, read_start(k) + TIMING_CLK_FALL)
+             for k, (aim, (_, lag, _)) in enumerate(zip(aims, plan))]
+    lines = []
+    lines += slice_read.pwl("CLKEN", "CLKEN", slice_read.pulses(clken))
+    lines += slice_read.pwl("PRE", "PRE_N", slice_read.pulses(precharge))
+    lines += slice_read.pwl("WL", "WL_IN", slice_read.pulses([(start, start - TIMING_WL_IN + TIMING_WL_OFF)
+                                                              for start in wordlines]))
+    lines += slice_read.pwl("SAE", "SAE_IN", slice_read.pulses(sense))
+
+    # column selects change at the start of each cycle, with precharge on
+    for column in range(slice_read.COLUMNS):
+        windows = [(read_start(k), read_start(k + 1)) for k, (chosen, _, _) in enumerate(plan) if chosen == column]
+        lines += slice_read.pwl(f"CSEL{column}", f"CSEL{column}", slice_read.pulses(windows))
+        high = [(0, "{vdd}")]
+        for rise, fall in windows:
+            high += [(rise, "{vdd}"), (rise + slice_read.EDGE, "0"), (fall, "0"), (fall + slice_read.EDGE, "{vdd}")]
+        lines += slice_read.pwl(f"CSELB{column}", f"CSELB{column}", high)
+    ohms = slice_read.SOURCE_OHMS
+    lines += ["VWEN WEN_SRC 0 0", f"RWEN WEN_SRC WEN {ohms}", "VDIN DIN_SRC 0 0", f"RDIN DIN_SRC DIN {ohms}"]
+    return lines
+
+
+def timing_deck_text(header, netlist, plan, clken_lead, pre_lead, drivers=(WL_DRIVER_PS, SAE_DRIVER_PS),
+                     clken_tail=0.3e-9):
+    """The SAE timing deck; leads in s before the wordline's 50 %, driver delays in ps, and
+    CLKEN's fall after SAE's rise in s."""
+    clken_ps = lead_ps(clken_lead, "CLKEN", drivers[0])
+    pre_ps = lead_ps(pre_lead, "precharge's release", drivers[0])
+    columns = slice_read.COLUMNS
+    array = []
+    for column in range(columns):
+        array.append(f"* column {column} and its precharge")
+        for row in range(slice_read.ROWS):
+            wordline = "WL" if row == slice_read.READ_ROW else "WLOFF"
+            array.append(f"XC{row}_{column} BL{column} BLB{column} {wordline} VDD 0 bitcell")
+        array += [f"XPRE{column} BL{column} BLB{column} PRE_N VDD precharge",
+                  f"CBL{column} BL{column} 0 {slice_read.BITLINE_WIRE_FF}f",
+                  f"CBLB{column} BLB{column} 0 {slice_read.BITLINE_WIRE_FF}f", ""]
+    array.append("* the other cells of the row, each on its own precharged bitline pair")
+    for index in range(slice_read.OTHER_CELLS):
+        array += [f"XO{index} OBL{index} OBLB{index} WL VDD 0 bitcell",
+                  f"XOPRE{index} OBL{index} OBLB{index} PRE_N VDD precharge",
+                  f"COBL{index} OBL{index} 0 {slice_read.OTHER_BITLINE_FF}f",
+                  f"COBLB{index} OBLB{index} 0 {slice_read.OTHER_BITLINE_FF}f"]
+    ics = []
+    for name, bit in slice_read.cell_states().items():
+        q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        ics.append(f".ic v({name}.q)={q} v({name}.qb)={qb}")
+    q, qb = ("0", "{vdd}") if plan[0][2] else ("{vdd}", "0")
+    ics += [f".ic v(q)={q} v(xslice.qb)={qb}", ".ic v(vbn)=0"]
+    return TIMING_DECK.format(
+        header=header, netlist=netlist, ohms=slice_read.SOURCE_OHMS, edge=slice_read.EDGE,
+        clken_lead=clken_ps, pre_lead=pre_ps,
+        stimulus="\n".join(timing_stimulus(plan, clken_ps, pre_ps, drivers, tail_ps(clken_tail, drivers[0]))),
+        wordline_ff=slice_read.WORDLINE_WIRE_FF, array="\n".join(array), vbn_ff=slice_read.VBN_OTHER_FF,
+        sae_ff=slice_read.SAE_OTHER_FF, q_ff=slice_read.Q_LOAD_FF,
+        bitlines=" ".join(f"BL{c} BLB{c}" for c in range(columns)),
+        selects=" ".join(f"CSEL{c}" for c in range(columns)) + " " + " ".join(f"CSELB{c}" for c in range(columns)),
+        ics="\n".join(ics), stop=read_start(len(plan)), waves=TIMING_WAVES)
+
+
+def bias_start(data, supply):
+    """VBN's settled level and its rise from CLKEN's 50 % to 90 % of that level, in the charge."""
+    t = data["time"]
+    rise = first_crossing(t, data["v(clken)"], supply / 2, True, 0.0, read_start(0) * 1e-12)
+    fall = first_crossing(t, data["v(clken)"], supply / 2, False, rise, read_start(0) * 1e-12)
+    level = value_at(t, data["v(vbn)"], fall)
+    if not 0 < level < supply:
+        raise MeasurementError(f"VBN is {level:.3g} V when CLKEN falls after the charge")
+    drift = abs(level - value_at(t, data["v(vbn)"], fall - NS)) / level
+    if drift > SETTLED_DRIFT:
+        raise MeasurementError(f"VBN still moved {100 * drift:.1f} % in the charge's last ns")
+    start = value_at(t, data["v(vbn)"], rise)
+    if start > 0.5 * level:
+        raise MeasurementError(f"VBN is already at {start:.3g} V when CLKEN first rises")
+    return level, first_crossing(t, data["v(vbn)"], 0.9 * level, True, rise, fall) - rise
+
+
+def timing_reads(data, plan, supply):
+    """Edges and wordline-to-Q delay of each read of the SAE timing deck, times in s.
+
+    Each read is judged on Q at its cycle's end and timed at Q's last 50 % crossing toward
+    its bit after the wordline. A read that ends wrong, or whose Q does not move, fails.
+    """
+    for name in ("time", "v(wl)", "v(sae)", "v(q)", "v(clken)", "v(vbn)", "v(pre_n)"):
+        if name not in data:
+            raise MeasurementError(f"the SAE timing run has no {name}")
+    t = data["time"]
+    half = supply / 2
+    if t[-1] < (read_start(len(plan)) - TIMING_JUDGE_BEFORE_END) * 1e-12:
+        raise MeasurementError(f"the SAE timing run stops at {t[-1]:.3e} s, before its last read is judged")
+    reads = []
+    for index, (_, lag, bit) in enumerate(plan):
+        start = read_start(index) * 1e-12
+        judge = (read_start(index + 1) - TIMING_JUDGE_BEFORE_END) * 1e-12
+        edges = {}
+        for name, vector in (("wl", "v(wl)"), ("sae", "v(sae)"), ("clken", "v(clken)"), ("pre_n", "v(pre_n)")):
+            edges[f"{name}_rise"] = first_crossing(t, data[vector], half, True, start, judge)
+            edges[f"{name}_fall"] = first_crossing(t, data[vector], half, False, edges[f"{name}_rise"])
+        if abs(edges["sae_rise"] - edges["wl_rise"] - lag * 1e-12) > TIMING_TOLERANCE:
+            raise MeasurementError(f"read {index + 1}: SAE rises {(edges['sae_rise'] - edges['wl_rise']) / NS:.3f} ns "
+                                   f"after the wordline, not {lag / 1e3:.3f} ns")
+        final = value_at(t, data["v(q)"], judge)
+        if (final > half) != bool(bit):
+            raise MeasurementError(f"read {index + 1} of the SAE timing deck ends at Q = {final:.3f} V, "
+                                   f"not {bit}")
+        crossing = last_crossing(t, data["v(q)"], half, bool(bit), edges["wl_rise"], judge)
+        reads.append({**edges, "judge": judge, "bit": bit, "lag_ps": lag,
+                      "wl_to_q": crossing - edges["wl_rise"],
+                      "vbn_at_sae": value_at(t, data["v(vbn)"], edges["sae_rise"])})
+    return reads
+
+
+def check_leads(reads, clken_lead, pre_lead, clken_tail):
+    """Raise unless every read of the deck raised CLKEN and let precharge go at the short run's
+    leads before the wordline, and dropped CLKEN at its tail after SAE's rise."""
+    for index, read in enumerate(reads, start=1):
+        found = {"CLKEN's lead": read["wl_rise"] - read["clken_rise"],
+                 "precharge's lead": read["wl_rise"] - read["pre_n_rise"],
+                 "CLKEN's fall after SAE's rise": read["clken_fall"] - read["sae_rise"]}
+        for name, aim in zip(found, (clken_lead, pre_lead, clken_tail)):
+            if abs(found[name] - aim) > TIMING_TOLERANCE:
+                raise MeasurementError(f"read {index}: {name} is {found[name] / NS:.3f} ns in the deck, "
+                                       f"{aim / NS:.3f} ns in the short run")
+
+
+def timing_sequence_text(charge, reads):
+    """The model's SAE timing bench events as an include: the slice deck's edges in ns."""
+    lines = ["// Events of the model's SAE timing bench, the slice deck's 50 % edges, generated by",
+             "// sram_meas (python3 -m sram_meas.model_bench)", "task automatic load_events;",
+             f"    charge_rise = {charge[0] / NS:.5f}; charge_fall = {charge[1] / NS:.5f};"]
+    for k, read in enumerate(reads):
+        fields = [f"bits[{k}] = {read['bit']};"]
+        for name in ("clken", "pre_n", "wl", "sae"):
+            fields.append(f"{name}_rise[{k}] = {read[name + '_rise'] / NS:.5f};")
+            fields.append(f"{name}_fall[{k}] = {read[name + '_fall'] / NS:.5f};")
+        fields.append(f"judge[{k}] = {read['judge'] / NS:.5f};")
+        lines.append("    " + " ".join(fields))
+    lines += [f"    reads = {len(reads)};", "endtask"]
+    return "\n".join(lines) + "\n"
+
+
+def model_timing_delays(text, count):
+    """The model's wordline-to-Q delay of each read in s, from the SAE timing bench's text."""
+    figures = read_figures(text)
+    wrong = re.findall(r"^read (\d+) wrong", text, re.MULTILINE)
+    if wrong:
+        raise MeasurementError(f"the model read {len(wrong)} of the SAE timing reads wrong (read {wrong[0]})")
+    delays = []
+    for k in range(count):
+        name = f"wl_to_q_{k + 1}_ns"
+        if name not in figures:
+            raise MeasurementError(f"the model's SAE timing bench printed no {name}")
+        if not figures[name] > 0:
+            raise MeasurementError(f"{name} = {figures[name]} is not positive")
+        delays.append(figures[name] * NS)
+    return delays
+
+
+def run_timing_model(folder, include, charge, reads):
+    """The read path model on the slice deck's edges; its wordline-to-Q delay of each read in s."""
+    sequence = folder / "model_sae_timing_sequence.svh"
+    sequence.write_text(timing_sequence_text(charge, reads))
+    executable = folder / "model_sae_timing.vvp"
+    command = ["iverilog", "-g2012", "-o", str(executable), "-I", str(include.parent.resolve()),
+               "-I", str(sequence.parent.resolve()), f"-DPARAMETERS=\"{include.name}\"",
+               f"-DSEQUENCE=\"{sequence.name}\"", "-s", "sae_timing_bench"] + [str(ROOT / source)
+                                                                                for source in TIMING_SOURCES]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed on the SAE timing bench: {compiled.stderr.strip()[:400]}")
+    ran = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, cwd=folder)
+    (folder / "model_sae_timing.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or re.search(r"\b(fatal|error)\b", ran.stdout + ran.stderr, re.IGNORECASE):
+        raise MeasurementError(f"the SAE timing bench failed: {(ran.stdout + ran.stderr).strip()[-400:]}")
+    return model_timing_delays(ran.stdout, len(reads))
+
+
+def worst_by_timing(lags, delays):
+    """The longest delay at each SAE timing, in order of the timings."""
+    if len(lags) != len(delays) or not lags:
+        raise MeasurementError(f"{len(lags)} timings for {len(delays)} delays")
+    worst = {}
+    for lag, delay in zip(lags, delays):
+        if not (delay is not None and delay > 0):
+            raise MeasurementError(f"a read at SAE +{lag} ps has no delay")
+        worst[lag] = max(worst.get(lag, 0.0), delay)
+    return dict(sorted(worst.items()))
+
+
+def timing_errors(slice_delays, model_delays):
+    """Each timing's model error against the slice in absolute percent, and the worst of them."""
+    if set(slice_delays) != set(model_delays) or not slice_delays:
+        raise MeasurementError("the slice and the model were not read at the same SAE timings")
+    errors = {lag: access_error(model_delays[lag], slice_delays[lag]) for lag in slice_delays}
+    return errors, max(errors.values())
 
 
 # model run
@@ -647,8 +1016,15 @@ def access_error(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
+def cpu_seconds():
+    """User and system time of this process and of the simulators that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
-    started = time.process_time()
+    started = cpu_seconds()
     folder = run_dir()
     supply = vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -701,6 +1077,20 @@ def main():
     delays = edge_delays(data, schedule, supply)
     capacitance, split_start = split_figures(data, schedule, supply, currents[1])
 
+    # the drawn slice with its fixtures at five SAE timings, the bias as the macro has it
+    say("model: drawn slice at five SAE timings, CLKEN and precharge at the macro's leads")
+    plan = timing_plan()
+    clken_tail = delays["sae_to_clken_fall"]
+    leads = (delays["clken_to_wl"], delays["clk_to_wl"] - delays["clk_to_pre"])
+    ngspice(folder, "model_sae_timing.sp", timing_deck_text(header_path, netlist, plan, *leads,
+                                                            driver_delays(delays["clk_to_wl"]), clken_tail))
+    timing_data = read_wrdata(folder / TIMING_WAVES)
+    bias_level, bias_rise = bias_start(timing_data, supply)
+    charge = (first_crossing(timing_data["time"], timing_data["v(clken)"], supply / 2, True),)
+    charge += (first_crossing(timing_data["time"], timing_data["v(clken)"], supply / 2, False, charge[0]),)
+    slice_reads = timing_reads(timing_data, plan, supply)
+    check_leads(slice_reads, *leads, clken_tail)
+
     # the split that SAE meets in the short run, for the slice's SAE steps
     split_at_sae = split_reached(currents[1], capacitance, split_start, delays["wl_to_sae"], supply)
 
@@ -714,7 +1104,7 @@ def main():
         chain = SLICE_CHAIN.format(delta=delta, ac=1, step_p=STEP_P.format(minus=minus),
                                    step_n=STEP_N.format(minus=minus),
                                    sae_step=SAE_STEP.format(low=low),
-                                   clken_step=clken_step_text(delays["clken_to_sae"], low))
+                                   clken_step=clken_step_text(delays["clken_to_sae"], low, clken_tail))
         ngspice(folder, f"{name}.sp", SLICE_DECK.format(header=header_path, netlist=netlist, chain=chain,
                                                         nodes=SLICE_NODES, name=name))
         chains[delta] = chain_figures(folder, name, supply + delta)
@@ -741,13 +1131,11 @@ def main():
         "CELL_CURRENT_PER_VOLT": sensitivity(currents, deltas),
         "SENSE_CAPACITANCE": capacitance,
         "SPLIT_START_NS": split_start / NS,
-        "CLK_TO_WL_NS": delays["clk_to_wl"] / NS,
-        "WL_TO_SAE_NS": delays["wl_to_sae"] / NS,
-        "CLK_FALL_TO_SAE_NS": delays["clk_fall_to_sae"] / NS,
-        "CLK_FALL_TO_WL_NS": delays["clk_fall_to_wl"] / NS,
-        "CLK_TO_PRE_NS": delays["clk_to_pre"] / NS,
-        "CLK_FALL_TO_PRE_NS": delays["clk_fall_to_pre"] / NS,
+        "BIAS_LEVEL": bias_level,
+        "BIAS_RISE_NS": bias_rise / NS,
     }
+    for name in EDGE_DELAYS:
+        parameters[f"{name.upper()}_NS"] = delays[name] / NS
     for k in (1, 2, 3):
         parameters[f"STAGE{k}_GAIN"] = nominal["gains"][k - 1]
         parameters[f"STAGE{k}_SWING"] = nominal["swings"][k - 1]
@@ -774,7 +1162,27 @@ def main():
         raise MeasurementError(f"the model read {figures.get('model_bits_correct')} bits right, "
                                f"not {4 * len(SHORT_READS)}")
 
+    # the model on the slice deck's edges
+    say("model: the real-number model on the SAE timing deck's edges")
+    model_delays = run_timing_model(folder, include, charge, slice_reads)[WARM_UP_READS:]
+    compared = slice_reads[WARM_UP_READS:]
+    lags = [read["lag_ps"] for read in compared]
+    slice_worst = worst_by_timing(lags, [read["wl_to_q"] for read in compared])
+    model_worst = worst_by_timing(lags, model_delays)
+    errors, worst_error = timing_errors(slice_worst, model_worst)
+
     report("access_error_pct", access_error(figures["model_access_ns"], transistor_access / NS))
+    report("sae_timing_error_pct", worst_error)
+    for lag in slice_worst:
+        report(f"slice_wl_to_q_sae{lag}ps_ns", slice_worst[lag] / NS)
+        report(f"model_wl_to_q_sae{lag}ps_ns", model_worst[lag] / NS)
+        report(f"sae_timing_error_sae{lag}ps_pct", errors[lag])
+    report("sae_timing_lag_min_ps", min(read["sae_rise"] - read["wl_rise"] for read in compared) * 1e12)
+    report("sae_timing_lag_max_ps", max(read["sae_rise"] - read["wl_rise"] for read in compared) * 1e12)
+    report("sae_timing_clken_to_wl_ps", min(read["wl_rise"] - read["clken_rise"] for read in compared) * 1e12)
+    report("sae_timing_vbn_at_sae_pct", 100 * min(read["vbn_at_sae"] for read in compared) / bias_level)
+    report("vbn_mv", bias_level * 1e3)
+    report("vbn_rise_ps", bias_rise * 1e12)
     report("transistor_access_ns", transistor_access / NS)
     report("transistor_access_rise_ns", macro.worst_access(reads, True) / NS)
     report("transistor_access_fall_ns", macro.worst_access(reads, False) / NS)
@@ -784,8 +1192,8 @@ def main():
     report("sense_capacitance_ff", capacitance * 1e15)
     report("split_start_ps", split_start * 1e12)
     report("clk_to_wl_ns", delays["clk_to_wl"] / NS)
-    report("wl_to_sae_ps", delays["wl_to_sae"] * 1e12)
-    report("clken_to_sae_ps", delays["clken_to_sae"] * 1e12)
+    for name in EDGE_DELAYS[1:]:
+        report(f"{name}_ps", delays[name] * 1e12)
     for k in (1, 2, 3):
         report(f"stage{k}_model_gain", nominal["gains"][k - 1])
         report(f"stage{k}_swing_mv", nominal["swings"][k - 1] * 1e3)
@@ -801,7 +1209,7 @@ def main():
     report("slice_sae_to_q_rise_ps", nominal["sae_to_q_rise"] * 1e12)
     report("slice_sae_to_q_fall_ps", nominal["sae_to_q_fall"] * 1e12)
     report("mismatch_seeds", len(MISMATCH_SEEDS))
-    say(f"model: done, {time.process_time() - started:.1f} s of this process's CPU, ngspice runs not counted")
+    say(f"model: done, {cpu_seconds() - started:.1f} s of CPU in this process and its simulators")
     return 0
 
 

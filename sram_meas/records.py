@@ -23,6 +23,8 @@ ADDRESSES = 64
 MARCH = [("up", ["w0"]), ("up", ["r0", "w1"]), ("up", ["r1", "w0"]),
          ("down", ["r0", "w1"]), ("down", ["r1", "w0"]), ("up", ["r0"])]
 WORDS = {"0": 0, "1": (1 << pattern.BITS) - 1}
+YIELD_SOURCES = ["model/sram_read_model.sv", "model/offset_yield_bench.sv"]
+RIPPLE_SOURCES = ["model/sram_read_model.sv", "model/ripple_sweep_bench.sv"]
 
 
 def say(text):
@@ -112,8 +114,7 @@ def offset_yield():
     for corner in CORNERS:
         include = parameter_file(corner)
         say(f"offset-yield: {DRAWS} draws at {corner}")
-        _, folder = simulate("offset_yield", "offset_yield_bench",
-                             ["model/sram_read_model.sv", "model/offset_yield_bench.sv"], corner,
+        _, folder = simulate("offset_yield", "offset_yield_bench", YIELD_SOURCES, corner,
                              [f"-Poffset_yield_bench.DRAWS={DRAWS}", f"-Poffset_yield_bench.SEED={YIELD_SEED}"])
         reads = read_table(folder / "offset_yield_reads.txt", YIELD_COLUMNS)
         if int(reads["draw"].max()) + 1 != DRAWS:
@@ -136,8 +137,11 @@ def offset_yield():
     markdown = ["# Offset yield on the model", "",
                 f"Run: `make offset-yield` at commit {run}, {DRAWS} offset draws a corner from the sigmas "
                 f"that the model bench measured (seed {YIELD_SEED}), each read as a 1 and a 0 at five SAE "
-                "timings, so 2 reads a timing a draw. Figures come from the model. A read is an error when "
-                "Q is wrong where SAE falls.", "",
+                "timings, so 2 reads a timing a draw. Figures come from the model. Each read moves the "
+                "enables as the macro does from its clock edges: CLKEN rises on the clock edge and falls "
+                "after SAE rises, so VBN, "
+                "charged once as through a reset and held between reads, is refreshed by every read. A "
+                "read is an error when Q is wrong where SAE falls.", "",
                 "| Corner | SAE after WL (ns) | Reads | Errors | Never flipped | WL to Q mean (ns) | "
                 "WL to Q max (ns) |", "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -177,8 +181,7 @@ def ripple_sweep():
         include = parameter_file(corner)
         for frequency in RIPPLE_MHZ:
             say(f"ripple-sweep: {frequency} MHz at {corner}")
-            text, _ = simulate(f"ripple_{frequency}", "ripple_sweep_bench",
-                               ["model/sram_read_model.sv", "model/ripple_sweep_bench.sv"], corner,
+            text, _ = simulate(f"ripple_{frequency}", "ripple_sweep_bench", RIPPLE_SOURCES, corner,
                                [f"-Pripple_sweep_bench.FREQUENCY_MHZ={frequency}.0"])
             figures = model_bench.read_figures(text)
             needed = ["errors_with_ripple", "errors_without_ripple", "access_with_ripple_ns",

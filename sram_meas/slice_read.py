@@ -132,9 +132,10 @@ def stimulus_lines(plan):
 
     # one window per cycle for the cycle-wide enables, CLKEN late as in the macro
     # The bias holds VBN between its windows, so a first window charges it as the macro's
-    # reset does.
+    # reset does, and CLKEN falls as SAE rises, as it does in the macro.
     cycles = [(read_start(k), read_start(k) + CLK_FALL) for k in range(len(plan))]
-    bias_windows = [BIAS_CHARGE] + [(start + WL_IN - CLKEN_LEAD, fall) for start, fall in cycles]
+    bias_windows = [BIAS_CHARGE] + [(read_start(k) + WL_IN - CLKEN_LEAD, read_start(k) + WL_IN + lag - SAE_LEAD + EDGE)
+                                    for k, (_, lag, _) in enumerate(plan)]
     lines += pwl("CLKEN", "CLKEN", pulses(bias_windows))
     lines += pwl("PRE", "PRE_N", pulses([(start, start + PRECHARGE) for start, _ in cycles]))
     lines += pwl("WL", "WL_IN", pulses([(read_start(k) + WL_IN, read_start(k) + WL_OFF) for k in range(len(plan))]))

@@ -70,6 +70,26 @@ module sram64x4_model_tb;
         #(PERIOD / 4);
     endtask
 
+    // run one cycle whose pins move just after each CLK edge
+    // The latches are closed from the rise until the row replica falls after the fall, so
+    // the access must not see either move.
+    task automatic cycle_moving_pins(input logic op_write, input logic [5:0] op_address,
+                                     input logic [3:0] op_data);
+        fork
+            cycle(op_write, op_address, op_data);
+            begin
+                #(PERIOD / 4 + 0.05);
+                a = $random(seed);
+                we = $random(seed);
+                d = $random(seed);
+                #(PERIOD / 2);
+                a = $random(seed);
+                we = $random(seed);
+                d = $random(seed);
+            end
+        join
+    endtask
+
     task automatic read(input logic [5:0] op_address);
         cycle(1'b0, op_address, 4'b0);
     endtask
@@ -161,6 +181,10 @@ module sram64x4_model_tb;
         // random operations
         $display("step: 100 random cycles, fixed seed");
         repeat (100) cycle($random(seed), $random(seed), $random(seed));
+
+        // pins moving right after the edges
+        $display("step: 40 random cycles with the pins moving 50 ps after each CLK edge");
+        repeat (40) cycle_moving_pins($random(seed), $random(seed), $random(seed));
         read(6'd1);
         #(PERIOD / 4 - 0.1) check_q;
 

@@ -18,7 +18,7 @@ the drawn bit slice's extracted netlist ("extracted").
 |---|---|
 | Organisation | 64 words x 4 bits, one 16 x 16 array of 6T cells |
 | Access | one read or one write per clock cycle, read on every cycle that is not a write |
-| Clock | up to 100 MHz, 50 % duty, all inputs registered on the rising edge |
+| Clock | up to 100 MHz at 50 % duty, with A, WE and D taken at the rising edge (setup 1.5 ns, hold 0.3 ns) |
 | Supply | 1.08 to 1.32 V at the source, through 1 ohm and 1 nH |
 | Temperature | -40 to 125 C |
 | Output load | 10 fF on each Q |
@@ -29,11 +29,11 @@ the drawn bit slice's extracted netlist ("extracted").
 
 | Pin | Direction | Description |
 |---|---|---|
-| CLK | input | Clock. A, WE and D are registered on its rising edge; the access runs while CLK is high and ends at its falling edge. |
-| A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column within each group of four columns. |
-| WE | input | Write enable, high for a write. Every cycle with WE low is a read. |
+| CLK | input | Clock. Its rising edge takes A, WE and D and starts the access. Clock gates inside the macro fire the wordline, release precharge and, on a read, enable the sense bias from this edge. The access ends at the falling edge. CLK held low is standby. |
+| A[5:0] | input | Word address, taken at the rising edge of CLK. A[5:2] selects the row and A[1:0] the column within each group of four columns. A latch passes it while CLK is low and every wordline is off, and closes at the rising edge. |
+| WE | input | Write enable, high for a write, latched as A is. Every access with WE low is a read. |
 | D[3:0] | input | Write data, registered on the rising edge of CLK. |
-| RST_N | input | Reset, active low. While it is low, precharge stays on and every enable stays low. |
+| RST_N | input | Reset, active low. Its fall ends an access at once, in the order of a falling edge of CLK. While it is low no access starts, precharge stays on and the sense bias is on. Its rise is timed against the rising edge of CLK as A is. |
 | Q[3:0] | output | Read data. Q changes only on a read and holds its value through writes, idle cycles and reset. |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
@@ -45,50 +45,144 @@ Bit i of a word lives in columns 4i to 4i+3 of the array.
 
 ### Read
 
-You set A and WE low before the rising edge of CLK. On the rising edge the sequencer
-registers them, lifts precharge, enables the bias (CLKEN), and raises the word line enable.
-The control block waits until the row predecode has settled before it lets the addressed
-word line rise, then raises sense enable (SAE) after the far-end word line of a row
-replica. The selected cells pull one line of each column pair, the column multiplexer
-passes the addressed column to the sense line pair, and the three stages amplify the split
-until the latch trips. Q is valid the access time after the rising edge of CLK. On the
-falling edge SAE falls first, then the word line, then precharge turns back on. Q holds.
+You set A and WE low at least 1.5 ns before the rising edge of CLK and hold them for
+0.3 ns after it. While CLK is low and every wordline is off, the sequencer's latches pass
+A and WE, so the row predecode, the column select and the read level settle during the
+low phase. The rising edge closes the latches. In the control block a clock gate ANDs
+the clock with the access level, and the edge of that gate both lowers the wordline enable
+(WLEN_B) and releases precharge, which lets go of the bitlines before any wordline reaches
+10 % of the supply. On a read the clock also raises the bias enable (CLKEN). The bias has
+held its output VBN on the stage tails' gates since the last read, so the tails are biased
+when sense enable (SAE) rises, once the far-end wordline of a row replica (RWL) is high.
+The selected cells pull one line of each column pair, the column multiplexer passes the
+addressed column to the sense line pair, and the three stages amplify the split until the
+latch trips. Q is valid the access time after the rising edge of CLK.
+
+On the falling edge SAE falls first. The wordline enable waits until SAE is low, and the
+wordline and then RWL fall. CLKEN stays on until RWL falls, so that the bias corrects the
+kick that the fall of SAE gives VBN through the tails before it leaves VBN to hold. Then
+precharge turns back on and the latches open for the next address. Q holds.
 
 ### Write
 
-You set A, D and WE high before the rising edge. The sequencer raises the write enable
-(WEN) instead of SAE, the write driver pulls the bitline of the addressed column low
-through the multiplexer, and the cell flips while CLK is high. Q keeps the value of the
-last read.
+You set A and D with WE high at least 1.5 ns before the rising edge and hold them for
+0.3 ns after it. The sequencer registers D on the rising edge. The same gated clock edge
+fires the wordline and releases precharge, and the write enable (WEN) rises in place of
+SAE once RWL is high, by which time the column select and the data have settled. The
+write driver pulls the bitline of the addressed column low through the multiplexer, and
+the cell flips while CLK is high. On the falling edge WEN falls first, then the
+wordline, then precharge turns on. CLKEN stays low on a write, and Q keeps the value of
+the last read.
 
 ### Reset
 
-Hold RST_N low for at least one rising edge of CLK. The enables go low at once, precharge
-turns on, and the address and data registers clear on the next rising edge. A reset that
-falls in the middle of a read or a write ends it cleanly: the cells outside an aborted
-write keep their data (rows reset_reads and reset_disturb).
+RST_N low clears the sequencer's access level at once, so SAE and WEN fall, then the
+wordline, then precharge turns on, in the order of a falling clock edge. A reset that
+falls in the middle of a read or a write ends it cleanly, and the cells outside an aborted
+write keep their data. The reset bench pulls RST_N low 3.5 ns into a read and into a write
+(rows reset_reads and reset_disturb). The row and column latches keep their value while a
+wordline may still be high and clear once they open with CLK and RWL low. The data
+registers clear on the next rising edge. While RST_N is low no access starts, precharge
+stays on, and CLKEN is high, so the bias charges VBN for the first read.
+
+Hold RST_N low for at least one whole clock cycle. Release it at least 1.5 ns before a
+rising edge of CLK and not within 0.3 ns after one. The first access is the first
+rising edge that follows the release by the setup time.
 
 ### Standby
 
-Hold CLK low. Precharge stays on, the bias and the sense stages draw no current, and the
-cells and Q keep their values.
+Hold CLK low. Precharge stays on and CLKEN is low, so the bias and the sense stages draw
+no current, and the cells and Q keep their values. VBN is left on the tails' gates and
+the bias's hold capacitor. Hold CLK low rather than high, since CLK held high after a read
+keeps the bias on.
 
 ### Timing
 
 ```
-            rise                    fall                    rise
-CLK     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
-A,WE,D  ==X=======================================X=================   change 2.5 ns before the rise
-PRE_N   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾‾   precharge off while high
-WL      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾   after the predecode settles
-SAE     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/   read only, after the far-end WL
-WEN     _________________________________________________________   write only, in place of SAE
-Q       ======================X==================================   valid the access time after the rise
+                        rise                    fall                    rise
+CLK     ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾
+A,WE,D  ~~~~~~~~~~X=======X~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~X===========   held from the setup time to the hold time
+latches ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____   A and WE pass while CLK and RWL are low
+PRE_N   _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾   precharge off from the gated edge until RWL falls
+CLKEN   _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾   read only, until RWL falls
+WL      ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________/‾   from the same gated edge
+RWL     _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/   far-end row replica
+SAE     _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________   read only, once RWL is high
+WEN     ______________________________________________________________________   write only, in place of SAE
+Q       ==============================X=======================================   valid the access time after the rise
 ```
 
-The benches drive every input through 100 ohm with 100 ps edges, change A, WE and D 2.5 ns
-before the rising edge of CLK, and keep them until 2.5 ns before the next one. The pins'
-setup and hold times are not characterised beyond that.
+In the line of A, WE and D, = marks where the pins must be steady and ~ where they may
+change.
+
+No edge that times the array passes through the sequencer. The sequencer presents the row,
+the column and three levels (access, read and write) that settle while CLK is low, and the
+write data, which it registers on the rising edge. Clock gates on transistors in the
+control block AND the clock with those levels. One gated edge lowers WLEN_B and releases
+precharge, and SAE and WEN are the clock ANDed with the read or write level and RWL. Apart
+from a reset, which ends an access at once, a level changes only while CLK is low, so no
+gate can glitch. Clock to far-end wordline is FIGURE(clk_to_wl) ns at ss_1p08V_125C and
+FIGURE(clk_to_wl_cold) ns at ss, 1.08 V, -40 C.
+
+The falling edge always ends an access in the same order: SAE and WEN, then the wordline,
+then RWL (with CLKEN on a read), then precharge. The latches reopen only once RWL is low,
+so a new address reaches the decoders only when every wordline is off.
+
+### Pin timing
+
+You must hold A, WE and D steady from the setup time before the rising edge of CLK until
+the hold time after it. Between the hold time and the next setup time you may change them
+at any time. You may change A, WE and D 0.1 ns after the CLK fall that ends an access,
+since the latches stay closed until RWL is low and the new address reaches the decoders
+only once every wordline is off. The pins bench changes them 0.1 ns after the CLK fall
+that ends a write and then reads another row, with no cell disturbed and no unselected
+wordline above 100 mV (rows pins_disturb and pins_wl_glitch). RST_N's rise has the same
+setup and hold as A, and its fall ends an access at once (see Reset).
+
+| Pin | Setup before the CLK rise | Hold after the CLK rise |
+|---|---|---|
+| A[5:0] | 1.5 ns | 0.3 ns |
+| WE | 1.5 ns | 0.3 ns |
+| D[3:0] | 1.5 ns | 0.3 ns |
+| RST_N, rising | 1.5 ns | 0.3 ns |
+
+Times run between the 50 % points of the pin and of CLK, and are stated for every
+corner. The pins bench runs at ss_1p08V_125C, which has the slowest path from the pins,
+and at ff_1p32V_m40C, which has the fastest clock gates and row replica. The other corners
+lie between them. The figures behind the table are these:
+
+| Figure | ss_1p08V_125C or slow Liberty | ff_1p32V_m40C or fast Liberty | Limit | Source |
+|---|---|---|---|---|
+| Smallest setup of A, WE and D in the pins bench | FIGURE(pins.setup_ns@ss_1p08V_125C) ns | FIGURE(pins.setup_ns@ff_1p32V_m40C) ns | at most 1.5 ns | extracted |
+| Bits read right in four reads after three writes | FIGURE(pins.bits_correct@ss_1p08V_125C) of 16 | FIGURE(pins.bits_correct@ff_1p32V_m40C) of 16 | 16 | extracted |
+| Cells disturbed | FIGURE(pins.cells_disturbed@ss_1p08V_125C) | FIGURE(pins.cells_disturbed@ff_1p32V_m40C) | 0 | extracted |
+| Largest unselected wordline excursion | FIGURE(pins.wl_glitch_mv@ss_1p08V_125C) mV | FIGURE(pins.wl_glitch_mv@ff_1p32V_m40C) mV | at most 100 mV | extracted |
+| Pin change to settled predecode, column and read or write level | FIGURE(pins.pin_to_level_ns@ss_1p08V_125C) ns | FIGURE(pins.pin_to_level_ns@ff_1p32V_m40C) ns | | extracted |
+| Settled levels ahead of the fall of WLEN_B | FIGURE(pins.settle_lead_ns@ss_1p08V_125C) ns | FIGURE(pins.settle_lead_ns@ff_1p32V_m40C) ns | | extracted |
+| Hold that A needs | 0.225 ns | 0.160 ns | at most 0.3 ns | flow |
+| Hold that WE needs | 0.218 ns | 0.156 ns | at most 0.3 ns | flow |
+| Hold that D needs | 0.126 ns | 0.121 ns | at most 0.3 ns | flow |
+| Hold that the rise of RST_N needs | 0.226 ns | 0.157 ns | at most 0.3 ns | flow |
+
+Setup comes from the `pins` bench, which runs the whole macro with the drawn slice's
+extracted netlist and the routed sequencer in d_cosim at the flow's delay. Every change of
+A, WE and D before an access comes exactly 1.5 ns before the CLK rise, but for the one 0.1
+ns after a write's CLK fall, and each pin rises and falls at that limit at least once. The
+flow also times the pins at 1.5 ns, RST_N among them, and every latched level must settle
+within 1.0 ns of a pin change (row flow_setup). RST_N's setup comes from that timing
+alone, since no transistor bench releases it at the limit.
+
+Hold comes from the flow's timing of the routed latches and flip-flops at the slow and
+fast Liberty with the 5 % derate, plus 0.12 ns for the clock's input buffer, which drives
+the clock gates and the sequencer's root buffer and so lags the buffer of any other pin.
+For RST_N it is the removal of the access latch's reset. The whole-macro benches cannot
+show a hold failure, since the sequencer runs at zero delay in d_cosim and closes its
+latches at the bridge's edge. The figures come from `signoff sim signoff/sram64x4.toml
+flow` on commit d232f4b, and the worst of them, 0.226 ns, leaves 0.074 ns against the
+stated 0.3 ns (row pin_hold).
+
+The other whole-macro benches drive every input through 100 ohm with 100 ps edges and
+change A, WE and D 2.5 ns before the rising edge of CLK.
 
 ## Conditions
 
@@ -106,51 +200,60 @@ setup and hold times are not characterised beyond that.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-3b0db1d with an empty HOME (`signoff run` on both configurations), unless the row names
-another run. "Extracted" means the macro with the drawn slice's extracted netlist and
-every other block as schematic with estimated wire loads; "schematic" means a block bench
-on the schematic; "model" means the real-number model. A worst value is the worst over
-the corners that the row names; mismatch rows use 30 fixed-seed samples.
+FIGURE(ci_run.commit) with an empty HOME (`signoff run` on both configurations), unless
+the row names another run. The rows of the read SNM, the cell read current and the write
+time come from the snm and cell benches, which simulate the bitcell and none of the blocks
+that the front end's revision changed, and keep the figures of the run of 3b0db1d.
+"Extracted" means the macro with the drawn slice's extracted netlist and every other block
+as schematic with estimated wire loads; "schematic" means a block bench on the schematic;
+"model" means the real-number model. A worst value is the worst over the corners that the
+row names; mismatch rows use 30 fixed-seed samples.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Read access, clock 50 % to Q 50 % | worst over the five corners, ss_1p08V_125C | 2.978 ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | 1.847 ns (1.211 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.787 ns | at most 3.5 ns | extracted |
-| Read access with SAE 1 ns late | ss_1p08V_125C, clock to wordline plus wordline to Q | 3.741 ns | goal 3.5 ns, missed | extracted |
-| Bits read right, checkerboard and inverse | every corner and ss at -40 C | 128 of 128 | 128 | extracted |
-| Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2948 mA | at most 0.3 mA | extracted |
-| Standby current | ff_1p32V_m40C at 125 C | 5.49 uA | stretch 2 uA, missed | extracted |
-| Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst, sf_1p08V_m40C | 8.41 % | at most 15 % | extracted |
+| Read access, clock 50 % to Q 50 % | worst over the five corners | FIGURE(access) ns | at most 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | FIGURE(macro.access_ns@tt_1p20V_27C) ns (FIGURE(macro.access_ns@ff_1p32V_m40C) ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | FIGURE(access_ss_cold) ns | at most 3.5 ns | extracted |
+| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns | at most 1.0 ns | extracted |
+| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | FIGURE(late_sae_access_ns) ns | goal 3.5 ns | extracted |
+| Bits read right, checkerboard and inverse | every corner and ss at -40 C | FIGURE(checkerboard) of 128 | 128 | extracted |
+| Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | FIGURE(sense_timing) of 10 | 10 | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | FIGURE(read_current) mA | at most 0.3 mA (own row 0.285 mA) | extracted |
+| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns ahead | at least 0 ns | extracted |
+| VBN at each read's wordline against its level at the clock's fall | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) % | within 10 % | extracted |
+| Standby current | ff_1p32V_m40C at 125 C | FIGURE(standby_current) uA | stretch 2 uA | extracted |
+| Reads right under 100 mV, 200 MHz supply ripple | every corner | FIGURE(ripple_reads) of 64 | 64 | extracted |
+| Access growth under that ripple | worst | FIGURE(ripple_access) % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 169.8 mV | at least 120 mV | schematic |
 | Cell read current | ss_1p08V_125C | 33.9 uA | at least 15 uA | schematic |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.567 ns | at most 1.5 ns | schematic |
-| Sense stage gains | worst over corners | 3.12 to 4.31 | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | 7.39 mV | at most 10 mV | schematic (model bench) |
-| Latch hysteresis against the stage-3 swing | worst corner | 8.4 % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | 0.699 | at most 1.5 | extracted |
-| Supply droop during reads | worst, ff_1p32V_m40C | 43.9 mV | at most 60 mV | extracted |
-| Largest unselected wordline excursion | worst, ff_1p32V_m40C | 5.4 mV | at most 100 mV | extracted |
-| Reads right after a reset late in an access | ss and ff | 8 of 8, no other cell disturbed | 8 | extracted |
-| Model access against transistor access | tt_1p20V_27C | 1.04 % | at most 10 % | model and extracted |
-| Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
-| Sequencer routed, setup slack | slow Liberty, 5 % derate | -0.234 ns | at least 0, missed | flow |
-| Sequencer routed, hold slack, route violations | slow, typical and fast | 1.989 ns, 0 | at least 0, 0 | flow |
+| Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | FIGURE(stage_gain_lowest) to FIGURE(stage_gain_highest) | 3 to 6 | schematic |
+| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | FIGURE(model_stage1_offset) mV | at most 10 mV | schematic (model bench) |
+| Latch hysteresis against the stage-3 swing | worst corner | FIGURE(latch_hysteresis) % | at most 40 % | schematic |
+| Supply tank Q | tt and ff_1p32V_m40C | FIGURE(tank_q) | at most 1.5 | extracted |
+| Supply droop during reads | worst | FIGURE(read_droop) mV | at most 60 mV | extracted |
+| Largest unselected wordline excursion | worst | FIGURE(wl_glitch) mV | at most 100 mV | extracted |
+| Reads right after a reset late in an access | ss and ff | FIGURE(reset_reads) of 8, FIGURE(reset_disturb) other cells disturbed | 8, 0 | extracted |
+| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | FIGURE(pins_reads) of 16, FIGURE(pins_disturb), FIGURE(pins_wl_glitch) mV | 16, 0, at most 100 mV | extracted |
+| Setup of A, WE and D in the pins bench | ss and ff | FIGURE(pins_setup) ns | at most 1.5 ns | extracted |
+| Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | FIGURE(pin_hold) ns | at most 0.3 ns | flow |
+| Model access against transistor access | tt_1p20V_27C | FIGURE(model_agreement) % | at most 10 % | model and extracted |
+| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | FIGURE(sae_timing_agreement) % | at most 10 % | model and extracted |
+| Sequencer benches, reset test, glitch check | Icarus | FIGURE(logic_bench) failures | 0 | logic |
+| Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | FIGURE(flow_setup) ns | at least 0 | flow |
+| Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | FIGURE(flow_hold) ns, FIGURE(flow_routed) | at least 0, 0 | flow |
 
-The misses are in `signoff/pending` with their causes: the late-SAE goal and the
-sequencer's setup slack both stand after four recorded attempts each
-(`doc/failures.rst`). The setup slack is the flow's figure with an ideal clock edge on
-the sequencer's pin; the sequencer's root clock buffer costs 0.14 ns of it and keeps
-the macro's clock input buffer at 11 fF, which frees some 7 uA of read current and
-makes the macro's clock to wordline sooner.
+What the run leaves open stands in `signoff/pending` with its cause and its recorded
+attempts (`doc/failures.rst`). The sequencer lies on no path from the clock edge to the
+array. Its setup row times the pins to the latched levels within 1.0 ns and the write
+data within 0.55 ns of the clock's rise (`flow/constraint.sdc`).
 
 ## Curves
 
 Each curve names its run. The butterfly and the delay against SAE timing are drawn by
-`scripts/plots.py` from the run folders of the CI run of ca2dfc5, whose figures are those
-of the results table but for the model's agreement.
+`scripts/plots.py` from the run folders of the CI run of ca2dfc5, which had the front end
+before its revision, with the wordline behind the sequencer and a bias that started from
+VSS at each read.
 
 ### Access against supply and temperature
 
@@ -159,9 +262,8 @@ of the results table but for the model's agreement.
 `make access-sweep` on commit 9046f52 ran the macro bench at tt transistors at 1.08, 1.20
 and 1.32 V and at -40, 27 and 125 C, with the slice extracted and the sequencer as RTL
 (`doc/records/access_sweep.md`). Access runs from 1.64 ns (1.32 V, -40 C) to 2.62 ns
-(1.08 V, 125 C), and every one of the 128 bits of each run was read right. The slow corner
-adds about 0.7 ns to the tt figure at 1.08 V and 125 C (results table), of which the routed
-sequencer, not yet in that sweep, brings some 0.3 ns.
+(1.08 V, 125 C), and every one of the 128 bits of each run was read right. The sweep
+ran the front end before its revision and was not rerun on the revised one.
 
 ### Read butterfly
 
@@ -178,15 +280,18 @@ The `slice_read` bench fires SAE at 0, 0.25, 0.5, 0.75 and 1 ns after the wordli
 reads a 0 and a 1 at each, on the extracted slice. The plot shows the slower of the two
 reads at each timing and corner. The delay stays within about 0.2 ns while SAE fires up to
 0.5 ns late, and then grows by less than the lag, since the split that SAE meets is
-larger. This bench enables the bias 0.12 to 0.19 ns before the wordline, closer than the
-macro's own spacing of 0.27 ns or more, so its delays are longer than the macro's.
+larger. In that run the bench enabled the bias 0.12 to 0.19 ns before the wordline,
+closer than the macro's spacing of 0.27 ns or more at the time, and the bias started from
+VSS, so its delays were longer than the macro's. The revised bias holds VBN between reads.
+The bench now charges VBN once at its start and still raises CLKEN 40 ps before the
+wordline driver's input in each read.
 
 ### Offset yield on the model
 
 ![Offset yield](records/offset_yield.png)
 
 `make offset-yield` on commit 964a2ef, with model parameters from the model bench on
-cf72658 (`make model-parameters`, the design of the results table), reads a 1 and a 0 at five SAE timings for each of 10,000 offset draws
+cf72658 (`make model-parameters`, the design before the front end's revision), reads a 1 and a 0 at five SAE timings for each of 10,000 offset draws
 from the sigmas that the model bench measured, at tt and at ss (`doc/records/offset_yield.md`).
 No read of the 100,000 at either corner was wrong. These figures come from the model, whose
 stage offsets are those of the schematic sense chain.
@@ -199,7 +304,7 @@ stage offsets are those of the schematic sense chain.
 model's read path (`doc/records/ripple_sweep.md`). No read was wrong, and access grew by
 1.4 to 1.7 % at tt and 2.0 % at ss. The model holds the clock-to-wordline delay
 at its measured value, so these figures leave out the decoder's share. The transistor
-`ripple` bench at 200 MHz, which includes it, measured up to 8.41 % (results table).
+`ripple` bench at 200 MHz, which includes it, measured up to 8.41 % in the run of 3b0db1d.
 
 ### March C-
 
@@ -217,20 +322,28 @@ ABBA common centroid with dummies at its ends.
 
 ## What is not covered
 
-These are the limits of what this page tells you. Each stands in `signoff/pending` or is
-written down in the README.
+These are the limits of what this page tells you. A row that the run leaves open stands
+in `signoff/pending`.
 
-- Read access with SAE 1 ns late (the goal `late_sae_access_ns`) is over 3.5 ns at the slow
-  corner. The chain reads right at every SAE timing, but a late SAE costs access time.
-- The sequencer's setup slack at the slow Liberty is negative against its 0.55 ns share of
-  the access budget (row flow_setup), although the whole access still meets 3.5 ns.
-- The bit slice's own sign-off row runs through a stand-in item, since the sign-off tool
-  asks for layouts of the bench's fixtures (README).
+- The figure for read access with SAE 1 ns late is not a run of the whole macro. The goal
+  `late_sae_access_ns` sums the macro's worst clock to wordline and the slice's worst
+  wordline to Q over SAE timings up to 1 ns late, at ss and both temperatures, which can
+  only overstate it (FIGURE(late_sae_access_ns) ns against 3.5 ns).
+- The bit slice's own sign-off row runs through a stand-in item, since the cells around
+  the slice in its bench (bitcell, wordline driver, precharge, bias and SAE driver) are
+  not drawn yet (README).
 - Stage 1's gain is 2.80 at ff transistors with 1.08 V and 125 C, below its own row of 3,
   a crossing outside the locked corners. The chain still reads there.
-- Standby current, a stretch figure of 2 uA at ff and 125 C, is missed.
-- Pin setup and hold times, noise, and the full March C- on transistors are not
-  characterised. The whole-macro benches run the routed sequencer at zero delay with the
-  flow's clock-to-output delay, so a glitch shows only in the logic bench's gate-level run.
+- Standby current is a stretch row that gates nothing, FIGURE(standby_current) uA against
+  2 uA at ff and 125 C.
+- Pin setup is run on transistors for A, WE and D at ss and ff only. The setup of RST_N's
+  rise and every hold come from the flow's timing of the sequencer.
+- How long VBN holds its level through a long standby or a long run of writes, and the
+  first read after one, were not run. Nor was the time that reset needs to charge VBN
+  after power-up, since every bench starts from the operating point with RST_N low, where
+  VBN has settled.
+- Noise and the full March C- on transistors are not characterised. The whole-macro
+  benches run the routed sequencer at zero delay with the flow's latest output delay, so a
+  glitch of its outputs shows only in the logic bench's gate-level run.
 - The model's figures hold the clock-to-wordline delay fixed under ripple, and its worst
   read edge (Q falling) is not the transistors' (Q rising).
