@@ -54,66 +54,70 @@ between reads, so a read finds the tails biased, and it charges VBN through rese
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3b0db1d
-with an empty HOME (`signoff run` on both configurations). The run of ca2dfc5 before it
-gave the same figure for every row but model_agreement (6.74 % then, see "The read path's
-real-number model"). The run of 35bfa47, which draws the row replica's driver as
-`wl_driver` at half scale in place of a second copy of the same netlist, gave every
-figure the same as 3b0db1d, in 24.9 minutes and 158 CPU-minutes (9456 s). Every macro, ripple, reset,
-standby, tank and slice_read figure simulates the extracted slice and the routed
-sequencer; stage, decoder, cell and snm figures are schematic. A value is the worst over
-the corners that the row names. Both configurations ended SIGNOFF OPEN: what is open is
-the list in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit
+FIGURE(ci_run.commit) with an empty HOME (`signoff run` on both configurations). Every
+macro, ripple, reset, standby, tank, pins and slice_read figure simulates the extracted
+slice and the routed sequencer; stage, decoder, cell and snm figures are schematic. A
+value is the worst over the corners that the row names. Both configurations ended
+SIGNOFF FIGURE(ci_run.verdict): what is open is the list in `signoff/pending`.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
-| function_typical | 128 bits | 128 | tt_1p20V_27C |
-| checkerboard, checkerboard_ss_cold | 128 bits | 128 | every corner, ss at -40 C |
-| access | <= 3.5 ns | 2.978 ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | 2.787 ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | 0.2948 mA | tt_1p20V_27C |
-| sense_timing, sense_timing_ss_cold | 10 reads | 10 | every corner |
-| sense_timing_mismatch | 10 reads, 30 samples | 10 in every sample | tt_1p20V_27C |
-| ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 8.41 % | sf_1p08V_m40C |
-| read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | 1.04 % | tt_1p20V_27C |
-| logic_bench | 0 failures | 0 | Icarus |
-| flow_routed, flow_hold | 0, >= 0 ns | 0, 1.989 ns | slow and fast Liberty |
-| flow_setup | >= 0 ns | -0.234 ns, missed (pending, four attempts) | slow Liberty |
+| function_typical | 128 bits | FIGURE(function_typical) | tt_1p20V_27C |
+| checkerboard, checkerboard_ss_cold | 128 bits | FIGURE(checkerboard), FIGURE(checkerboard_ss_cold) | every corner, ss at -40 C |
+| access | <= 3.5 ns | FIGURE(access) ns | ss_1p08V_125C |
+| access_ss_cold | <= 3.5 ns | FIGURE(access_ss_cold) ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | FIGURE(read_current) mA | tt_1p20V_27C |
+| sense_timing, sense_timing_ss_cold | 10 reads | FIGURE(sense_timing), FIGURE(sense_timing_ss_cold) | every corner |
+| sense_timing_mismatch | 10 reads, 30 samples | FIGURE(sense_timing_mismatch) | tt_1p20V_27C |
+| ripple_reads | 64 bits | FIGURE(ripple_reads) | every corner |
+| ripple_access | <= 15 % | FIGURE(ripple_access) % | |
+| read_snm | >= 120 mV, 30 samples | FIGURE(read_snm) mV | fs_1p08V_125C |
+| model_agreement | <= 10 % | FIGURE(model_agreement) % | tt_1p20V_27C |
+| logic_bench | 0 failures | FIGURE(logic_bench) | Icarus |
+| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | FIGURE(flow_routed), FIGURE(flow_setup) ns, FIGURE(flow_hold) ns | slow Liberty |
 
-Own rows, all met in that run but the goal:
+Own rows of the front end (revision 2):
 
 | Own row | Limit | Value |
 |---|---|---|
-| late_sae_access_ns (goal) | <= 3.5 ns | 3.741 ns, missed (pending, four attempts) |
-| model_stage1_offset | <= 10 mV | 7.39 mV |
-| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.4 %, 9.0 % at 0.95 V, 111.9 mV |
-| same_reads, _ss_cold, _mismatch | 2 reads | 2 everywhere |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.272 ns (ff), 0.195 ns |
-| wlen_after_predecode | >= 0 ns | 0.015 ns (ff) |
-| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.4 mV, 43.9 mV (ff) |
-| decoder rows (WLEN_B 0 to 0.2 ns after predecode) | | glitch 0.41 mV, delay 0.399 ns, rise 118 ps |
-| write_disturb, reset_reads, reset_disturb | | 0, 8, 0 |
-| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.9 uA, 0.567 ns |
-| stage gains, headroom, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.12 to 4.31, 227 mV at 0.95 V, 14.0 uA |
-| decap_leak | <= 0.3 uA | under 1 pA |
-| tank_q | <= 1.5 | 0.699 (tt), 0.692 (ff) |
+| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns |
+| late_sae_access_ns (goal) | <= 3.5 ns | FIGURE(late_sae_access_ns) ns |
+| precharge_release, _cold | >= 0 ns | FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns |
+| bias_at_wordline, _cold | <= 10 % | FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) % |
+| read_current_margin | <= 0.285 mA | FIGURE(read_current_margin) mA, missed (pending, four attempts) |
+| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | FIGURE(pins_reads), FIGURE(pins_disturb), FIGURE(pins_wl_glitch) mV, FIGURE(pins_setup) ns |
+| pin_hold | <= 0.3 ns | FIGURE(pin_hold) ns |
+| sae_timing_agreement | <= 10 % | FIGURE(sae_timing_agreement) % |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | FIGURE(clken_lead) ns, FIGURE(slice_clken_lead) ns |
 
-Listed misses that do not fail CI: the decoder's early passes (WLEN_B 0.1 to 0.2 ns before
-the predecode settles) raise the stale row by 1.1 to 1.4 V (`wl_glitch_early_mv`); the
-stretch rows clk_to_wl (1.726 ns) and standby current (5.49 uA against 2 uA). The stretch
-row late_sense_delay is met in this run (2.015 ns against 2.1).
+Other own rows:
 
-Against the CI run of 200b114, read current fell from 0.3075 to 0.2948 mA and access at
-ss_1p08V_125C from 3.323 to 2.978 ns. Three changes made it (doc/failures.rst): the
-sequencer's clock pin drives one root buffer, so the macro's clock input buffer charges
-11 fF in place of 67 fF; the row replica in `ctrl` is a half-width copy; and the bias
-draws one replica load's current after a start of 0.5 to 1.2 ns at three times that
-current, which also brings VBN up sooner than before. The model's agreement went from
-0.41 to 6.74 % in the run of ca2dfc5, since the transistors got faster by the bias's start;
-with the model bench's slice decks starting the bias as the macro does, it is 1.04 % in
-the run of 3b0db1d.
+| Own row | Limit | Value |
+|---|---|---|
+| model_stage1_offset | <= 10 mV | FIGURE(model_stage1_offset) mV (pending, see `signoff/pending`) |
+| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | FIGURE(latch_hysteresis) %, FIGURE(latch_hysteresis_low_supply) %, FIGURE(latch_hysteresis_floor) mV |
+| same_reads, _ss_cold, _mismatch | 2 reads | FIGURE(same_reads), FIGURE(same_reads_ss_cold), FIGURE(same_reads_mismatch) |
+| wlen_after_predecode, _cold | >= 0 ns | FIGURE(wlen_after_predecode) ns, FIGURE(wlen_after_predecode_cold) ns |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | FIGURE(wl_glitch) mV, FIGURE(read_droop) mV |
+| write_disturb, reset_reads, reset_disturb | 0, 8, 0 | FIGURE(write_disturb), FIGURE(reset_reads), FIGURE(reset_disturb) |
+| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | FIGURE(cell_read_current) uA, FIGURE(cell_write) ns |
+| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | FIGURE(stage1_gain) to FIGURE(stage3_gain), FIGURE(stage_headroom_low_supply) mV, FIGURE(stage_tail_slow) uA |
+| decap_leak | <= 0.3 uA | FIGURE(decap_leak) uA |
+| tank_q | <= 1.5 | FIGURE(tank_q) |
+
+Stretch rows, printed and gating nothing: standby current FIGURE(standby_current) uA
+against 2 uA, and late_sense_delay FIGURE(late_sense_delay) ns against 2.1 ns (the
+slice's wordline to Q with SAE 1 ns late at ss, 125 C). Listed misses that do not fail
+CI: the decoder bench's early passes (WLEN_B before the predecode settles), which the
+new front end no longer runs, since WLEN_B falls long after the predecode has settled in
+the low phase (wlen_after_predecode).
+
+Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.726 to
+FIGURE(clk_to_wl) ns and access from 2.978 to FIGURE(access) ns; the breakdown is in
+`doc/failures.rst`. The late-SAE goal is met, and the sequencer's setup slack is
+positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
+its own row asks for: the held bias starts every read's tails at their full current.
 
 ## The drawn slice
 
@@ -149,7 +153,8 @@ both at -40 C. `doc/crossings.md` holds every figure of that run. It ran on comm
 which has the design of the CI run of ca2dfc5 and the stage bench's solver option (the
 later commits change the model bench, which these runs do not use). It took 26 minutes of
 wall time and 123 CPU-minutes with eight runs at a time. The benches that hold the slice
-simulated its extracted netlist.
+simulated its extracted netlist. The crossings were not rerun on the front end of revision
+2, so the table below is of the design before it.
 
 | Crossing | What was run | Result |
 |---|---|---|
@@ -179,6 +184,12 @@ Run the main job, the whole-macro bench at the typical corner, which prints its 
 
     make macro
 
+On a fresh clone it first builds the sequencer through the flow (about a minute) and
+draws the slice (a few seconds). It then runs the macro twice side by side, at the corner
+and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes, so
+about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
+when both have ended, and nothing while they run.
+
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
 every configuration, then the pending list):
 
@@ -203,14 +214,15 @@ prints its figures.
 | standby | macro idle with the clock low after writes |
 | tank | whole macro idle behind the package, a 20 fC current pulse into VDD, impedance from 300 MHz to 10 GHz by Fourier integrals |
 | decap | the decap alone behind the package, its DC leakage from a 2 ns transient |
-| slice_read | one slice, 64 cells, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN 40 ps before the wordline driver input |
+| slice_read | one slice, 64 cells, two cycles that charge the bias, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN from 40 ps before the wordline driver input until SAE rises |
+| pins | whole macro, nine cycles: A, WE and D changing exactly 1.5 ns before the CLK rise through writes and reads, and an address change 0.1 ns after a write's CLK fall to a read of another row |
 | decoder | row and column decoders, every address, in five passes with WLEN_B falling from 0.2 ns before to 0.2 ns after the predecode settles |
 | stage | the three stages at their input common mode, latch hysteresis |
 | snm | read butterfly by DC sweeps |
 | cell | cell read current and write time |
-| model | command bench: the model's parameters measured on transistors, a short macro run, then the real-number model on the same reads |
+| model | command bench: the model's parameters measured on transistors, a short macro run, then the real-number model on the same reads, and the model against the extracted slice at five SAE timings |
 | logic | command bench, no corners: sequencer testbench, Icarus reset test from unknown inputs, macro model testbench, routed sequencer with SDF at slow and fast (glitches); failures summed |
-| flow | command bench, no corners: the sequencer through the kit's OpenROAD flow, route violations and slacks |
+| flow | command bench, no corners: the sequencer through the kit's OpenROAD flow, route violations, slacks and the pins' hold |
 
 ### CPU time
 
