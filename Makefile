@@ -144,12 +144,15 @@ MODEL_CORNERS := tt_1p20V_27C ss_1p08V_125C
 .PHONY: model-parameters offset-yield ripple-sweep march records
 
 # run the model bench at each corner and keep the parameter file that it wrote
+# signoff sim exits 1 when a row misses, which still leaves a parameter file; a bench that
+# did not finish leaves none, and stops the target
 model-parameters: build layout
 	@mkdir -p model/parameters
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "== model bench at $$corner"; \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
-	  cp build/model/$$corner/spec/model/$$corner/model_parameters_$$corner.svh model/parameters/$$corner.svh; \
+	  rm -f build/model/$$corner/spec/model/$$corner/model_parameters_$$corner.svh; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner; \
+	  cp build/model/$$corner/spec/model/$$corner/model_parameters_$$corner.svh model/parameters/$$corner.svh || exit 1; \
 	done
 
 # records on the model, written under doc/records

@@ -551,3 +551,13 @@ Read current of revision 2, four attempts on read_current_margin
    columns that a read does not sense (a read wordline that ends once the split is
    large, with the latches and precharge still held by the replica) and a tail current
    that grows less from ss to tt.
+
+Too small a time step at sf_1p08V_m40C
+   The CI check run of 47b9e50 stopped the macro bench at sf_1p08V_m40C 37.5 ns into the
+   run (gear, reltol 1e-3: "Timestep too small"), in the first writes, so every macro row
+   at that corner had no value; its deck with trap integration ran past that point. The
+   whole-macro decks (macro, ripple, reset, standby, pins) now integrate by trap. On the
+   design of the third read-current attempt at tt_1p20V_27C, 27 C, a reference run of the
+   macro deck with gear at reltol 1e-5 read access 1.494 ns and read current 0.3004 mA;
+   gear at 1e-3 read 1.502 ns and 0.3025 mA, trap at 1e-3 1.532 ns and 0.3009 mA, in 20 %
+   less CPU time. Trap's access is the slower, on the safe side of the 3.5 ns limit.

@@ -908,7 +908,7 @@ def run_timing_model(folder, include, charge, reads):
     if compiled.returncode != 0:
         raise MeasurementError(f"iverilog failed on the SAE timing bench: {compiled.stderr.strip()[:400]}")
     ran = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, cwd=folder)
-    (folder / "model_sae_timing.log").write_text(ran.stdout + ran.stderr)
+    (folder / "model_sae_timing_model.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or re.search(r"\b(fatal|error)\b", ran.stdout + ran.stderr, re.IGNORECASE):
         raise MeasurementError(f"the SAE timing bench failed: {(ran.stdout + ran.stderr).strip()[-400:]}")
     return model_timing_delays(ran.stdout, len(reads))

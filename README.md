@@ -188,7 +188,10 @@ On a fresh clone it first builds the sequencer through the flow (about a minute)
 draws the slice (a few seconds). It then runs the macro twice side by side, at the corner
 and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes, so
 about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
-when both have ended, and nothing while they run.
+when both have ended, and nothing while they run. It exits with 1 while a row that it runs
+is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of
+FIGURE(ci_run.commit) it read all 128 bits at tt in both runs, with access 1.602 ns and
+read current 0.2891 mA at 27 C.
 
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
 every configuration, then the pending list):
@@ -313,20 +316,26 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | tt_1p20V_27C, `make model-parameters` on cf72658 | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 | ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
 | tt_1p20V_27C, CI run of 3b0db1d | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
+| tt_1p20V_27C, CI run of FIGURE(ci_run.commit) | FIGURE(model.transistor_access_ns) ns | FIGURE(model.model_access_ns) ns | FIGURE(model_agreement) | FIGURE(model_stage1_offset) | about 5 min |
 
-The bias of ca2dfc5 starts VBN with three times a replica load's current for its first
-0.5 to 1.2 ns, and VBN stands above its settled level when SAE rises, so the stages start
-with more than their settled tail current. In the CI run of ca2dfc5 the model's stage
-enable and latch delays still came from slice decks that held CLKEN high, and the model
-was 6.7 % slow at tt (10.8 % at ss). The slice decks now pulse CLKEN low before each SAE
-rise and raise it the short run's CLKEN-to-SAE lead before SAE (`clken_to_sae_ps`, 622 ps
-at tt), so that the bias starts as in the macro; the model is then 1.0 % fast at tt and
-2.2 % fast at ss. The stage-1 offset sigma moved from 8.86 to 7.39 mV at ca2dfc5, since
-the fixed mismatch seeds now draw for a bias of other devices.
+With revision 2 the model carries the bias as the front end has it. VBN is a level
+(`BIAS_LEVEL`, the settled VBN of the short macro run) that moves toward its settled value
+with the rise time that the bench measures on the bias with its hold capacitor
+(`BIAS_RISE_NS`) while CLKEN is high, and holds while CLKEN is low, and a stage's tail
+counts as on only once VBN is within 10 % of its level. The clock gates are delays from
+the clock edges measured in the short run (`CLK_TO_WL_NS`, `CLK_TO_RWL_NS`,
+`RWL_TO_SAE_NS`, `CLK_TO_CLKEN_NS` and the fall order), and a behavioural row replica
+feeds the sequencer's latches as RWL does in the macro.
 
-The bench's CPU time was about equal to its wall time. With the node sets of the
-whole-macro decks the short macro run takes about a minute of it. In the runs of cf72658
-the worst edge is Q falling at both corners, for the model and for the transistors alike.
+The bench also writes a slice deck with its fixtures (the drawn slice's extracted netlist,
+a wordline driver loaded as a full row, four columns of 16 cells, precharge, the bias and
+the SAE driver), charges the bias for two cycles and then reads at the five SAE timings,
+0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
+It runs the model on the same timings and prints each timing's two delays and
+`sae_timing_error_pct`, the worst relative error, which the own row
+`sae_timing_agreement` holds to 10 % at tt (FIGURE(sae_timing_agreement) % in the CI run).
+This is the comparison that showed the old model 0.47 ns short at early SAE, when it left
+out VBN's rise after CLKEN.
 
 The own row `model_stage1_offset` holds the stage-1 offset sigma to 10 mV at tt. The planted
 fault `tests/faults/stage1_pair_narrow.patch` draws stage 1's input pair at a tenth of its
@@ -360,59 +369,51 @@ the macro starts it 0.41 ns before; the two were not compared further.
 `flow/run_flow.sh` takes `rtl/sram_seq.sv` through the kit's stock OpenROAD flow
 (`$FLOW_HOME`, platform ihp-sg13g2, configuration `flow/config.mk`) into `build/flow`.
 The flow repairs and times the slow and fast Liberty corners together, at the macro's
-100 MHz clock with a 5 % derate (`flow/constraint.sdc`). The SDC holds every output to
-the access budget's 0.55 ns after the clock edge that moves it. After the flow, the
-script reads the routed design with its extracted parasitics at the slow, typical and
-fast Liberty and writes `slacks.rpt` and `outputs.rpt` beside it. `make build` runs it
-(about a minute, and one CPU-minute), and nothing it writes is committed.
+100 MHz clock with a 5 % derate (`flow/constraint.sdc`). After the flow, the script reads
+the routed design with its extracted parasitics at the slow, typical and fast Liberty and
+writes `slacks.rpt`, `holds.rpt` and `outputs.rpt` beside it. `make build` runs it (about
+a minute, and one CPU-minute), and nothing it writes is committed.
 
-The `flow` bench of `signoff/sram64x4.toml` runs the script in its own folder and
-prints the figures through `python3 -m sram_meas.flow`. The figures below come from
-`signoff sim signoff/sram64x4.toml flow` on commit 5b3180c, which took about a
-CPU-minute, and `make build` gave the same.
+The SDC gives each output its role. RA, CA, ACC, RD and WR are levels that latches pass
+from the pins while CLK and the row replica are both low. Each must settle 0.5 ns before
+the next CLK rise, the share of ctrl's buffers and the predecode, and the pins settle
+1.5 ns before that rise, so a pin that changes with the latches open has 1.0 ns through
+the sequencer. The replica is timed as a second clock, so that its fall, which reopens
+the latches after an access, has a path to the outputs with the same 1.0 ns. DIN leaves
+four flip-flops at the rise and keeps the 0.55 ns it had, inside the write's share (WEN
+rises about 0.8 ns after the CLK pin at ss). Every pin may change again 0.18 ns after the
+rise at the sequencer, the macro's stated hold of 0.3 ns less 0.12 ns for the clock's
+input buffer, so the flow's hold check, with the clock's insertion delay to the latches,
+holds the routed design to the stated hold. The kit's latch map has no latch with a
+reset, so `flow/canonicalize.tcl` and `flow/cells_latch.v` map the access latch onto the
+kit's reset latch, and `flow/post_cts.tcl` gives each clock tree's loads back to the net
+that fed it before it puts one `sg13g2_buf_4` on the clock pin.
 
-| Figure | Value |
-|---|---|
-| die, core | 130 x 130 um, 80.2 x 80.9 um |
-| cells | 63, 1207 um2 (16 flip-flops and one clock buffer) |
-| route violations | 0 |
-| setup slack, slow / typical / fast | -0.234 / +0.058 / +0.220 ns (missed at slow) |
-| hold slack, slow / typical / fast | 1.989 / 1.996 / 1.995 ns |
-| clock to WLEN and SAE, slow / typical / fast, no derate | 0.747 / 0.468 / 0.314 ns |
-| clock to RA, CA and DIN, slow / typical / fast, no derate | 0.442 / 0.281 / 0.188 ns |
-| load on the clock pin | 11 fF (the root buffer's pin and wire) |
+The figures below come from `signoff sim signoff/sram64x4.toml flow` on commit d232f4b
+(about a CPU-minute); the flow's inputs have not changed since, and the CI run gave the
+same slacks.
 
-The setup slack misses at the slow corner after four recorded attempts
-(doc/failures.rst): a clock tree of strong buffers, no clock tree at all, the enables
-decoded by NAND2B and NAND2 in place of XOR, and one root clock buffer. The kept design
-has the last two: `flow/post_cts.tcl` replaces the flow's two-level tree by one
-`sg13g2_buf_8`. The flip-flop (0.30 ns), the decode (0.27 to 0.32 ns) and the root buffer
-(0.14 ns) use more than the sequencer's 0.55 ns share of the access budget. The SDC keeps
-that share; the whole access still has to meet, and meets, its 3.5 ns. Without the root
-buffer the clock pin loaded the macro's clock input buffer with 67 fF, which cost some
-7 uA of read current and a slower edge; with it, the macro's clock to wordline at ss is
-0.05 ns sooner although the flow's own slack is 0.14 ns worse.
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| setup slack, 5 % derate | 0.0775 ns | 0.2552 ns | 0.3533 ns |
+| hold slack, 5 % derate | 0.074 ns | 0.1176 ns | 0.1405 ns |
+| pin to latched output, latch open | 0.635 ns | 0.398 ns | 0.266 ns |
+| latch opening (clock or replica fall) to output | 0.990 ns | 0.624 ns | 0.402 ns |
+| clock rise to DIN | 0.445 ns | 0.281 ns | 0.187 ns |
+| hold needed at the macro pin, A / WE / D / RST_N | 0.225 / 0.218 / 0.126 / 0.226 ns | | 0.160 / 0.156 / 0.121 / 0.157 ns |
 
-Every whole-macro deck (macro, ripple, reset, standby, tank) runs the routed netlist on
-the kit's cell models in d_cosim, compiled by `make build` into
-`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay, and d_cosim adds the
-flow's clock-to-WLEN delay at the Liberty of the supply, as `cells/sram64x4.spice`
-states. The RTL build (`build/seq/sram_seq.vvp`) stays for the logic bench. The macro
-bench ran at ss_1p08V_125C (`signoff sim ... macro --corner ss_1p08V_125C --samples 0`,
-extracted slice) once on commit 2ccf39d with the routed sequencer and once on a copy of
-9046f52 with the RTL at a fixed 0.50 ns, side by side on the same machine:
+The routed sequencer has 33 cells (five of them ties) in 640.5 um2, and no route
+violation. The own row `pin_hold` holds the worst needed hold to the stated 0.3 ns.
 
-| Figure | RTL, 0.50 ns | Routed, 0.91 ns |
-|---|---|---|
-| bits_correct | 128 | 128 |
-| access_ns | 2.979 | 3.385 |
-| clk_to_wl_ns | 1.427 | 1.840 |
-| idd_read_ma | 0.2068 | 0.2067 |
-| CPU-minutes of the run | 17.1 | 16.3 |
-
-The routed sequencer adds the 0.41 ns of its longer clock-to-WLEN delay to the access and
-costs no more CPU time. On commit 2ccf39d the macro bench also read all 128 bits at
-tt_1p20V_27C (access 2.080 ns, idd_read_ma 0.2990 against the 0.3 mA limit) and at
-ff_1p32V_m40C (clken_to_wl 0.275 ns, wlen_race 0.015 ns), and the reset bench at
-ff_1p32V_m40C read 8 bits with no cell disturbed, and the tank bench at tt_1p20V_27C gave
-tank_q 0.701.
+Every whole-macro deck (macro, ripple, reset, standby, tank, pins) runs the routed
+netlist on the kit's cell models in d_cosim, compiled by `make build` into
+`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay, and d_cosim adds the flow's
+latest output delay at the Liberty of the supply (0.99, 0.62 and 0.40 ns at slow, typical
+and fast), as `cells/sram64x4.spice` states. That one delay is the latch opening's, so in
+the decks DIN reaches ctrl some 0.55 ns later than the routed sequencer drives it, after
+WEN has risen, and the pins reach the predecode 0.35 ns later than they would: the pins
+bench's 1.56 ns from the pins to the settled levels at ss is that pessimistic figure (the
+routed path is about 1.2 ns against the 1.5 ns budget). No edge that times the array
+passes through the sequencer, so clock to wordline does not depend on this delay. A latch
+in d_cosim closes at the clock bridge's edge, without the clock's insertion delay, so no
+hold failure can show there; the hold comes from the flow's timing above.

@@ -85,7 +85,7 @@ wordline may still be high and clear once they open with CLK and RWL low. The da
 registers clear on the next rising edge. While RST_N is low no access starts, precharge
 stays on, and CLKEN is high, so the bias charges VBN for the first read.
 
-Hold RST_N low for at least one whole clock cycle. Release it at least 1.5 ns before a
+Hold RST_N low for at least two whole clock cycles (20 ns at 100 MHz) after power-up. The bias charges VBN and its hold capacitor from VSS in about 8 ns at tt and 14 ns at ss (90 %, the model bench's BIAS_RISE_NS), and every macro bench starts with two reset cycles. Release it at least 1.5 ns before a
 rising edge of CLK and not within 0.3 ns after one. The first access is the first
 rising edge that follows the release by the setup time.
 
