@@ -85,7 +85,7 @@ First round
        one replica load's current (doc/failures.rst). Since revision 2 precharge lets go
        on the wordline's own gated edge (W1), and the bias holds VBN between reads.
      - Row ``read_current`` on the ``macro`` bench: 0.2948 mA in the CI run of ca2dfc5,
-       FIGURE(read_current) mA after revision 2; own row ``read_current_margin`` (at most
+       0.2891 mA after revision 2; own row ``read_current_margin`` (at most
        0.285 mA).
    * - R9
      - Power-up state undefined, so cells and latches could start near VDD/2.
@@ -148,7 +148,7 @@ run on the shortest bench that shows it.
        clock edge through a clock gate in ``ctrl`` (W1 to W3, X1).
      - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns) and
        ``late_sense_delay`` (slice_read) at ss, -40 C and 125 C, and the goal
-       ``late_sae_access_ns`` (their sum, at most 3.5 ns): FIGURE(late_sae_access_ns) ns.
+       ``late_sae_access_ns`` (their sum, at most 3.5 ns): 3.520 ns.
    * - S2
      - WEN rose with the sequencer's edge, before the column select and data settled, so
        the write driver could pull a bitline of the column accessed before and an
@@ -231,7 +231,7 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
        ``slice_clken_lead`` (slice_read, at most 0.2 ns), and ``bias_at_wordline`` and
        ``bias_at_wordline_cold`` (macro, VBN at each read's wordline within 10 % of its
        level at the clock's fall: FIGURE(bias_at_wordline) %,
-       FIGURE(bias_at_wordline_cold) %); ``vbn_at_wl_pct`` is printed.
+       1.218 %); ``vbn_at_wl_pct`` is printed.
    * - V5
      - The decoder bench dropped WLEN_B 0.78 ns after the predecode had settled, so it
        could not see the race that ``ctrl`` ran in the macro, and no row read the
@@ -289,10 +289,10 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        pass gate, so a read finds the tails biased, and reset charges it.
      - Own rows ``precharge_release`` and ``precharge_release_cold`` (macro, PRE_N above
        VDD - 0.3 V before the accessed wordline reaches 10 %, every access:
-       FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns),
+       FIGURE(precharge_release) ns, 0.1905 ns),
        ``bias_at_wordline`` and ``bias_at_wordline_cold`` (FIGURE(bias_at_wordline) %,
-       FIGURE(bias_at_wordline_cold) %), ``read_current`` and ``read_current_margin``
-       (FIGURE(read_current) mA).
+       1.218 %), ``read_current`` and ``read_current_margin``
+       (0.2891 mA).
    * - W2
      - The sequencer's precharge, sense, bias and write enables were all flip-flop and
        XOR outputs, so moving the wordline enable alone left them about 0.23 ns short of
@@ -304,9 +304,9 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        moves after the rise. The SDC holds each output to its role: a latched level within
        1.0 ns of a pin change and of the replica's fall, DIN within 0.55 ns of the rise,
        and the pins' earliest change 0.18 ns after the rise at the sequencer.
-     - Locked rows ``flow_setup`` and ``flow_hold`` (flow bench: FIGURE(flow_setup) ns,
-       FIGURE(flow_hold) ns); the logic bench's glitch testbench and reset test on the
-       latched sequencer (FIGURE(logic_bench) failures).
+     - Locked rows ``flow_setup`` and ``flow_hold`` (flow bench: 0.0775 ns,
+       0.074 ns); the logic bench's glitch testbench and reset test on the
+       latched sequencer (0 failures).
    * - W3
      - The sequencer in d_cosim has one delay for every output, so a clock gate inside it
        would put about 0.75 ns on the wordline (1.55 ns against the 1.0 ns row), setup in
@@ -323,11 +323,11 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        0.218 ns, D 0.126 ns and RST_N 0.226 ns, and at the fast Liberty 0.160, 0.156,
        0.121 and 0.157 ns.
      - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns:
-       FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns); ``pins_reads``, ``pins_disturb``,
-       ``pins_wl_glitch`` and ``pins_setup`` (pins bench at ss and ff: FIGURE(pins_reads)
-       of 16 bits, FIGURE(pins_disturb) cells disturbed, FIGURE(pins_wl_glitch) mV, setup
-       FIGURE(pins_setup) ns); ``pin_hold`` (flow, at most 0.3 ns: 0.226 ns in ``signoff
-       sim`` of ``flow`` on d232f4b, FIGURE(pin_hold) ns in the CI run).
+       0.7798 ns, 0.7922 ns); ``pins_reads``, ``pins_disturb``,
+       ``pins_wl_glitch`` and ``pins_setup`` (pins bench at ss and ff: 16
+       of 16 bits, 0 cells disturbed, 5.373 mV, setup
+       1.5 ns); ``pin_hold`` (flow, at most 0.3 ns: 0.226 ns in ``signoff
+       sim`` of ``flow`` on d232f4b, 0.226 ns in the CI run).
    * - W4
      - The butterfly forces one storage node and reads the other, but a drawn bitcell's
        ports are BL, BLB, WL, VDD and VSS, so the extracted cell has no node to force.
@@ -364,10 +364,10 @@ whole-macro run at ss with sense enable held back in a scratch copy.
      - The front end of revision 2 (W1 to W3): the wordline fires from a clock gate in
        ``ctrl``, with clock to wordline held to 1.0 ns at ss. The next step draws the
        slice within its node budget.
-     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (FIGURE(clk_to_wl) ns,
-       FIGURE(clk_to_wl_cold) ns), the goal ``late_sae_access_ns``
-       (FIGURE(late_sae_access_ns) ns), and the locked rows ``access`` and
-       ``access_ss_cold`` (FIGURE(access) ns, FIGURE(access_ss_cold) ns).
+     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (0.7798 ns,
+       0.7922 ns), the goal ``late_sae_access_ns``
+       (3.520 ns), and the locked rows ``access`` and
+       ``access_ss_cold`` (FIGURE(access) ns, 2.221 ns).
    * - X2
      - ``make macro`` in a fresh clone stopped at the missing layout of the slice, and
        after ``make layout`` it ran about 40 CPU-minutes, printing nothing until the end.
@@ -388,8 +388,8 @@ whole-macro run at ss with sense enable held back in a scratch copy.
        with its fixtures and the model at the five SAE timings, with CLKEN and precharge
        at the short macro run's leads, and compares their wordline-to-Q delays.
      - Own row ``sae_timing_agreement`` (model bench at tt, at most 10 %:
-       FIGURE(sae_timing_agreement) %); ``bias_at_wordline`` and ``bias_at_wordline_cold``
-       (FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) %).
+       1.756 %); ``bias_at_wordline`` and ``bias_at_wordline_cold``
+       (FIGURE(bias_at_wordline) %, 1.218 %).
    * - X4
      - An open row of the pending list was labelled 'tool:', while the sign-off tool
        itself reported that the slice bench's fixtures had no layout yet, a part not
@@ -406,5 +406,5 @@ whole-macro run at ss with sense enable held back in a scratch copy.
      - medium
      - CI has a budget of 150 CPU-minutes on the developers' machine, and new cases come
        as short benches: the ``pins`` bench runs nine cycles at two corners.
-     - The CPU table in the README: FIGURE(ci_run.cpu_minutes) CPU-minutes in the CI run
-       of FIGURE(ci_run.commit), against 150.
+     - The CPU table in the README: not measured CPU-minutes in the CI run
+       of 47b9e50, against 150.

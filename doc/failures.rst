@@ -482,7 +482,7 @@ Clock to wordline through the sequencer (revision 2), attempt 5 on the late-SAE 
    low phase through the sequencer's latches. The breakdown before comes from a ten-cycle
    scratch deck of the macro with the design of ed73480 and the slice's schematic (not
    committed); after, from the ``macro`` bench's ``clk_to_clk_i_ns``, ``clk_to_wlen_b_ns``
-   and ``clk_to_wl_ns`` in the CI run of FIGURE(ci_run.commit) (slice extracted). The
+   and ``clk_to_wl_ns`` in the CI run of 47b9e50 (slice extracted). The
    late-SAE sum adds ``slice_read``'s ``delay_max_ns`` at the same corner.
 
    .. list-table::
@@ -504,14 +504,14 @@ Clock to wordline through the sequencer (revision 2), attempt 5 on the late-SAE 
         - 1.707
         -
       * - 125 C, after
-        - FIGURE(macro.clk_to_clk_i_ns@ss_1p08V_125C)
-        - FIGURE(macro.clk_to_wlen_b_ns@ss_1p08V_125C)
-        - FIGURE(macro.clk_to_wl_ns@ss_1p08V_125C)
-        - FIGURE(late_sae_access_ns)
+        - 0.1885
+        - 0.4941
+        - 0.7798
+        - 3.520
       * - -40 C, after
-        - FIGURE(macro.clk_to_clk_i_ns@ss_1p08V_125C_temp_-40)
-        - FIGURE(macro.clk_to_wlen_b_ns@ss_1p08V_125C_temp_-40)
-        - FIGURE(macro.clk_to_wl_ns@ss_1p08V_125C_temp_-40)
+        - 0.1839
+        - 0.4974
+        - 0.7922
         -
 
    The input buffer is 0.02 to 0.03 ns slower than before, since CLK_I now also drives the

@@ -55,56 +55,61 @@ between reads, so a read finds the tails biased, and it charges VBN through rese
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-FIGURE(ci_run.commit) with an empty HOME (`signoff run` on both configurations). Every
+47b9e50 with an empty HOME (`signoff run` on both configurations). Every
 macro, ripple, reset, standby, tank, pins and slice_read figure simulates the extracted
 slice and the routed sequencer; stage, decoder, cell and snm figures are schematic. A
-value is the worst over the corners that the row names. Both configurations ended
-SIGNOFF FIGURE(ci_run.verdict): what is open is the list in `signoff/pending`.
+value is the worst over the corners that the row names. The slice configuration ended
+SIGNOFF OPEN and sram64x4 SIGNOFF FAIL: the macro run at sf_1p08V_m40C stopped 37.5 ns in
+with too small a time step under gear integration, so every macro row at that corner has
+no value (FIGURE marks those rows below); the goal late_sae_access_ns read 3.520 ns; and
+the planted fault on stage 1's pair could catch nothing while model_stage1_offset missed
+without it. The whole-macro decks have integrated by trap since (`doc/failures.rst`), and
+no complete run of that commit has been made yet, so this table is of 47b9e50.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
-| function_typical | 128 bits | FIGURE(function_typical) | tt_1p20V_27C |
-| checkerboard, checkerboard_ss_cold | 128 bits | FIGURE(checkerboard), FIGURE(checkerboard_ss_cold) | every corner, ss at -40 C |
+| function_typical | 128 bits | 128 | tt_1p20V_27C |
+| checkerboard, checkerboard_ss_cold | 128 bits | FIGURE(checkerboard), 128 | every corner, ss at -40 C |
 | access | <= 3.5 ns | FIGURE(access) ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | FIGURE(access_ss_cold) ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | FIGURE(read_current) mA | tt_1p20V_27C |
-| sense_timing, sense_timing_ss_cold | 10 reads | FIGURE(sense_timing), FIGURE(sense_timing_ss_cold) | every corner |
-| sense_timing_mismatch | 10 reads, 30 samples | FIGURE(sense_timing_mismatch) | tt_1p20V_27C |
-| ripple_reads | 64 bits | FIGURE(ripple_reads) | every corner |
-| ripple_access | <= 15 % | FIGURE(ripple_access) % | |
-| read_snm | >= 120 mV, 30 samples | FIGURE(read_snm) mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | FIGURE(model_agreement) % | tt_1p20V_27C |
-| logic_bench | 0 failures | FIGURE(logic_bench) | Icarus |
-| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | FIGURE(flow_routed), FIGURE(flow_setup) ns, FIGURE(flow_hold) ns | slow Liberty |
+| access_ss_cold | <= 3.5 ns | 2.221 ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | 0.2891 mA | tt_1p20V_27C |
+| sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
+| sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
+| ripple_reads | 64 bits | 64 | every corner |
+| ripple_access | <= 15 % | 13.47 % | |
+| read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
+| model_agreement | <= 10 % | 0.6064 % | tt_1p20V_27C |
+| logic_bench | 0 failures | 0 | Icarus |
+| flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0, 0.0775 ns, 0.074 ns | slow Liberty |
 
 Own rows of the front end (revision 2):
 
 | Own row | Limit | Value |
 |---|---|---|
-| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns |
-| late_sae_access_ns (goal) | <= 3.5 ns | FIGURE(late_sae_access_ns) ns |
-| precharge_release, _cold | >= 0 ns | FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns |
-| bias_at_wordline, _cold | <= 10 % | FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) % |
-| read_current_margin | <= 0.285 mA | FIGURE(read_current_margin) mA, missed (pending, four attempts) |
-| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | FIGURE(pins_reads), FIGURE(pins_disturb), FIGURE(pins_wl_glitch) mV, FIGURE(pins_setup) ns |
-| pin_hold | <= 0.3 ns | FIGURE(pin_hold) ns |
-| sae_timing_agreement | <= 10 % | FIGURE(sae_timing_agreement) % |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | FIGURE(clken_lead) ns, FIGURE(slice_clken_lead) ns |
+| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7798 ns, 0.7922 ns |
+| late_sae_access_ns (goal) | <= 3.5 ns | 3.520 ns |
+| precharge_release, _cold | >= 0 ns | FIGURE(precharge_release) ns, 0.1905 ns |
+| bias_at_wordline, _cold | <= 10 % | FIGURE(bias_at_wordline) %, 1.218 % |
+| read_current_margin | <= 0.285 mA | 0.2891 mA, missed (pending, four attempts) |
+| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 5.373 mV, 1.5 ns |
+| pin_hold | <= 0.3 ns | 0.226 ns |
+| sae_timing_agreement | <= 10 % | 1.756 % |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | FIGURE(clken_lead) ns, 0.1951 ns |
 
 Other own rows:
 
 | Own row | Limit | Value |
 |---|---|---|
-| model_stage1_offset | <= 10 mV | FIGURE(model_stage1_offset) mV (pending, see `signoff/pending`) |
-| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | FIGURE(latch_hysteresis) %, FIGURE(latch_hysteresis_low_supply) %, FIGURE(latch_hysteresis_floor) mV |
-| same_reads, _ss_cold, _mismatch | 2 reads | FIGURE(same_reads), FIGURE(same_reads_ss_cold), FIGURE(same_reads_mismatch) |
-| wlen_after_predecode, _cold | >= 0 ns | FIGURE(wlen_after_predecode) ns, FIGURE(wlen_after_predecode_cold) ns |
+| model_stage1_offset | <= 10 mV | 10.19 mV (pending, see `signoff/pending`) |
+| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.216 %, 8.552 %, 110.8 mV |
+| same_reads, _ss_cold, _mismatch | 2 reads | 2, 2, 2 |
+| wlen_after_predecode, _cold | >= 0 ns | FIGURE(wlen_after_predecode) ns, 1.419 ns |
 | wl_glitch, read_droop | <= 100 mV, <= 60 mV | FIGURE(wl_glitch) mV, FIGURE(read_droop) mV |
-| write_disturb, reset_reads, reset_disturb | 0, 8, 0 | FIGURE(write_disturb), FIGURE(reset_reads), FIGURE(reset_disturb) |
-| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | FIGURE(cell_read_current) uA, FIGURE(cell_write) ns |
-| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | FIGURE(stage1_gain) to FIGURE(stage3_gain), FIGURE(stage_headroom_low_supply) mV, FIGURE(stage_tail_slow) uA |
-| decap_leak | <= 0.3 uA | FIGURE(decap_leak) uA |
-| tank_q | <= 1.5 | FIGURE(tank_q) |
+| write_disturb, reset_reads, reset_disturb | 0, 8, 0 | FIGURE(write_disturb), 8, 0 |
+| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.93 uA, 0.5668 ns |
+| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.415, 217 mV, 14.35 uA |
+| decap_leak | <= 0.3 uA | 1e-06 uA |
+| tank_q | <= 1.5 | 0.7047 |
 
 Stretch rows, printed and gating nothing: standby current FIGURE(standby_current) uA
 against 2 uA, and late_sense_delay FIGURE(late_sense_delay) ns against 2.1 ns (the
@@ -114,7 +119,7 @@ new front end no longer runs, since WLEN_B falls long after the predecode has se
 the low phase (wlen_after_predecode).
 
 Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.726 to
-FIGURE(clk_to_wl) ns and access from 2.978 to FIGURE(access) ns; the breakdown is in
+0.7798 ns and access from 2.978 to FIGURE(access) ns; the breakdown is in
 `doc/failures.rst`. The late-SAE goal is met, and the sequencer's setup slack is
 positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
 its own row asks for: the held bias starts every read's tails at their full current.
@@ -190,7 +195,7 @@ and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes,
 about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
 when both have ended, and nothing while they run. It exits with 1 while a row that it runs
 is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of
-FIGURE(ci_run.commit) it read all 128 bits at tt in both runs, with access 1.602 ns and
+47b9e50 it read all 128 bits at tt in both runs, with access 1.602 ns and
 read current 0.2891 mA at 27 C.
 
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
@@ -316,7 +321,7 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | tt_1p20V_27C, `make model-parameters` on cf72658 | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 | ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
 | tt_1p20V_27C, CI run of 3b0db1d | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
-| tt_1p20V_27C, CI run of FIGURE(ci_run.commit) | FIGURE(model.transistor_access_ns) ns | FIGURE(model.model_access_ns) ns | FIGURE(model_agreement) | FIGURE(model_stage1_offset) | about 5 min |
+| tt_1p20V_27C, CI run of 47b9e50 | FIGURE(model.transistor_access_ns) ns | FIGURE(model.model_access_ns) ns | 0.6064 | 10.19 | about 5 min |
 
 With revision 2 the model carries the bias as the front end has it. VBN is a level
 (`BIAS_LEVEL`, the settled VBN of the short macro run) that moves toward its settled value
@@ -333,7 +338,7 @@ the SAE driver), charges the bias for two cycles and then reads at the five SAE 
 0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
 It runs the model on the same timings and prints each timing's two delays and
 `sae_timing_error_pct`, the worst relative error, which the own row
-`sae_timing_agreement` holds to 10 % at tt (FIGURE(sae_timing_agreement) % in the CI run).
+`sae_timing_agreement` holds to 10 % at tt (1.756 % in the CI run).
 This is the comparison that showed the old model 0.47 ns short at early SAE, when it left
 out VBN's rise after CLKEN.
 

@@ -121,8 +121,8 @@ write data, which it registers on the rising edge. Clock gates on transistors in
 control block AND the clock with those levels. One gated edge lowers WLEN_B and releases
 precharge, and SAE and WEN are the clock ANDed with the read or write level and RWL. Apart
 from a reset, which ends an access at once, a level changes only while CLK is low, so no
-gate can glitch. Clock to far-end wordline is FIGURE(clk_to_wl) ns at ss_1p08V_125C and
-FIGURE(clk_to_wl_cold) ns at ss, 1.08 V, -40 C.
+gate can glitch. Clock to far-end wordline is 0.7798 ns at ss_1p08V_125C and
+0.7922 ns at ss, 1.08 V, -40 C.
 
 The falling edge always ends an access in the same order: SAE and WEN, then the wordline,
 then RWL (with CLKEN on a read), then precharge. The latches reopen only once RWL is low,
@@ -153,12 +153,12 @@ lie between them. The figures behind the table are these:
 
 | Figure | ss_1p08V_125C or slow Liberty | ff_1p32V_m40C or fast Liberty | Limit | Source |
 |---|---|---|---|---|
-| Smallest setup of A, WE and D in the pins bench | FIGURE(pins.setup_ns@ss_1p08V_125C) ns | FIGURE(pins.setup_ns@ff_1p32V_m40C) ns | at most 1.5 ns | extracted |
-| Bits read right in four reads after three writes | FIGURE(pins.bits_correct@ss_1p08V_125C) of 16 | FIGURE(pins.bits_correct@ff_1p32V_m40C) of 16 | 16 | extracted |
-| Cells disturbed | FIGURE(pins.cells_disturbed@ss_1p08V_125C) | FIGURE(pins.cells_disturbed@ff_1p32V_m40C) | 0 | extracted |
-| Largest unselected wordline excursion | FIGURE(pins.wl_glitch_mv@ss_1p08V_125C) mV | FIGURE(pins.wl_glitch_mv@ff_1p32V_m40C) mV | at most 100 mV | extracted |
-| Pin change to settled predecode, column and read or write level | FIGURE(pins.pin_to_level_ns@ss_1p08V_125C) ns | FIGURE(pins.pin_to_level_ns@ff_1p32V_m40C) ns | | extracted |
-| Settled levels ahead of the fall of WLEN_B | FIGURE(pins.settle_lead_ns@ss_1p08V_125C) ns | FIGURE(pins.settle_lead_ns@ff_1p32V_m40C) ns | | extracted |
+| Smallest setup of A, WE and D in the pins bench | 1.5 ns | 1.5 ns | at most 1.5 ns | extracted |
+| Bits read right in four reads after three writes | 16 of 16 | 16 of 16 | 16 | extracted |
+| Cells disturbed | 0 | 0 | 0 | extracted |
+| Largest unselected wordline excursion | 3.938 mV | 5.373 mV | at most 100 mV | extracted |
+| Pin change to settled predecode, column and read or write level | 1.557 ns | 0.6808 ns | | extracted |
+| Settled levels ahead of the fall of WLEN_B | 0.4222 ns | 1.038 ns | | extracted |
 | Hold that A needs | 0.225 ns | 0.160 ns | at most 0.3 ns | flow |
 | Hold that WE needs | 0.218 ns | 0.156 ns | at most 0.3 ns | flow |
 | Hold that D needs | 0.126 ns | 0.121 ns | at most 0.3 ns | flow |
@@ -200,7 +200,7 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-FIGURE(ci_run.commit) with an empty HOME (`signoff run` on both configurations), unless
+47b9e50 with an empty HOME (`signoff run` on both configurations), unless
 the row names another run. The rows of the read SNM, the cell read current and the write
 time come from the snm and cell benches, which simulate the bitcell and none of the blocks
 that the front end's revision changed, and keep the figures of the run of 3b0db1d.
@@ -212,36 +212,36 @@ row names; mismatch rows use 30 fixed-seed samples.
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Read access, clock 50 % to Q 50 % | worst over the five corners | FIGURE(access) ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | FIGURE(macro.access_ns@tt_1p20V_27C) ns (FIGURE(macro.access_ns@ff_1p32V_m40C) ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | FIGURE(access_ss_cold) ns | at most 3.5 ns | extracted |
-| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | FIGURE(clk_to_wl) ns, FIGURE(clk_to_wl_cold) ns | at most 1.0 ns | extracted |
-| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | FIGURE(late_sae_access_ns) ns | goal 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | 1.602 ns (1.043 ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.221 ns | at most 3.5 ns | extracted |
+| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7798 ns, 0.7922 ns | at most 1.0 ns | extracted |
+| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.520 ns | goal 3.5 ns | extracted |
 | Bits read right, checkerboard and inverse | every corner and ss at -40 C | FIGURE(checkerboard) of 128 | 128 | extracted |
-| Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | FIGURE(sense_timing) of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | FIGURE(read_current) mA | at most 0.3 mA (own row 0.285 mA) | extracted |
-| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | FIGURE(precharge_release) ns, FIGURE(precharge_release_cold) ns ahead | at least 0 ns | extracted |
-| VBN at each read's wordline against its level at the clock's fall | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, FIGURE(bias_at_wordline_cold) % | within 10 % | extracted |
+| Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2891 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
+| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | FIGURE(precharge_release) ns, 0.1905 ns ahead | at least 0 ns | extracted |
+| VBN at each read's wordline against its level at the clock's fall | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, 1.218 % | within 10 % | extracted |
 | Standby current | ff_1p32V_m40C at 125 C | FIGURE(standby_current) uA | stretch 2 uA | extracted |
-| Reads right under 100 mV, 200 MHz supply ripple | every corner | FIGURE(ripple_reads) of 64 | 64 | extracted |
-| Access growth under that ripple | worst | FIGURE(ripple_access) % | at most 15 % | extracted |
+| Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
+| Access growth under that ripple | worst | 13.47 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 169.8 mV | at least 120 mV | schematic |
 | Cell read current | ss_1p08V_125C | 33.9 uA | at least 15 uA | schematic |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.567 ns | at most 1.5 ns | schematic |
 | Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | FIGURE(stage_gain_lowest) to FIGURE(stage_gain_highest) | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | FIGURE(model_stage1_offset) mV | at most 10 mV | schematic (model bench) |
-| Latch hysteresis against the stage-3 swing | worst corner | FIGURE(latch_hysteresis) % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | FIGURE(tank_q) | at most 1.5 | extracted |
+| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | 10.19 mV | at most 10 mV | schematic (model bench) |
+| Latch hysteresis against the stage-3 swing | worst corner | 8.216 % | at most 40 % | schematic |
+| Supply tank Q | tt and ff_1p32V_m40C | 0.7047 | at most 1.5 | extracted |
 | Supply droop during reads | worst | FIGURE(read_droop) mV | at most 60 mV | extracted |
 | Largest unselected wordline excursion | worst | FIGURE(wl_glitch) mV | at most 100 mV | extracted |
-| Reads right after a reset late in an access | ss and ff | FIGURE(reset_reads) of 8, FIGURE(reset_disturb) other cells disturbed | 8, 0 | extracted |
-| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | FIGURE(pins_reads) of 16, FIGURE(pins_disturb), FIGURE(pins_wl_glitch) mV | 16, 0, at most 100 mV | extracted |
-| Setup of A, WE and D in the pins bench | ss and ff | FIGURE(pins_setup) ns | at most 1.5 ns | extracted |
-| Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | FIGURE(pin_hold) ns | at most 0.3 ns | flow |
-| Model access against transistor access | tt_1p20V_27C | FIGURE(model_agreement) % | at most 10 % | model and extracted |
-| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | FIGURE(sae_timing_agreement) % | at most 10 % | model and extracted |
-| Sequencer benches, reset test, glitch check | Icarus | FIGURE(logic_bench) failures | 0 | logic |
-| Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | FIGURE(flow_setup) ns | at least 0 | flow |
-| Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | FIGURE(flow_hold) ns, FIGURE(flow_routed) | at least 0, 0 | flow |
+| Reads right after a reset late in an access | ss and ff | 8 of 8, 0 other cells disturbed | 8, 0 | extracted |
+| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 5.373 mV | 16, 0, at most 100 mV | extracted |
+| Setup of A, WE and D in the pins bench | ss and ff | 1.5 ns | at most 1.5 ns | extracted |
+| Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | 0.226 ns | at most 0.3 ns | flow |
+| Model access against transistor access | tt_1p20V_27C | 0.6064 % | at most 10 % | model and extracted |
+| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 1.756 % | at most 10 % | model and extracted |
+| Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
+| Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | 0.0775 ns | at least 0 | flow |
+| Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | 0.074 ns, 0 | at least 0, 0 | flow |
 
 What the run leaves open stands in `signoff/pending` with its cause and its recorded
 attempts (`doc/failures.rst`). The sequencer lies on no path from the clock edge to the
@@ -250,10 +250,14 @@ data within 0.55 ns of the clock's rise (`flow/constraint.sdc`).
 
 ## Curves
 
-Each curve names its run. The butterfly and the delay against SAE timing are drawn by
-`scripts/plots.py` from the run folders of the CI run of ca2dfc5, which had the front end
-before its revision, with the wordline behind the sequencer and a bias that started from
-VSS at each read.
+Each curve names its run. The butterfly, the macro's reads and the delay against SAE
+timing are drawn by `scripts/plots.py` from the run folders of the CI check run of
+47b9e50, the front end of revision 2 (gear integration, slice extracted). In that run the
+slice_read bench raises CLKEN only 40 ps before its wordline driver and drops it as SAE
+rises, so at ss_1p08V_125C its held VBN stays short of its level and its delays, 2.4 to
+2.7 ns, are longer than the macro's own read (access 2.59 ns from the clock, of which
+0.78 ns to the wordline, in `signoff sim` of the macro on the same design). The access
+sweep below was not redrawn: it is still of commit 9046f52.
 
 ### Access against supply and temperature
 
@@ -328,7 +332,7 @@ in `signoff/pending`.
 - The figure for read access with SAE 1 ns late is not a run of the whole macro. The goal
   `late_sae_access_ns` sums the macro's worst clock to wordline and the slice's worst
   wordline to Q over SAE timings up to 1 ns late, at ss and both temperatures, which can
-  only overstate it (FIGURE(late_sae_access_ns) ns against 3.5 ns).
+  only overstate it (3.520 ns against 3.5 ns).
 - The bit slice's own sign-off row runs through a stand-in item, since the cells around
   the slice in its bench (bitcell, wordline driver, precharge, bias and SAE driver) are
   not drawn yet (README).
