@@ -555,8 +555,12 @@ Read current of revision 2, four attempts on read_current_margin
 Too small a time step at sf_1p08V_m40C
    The CI check run of 47b9e50 stopped the macro bench at sf_1p08V_m40C 37.5 ns into the
    run (gear, reltol 1e-3: "Timestep too small"), in the first writes, so every macro row
-   at that corner had no value; its deck with trap integration ran past that point. The
-   whole-macro decks (macro, ripple, reset, standby, pins) now integrate by trap. On the
+   at that corner had no value. Its deck with trap integration ran past that point, so the
+   whole-macro decks (macro, ripple, reset, standby, pins) now integrate by trap, but the
+   whole 665 ns run with trap then stopped the same way 57.4 ns in, so the cause is still
+   open: slow NMOS and fast PMOS at -40 C, in the first writes, where VBN and the bias's
+   switched diode source float with almost no leakage. An option rshunt=1e12 did not help
+   gear at 37.5 ns. On the
    design of the third read-current attempt at tt_1p20V_27C, 27 C, a reference run of the
    macro deck with gear at reltol 1e-5 read access 1.494 ns and read current 0.3004 mA;
    gear at 1e-3 read 1.502 ns and 0.3025 mA, trap at 1e-3 1.532 ns and 0.3009 mA, in 20 %
