@@ -565,3 +565,13 @@ Too small a time step at sf_1p08V_m40C
    macro deck with gear at reltol 1e-5 read access 1.494 ns and read current 0.3004 mA;
    gear at 1e-3 read 1.502 ns and 0.3025 mA, trap at 1e-3 1.532 ns and 0.3009 mA, in 20 %
    less CPU time. Trap's access is the slower, on the safe side of the 3.5 ns limit.
+
+Stage-1 offset sigma over 10 mV with 30 seeds
+   With the bias of revision 2 the model bench's 30 fixed mismatch seeds gave the stage-1
+   offset sigma 10.19 mV against the own row's 10 mV (CI check run of 47b9e50), against
+   8.86 and 7.39 mV on earlier biases: the seeds draw in netlist order, and the bias has
+   other devices, so the pair gets other samples, and a sigma from 30 samples is known to
+   about 25 % at 90 % confidence. The bench now takes 60 seeds, which gave 9.489 mV on the
+   same design (``signoff sim`` of ``model`` at tt_1p20V_27C), and the planted fault on
+   stage 1's pair, which failed its check while the row missed without it, has a row that
+   holds again.

@@ -15,7 +15,7 @@ from .waves import MeasurementError, read_wrdata, run_dir, vdd
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
-MISMATCH_SEEDS = range(1, 31)
+MISMATCH_SEEDS = range(1, 61)
 # Supply steps for the parameters' supply sensitivity, which the ripple record uses.
 SUPPLY_STEP = 0.05
 # The split's slope is fitted between these two values of SBL - SBLB.

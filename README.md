@@ -307,7 +307,7 @@ the default is the tt file, found from the project's root).
 | bitline plus sense line capacitance | cell current over the slope of SBL - SBLB from 20 to 120 mV in the short macro run, extracted slice |
 | clock to wordline, wordline to SAE, clock fall to SAE, wordline and precharge | short macro run |
 | stage gains, swings, poles and enable delays, latch trip points and delay | the drawn slice's extracted netlist: DC sweeps, AC at balance, SAE steps on the split that the short run meets at SAE |
-| stage and latch offset sigmas | the schematic sense chain (`cells/sa_stage1.spice` and the others), 30 fixed seeds with the kit's `_mismatch` sections |
+| stage and latch offset sigmas | the schematic sense chain (`cells/sa_stage1.spice` and the others), 60 fixed seeds with the kit's `_mismatch` sections |
 
 The short macro run is a reset, one write of ones and reads of the ones and of a word of zeros
 set by the cells' start. The bench runs the model on the same reads and prints
