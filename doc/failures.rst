@@ -540,7 +540,7 @@ Read current of revision 2, four attempts on read_current_margin
      SAE_IN inverter: 0.2913 mA, with VBN within 2.6 % of its level at every corner run
      (tt, ss and ff). Its two gates then made CLKEN 7 ps late against the 0.2 ns of
      clken_lead at ff_1p32V_m40C, and stronger gates and a lighter CLKEN (the bias's
-     switch behind a second inverter) gave the lead back.
+     switch behind a second inverter) gave the 0.2 ns back.
 
    A reference run on the design of the third attempt at tt_1p20V_27C, 27 C (the
    bench's deck with reltol 1e-5, gear, 64 CPU-minutes, not committed) read 0.3004 mA and
