@@ -51,9 +51,9 @@ CQ3 Q3 0 10f
 
 * Run the whole macro at ngspice's default reltol and with KLU, to keep its run inside
 * the CI budget. Sparse 1.3 spent 20 times as long factoring at ss, 125 C.
-* Integrate by trap: gear stopped on a too small time step at sf_1p08V_m40C, 37.5 ns
-* into the macro bench, and trap stayed within 2.6 % of a reltol 1e-5 reference on
-* access at tt (doc/failures.rst).
+* Integrate by trap, in 20 % less CPU time than gear. Against a reltol 1e-5 reference at
+* tt, trap read access 2.6 % slow, on the safe side, and read current 0.2 % high
+* (doc/failures.rst).
 .option method=trap reltol=1e-3 klu
 
 .control

@@ -1,9 +1,9 @@
 * Control drivers, clock gates and access ordering
 
 * gates local to this block
-.subckt ctrl_inv A Y VDD VSS wp=0.6u wn=0.3u
-XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.subckt ctrl_inv A Y VDD VSS wp=0.6u wn=0.3u len=0.13u
+XP Y A VDD VDD sg13_lv_pmos w={wp} l={len}
+XN Y A VSS VSS sg13_lv_nmos w={wn} l={len}
 .ends ctrl_inv
 
 .subckt ctrl_nand2 A B Y VDD VSS wp=0.6u wn=0.6u
@@ -87,10 +87,16 @@ XSAN CLK_I RD RWL SAEN VDD VSS ctrl_nand3 wp=1.2u wn=1.8u
 XSAI SAEN SAE_IN VDD VSS ctrl_inv wp=1.2u wn=0.6u
 XSAD SAE_IN SAE VBN VDD VSS sae_driver
 
-* write enable, the clock on a write once the far-end replica is high
+* write enable, the clock on a write once the far-end replica is high and the write data
+* have settled
 * By then the column select has settled, so the write driver never pulls the bitline
-* of another column.
-XWEN CLK_I WR RWL WENN VDD VSS ctrl_nand3 wp=0.6u wn=0.9u
+* of another column. DIN leaves the sequencer's flip-flops on the clock's rise and reaches
+* the write drivers about 0.8 ns after the CLK pin at 1.08 V, as soon as RWL does at sf
+* and fs, where the replica is fast and the slow Liberty still times the sequencer. One
+* long inverter after RWL_B holds WEN back another 0.2 to 0.3 ns, so that the drivers
+* never start on the last write's data.
+XRWLW RWL_B RWL_W VDD VSS ctrl_inv wp=0.6u wn=0.3u len=0.5u
+XWEN CLK_I WR RWL_W WENN VDD VSS ctrl_nand3 wp=0.6u wn=0.9u
 XWEI WENN WEN VDD VSS ctrl_inv wp=2.4u wn=1.2u
 
 * precharge off from the access edge until the far-end replica is low again

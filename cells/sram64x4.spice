@@ -43,25 +43,43 @@ CIN_RWL RWL VSS 11f
 * It runs in Icarus as the flow's routed netlist on the kit's cell models at zero delay.
 * Its outputs are levels that settle while CLK is low (row, column, access, read and
 * write, through latches open while CLK and the row replica are low) and the write data
-* (flip-flops on the CLK rise). d_cosim adds the flow's latest output delay at the
-* Liberty of the supply: slow at 1.08 V (ss, and sf, fs and ff at 1.08 V, which have no
-* Liberty of their own), typical at 1.2 V, fast at 1.32 V, without the derate. With the
-* flow's SDF annotated in Icarus, every rejected time step after a clock edge reverses
-* Icarus's time, so the SDF is not used (doc/failures.rst). make build checks these
-* delays against the flow's build/flow/outputs.rpt. No edge that times the array passes
-* through the sequencer: the clock gates are transistors in ctrl.
+* (flip-flops on the CLK rise). Each group takes the flow's latest delay of its own role
+* at the Liberty of the supply, without the derate: the write data the clock-to-DIN delay
+* in d_cosim, the latched levels the latest of the pin and latch-opening delays, through
+* a digital buffer that adds the difference. The slow Liberty serves 1.08 V (ss, and sf,
+* fs and ff at 1.08 V, which have no Liberty of their own), typical 1.2 V and fast 1.32 V.
+* With the flow's SDF annotated in Icarus, every rejected time step after a clock edge
+* reverses Icarus's time, so the SDF is not used (doc/failures.rst). make build checks
+* these delays against the flow's build/flow/outputs.rpt. No edge that times the array
+* passes through the sequencer: the clock gates are transistors in ctrl.
 ASEQIN [CLK_I RST_N_I A0_I A1_I A2_I A3_I A4_I A5_I WE_I D0_I D1_I D2_I D3_I] [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig] seq_in
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * the row replica into the sequencer, which holds the latches closed while it is high
 ASEQRWL [RWL] [rwl_dig] seq_in
-ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig rwl_dig] [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] null sram_seq
+ASEQ [clk_dig rst_n_dig a0_dig a1_dig a2_dig a3_dig a4_dig a5_dig we_dig d0_dig d1_dig d2_dig d3_dig rwl_dig] [ra0_seq ra1_seq ra2_seq ra3_seq ca0_seq ca1_seq din0_dig din1_dig din2_dig din3_dig acc_seq rd_seq wr_seq] null sram_seq
+
+* the latched levels' further delay
+ALRA0 ra0_seq ra0_dig seq_latched
+ALRA1 ra1_seq ra1_dig seq_latched
+ALRA2 ra2_seq ra2_dig seq_latched
+ALRA3 ra3_seq ra3_dig seq_latched
+ALCA0 ca0_seq ca0_dig seq_latched
+ALCA1 ca1_seq ca1_dig seq_latched
+ALACC acc_seq acc_dig seq_latched
+ALRD rd_seq rd_dig seq_latched
+ALWR wr_seq wr_dig seq_latched
+
+* delays of the three Liberty corners
 .if (vdd < 1.14)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.99n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.45n
+.model seq_latched d_buffer rise_delay=0.54n fall_delay=0.54n
 .elseif (vdd > 1.26)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.40n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.19n
+.model seq_latched d_buffer rise_delay=0.21n fall_delay=0.21n
 .else
-.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.62n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sram_seq_gate.vvp"] delay=0.28n
+.model seq_latched d_buffer rise_delay=0.34n fall_delay=0.34n
 .endif
 ASEQOUT [ra0_dig ra1_dig ra2_dig ra3_dig ca0_dig ca1_dig din0_dig din1_dig din2_dig din3_dig acc_dig rd_dig wr_dig] [RA0_D RA1_D RA2_D RA3_D CA0_D CA1_D DIN0_D DIN1_D DIN2_D DIN3_D ACC_D RD_D WR_D] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f

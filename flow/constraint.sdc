@@ -41,10 +41,11 @@ set_max_delay 1.5 -from [get_clocks rwl] -to $latched
 
 # write data
 # DIN leaves the flip-flops at the clock's rise and must reach the write drivers before
-# WEN, which rises after the far-end replica, about 0.8 ns after the CLK pin at ss. The
-# clock's input buffer (0.12 ns) and ctrl's two data inverters take the rest, so the
-# sequencer keeps the 0.55 ns that the path had before. A path delay from the clock, as
-# the data have no output delay to the next edge.
+# WEN, which waits for the far-end replica and one long inverter after it, about 1.05 ns
+# after the CLK pin at sf_1p08V_m40C, the earliest of the corners at 1.08 V. The clock's
+# input buffer (0.12 ns), ctrl's two data inverters and the macro's row din_before_wen
+# (0.1 ns) take the rest, so the sequencer keeps the 0.55 ns that the path had before. A
+# path delay from the clock, as the data have no output delay to the next edge.
 set_max_delay 0.55 -from [get_clocks clk] -to [get_ports {din0 din1 din2 din3}]
 
 # output load

@@ -109,12 +109,17 @@ BRANCHES = {".if": "slow", ".elseif": "fast", ".else": "typ"}
 # the deck's delays may differ from the flow's by rounding to 10 ps
 DECK_TOLERANCE_NS = 0.005
 
-DELAY = re.compile(r"delay=([0-9.]+)n\b")
+DELAY = re.compile(r"\bdelay=([0-9.]+)n\b")
+RISE_FALL = re.compile(r"\brise_delay=([0-9.]+)n fall_delay=([0-9.]+)n\b")
 
 
 def deck_delays(text):
-    """d_cosim's delay of the sequencer in each branch of the macro netlist, in ns."""
-    delays = {}
+    """The sequencer's delays in each branch of the macro netlist, in ns.
+
+    Returns {corner: (data, latched)}: the write data leave d_cosim after its delay, and
+    the latched levels after that and the digital buffer's further delay.
+    """
+    models = {}
     corner = None
     for line in text.splitlines():
         words = line.split()
@@ -126,31 +131,42 @@ def deck_delays(text):
             match = DELAY.search(line)
             if corner is None or not match:
                 raise MeasurementError(f"unparsed sequencer model {line!r}")
-            delays[corner] = float(match.group(1))
-    if sorted(delays) != sorted(BRANCHES.values()):
-        raise MeasurementError(f"the netlist gives the sequencer delays for {sorted(delays)}, "
+            models.setdefault(corner, {})["data"] = float(match.group(1))
+        elif line.startswith(".model seq_latched d_buffer"):
+            match = RISE_FALL.search(line)
+            if corner is None or not match or match.group(1) != match.group(2):
+                raise MeasurementError(f"unparsed latched-level buffer {line!r}")
+            models.setdefault(corner, {})["buffer"] = float(match.group(1))
+    if sorted(models) != sorted(BRANCHES.values()):
+        raise MeasurementError(f"the netlist gives the sequencer delays for {sorted(models)}, "
                                f"not for {sorted(BRANCHES.values())}")
+    delays = {}
+    for corner, model in models.items():
+        if sorted(model) != ["buffer", "data"]:
+            raise MeasurementError(f"the netlist's {corner} branch lacks the d_cosim delay or the latched-level buffer")
+        delays[corner] = (model["data"], model["data"] + model["buffer"])
     return delays
 
 
-def sequencer_delay(outputs):
-    """d_cosim's one delay for a corner: the latest of its output delays, in ns."""
-    return max(outputs)
+def role_delays(outputs):
+    """A corner's delays by role: the write data's, and the latest of the latched levels'."""
+    pin, opening, data = outputs
+    return data, max(pin, opening)
 
 
 def check_deck(netlist, folder):
-    """Fail unless the netlist's sequencer delays are the flow's latest output delays."""
+    """Fail unless the netlist's sequencer delays are the flow's latest delays of each role."""
     delays = deck_delays(Path(netlist).read_text())
     flow = read_corners(Path(folder) / OUTPUTS, OUTPUT_NAMES)
-    for corner, delay in delays.items():
+    for corner, deck in delays.items():
         if corner not in flow:
             raise MeasurementError(f"the flow has no output delays at {corner}")
-        latest = sequencer_delay(flow[corner])
-        if abs(delay - latest) > DECK_TOLERANCE_NS:
-            raise MeasurementError(f"{netlist} delays the sequencer by {delay} ns at {corner}, "
-                                   f"the flow by {latest:.4f} ns: update the netlist")
-        print(f"sequencer delay at {corner}: {delay} ns in {netlist}, {latest:.4f} ns from the flow",
-              file=sys.stderr)
+        for role, given, wanted in zip(("write data", "latched levels"), deck, role_delays(flow[corner])):
+            if abs(given - wanted) > DECK_TOLERANCE_NS:
+                raise MeasurementError(f"{netlist} delays the {role} by {given:.2f} ns at {corner}, "
+                                       f"the flow by {wanted:.4f} ns: update the netlist")
+            print(f"{role} delay at {corner}: {given:.2f} ns in {netlist}, {wanted:.4f} ns from the flow",
+                  file=sys.stderr)
 
 
 def pin_holds(holds):
@@ -189,7 +205,7 @@ def main():
         print(f"pin_to_output_{corner}_ns = {pin:.4f}")
         print(f"open_to_output_{corner}_ns = {opening:.4f}")
         print(f"clock_to_din_{corner}_ns = {data:.4f}")
-        print(f"sequencer_delay_{corner}_ns = {sequencer_delay((pin, opening, data)):.4f}")
+        print(f"latched_delay_{corner}_ns = {role_delays((pin, opening, data))[1]:.4f}")
 
     # pin holds at the macro's pins, and the worst of them
     for (group, corner), value in holds.items():

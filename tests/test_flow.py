@@ -47,7 +47,8 @@ def test_known_reports(tmp_path, monkeypatch, capsys):
     assert figures["pin_to_output_slow_ns"] == pytest.approx(0.6348)
     assert figures["open_to_output_typ_ns"] == pytest.approx(0.6242)
     assert figures["clock_to_din_fast_ns"] == pytest.approx(0.1873)
-    assert figures["sequencer_delay_slow_ns"] == pytest.approx(0.9896)
+    assert figures["latched_delay_slow_ns"] == pytest.approx(0.9896)
+    assert figures["latched_delay_fast_ns"] == pytest.approx(0.4023)
     # the hold at the sequencer plus the clock buffer's lag of 0.12 ns
     assert figures["pin_hold_a_slow_ns"] == pytest.approx(0.2251)
     assert figures["pin_hold_d_fast_ns"] == pytest.approx(0.1210)
@@ -176,66 +177,90 @@ def test_garbled_metrics_fail(tmp_path, monkeypatch, capsys):
 
 
 DECK = """\
-ASEQ [clk_dig] [acc_dig] null sram_seq
+ASEQ [clk_dig] [acc_seq din0_dig] null sram_seq
+ALACC acc_seq acc_dig seq_latched
 .if (vdd < 1.14)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={slow}n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={sd}n
+.model seq_latched d_buffer rise_delay={sb}n fall_delay={sb}n
 .elseif (vdd > 1.26)
-.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={fast}n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={fd}n
+.model seq_latched d_buffer rise_delay={fb}n fall_delay={fb}n
 .else
-.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={typ}n
+.model sram_seq d_cosim simulation="ivlng" sim_args=["gate.vvp"] delay={td}n
+.model seq_latched d_buffer rise_delay={tb}n fall_delay={tb}n
 .endif
 """
+# the fixture's clock-to-DIN delays, and the latched levels' latest less those
+GOOD = dict(sd=0.45, sb=0.54, fd=0.19, fb=0.21, td=0.28, tb=0.34)
 
 
 def test_deck_delays_by_branch():
-    print("reading the sequencer delay of each branch")
-    assert flow.deck_delays(DECK.format(slow=0.99, fast=0.40, typ=0.62)) == {
-        "slow": pytest.approx(0.99), "fast": pytest.approx(0.40), "typ": pytest.approx(0.62)}
+    print("reading the write data's and the latched levels' delays of each branch")
+    delays = flow.deck_delays(DECK.format(**GOOD))
+    assert delays["slow"] == pytest.approx((0.45, 0.99))
+    assert delays["fast"] == pytest.approx((0.19, 0.40))
+    assert delays["typ"] == pytest.approx((0.28, 0.62))
 
 
 def test_deck_matching_the_flow_passes(tmp_path):
-    print("checking the fixture's latest output delays, 0.9896, 0.6242 and 0.4023 ns, against the deck")
+    print("checking the fixture's delays, DIN 0.4454, 0.2808 and 0.1873 ns and latched 0.9896, 0.6242 and "
+          "0.4023 ns, against the deck")
     folder = make_folder(tmp_path)
     netlist = tmp_path / "sram64x4.spice"
-    netlist.write_text(DECK.format(slow=0.99, fast=0.40, typ=0.62))
+    netlist.write_text(DECK.format(**GOOD))
     flow.check_deck(netlist, folder)
 
 
-@pytest.mark.parametrize("delays", [dict(slow=0.63, fast=0.40, typ=0.62), dict(slow=0.45, fast=0.40, typ=0.62),
-                                    dict(slow=0.40, fast=0.99, typ=0.62), dict(slow=0.99, fast=0.40, typ=1.24)])
-def test_deck_off_the_flow_fails(tmp_path, delays):
-    print(f"checking that the deck delays {delays} fail")
+@pytest.mark.parametrize("change", [dict(sd=0.99, sb=0.0), dict(sb=0.0), dict(sb=1.08), dict(fd=0.28, td=0.19),
+                                    dict(tb=0.21, fb=0.34), dict(td=0.62, tb=0.0)])
+def test_deck_off_the_flow_fails(tmp_path, change):
+    print(f"checking that the deck with {change} fails")
     folder = make_folder(tmp_path)
     netlist = tmp_path / "sram64x4.spice"
-    netlist.write_text(DECK.format(**delays))
+    netlist.write_text(DECK.format(**{**GOOD, **change}))
     with pytest.raises(MeasurementError):
         flow.check_deck(netlist, folder)
 
 
-@pytest.mark.parametrize("latest", ["pin", "open", "din"])
-def test_deck_takes_the_latest_output(tmp_path, latest):
-    print(f"checking that the deck's delay is the latest output delay, here {latest}")
+@pytest.mark.parametrize("latest", ["pin", "open"])
+def test_deck_takes_the_latest_latched_output(tmp_path, latest):
+    print(f"checking that the latched levels take the latest of the pin and opening delays, here {latest}")
     folder = make_folder(tmp_path)
-    values = {name: 0.3 for name in ("pin", "open", "din")}
+    values = {"pin": 0.3, "open": 0.3, "din": 0.2}
     values[latest] = 0.8
     line = " ".join(f"{name}_ns {value}" for name, value in values.items())
     write_report(folder, flow.OUTPUTS, [f"corner {corner} {line}" for corner in ("slow", "typ", "fast")])
     netlist = tmp_path / "sram64x4.spice"
-    netlist.write_text(DECK.format(slow=0.80, fast=0.80, typ=0.80))
+    same = dict(sd=0.2, sb=0.6, fd=0.2, fb=0.6, td=0.2, tb=0.6)
+    netlist.write_text(DECK.format(**same))
     flow.check_deck(netlist, folder)
-    netlist.write_text(DECK.format(slow=0.30, fast=0.80, typ=0.80))
+    netlist.write_text(DECK.format(**{**same, "sb": 0.1}))
     with pytest.raises(MeasurementError):
         flow.check_deck(netlist, folder)
 
 
 def test_deck_missing_a_branch_fails():
     print("checking that a deck without the typical branch fails")
-    text = DECK.format(slow=0.99, fast=0.40, typ=0.62).replace(".else\n", "").rsplit(".model", 1)[0] + ".endif\n"
+    text = DECK.format(**GOOD)
+    text = text[:text.index(".else\n")] + ".endif\n"
     with pytest.raises(MeasurementError):
+        flow.deck_delays(text)
+
+
+def test_deck_missing_the_buffer_fails():
+    print("checking that a branch without the latched-level buffer fails")
+    text = DECK.format(**GOOD).replace(".model seq_latched d_buffer rise_delay=0.21n fall_delay=0.21n\n", "")
+    with pytest.raises(MeasurementError, match="lacks"):
         flow.deck_delays(text)
 
 
 def test_deck_without_a_delay_fails():
     print("checking that a delay not in ns fails")
     with pytest.raises(MeasurementError):
-        flow.deck_delays(DECK.format(slow=0.99, fast=0.40, typ=0.62).replace("delay=0.99n", "delay=1e-9"))
+        flow.deck_delays(DECK.format(**GOOD).replace("delay=0.45n", "delay=1e-9"))
+
+
+def test_deck_buffer_with_unequal_edges_fails():
+    print("checking that a buffer whose rise and fall delays differ fails")
+    with pytest.raises(MeasurementError):
+        flow.deck_delays(DECK.format(**GOOD).replace("fall_delay=0.54n", "fall_delay=0.50n"))
