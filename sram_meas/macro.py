@@ -372,26 +372,61 @@ def precharge_lead(wordlines, cycles, supply):
 
 
 def bias_error(wordlines, cycles, supply):
-    """Largest deviation of VBN at each read's wordline 50% from its settled level, in percent.
+    """Largest deviation of VBN at each read's wordline 50% from the bias's settled level, in percent.
 
-    The settled level is VBN at the clock's fall, after the bias has drawn its current
-    through the clock-high phase. Both signs count.
+    The settled level is v(vbn_ref), a copy of the bias that the bench keeps enabled and
+    that drives no tail, taken at the same time. Both signs count.
     """
     time = wordlines["time"]
-    if "v(xdut.vbn)" not in wordlines:
-        raise MeasurementError("no vector v(xdut.vbn)")
+    for name in ("v(xdut.vbn)", "v(vbn_ref)"):
+        if name not in wordlines:
+            raise MeasurementError(f"no vector {name}")
     vbn = wordlines["v(xdut.vbn)"]
     worst = None
     for cycle in (cycle for cycle in cycles if cycle.op == "read"):
         rise = read_wordline(wordlines, cycle, supply, cycle.start)
-        settled = value_at(time, vbn, cycle.start + (cycle.end - cycle.start) / 2)
+        settled = value_at(time, wordlines["v(vbn_ref)"], rise)
         if not settled > 0:
-            raise MeasurementError(f"cycle {cycle.index}: VBN is {settled:.3g} V at the clock's fall")
+            raise MeasurementError(f"cycle {cycle.index}: the bias's settled level is {settled:.3g} V")
         error = abs(100 * (value_at(time, vbn, rise) / settled - 1))
         worst = error if worst is None else max(worst, error)
     if worst is None:
         raise MeasurementError("no read cycle to watch VBN in")
     return worst
+
+
+# the write data at the slices' write drivers
+DATA_VECTORS = [f"v(xdut.din{bit})" for bit in range(pattern.BITS)]
+
+
+def write_data_lead(wordlines, cycles, supply):
+    """Smallest time from the write data's last edge to WEN's rise, over the writes that change the data.
+
+    DIN leaves the sequencer's flip-flops on the clock's rise and WEN follows the far-end
+    replica, so the two race. A write driver that turns on before DIN has settled first
+    pulls the bitline of the last write's data, and neither bitline is precharged again
+    before the cell is written. A negative time means that DIN moved after WEN rose.
+    """
+    time = wordlines["time"]
+    half = supply / 2
+    for name in ["v(xdut.wen)"] + DATA_VECTORS:
+        if name not in wordlines:
+            raise MeasurementError(f"no vector {name}")
+    smallest = None
+    for cycle in (cycle for cycle in cycles if cycle.op == "write"):
+        rise = first_crossing(time, wordlines["v(xdut.wen)"], half, True, cycle.clk_rise - CLOCK_TOLERANCE,
+                              cycle.end)
+        edges = []
+        for name in DATA_VECTORS:
+            times, _ = crossings(time, wordlines[name], half)
+            edges += [when for when in times if cycle.clk_rise - CLOCK_TOLERANCE <= when <= cycle.end]
+        if not edges:
+            continue
+        lead = rise - max(edges)
+        smallest = lead if smallest is None else min(smallest, lead)
+    if smallest is None:
+        raise MeasurementError("no write that changes the write data")
+    return smallest
 
 
 def read_droop(waves, cycles, supply):
@@ -471,6 +506,7 @@ def main():
     report("wlen_race_ns", enable_race(wordlines, cycles, supply) / NS)
     report("pre_off_lead_ns", precharge_lead(wordlines, cycles, supply) / NS)
     report("vbn_error_pct", bias_error(wordlines, cycles, supply))
+    report("din_to_wen_ns", write_data_lead(wordlines, cycles, supply) / NS)
     explain(reads)
     check_start(margin)
 

@@ -48,10 +48,12 @@ SAME_READS = [(3, 0, 0), (0, 0, 1), (2, 0, 1)]
 # by 0.12 ns (ff, -40 C) to 0.20 ns (ss, 125 C), no more than the macro's shortest spacing
 # (0.219 ns at ff_1p32V_m40C), so SAE at the wordline meets a bias no older than the macro's.
 CLKEN_LEAD = 40
-# The bias holds VBN on its hold capacitor between reads, so the reads start after two
-# cycles of CLKEN high that charge it, as the macro's reset does.
+# The bias holds VBN on its hold capacitor between reads. In the macro, reset holds CLKEN
+# high and every read tops VBN up, so the reads find it within a few percent of the bias's
+# settled level (vbn_error_pct). The bench starts with CLKEN high, so that the first
+# operating point puts VBN at that level, and keeps it high for two cycles.
 CHARGE_CYCLES = 2
-BIAS_CHARGE = (100, CHARGE_CYCLES * 6_500 - 500)
+BIAS_CHARGE = (0, CHARGE_CYCLES * 6_500 - 500)
 # The SAE driver is about 50 ps slower than the WL driver, so SAE_IN leads to land the lags on time.
 SAE_LEAD = 50
 JUDGE_BEFORE_END = 100
@@ -114,9 +116,12 @@ def pwl(name, node, points):
 
 
 def pulses(windows):
-    """Level points of a signal high over each (rise, fall) window, in ps."""
+    """Level points of a signal high over each (rise, fall) window, in ps; a window from 0 starts high."""
     points = [(0, "0")]
     for rise, fall in windows:
+        if rise == 0:
+            points = [(0, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+            continue
         points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
     return points
 
@@ -208,6 +213,9 @@ def deck_text():
         "XBIAS CLKEN VBN VDD 0 bias",
         f"CVBN VBN 0 {VBN_OTHER_FF}f",
         "",
+        "* the bias's settled level, from a copy that is always enabled and drives no tail",
+        "XBIASREF VDD VBN_REF VDD 0 bias",
+        "",
         "* sense enable; the other three slices' nine stage switches (4 fF each), six latch switches and 15 fF of wire",
         "XSAED SAE_IN SAE VBN VDD 0 sae_driver",
         f"CSAE SAE 0 {SAE_OTHER_FF}f",
@@ -231,7 +239,7 @@ def deck_text():
         f"tran 50p {stop}p",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata {WAVES} v(wl) v(sae) v(q) v(clken) v(vbn)",
+        f"wrdata {WAVES} v(wl) v(sae) v(q) v(clken) v(vbn) v(vbn_ref)",
         ".endc",
         ".end",
         "",
@@ -276,7 +284,7 @@ def measure(data, supply):
     cross toward its bit. A same-data read counts only when the read before it also
     came right, so that its latch did start on the right value.
     """
-    for name in ("time", "v(wl)", "v(sae)", "v(q)", "v(clken)", "v(vbn)"):
+    for name in ("time", "v(wl)", "v(sae)", "v(q)", "v(clken)", "v(vbn)", "v(vbn_ref)"):
         if name not in data:
             raise waves.MeasurementError(f"the waveform file has no {name}")
     t = data["time"]
@@ -302,10 +310,10 @@ def measure(data, supply):
         lags.append(enable - wordline)
         leads.append(wordline - bias_on)
 
-        # tail bias at the wordline against its value when CLKEN falls
-        settled = timing.value_at(t, data["v(vbn)"], start + CLK_FALL * 1e-12)
+        # tail bias at the wordline against the bias's settled level
+        settled = timing.value_at(t, data["v(vbn_ref)"], wordline)
         if settled <= 0:
-            raise waves.MeasurementError(f"read {index + 1}: VBN is {settled:.3g} V before CLKEN falls")
+            raise waves.MeasurementError(f"read {index + 1}: the bias's settled level is {settled:.3g} V")
         vbn_share.append(timing.value_at(t, data["v(vbn)"], wordline) / settled)
 
         # judge Q after the next precharge, then time its last move toward the right value

@@ -13,7 +13,7 @@ FIRST_Q = [1, 0, 1, 0]
 
 def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
                   wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=(), races=None,
-                  late_precharge=None, vbn_steps=()):
+                  late_precharge=None, vbn_steps=(), late_data=(), settled=0.6):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
@@ -22,7 +22,10 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     races maps a cycle to WLEN_B's fall less the predecode's settling in ns (else 0.1).
     PRE_N rises 0.3 ns after every access's clock, late_precharge = (cycle, ns) once
     later; VBN sits at 0.6 V, vbn_steps lists (cycle, percent) by which it stands off
-    that level from the clock to 0.5 ns before its fall.
+    that level from the clock to 0.5 ns before its fall, and the bias's settled level is
+    settled V.
+    In every write, DIN moves 0.5 ns after the clock and WEN rises 0.8 ns after it;
+    late_data lists (cycle, ns) where DIN moves later.
     """
     cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
     events = events or {}
@@ -84,7 +87,7 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     # wordline of each read row, high from the given delay to the clock fall
     if name == "macro.dat":
         write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {},
-                        late_precharge, vbn_steps)
+                        late_precharge, vbn_steps, late_data, settled)
 
     # storage nodes at the start and the end
     ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
@@ -105,7 +108,7 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
 
 
 def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races=None, late_precharge=None,
-                    vbn_steps=()):
+                    vbn_steps=(), late_data=(), settled=0.6):
     """Wordline vectors: the accessed row rises delay ns after the clock (0.5 ns later on slow_row's reads).
 
     glitches lists (cycle, row, mV), a triangle peaking 2 ns after that cycle's clock.
@@ -163,6 +166,24 @@ def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races
             bias += [(begin, 0.6), (begin + 0.01 * NS, level), (end, level), (end + 0.01 * NS, 0.6)]
     lines["v(xdut.pre_n)"] = release
     lines["v(xdut.vbn)"] = bias
+    lines["v(vbn_ref)"] = [(0.0, settled)]
+
+    # write data and write enable of each write
+    moves = dict(late_data)
+    enable = [(0.0, 0.0)]
+    data = {bit: [(0.0, 0.0)] for bit in range(pattern.BITS)}
+    for cycle in (cycle for cycle in cycles if cycle.op == "write"):
+        middle = cycle.clk_rise + 0.8 * NS
+        low = cycle.clk_rise + 4.5 * NS
+        enable += [(middle - half_edge, 0.0), (middle + half_edge, VDD), (low, VDD), (low + 0.1 * NS, 0.0)]
+        move = cycle.clk_rise + moves.get(cycle.index, 0.5) * NS
+        for bit, points in data.items():
+            level = VDD * (cycle.word >> bit & 1)
+            if level != points[-1][1]:
+                points += [(move - half_edge, points[-1][1]), (move + half_edge, level)]
+    lines["v(xdut.wen)"] = enable
+    for bit, points in data.items():
+        lines[f"v(xdut.din{bit})"] = points
 
     # clock inside the macro, 0.15 ns after the pin's edge
     inside = [(0.0, 0.0)]
@@ -537,6 +558,13 @@ def test_bias_error_known(tmp_path, monkeypatch, capsys):
     assert printed(capsys)[0]["vbn_error_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_bias_error_against_the_settled_level(tmp_path, monkeypatch, capsys):
+    print("checking vbn_error_pct with VBN held at 0.6 V under a settled level of 0.75 V")
+    synthetic_run(tmp_path, "macro_schedule.csv", settled=0.75)
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["vbn_error_pct"] == pytest.approx(20.0, abs=0.01)
+
+
 @pytest.mark.parametrize("first, second", [(-8.0, 4.0), (4.0, -8.0)])
 def test_bias_error_largest_either_sign(tmp_path, monkeypatch, capsys, first, second):
     print(f"checking VBN off by {first} and {second} % at two reads' wordline")
@@ -547,13 +575,46 @@ def test_bias_error_largest_either_sign(tmp_path, monkeypatch, capsys, first, se
     assert printed(capsys)[0]["vbn_error_pct"] == pytest.approx(8.0, abs=0.05)
 
 
-@pytest.mark.parametrize("vector", ["v(xdut.pre_n)", "v(xdut.vbn)"])
+@pytest.mark.parametrize("vector", ["v(xdut.pre_n)", "v(xdut.vbn)", "v(vbn_ref)"])
 def test_missing_precharge_or_bias_vector_fails(tmp_path, monkeypatch, vector):
     print(f"checking that a run without {vector} fails")
     synthetic_run(tmp_path, "macro_schedule.csv")
     path = tmp_path / "macro_wl.dat"
     path.write_text(path.read_text().replace(vector, "v(xdut.other)", 1))
     with pytest.raises(MeasurementError):
+        run(tmp_path, monkeypatch)
+
+
+def test_write_data_lead_known(tmp_path, monkeypatch, capsys):
+    print("checking din_to_wen_ns with DIN 0.5 ns and WEN 0.8 ns after the clock of every write")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["din_to_wen_ns"] == pytest.approx(0.3, abs=0.005)
+
+
+def data_writes(cycles):
+    """Indices of the writes whose word differs from the write before."""
+    writes = [cycle for cycle in cycles if cycle.op == "write"]
+    return [after.index for before, after in zip(writes, writes[1:]) if after.word != before.word]
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 1.1), (1.1, 0.6)])
+def test_write_data_lead_takes_the_latest_data(tmp_path, monkeypatch, capsys, first, second):
+    print(f"checking DIN moving {first} and {second} ns after the clock in two writes, the later past WEN")
+    cycles = macro.read_schedule(pattern.CASES / "macro_schedule.csv")
+    writes = data_writes(cycles)
+    synthetic_run(tmp_path, "macro_schedule.csv", late_data=[(writes[1], first), (writes[5], second)])
+    run(tmp_path, monkeypatch)
+    assert printed(capsys)[0]["din_to_wen_ns"] == pytest.approx(0.8 - 1.1, abs=0.005)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.wen)", "v(xdut.din2)"])
+def test_missing_write_vector_fails(tmp_path, monkeypatch, vector):
+    print(f"checking that a run without {vector} fails")
+    synthetic_run(tmp_path, "macro_schedule.csv")
+    path = tmp_path / "macro_wl.dat"
+    path.write_text(path.read_text().replace(vector, "v(xdut.other)", 1))
+    with pytest.raises(MeasurementError, match="no vector"):
         run(tmp_path, monkeypatch)
 
 

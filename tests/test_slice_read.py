@@ -29,7 +29,8 @@ def waves_for(delays, finals=None, glitches=(), leads=None, vbn_low=None):
     finals maps a read to a level Q steps to late in its cycle; glitches is a list of
     (read, millivolts) moving Q that far the wrong way and back, 0.3 ns after the
     wordline; leads maps a read to its CLKEN lead over the wordline in ps (else 500);
-    vbn_low maps a read to VBN's share of its settled value at the wordline (else 0.9).
+    vbn_low maps a read to VBN's share of the bias's settled level, a steady 0.5 V, at the
+    wordline (else 0.9).
     """
     plan = slice_read.every_read()
     leads = leads or {}
@@ -63,7 +64,7 @@ def waves_for(delays, finals=None, glitches=(), leads=None, vbn_low=None):
             q.append((start + 5e-9, level))
     return {"time": t, "v(wl)": ramp_wave(t, wordline, 0.0), "v(sae)": ramp_wave(t, enable, 0.0),
             "v(q)": ramp_wave(t, q, 0.0 if plan[0][2] else SUPPLY), "v(clken)": ramp_wave(t, clken, 0.0),
-            "v(vbn)": ramp_wave(t, vbn, 0.0)}
+            "v(vbn)": ramp_wave(t, vbn, 0.0), "v(vbn_ref)": np.full_like(t, 0.5)}
 
 
 def good_delays():
@@ -187,13 +188,15 @@ def test_deck_raises_clken_late():
     source = re.search(r"^VCLKEN CLKEN_SRC 0 PWL\((.*)\)$", text, flags=re.M).group(1).split()
     points = [(int(source[k][:-1]), source[k + 1]) for k in range(0, len(source), 2)]
     rises = [points[k][0] for k in range(1, len(points)) if points[k - 1][1] == "0" and points[k][1] == "{vdd}"]
-    # the first rise charges the bias for two cycles before the reads
-    assert len(rises) == len(slice_read.every_read()) + 1
-    assert rises[0] == slice_read.BIAS_CHARGE[0] + slice_read.EDGE
+    # CLKEN starts high and stays so for two cycles before the reads, then rises once a read
+    assert points[0] == (0, "{vdd}")
+    assert points[1] == (2 * slice_read.PERIOD - 500, "{vdd}")
+    assert len(rises) == len(slice_read.every_read())
     assert slice_read.read_start(0) == 2 * slice_read.PERIOD
-    for index, rise in enumerate(rises[1:]):
+    for index, rise in enumerate(rises):
         assert rise == slice_read.read_start(index) + slice_read.WL_IN - slice_read.CLKEN_LEAD + slice_read.EDGE
-    assert "v(clken) v(vbn)" in text
+    assert "v(clken) v(vbn) v(vbn_ref)" in text
+    assert "XBIASREF VDD VBN_REF VDD 0 bias" in text
 
 
 def test_same_read_that_ends_wrong():
@@ -257,7 +260,7 @@ def test_vbn_share_is_the_smallest(low, other, capsys):
     assert "vbn_at_wl_pct = 60.0" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["v(clken)", "v(vbn)"])
+@pytest.mark.parametrize("name", ["v(clken)", "v(vbn)", "v(vbn_ref)"])
 def test_missing_bias_vector_fails(name):
     data = waves_for(good_delays())
     del data[name]
@@ -265,8 +268,8 @@ def test_missing_bias_vector_fails(name):
         slice_read.measure(data, SUPPLY)
 
 
-def test_bias_that_never_settles_fails():
+def test_settled_level_at_zero_fails():
     data = waves_for(good_delays())
-    data["v(vbn)"] = np.zeros_like(data["v(vbn)"])
-    with pytest.raises(MeasurementError, match="VBN"):
+    data["v(vbn_ref)"] = np.zeros_like(data["v(vbn_ref)"])
+    with pytest.raises(MeasurementError, match="settled level"):
         slice_read.measure(data, SUPPLY)
