@@ -23,7 +23,9 @@ CQ2 Q2 0 10f
 CQ3 Q3 0 10f
 
 * the bias's settled level, from a copy that is always enabled and drives no tail
-XBIASREF VDD VBN_REF VDD 0 bias
+* It runs from a copy of the macro's supply node, so that its current stays out of idd.
+EBIASREF VDD_REF 0 VDD 0 1
+XBIASREF VDD_REF VBN_REF VDD_REF 0 bias
 
 * seeded start of every cell and latch
 .include tests/cases/macro_ic.spice

@@ -634,7 +634,7 @@ TIMING_JUDGE_BEFORE_END = 100
 # corner both scale with the short run's clock to wordline. The deck measures the edges that
 # it gets, and the model runs on those.
 WL_DRIVER_PS = 105
-SAE_DRIVER_PS = 193
+SAE_DRIVER_PS = 168
 DRIVER_CLK_TO_WL = 0.498e-9
 # An edge of the deck may land this far from its aim before the deck is refused.
 TIMING_TOLERANCE = 40e-12

@@ -312,9 +312,9 @@ def test_timing_deck_places_clken_and_precharge_before_the_wordline():
     precharge = pwl_points(text, "PRE")
     assert (27_305, "0") in precharge and (33_805, "0") in precharge
     sense = pwl_points(text, "SAE")
-    assert (27_445 + 1_000 - 233, "0") in sense and (33_712, "0") in sense
+    assert (27_445 + 1_000 - 208, "0") in sense and (33_737, "0") in sense
     # the last read, SAE 1 ns late
-    assert (91_000 + 1_445 + 1_000 - 193 - 40, "0") in sense
+    assert (91_000 + 1_445 + 1_000 - 168 - 40, "0") in sense
     assert ".ic v(vbn)=0" in text and "XBIAS CLKEN VBN VDD 0 bias" in text
     assert text.count(" bitcell") == 4 * slice_read.ROWS + slice_read.OTHER_CELLS
 
@@ -446,8 +446,8 @@ def test_timing_errors_pick_the_worst_timing_in_both_directions():
 
 
 def test_driver_delays_scale_with_the_clock_to_wordline():
-    assert model_bench.driver_delays(0.498e-9) == (105, 193)
-    assert model_bench.driver_delays(0.996e-9) == (210, 386)
+    assert model_bench.driver_delays(0.498e-9) == (105, 168)
+    assert model_bench.driver_delays(0.996e-9) == (210, 336)
     with pytest.raises(MeasurementError):
         model_bench.driver_delays(0.0)
 
