@@ -132,9 +132,11 @@ logic:
 	$(PYTHON) -m sram_meas.logic
 
 # access against supply and temperature outside CI: the macro bench at tt, nine runs,
-# about 80 CPU-minutes; writes doc/records/access_sweep.md and doc/access_sweep.png
+# about 130 CPU-minutes; writes doc/records/access_sweep.md and doc/access_sweep.png
+# signoff sim exits 1 when a row misses at a point that the specification does not hold
+# (read current at 1.32 V, say); the script then refuses any run without its figures
 access-sweep: build layout
-	signoff sim $(CONFIG) macro --corner tt_1p20V_27C --samples 0 --at vdd=1.08,1.2,1.32 \
+	-signoff sim $(CONFIG) macro --corner tt_1p20V_27C --samples 0 --at vdd=1.08,1.2,1.32 \
 	  --at temp=-40,27,125 -j $(JOBS) --out build/records/access_sweep
 	$(PYTHON) scripts/access_sweep.py build/records/access_sweep
 

@@ -7,9 +7,15 @@ XIN CLKENB CLKEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XIP2 SWITCH CLKENB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XIN2 SWITCH CLKENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
+* replica's gate, one stage after the switch's gate
+* The replica turns off only once the diode's source switch is off. Driven from CLKENB,
+* it turned off first and the diode drew VBN down for the inverter's delay, 6 mV each read.
+XIP3 PGATE SWITCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XIN3 PGATE SWITCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * replica, one stage load with its gate at VSS while enabled, into one diode; its
 * current I_L sets VBN, and a stage tail of 1.5 times the diode's width draws 1.5 I_L
-XPR1 VBN CLKENB VDD VDD sg13_lv_pmos w=0.4u l=0.6u
+XPR1 VBN PGATE VDD VDD sg13_lv_pmos w=0.4u l=0.6u
 XND1 VBN VBN DS VSS sg13_lv_nmos w=0.4u l=0.2u
 
 * source switch of the diode, wide, so that its drop is a few mV

@@ -58,7 +58,7 @@ def main():
     lines = ["# Access against supply and temperature",
              "",
              f"Written by `scripts/access_sweep.py` from `make access-sweep` on commit {commit}: the `macro`",
-             "bench at tt transistors and typical passives, the slice extracted, the sequencer as RTL in",
+             "bench at tt transistors and typical passives, the slice extracted, the routed sequencer in",
              "d_cosim. Access is the worst read of the bench, clock 50% to Q 50%.",
              "",
              "| Supply (V) | Temperature (C) | Access (ns) | Bits correct | Read current (mA) |",
