@@ -224,13 +224,13 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - medium
      - ``slice_read`` raises CLKEN 40 ps before its wordline driver input, no earlier
        than the macro does at its fastest corner. Since revision 2 the bias holds VBN
-       between reads on the tails' gates and a 0.4 pF hold capacitor through a pass gate,
-       and reset charges it, so a read in the macro finds the tails biased whatever
-       CLKEN's lead. ``slice_read`` charges VBN once at its start in the same way.
+       between reads on the tails' gates and a 0.4 pF hold capacitor, and reset charges
+       it, so a read in the macro finds the tails biased whatever
+       CLKEN's lead. ``slice_read`` starts with CLKEN high, at the bias's settled level.
      - Own rows ``clken_lead`` and ``clken_lead_cold`` (macro, at least 0.2 ns),
        ``slice_clken_lead`` (slice_read, at most 0.2 ns), and ``bias_at_wordline`` and
-       ``bias_at_wordline_cold`` (macro, VBN at each read's wordline within 10 % of its
-       level at the clock's fall: FIGURE(bias_at_wordline) %,
+       ``bias_at_wordline_cold`` (macro, VBN at each read's wordline within 10 % of the
+       bias's settled level, from a copy kept enabled: FIGURE(bias_at_wordline) %,
        1.218 %); ``vbn_at_wl_pct`` is printed.
    * - V5
      - The decoder bench dropped WLEN_B 0.78 ns after the predecode had settled, so it
@@ -284,9 +284,9 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
      - One clock gate in ``ctrl``, the clock ANDed with the access level, lowers WLEN_B
        and releases precharge from the same edge, three stages to precharge against five
        to the wordline, so precharge is off before any wordline reaches 10 %. CLKEN is
-       the clock on a read until the row replica falls, and on through reset. The bias
-       holds VBN between reads on the tails' gates and a 0.4 pF hold capacitor through a
-       pass gate, so a read finds the tails biased, and reset charges it.
+       the clock on a read until SAE rises, and on through reset. The bias holds VBN
+       between reads on the tails' gates and a 0.4 pF hold capacitor, with its diode
+       under a source switch, so a read finds the tails biased, and reset charges it.
      - Own rows ``precharge_release`` and ``precharge_release_cold`` (macro, PRE_N above
        VDD - 0.3 V before the accessed wordline reaches 10 %, every access:
        FIGURE(precharge_release) ns, 0.1905 ns),
@@ -321,8 +321,13 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        at 0.3 ns and comes from the flow's timing of the routed latches and flip-flops
        plus 0.12 ns for the clock's input buffer. At the slow Liberty A needs 0.225 ns, WE
        0.218 ns, D 0.126 ns and RST_N 0.226 ns, and at the fast Liberty 0.160, 0.156,
-       0.121 and 0.157 ns.
-     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns:
+       0.121 and 0.157 ns. d_cosim now gives each output its role's delay, the write data
+       the flow's clock-to-DIN delay and the latched levels the latch opening's, since the
+       one delay put DIN after WEN and stopped the sf run (doc/failures.rst), and WEN
+       waits one long inverter after the replica.
+     - Own rows ``din_before_wen`` and ``din_before_wen_cold`` (macro, DIN settled at
+       least 0.1 ns before WEN rises, every corner: FIGURE(din_before_wen) ns);
+       own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns:
        0.7798 ns, 0.7922 ns); ``pins_reads``, ``pins_disturb``,
        ``pins_wl_glitch`` and ``pins_setup`` (pins bench at ss and ff: 16
        of 16 bits, 0 cells disturbed, 5.373 mV, setup

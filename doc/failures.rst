@@ -515,9 +515,9 @@ Clock to wordline through the sequencer (revision 2), attempt 5 on the late-SAE 
         -
 
    The input buffer is 0.02 to 0.03 ns slower than before, since CLK_I now also drives the
-   clock gates. The goal late_sae_access_ns is met, and the stretch row late_sense_delay
-   is missed (FIGURE(late_sense_delay) ns against 2.1): the held bias starts every read at
-   its settled level, where the bias of ca2dfc5 stood above it when SAE rose.
+   clock gates. The sum still missed the goal, 3.520 ns against 3.5, because
+   ``slice_read``'s late read had slowed from 2.015 to 2.728 ns; attempt 6 below found the
+   bench's bias starved.
 
 Read current of revision 2, four attempts on read_current_margin
    The new front end must keep read current within 0.3 mA at tt_1p20V_27C with 15 uA of
@@ -537,8 +537,11 @@ Read current of revision 2, four attempts on read_current_margin
      diode under a source switch in place of the pass gate: 0.3045 mA. The kick was gone,
      but the replica stayed on until the row replica fell.
    - CLKEN only until SAE rises, since the kick no longer needs the replica, and a smaller
-     SAE_IN inverter: 0.2913 mA, with VBN within 2.6 % of its level at every corner run
-     (tt, ss and ff). Its two gates then made CLKEN 7 ps late against the 0.2 ns of
+     SAE_IN inverter: 0.2913 mA, with VBN within 2.6 % of its level at the clock's fall
+     at every corner run (tt, ss and ff). That level was itself some 10 % under the
+     bias's settled level at tt, which the row judged against VBN at the clock's fall did
+     not show (attempt 6 on the late-SAE goal), so part of the saving was a starved
+     bias. Its two gates then made CLKEN 7 ps late against the 0.2 ns of
      clken_lead at ff_1p32V_m40C, and stronger gates and a lighter CLKEN (the bias's
      switch behind a second inverter) gave the 0.2 ns back.
 
@@ -546,25 +549,101 @@ Read current of revision 2, four attempts on read_current_margin
    bench's deck with reltol 1e-5, gear, 64 CPU-minutes, not committed) read 0.3004 mA and
    1.494 ns, so gear at the project's reltol of 1e-3 reads read current 0.7 % high and
    access 0.5 % slow; trap at 1e-3 read 0.3009 mA and 1.532 ns in 13 CPU-minutes against
-   16, and was not adopted, since it moves the access further from the reference. The
-   row stays open with 0.2913 mA. The levers left are the bitlines' full swing on the 12
+   16, and was not adopted then, since it moves the access further from the reference
+   (the whole-macro decks took it up later for its CPU time). With the bias held at its
+   settled level and the kick compensation cut to 1.14 um (attempt 6 on the late-SAE
+   goal), the row stays open with 0.2875 mA. The levers left are the bitlines' full swing on the 12
    columns that a read does not sense (a read wordline that ends once the split is
    large, with the latches and precharge still held by the replica) and a tail current
    that grows less from ss to tt.
 
-Too small a time step at sf_1p08V_m40C
+Write data after the write enable (too small a time step at sf_1p08V_m40C)
    The CI check run of 47b9e50 stopped the macro bench at sf_1p08V_m40C 37.5 ns into the
-   run (gear, reltol 1e-3: "Timestep too small"), in the first writes, so every macro row
-   at that corner had no value. Its deck with trap integration ran past that point, so the
-   whole-macro decks (macro, ripple, reset, standby, pins) now integrate by trap, but the
-   whole 665 ns run with trap then stopped the same way 57.4 ns in, so the cause is still
-   open: slow NMOS and fast PMOS at -40 C, in the first writes, where VBN and the bias's
-   switched diode source float with almost no leakage. An option rshunt=1e12 did not help
-   gear at 37.5 ns. On the
-   design of the third read-current attempt at tt_1p20V_27C, 27 C, a reference run of the
-   macro deck with gear at reltol 1e-5 read access 1.494 ns and read current 0.3004 mA;
-   gear at 1e-3 read 1.502 ns and 0.3025 mA, trap at 1e-3 1.532 ns and 0.3009 mA, in 20 %
-   less CPU time. Trap's access is the slower, on the safe side of the 3.5 ns limit.
+   run (gear, reltol 1e-3: "Timestep too small"), and the same deck with trap 57.4 ns in,
+   so every macro row at that corner had no value. The cause was in the design. A copy of
+   the trap run's folder that also saved the bitlines, WEN and DIN0 up to the stop (not
+   committed) showed the write of row 3 at 55 ns: DIN0 moved 1.3 ns after the CLK pin,
+   0.5 ns after WEN had risen. The write driver first pulled BL0 low for the last write's
+   data, then BLB0 for the new data, and with neither bitline precharged again both of the
+   cell's nodes sat near 0.2 V, a metastable point where the step size collapsed. Every
+   write that changed its data did the same at every corner, only without the stop.
+
+   Two things made DIN late. d_cosim gave every sequencer output one delay, the flow's
+   latest at the slow Liberty (0.99 ns), which is the latched levels' path from the
+   latches' opening; the flow times the flip-flops' path to DIN at 0.445 ns. And at sf and
+   fs, where the row replica is fast while the slow Liberty still times the sequencer, WEN
+   rose about 0.79 ns after the CLK pin, level with DIN even at its own delay (scratch runs
+   of the macro's first 80 ns at sf and fs, built from the signoff run folder with the new
+   netlist, not committed). The macro now gives each role its own delay, DIN the flow's
+   clock-to-DIN delay in d_cosim and the latched levels a digital buffer for the rest,
+   both checked against the flow by ``make build``, and WEN waits for one long inverter
+   (0.6/0.3 um, 0.5 um long) after the replica. DIN then settled 0.28 ns before WEN at
+   sf_1p08V_m40C and 0.31 ns at tt_1p20V_27C (``macro`` bench, ``signoff sim``), and the
+   new own rows ``din_before_wen`` and ``din_before_wen_cold`` hold it to at least 0.1 ns
+   at every corner. The sf run read all 128 bits with no cell disturbed.
+
+   The whole-macro decks stay on trap, which was first taken for this stop. On the design
+   of the third read-current attempt at tt_1p20V_27C, 27 C, a reference run of the macro
+   deck with gear at reltol 1e-5 read access 1.494 ns and read current 0.3004 mA; gear at
+   1e-3 read 1.502 ns and 0.3025 mA, trap at 1e-3 1.532 ns and 0.3009 mA, in 20 % less CPU
+   time. Trap's access is the slower, on the safe side of the 3.5 ns limit.
+
+Slice bench's starved bias, attempt 6 on the late-SAE goal
+   After attempt 5 the goal read 3.520 ns in the CI check run of 47b9e50. On the same
+   design ``slice_read`` took 2.728 ns from wordline to Q with SAE 1 ns late at
+   ss_1p08V_125C, and 2.594 ns with SAE at the wordline (``signoff sim`` on e5878d6), where
+   the CI run's macro took about 1.8 ns (access 2.590 ns less clock to wordline
+   0.777 ns). The bench's bias
+   started from 0 V, and its two charge cycles left VBN at 0.546 V against the bias's
+   settled 0.626 V (an operating point of the bias alone with CLKEN high), 87 %; each
+   read's short CLKEN window then added little. The bench's own figure did not show it,
+   since it took VBN at the clock's fall as the settled level and so read 99 %. In a
+   scratch run of the macro at the same corner (first 260 ns, not committed) VBN sat at
+   0.60 to 0.62 V through the reads, since reset leaves it settled and every read tops it
+   up. The bench now starts with CLKEN high, so that its operating point has VBN settled,
+   and both ``slice_read`` and ``macro`` judge VBN against a copy of the bias that stays
+   enabled and drives no tail (``v(vbn_ref)``). The late read then took 2.452 ns at 125 C
+   and 2.111 ns at -40 C (``signoff sim`` of ``slice_read`` at ss_1p08V_125C, extracted
+   slice), with VBN at the wordline at 91.7 and 93.8 % of its settled level, and the goal
+   reads about 0.79 + 2.45 = 3.24 ns.
+
+   The SAE driver's 12 fF of kick compensation proved too large once the bench's bias was
+   right: with it, VBN fell 16 mV as SAE rose at ss, 125 C, because the tails draw their
+   channels' charge from VBN as they turn on, which the compensation adds to. The smallest
+   MIM capacitor (1.14 um square) in its place leaves VBN level through SAE's rise: the
+   late read took 2.324 ns at 125 C and 2.007 ns at -40 C (``signoff sim`` of
+   ``slice_read``), so the goal reads 0.788 + 2.324 = 3.112 ns with the macro's clock to
+   wordline at ss (0.787 ns at 125 C, 0.788 ns at -40 C, ``macro`` bench).
+
+   The macro's VBN, judged against the bias copy, showed the same: with 12 fF it sat
+   10.4 % under the settled level at some read's wordline at tt_1p20V_27C, drifting down
+   over the reads, and 7.4 % with the 1.14 um capacitor (``macro`` bench). The first macro
+   runs with the bias copy counted its 19 uA in the read current, since it drew on the
+   macro's supply; it now runs from a copy of the supply node. The access sweep on that
+   design (``make access-sweep`` on 973529d) then showed VBN 12.8 % low at tt, 1.2 V,
+   125 C, a point that no row holds but that lies between the signed corners.
+
+   The bias itself lost charge at every CLKEN window. In a deck of the bias alone (not
+   committed) VBN fell 6 mV at each window's end at every corner, while a 1 ns window won
+   back only 1 to 3 mV: CLKENB turned the replica off one inverter before the diode's
+   source switch, and the diode drew VBN down in between. Two changes were run in the
+   macro at tt_1p20V_27C and fs_1p08V_125C (scratch copies of the signoff run folders,
+   not committed):
+
+   - A second CLKEN window on a read, from SAE's fall until the row replica falls, so
+     that the bias takes back what SAE's fall costs: VBN 8.9 % low at tt, 9.0 % at tt,
+     125 C and 9.9 % at fs, and slower reads at tt, since each window's end cost more
+     than the window won back. With the replica's gate as below it held VBN within 5.4 %
+     at tt and 7.5 % at fs, but read current rose to 0.3024 mA, over the locked 0.3 mA.
+     Not kept.
+   - The replica's gate one inverter after the switch's gate, so that the replica turns
+     off after the switch: VBN within 7.5 % at tt and 7.6 % at fs, with read current
+     0.2931 mA at tt. Kept. The late read then took 2.230 ns at ss, 125 C and 1.947 ns at
+     -40 C (``signoff sim`` of ``slice_read``, VBN at 96 % of its settled level), and the
+     goal reads about 0.788 + 2.230 = 3.02 ns.
+
+   The stretch row late_sense_delay (2.1 ns) stays missed at 125 C and is met at -40 C:
+   the late read is held to the tail current that read current at tt allows.
 
 Stage-1 offset sigma over 10 mV with 30 seeds
    With the bias of revision 2 the model bench's 30 fixed mismatch seeds gave the stage-1

@@ -29,7 +29,8 @@ gives its figures over corners and mismatch.
  [sram_seq]  rtl/sram_seq.sv, routed, in d_cosim: A and WE in latches open while CLK and
    |         RWL are low, D in flip-flops on CLK rise; RA CA DIN and the levels ACC RD WR
  [ctrl]      clock gates: CLK_I AND ACC fires WLEN_B and releases PRE_N; SAE = CLK_I RD RWL,
-   |         WEN = CLK_I WR RWL, CLKEN = RD (CLK_I or RWL); on CLK fall SAE and WEN, then
+   |         WEN = CLK_I WR RWL (one long inverter later), CLKEN = RD CLK_I until SAE; on
+   |         CLK fall SAE and WEN, then
    |         WL, then RWL, then precharge; RWL is the far-end row replica
  [rowdec] NAND2 predecode, NOR3 with WLEN_B, wl_driver  ->  WL[15:0]
  [coldec] CA[1:0] -> CSEL[3:0], CSELB[3:0]
@@ -222,7 +223,7 @@ prints its figures.
 | standby | macro idle with the clock low after writes |
 | tank | whole macro idle behind the package, a 20 fC current pulse into VDD, impedance from 300 MHz to 10 GHz by Fourier integrals |
 | decap | the decap alone behind the package, its DC leakage from a 2 ns transient |
-| slice_read | one slice, 64 cells, two cycles that charge the bias, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN from 40 ps before the wordline driver input until SAE rises |
+| slice_read | one slice, 64 cells, two cycles with the bias enabled from its settled level, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN from 40 ps before the wordline driver input until SAE rises |
 | pins | whole macro, nine cycles: A, WE and D changing exactly 1.5 ns before the CLK rise through writes and reads, and an address change 0.1 ns after a write's CLK fall to a read of another row |
 | decoder | row and column decoders, every address, in five passes with WLEN_B falling from 0.2 ns before to 0.2 ns after the predecode settles |
 | stage | the three stages at their input common mode, latch hysteresis |
@@ -334,7 +335,8 @@ feeds the sequencer's latches as RWL does in the macro.
 
 The bench also writes a slice deck with its fixtures (the drawn slice's extracted netlist,
 a wordline driver loaded as a full row, four columns of 16 cells, precharge, the bias and
-the SAE driver), charges the bias for two cycles and then reads at the five SAE timings,
+the SAE driver), charges the bias from 0 V for four cycles and then reads at the five SAE
+timings,
 0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
 It runs the model on the same timings and prints each timing's two delays and
 `sae_timing_error_pct`, the worst relative error, which the own row
@@ -386,7 +388,8 @@ the next CLK rise, the share of ctrl's buffers and the predecode, and the pins s
 the sequencer. The replica is timed as a second clock, so that its fall, which reopens
 the latches after an access, has a path to the outputs with the same 1.0 ns. DIN leaves
 four flip-flops at the rise and keeps the 0.55 ns it had, inside the write's share (WEN
-rises about 0.8 ns after the CLK pin at ss). Every pin may change again 0.18 ns after the
+rises about 1.05 ns after the CLK pin at sf_1p08V_m40C, the earliest of the corners at
+1.08 V, and the own row `din_before_wen` wants DIN settled 0.1 ns before it). Every pin may change again 0.18 ns after the
 rise at the sequencer, the macro's stated hold of 0.3 ns less 0.12 ns for the clock's
 input buffer, so the flow's hold check, with the clock's insertion delay to the latches,
 holds the routed design to the stated hold. The kit's latch map has no latch with a
@@ -412,13 +415,14 @@ violation. The own row `pin_hold` holds the worst needed hold to the stated 0.3 
 
 Every whole-macro deck (macro, ripple, reset, standby, tank, pins) runs the routed
 netlist on the kit's cell models in d_cosim, compiled by `make build` into
-`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay, and d_cosim adds the flow's
-latest output delay at the Liberty of the supply (0.99, 0.62 and 0.40 ns at slow, typical
-and fast), as `cells/sram64x4.spice` states. That one delay is the latch opening's, so in
-the decks DIN reaches ctrl some 0.55 ns later than the routed sequencer drives it, after
-WEN has risen, and the pins reach the predecode 0.35 ns later than they would: the pins
-bench's 1.56 ns from the pins to the settled levels at ss is that pessimistic figure (the
-routed path is about 1.2 ns against the 1.5 ns budget). No edge that times the array
+`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay. d_cosim adds the flow's
+clock-to-DIN delay at the Liberty of the supply (0.45, 0.28 and 0.19 ns at slow, typical
+and fast), and a digital buffer gives the latched levels the rest of their latest delay,
+the latch opening's (0.99, 0.62 and 0.40 ns in all), as `cells/sram64x4.spice` states;
+`make build` checks both against the flow's report. Since the latched levels take the
+latch opening's delay, the pins reach the predecode 0.35 ns later than they would: the
+pins bench's 1.56 ns from the pins to the settled levels at ss is that pessimistic figure
+(the routed path is about 1.2 ns against the 1.5 ns budget). No edge that times the array
 passes through the sequencer, so clock to wordline does not depend on this delay. A latch
 in d_cosim closes at the clock bridge's edge, without the clock's insertion delay, so no
 hold failure can show there; the hold comes from the flow's timing above.

@@ -58,17 +58,21 @@ The selected cells pull one line of each column pair, the column multiplexer pas
 addressed column to the sense line pair, and the three stages amplify the split until the
 latch trips. Q is valid the access time after the rising edge of CLK.
 
+The bias enable (CLKEN) is on from the rising edge until SAE rises, so that the bias tops
+VBN up before each read and then leaves it to hold. The SAE driver takes back the charge
+that SAE's edges put on VBN through the tails.
+
 On the falling edge SAE falls first. The wordline enable waits until SAE is low, and the
-wordline and then RWL fall. CLKEN stays on until RWL falls, so that the bias corrects the
-kick that the fall of SAE gives VBN through the tails before it leaves VBN to hold. Then
-precharge turns back on and the latches open for the next address. Q holds.
+wordline and then RWL fall. Then precharge turns back on and the latches open for the
+next address. Q holds.
 
 ### Write
 
 You set A and D with WE high at least 1.5 ns before the rising edge and hold them for
 0.3 ns after it. The sequencer registers D on the rising edge. The same gated clock edge
 fires the wordline and releases precharge, and the write enable (WEN) rises in place of
-SAE once RWL is high, by which time the column select and the data have settled. The
+SAE once RWL is high and one long inverter after it has switched, by which time the column
+select and the registered data have settled. The
 write driver pulls the bitline of the addressed column low through the multiplexer, and
 the cell flips while CLK is high. On the falling edge WEN falls first, then the
 wordline, then precharge turns on. CLKEN stays low on a write, and Q keeps the value of
@@ -220,7 +224,7 @@ row names; mismatch rows use 30 fixed-seed samples.
 | Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
 | Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2891 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
 | Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | FIGURE(precharge_release) ns, 0.1905 ns ahead | at least 0 ns | extracted |
-| VBN at each read's wordline against its level at the clock's fall | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, 1.218 % | within 10 % | extracted |
+| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, 1.218 % | within 10 % | extracted |
 | Standby current | ff_1p32V_m40C at 125 C | FIGURE(standby_current) uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
 | Access growth under that ripple | worst | 13.47 % | at most 15 % | extracted |
@@ -347,7 +351,7 @@ in `signoff/pending`.
   after power-up, since every bench starts from the operating point with RST_N low, where
   VBN has settled.
 - Noise and the full March C- on transistors are not characterised. The whole-macro
-  benches run the routed sequencer at zero delay with the flow's latest output delay, so a
-  glitch of its outputs shows only in the logic bench's gate-level run.
+  benches run the routed sequencer at zero delay with the flow's latest delay of each
+  output's role, so a glitch of its outputs shows only in the logic bench's gate-level run.
 - The model's figures hold the clock-to-wordline delay fixed under ripple, and its worst
   read edge (Q falling) is not the transistors' (Q rising).
