@@ -235,6 +235,10 @@ def deck_text():
     lines.append(f".ic v(q)={q} v(xslice.qb)={qb}")
     lines += [
         "",
+        "* ngspice's default reltol, as the whole-macro decks have: the run takes 28 % less CPU time",
+        "* and read 2.238 ns for 2.230 ns at reltol 1e-4 (ss_1p08V_125C, delay_max_ns)",
+        ".option reltol=1e-3",
+        "",
         ".control",
         f"tran 50p {stop}p",
         "set wr_vecnames",
