@@ -85,7 +85,7 @@ First round
        one replica load's current (doc/failures.rst). Since revision 2 precharge lets go
        on the wordline's own gated edge (W1), and the bias holds VBN between reads.
      - Row ``read_current`` on the ``macro`` bench: 0.2948 mA in the CI run of ca2dfc5,
-       0.2891 mA after revision 2; own row ``read_current_margin`` (at most
+       0.2931 mA after revision 2; own row ``read_current_margin`` (at most
        0.285 mA).
    * - R9
      - Power-up state undefined, so cells and latches could start near VDD/2.
@@ -148,7 +148,7 @@ run on the shortest bench that shows it.
        clock edge through a clock gate in ``ctrl`` (W1 to W3, X1).
      - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns) and
        ``late_sense_delay`` (slice_read) at ss, -40 C and 125 C, and the goal
-       ``late_sae_access_ns`` (their sum, at most 3.5 ns): 3.520 ns.
+       ``late_sae_access_ns`` (their sum, at most 3.5 ns): 3.025 ns.
    * - S2
      - WEN rose with the sequencer's edge, before the column select and data settled, so
        the write driver could pull a bitline of the column accessed before and an
@@ -230,8 +230,8 @@ a slow, cold slice read. Each finding below is covered by a row or a run of this
      - Own rows ``clken_lead`` and ``clken_lead_cold`` (macro, at least 0.2 ns),
        ``slice_clken_lead`` (slice_read, at most 0.2 ns), and ``bias_at_wordline`` and
        ``bias_at_wordline_cold`` (macro, VBN at each read's wordline within 10 % of the
-       bias's settled level, from a copy kept enabled: FIGURE(bias_at_wordline) %,
-       1.218 %); ``vbn_at_wl_pct`` is printed.
+       bias's settled level, from a copy kept enabled: 7.481 %,
+       4.189 %); ``vbn_at_wl_pct`` is printed.
    * - V5
      - The decoder bench dropped WLEN_B 0.78 ns after the predecode had settled, so it
        could not see the race that ``ctrl`` ran in the macro, and no row read the
@@ -289,10 +289,10 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        under a source switch, so a read finds the tails biased, and reset charges it.
      - Own rows ``precharge_release`` and ``precharge_release_cold`` (macro, PRE_N above
        VDD - 0.3 V before the accessed wordline reaches 10 %, every access:
-       FIGURE(precharge_release) ns, 0.1905 ns),
-       ``bias_at_wordline`` and ``bias_at_wordline_cold`` (FIGURE(bias_at_wordline) %,
-       1.218 %), ``read_current`` and ``read_current_margin``
-       (0.2891 mA).
+       0.05353 ns, 0.1683 ns),
+       ``bias_at_wordline`` and ``bias_at_wordline_cold`` (7.481 %,
+       4.189 %), ``read_current`` and ``read_current_margin``
+       (0.2931 mA).
    * - W2
      - The sequencer's precharge, sense, bias and write enables were all flip-flop and
        XOR outputs, so moving the wordline enable alone left them about 0.23 ns short of
@@ -326,11 +326,11 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        one delay put DIN after WEN and stopped the sf run (doc/failures.rst), and WEN
        waits one long inverter after the replica.
      - Own rows ``din_before_wen`` and ``din_before_wen_cold`` (macro, DIN settled at
-       least 0.1 ns before WEN rises, every corner: FIGURE(din_before_wen) ns);
+       least 0.1 ns before WEN rises, every corner: 0.1837 ns, 0.4899 ns);
        own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (macro, at most 1.0 ns:
-       0.7798 ns, 0.7922 ns); ``pins_reads``, ``pins_disturb``,
+       0.786 ns, 0.7873 ns); ``pins_reads``, ``pins_disturb``,
        ``pins_wl_glitch`` and ``pins_setup`` (pins bench at ss and ff: 16
-       of 16 bits, 0 cells disturbed, 5.373 mV, setup
+       of 16 bits, 0 cells disturbed, 5.463 mV, setup
        1.5 ns); ``pin_hold`` (flow, at most 0.3 ns: 0.226 ns in ``signoff
        sim`` of ``flow`` on d232f4b, 0.226 ns in the CI run).
    * - W4
@@ -369,10 +369,10 @@ whole-macro run at ss with sense enable held back in a scratch copy.
      - The front end of revision 2 (W1 to W3): the wordline fires from a clock gate in
        ``ctrl``, with clock to wordline held to 1.0 ns at ss. The next step draws the
        slice within its node budget.
-     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (0.7798 ns,
-       0.7922 ns), the goal ``late_sae_access_ns``
-       (3.520 ns), and the locked rows ``access`` and
-       ``access_ss_cold`` (FIGURE(access) ns, 2.221 ns).
+     - Own rows ``clk_to_wl`` and ``clk_to_wl_cold`` (0.786 ns,
+       0.7873 ns), the goal ``late_sae_access_ns``
+       (3.025 ns), and the locked rows ``access`` and
+       ``access_ss_cold`` (2.526 ns, 2.111 ns).
    * - X2
      - ``make macro`` in a fresh clone stopped at the missing layout of the slice, and
        after ``make layout`` it ran about 40 CPU-minutes, printing nothing until the end.
@@ -393,8 +393,8 @@ whole-macro run at ss with sense enable held back in a scratch copy.
        with its fixtures and the model at the five SAE timings, with CLKEN and precharge
        at the short macro run's leads, and compares their wordline-to-Q delays.
      - Own row ``sae_timing_agreement`` (model bench at tt, at most 10 %:
-       1.756 %); ``bias_at_wordline`` and ``bias_at_wordline_cold``
-       (FIGURE(bias_at_wordline) %, 1.218 %).
+       5.094 %); ``bias_at_wordline`` and ``bias_at_wordline_cold``
+       (7.481 %, 4.189 %).
    * - X4
      - An open row of the pending list was labelled 'tool:', while the sign-off tool
        itself reported that the slice bench's fixtures had no layout yet, a part not
@@ -411,5 +411,6 @@ whole-macro run at ss with sense enable held back in a scratch copy.
      - medium
      - CI has a budget of 150 CPU-minutes on the developers' machine, and new cases come
        as short benches: the ``pins`` bench runs nine cycles at two corners.
-     - The CPU table in the README: not measured CPU-minutes in the CI run
-       of 47b9e50, against 150.
+     - The CPU table in the README: 170 CPU-minutes in the CI check run of 3b9d64f,
+       against 150, with up to five other simulations on the machine beside it;
+       missed (see the README).

@@ -552,7 +552,7 @@ Read current of revision 2, four attempts on read_current_margin
    16, and was not adopted then, since it moves the access further from the reference
    (the whole-macro decks took it up later for its CPU time). With the bias held at its
    settled level and the kick compensation cut to 1.14 um (attempt 6 on the late-SAE
-   goal), the row stays open with 0.2875 mA. The levers left are the bitlines' full swing on the 12
+   goal), the row stays open with 0.2931 mA in the CI check run of 3b9d64f. The levers left are the bitlines' full swing on the 12
    columns that a read does not sense (a read wordline that ends once the split is
    large, with the latches and precharge still held by the replica) and a tail current
    that grows less from ss to tt.
@@ -640,7 +640,8 @@ Slice bench's starved bias, attempt 6 on the late-SAE goal
      off after the switch: VBN within 7.5 % at tt and 7.6 % at fs, with read current
      0.2931 mA at tt. Kept. The late read then took 2.230 ns at ss, 125 C and 1.947 ns at
      -40 C (``signoff sim`` of ``slice_read``, VBN at 96 % of its settled level), and the
-     goal reads about 0.788 + 2.230 = 3.02 ns.
+     goal reads about 0.788 + 2.230 = 3.02 ns; 3.025 ns in the CI check run of 3b9d64f,
+     where slice_read runs at reltol 1e-3.
 
    The stretch row late_sense_delay (2.1 ns) stays missed at 125 C and is met at -40 C:
    the late read is held to the tail current that read current at tt allows.

@@ -56,30 +56,26 @@ between reads, so a read finds the tails biased, and it charges VBN through rese
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-47b9e50 with an empty HOME (`signoff run` on both configurations). Every
+3b9d64f with an empty HOME (`signoff run` on both configurations). Every
 macro, ripple, reset, standby, tank, pins and slice_read figure simulates the extracted
 slice and the routed sequencer; stage, decoder, cell and snm figures are schematic. A
 value is the worst over the corners that the row names. The slice configuration ended
-SIGNOFF OPEN and sram64x4 SIGNOFF FAIL: the macro run at sf_1p08V_m40C stopped 37.5 ns in
-with too small a time step under gear integration, so every macro row at that corner has
-no value (FIGURE marks those rows below); the goal late_sae_access_ns read 3.520 ns; and
-the planted fault on stage 1's pair could catch nothing while model_stage1_offset missed
-without it. The whole-macro decks have integrated by trap since (`doc/failures.rst`), and
-no complete run of that commit has been made yet, so this table is of 47b9e50.
+SIGNOFF OPEN on its part not built, and sram64x4 SIGNOFF OPEN on read_current_margin
+(`signoff/pending`).
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
 | function_typical | 128 bits | 128 | tt_1p20V_27C |
-| checkerboard, checkerboard_ss_cold | 128 bits | FIGURE(checkerboard), 128 | every corner, ss at -40 C |
-| access | <= 3.5 ns | FIGURE(access) ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | 2.221 ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | 0.2891 mA | tt_1p20V_27C |
+| checkerboard, checkerboard_ss_cold | 128 bits | 128, 128 | every corner, ss at -40 C |
+| access | <= 3.5 ns | 2.526 ns | ss_1p08V_125C |
+| access_ss_cold | <= 3.5 ns | 2.111 ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | 0.2931 mA | tt_1p20V_27C |
 | sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 13.47 % | |
+| ripple_access | <= 15 % | 12.61 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | 0.6064 % | tt_1p20V_27C |
+| model_agreement | <= 10 % | 2.728 % | tt_1p20V_27C |
 | logic_bench | 0 failures | 0 | Icarus |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0, 0.0775 ns, 0.074 ns | slow Liberty |
 
@@ -87,43 +83,44 @@ Own rows of the front end (revision 2):
 
 | Own row | Limit | Value |
 |---|---|---|
-| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7798 ns, 0.7922 ns |
-| late_sae_access_ns (goal) | <= 3.5 ns | 3.520 ns |
-| precharge_release, _cold | >= 0 ns | FIGURE(precharge_release) ns, 0.1905 ns |
-| bias_at_wordline, _cold | <= 10 % | FIGURE(bias_at_wordline) %, 1.218 % |
-| read_current_margin | <= 0.285 mA | 0.2891 mA, missed (pending, four attempts) |
-| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 5.373 mV, 1.5 ns |
+| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.786 ns, 0.7873 ns |
+| late_sae_access_ns (goal) | <= 3.5 ns | 3.025 ns |
+| precharge_release, _cold | >= 0 ns | 0.05353 ns (ff_1p32V_m40C), 0.1683 ns |
+| bias_at_wordline, _cold | <= 10 % | 7.481 % (tt_1p20V_27C), 4.189 % |
+| din_before_wen, _cold | >= 0.1 ns | 0.1837 ns (ff_1p32V_m40C), 0.4899 ns |
+| read_current_margin | <= 0.285 mA | 0.2931 mA, missed (pending, four attempts) |
+| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 5.463 mV, 1.5 ns |
 | pin_hold | <= 0.3 ns | 0.226 ns |
-| sae_timing_agreement | <= 10 % | 1.756 % |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | FIGURE(clken_lead) ns, 0.1951 ns |
+| sae_timing_agreement | <= 10 % | 5.094 % |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2046 ns (ff_1p32V_m40C), 0.1955 ns |
 
 Other own rows:
 
 | Own row | Limit | Value |
 |---|---|---|
-| model_stage1_offset | <= 10 mV | 10.19 mV (pending, see `signoff/pending`) |
+| model_stage1_offset | <= 10 mV | 8.307 mV |
 | latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.216 %, 8.552 %, 110.8 mV |
 | same_reads, _ss_cold, _mismatch | 2 reads | 2, 2, 2 |
-| wlen_after_predecode, _cold | >= 0 ns | FIGURE(wlen_after_predecode) ns, 1.419 ns |
-| wl_glitch, read_droop | <= 100 mV, <= 60 mV | FIGURE(wl_glitch) mV, FIGURE(read_droop) mV |
-| write_disturb, reset_reads, reset_disturb | 0, 8, 0 | FIGURE(write_disturb), 8, 0 |
+| wlen_after_predecode, _cold | >= 0 ns | 1.402 ns, 1.414 ns |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.563 mV, 47.08 mV |
+| write_disturb, reset_reads, reset_disturb | 0, 8, 0 | 0, 8, 0 |
 | cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.93 uA, 0.5668 ns |
-| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.415, 217 mV, 14.35 uA |
+| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.415 (lowest of each row), 217 mV, 14.35 uA |
 | decap_leak | <= 0.3 uA | 1e-06 uA |
-| tank_q | <= 1.5 | 0.7047 |
+| tank_q | <= 1.5 | 0.7053 |
 
-Stretch rows, printed and gating nothing: standby current FIGURE(standby_current) uA
-against 2 uA, and late_sense_delay FIGURE(late_sense_delay) ns against 2.1 ns (the
-slice's wordline to Q with SAE 1 ns late at ss, 125 C). Listed misses that do not fail
-CI: the decoder bench's early passes (WLEN_B before the predecode settles), which the
-new front end no longer runs, since WLEN_B falls long after the predecode has settled in
-the low phase (wlen_after_predecode).
+Stretch rows, printed and gating nothing: standby current 5.836 uA
+against 2 uA, and late_sense_delay 2.238 ns at 125 C and
+1.947 ns at -40 C against 2.1 ns (the slice's wordline to Q with SAE
+1 ns late at ss). Listed misses that do not fail CI: the decoder bench's early passes
+(WLEN_B before the predecode settles), which the new front end no longer runs, since WLEN_B
+falls long after the predecode has settled in the low phase (wlen_after_predecode).
 
 Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.726 to
-0.7798 ns and access from 2.978 to FIGURE(access) ns; the breakdown is in
+0.786 ns and access from 2.978 to 2.526 ns; the breakdown is in
 `doc/failures.rst`. The late-SAE goal is met, and the sequencer's setup slack is
 positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
-its own row asks for: the held bias starts every read's tails at their full current.
+its own row asks for.
 
 ## The drawn slice
 
@@ -145,8 +142,7 @@ dummies. The slice passes the kit's KLayout DRC with no error and LVS through
 
 The wire figures are summed from `build/extracted/slice.spice` (`signoff extract
 signoff/slice.toml slice`) of the final drawing. The misses are why the extracted slice
-is about 0.5 ns slower than the schematic at ss, and why the goal on late sense enable
-is still open.
+is about 0.5 ns slower than the schematic at ss.
 
 ![Drawn slice](doc/slice_layout.png)
 
@@ -195,9 +191,9 @@ draws the slice (a few seconds). It then runs the macro twice side by side, at t
 and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes, so
 about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
 when both have ended, and nothing while they run. It exits with 1 while a row that it runs
-is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of
-47b9e50 it read all 128 bits at tt in both runs, with access 1.602 ns and
-read current 0.2891 mA at 27 C.
+is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of 95e15d4
+with an empty HOME it took 14.7 minutes of wall time and 26 CPU-minutes, and read all 128
+bits at tt in both runs, with access 1.556 ns and read current 0.2931 mA at 27 C.
 
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
 every configuration, then the pending list):
@@ -235,29 +231,32 @@ prints its figures.
 
 ### CPU time
 
-The run of 3b0db1d took 26.3 minutes of wall time and 158 CPU-minutes (user plus system
-time of `.ci/run`, 9498 s, `/usr/bin/time -v`) on eight cores, inside the budget of 180;
-the model records ran on one other core beside it. The run of ca2dfc5 took 24.5 minutes
-and 155 CPU-minutes on the idle machine. The bench run times of the ngspice decks in the
-run of 3b0db1d, from `python3 -m sram_meas.runtimes` on its folders (command benches and
+The CI check run of 3b9d64f took 36.1 minutes of wall time and 170 CPU-minutes (user plus
+system time of `.ci/run`, 10194 s, `/usr/bin/time -v`) on eight cores, with the access
+sweep's three runs and, for its first quarter hour, a `make macro` of two runs on the same
+machine. The run of 95e15d4 before it, with the model records on one core beside it, took
+30.9 minutes and 166 CPU-minutes; since then slice_read runs at ngspice's default reltol,
+which took 28 % off each of its 46 runs (about 10 CPU-minutes). Neither run was on an idle
+machine, and neither is within the budget of 150 CPU-minutes on this machine: the figure
+misses it by some 6 to 20 CPU-minutes. It is inside the 180 core-minutes of the slowest CI
+machine that the kit notes allow, about 85 minutes on two cores. The bench run times of the
+ngspice decks in the run of 3b9d64f, from `python3 -m sram_meas.runtimes` on its folders
+(wall times of each run, so inflated by the other runs on the machine; command benches and
 faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro | 6 | 81.9 | 14.0 |
-| ripple | 5 | 34.6 | 7.4 |
-| slice_read | 41 | 26.3 | 0.7 |
-| decoder | 2 | 3.1 | 1.6 |
-| reset | 2 | 2.8 | 1.4 |
-| others (stage, standby, snm, tank, cell, decap) | 172 | 3.6 | |
-| all | 228 | 152.2 | |
+| macro | 6 | 95.1 | 16.7 |
+| ripple | 5 | 46.8 | 9.7 |
+| slice_read | 46 | 28.7 | 0.9 |
+| decoder | 2 | 5.7 | 3.2 |
+| pins | 2 | 4.4 | 2.4 |
+| reset | 2 | 3.7 | 1.9 |
+| others (stage, snm, tank, standby, cell, decap) | 172 | 5.9 | |
+| all | 235 | 190.5 | |
 
-The rest, about 6 CPU-minutes, is the model, logic and flow benches, the flow and the
-compiles of `make build`, the layout, its DRC, LVS and extraction, the pytest tests and the
-faults check (192 s for the three faults of sram64x4). The earlier runs of 200b114 and
-7ebd52b took 188 and 170 CPU-minutes on the same machine for the same work, so the figure
-moves by some 10 % between runs. On a 2-core machine 155 to 158 CPU-minutes need about 80
-minutes of wall time, inside CI's 120.
+The model bench runs twice, once for its rows and once for the planted fault on stage 1's
+pair, about 6 CPU-minutes each (its own count of CPU time in the run of 95e15d4).
 
 ## Files
 
@@ -322,7 +321,7 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | tt_1p20V_27C, `make model-parameters` on cf72658 | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 | ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
 | tt_1p20V_27C, CI run of 3b0db1d | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
-| tt_1p20V_27C, CI run of 47b9e50 | FIGURE(model.transistor_access_ns) ns | FIGURE(model.model_access_ns) ns | 0.6064 | 10.19 | about 5 min |
+| tt_1p20V_27C, CI run of 3b9d64f | 1.397 ns | 1.435 ns | 2.728 | 8.31 | about 6 min |
 
 With revision 2 the model carries the bias as the front end has it. VBN is a level
 (`BIAS_LEVEL`, the settled VBN of the short macro run) that moves toward its settled value
@@ -340,7 +339,7 @@ timings,
 0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
 It runs the model on the same timings and prints each timing's two delays and
 `sae_timing_error_pct`, the worst relative error, which the own row
-`sae_timing_agreement` holds to 10 % at tt (1.756 % in the CI run).
+`sae_timing_agreement` holds to 10 % at tt (5.094 % in the CI run of 3b9d64f).
 This is the comparison that showed the old model 0.47 ns short at early SAE, when it left
 out VBN's rise after CLKEN.
 

@@ -98,7 +98,7 @@ rising edge that follows the release by the setup time.
 Hold CLK low. Precharge stays on and CLKEN is low, so the bias and the sense stages draw
 no current, and the cells and Q keep their values. VBN is left on the tails' gates and
 the bias's hold capacitor. Hold CLK low rather than high, since CLK held high after a read
-keeps the bias on.
+keeps the wordline and the sense stages on.
 
 ### Timing
 
@@ -108,7 +108,7 @@ CLK     ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾�
 A,WE,D  ~~~~~~~~~~X=======X~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~X===========   held from the setup time to the hold time
 latches ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____   A and WE pass while CLK and RWL are low
 PRE_N   _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________/‾‾‾‾   precharge off from the gated edge until RWL falls
-CLKEN   _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾   read only, until RWL falls
+CLKEN   _________________/‾‾‾‾‾‾\_________________________________________/‾‾‾‾   read only, until SAE rises
 WL      ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________/‾   from the same gated edge
 RWL     _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/   far-end row replica
 SAE     _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________   read only, once RWL is high
@@ -125,11 +125,11 @@ write data, which it registers on the rising edge. Clock gates on transistors in
 control block AND the clock with those levels. One gated edge lowers WLEN_B and releases
 precharge, and SAE and WEN are the clock ANDed with the read or write level and RWL. Apart
 from a reset, which ends an access at once, a level changes only while CLK is low, so no
-gate can glitch. Clock to far-end wordline is 0.7798 ns at ss_1p08V_125C and
-0.7922 ns at ss, 1.08 V, -40 C.
+gate can glitch. Clock to far-end wordline is 0.786 ns at ss_1p08V_125C and
+0.7873 ns at ss, 1.08 V, -40 C.
 
 The falling edge always ends an access in the same order: SAE and WEN, then the wordline,
-then RWL (with CLKEN on a read), then precharge. The latches reopen only once RWL is low,
+then RWL, then precharge. The latches reopen only once RWL is low,
 so a new address reaches the decoders only when every wordline is off.
 
 ### Pin timing
@@ -160,7 +160,7 @@ lie between them. The figures behind the table are these:
 | Smallest setup of A, WE and D in the pins bench | 1.5 ns | 1.5 ns | at most 1.5 ns | extracted |
 | Bits read right in four reads after three writes | 16 of 16 | 16 of 16 | 16 | extracted |
 | Cells disturbed | 0 | 0 | 0 | extracted |
-| Largest unselected wordline excursion | 3.938 mV | 5.373 mV | at most 100 mV | extracted |
+| Largest unselected wordline excursion | 4.33 mV | 5.463 mV | at most 100 mV | extracted |
 | Pin change to settled predecode, column and read or write level | 1.557 ns | 0.6808 ns | | extracted |
 | Settled levels ahead of the fall of WLEN_B | 0.4222 ns | 1.038 ns | | extracted |
 | Hold that A needs | 0.225 ns | 0.160 ns | at most 0.3 ns | flow |
@@ -204,10 +204,8 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-47b9e50 with an empty HOME (`signoff run` on both configurations), unless
-the row names another run. The rows of the read SNM, the cell read current and the write
-time come from the snm and cell benches, which simulate the bitcell and none of the blocks
-that the front end's revision changed, and keep the figures of the run of 3b0db1d.
+3b9d64f with an empty HOME (`signoff run` on both configurations), unless
+the row names another run.
 "Extracted" means the macro with the drawn slice's extracted netlist and every other block
 as schematic with estimated wire loads; "schematic" means a block bench on the schematic;
 "model" means the real-number model. A worst value is the worst over the corners that the
@@ -215,34 +213,35 @@ row names; mismatch rows use 30 fixed-seed samples.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Read access, clock 50 % to Q 50 % | worst over the five corners | FIGURE(access) ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | 1.602 ns (1.043 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.221 ns | at most 3.5 ns | extracted |
-| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7798 ns, 0.7922 ns | at most 1.0 ns | extracted |
-| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.520 ns | goal 3.5 ns | extracted |
-| Bits read right, checkerboard and inverse | every corner and ss at -40 C | FIGURE(checkerboard) of 128 | 128 | extracted |
+| Read access, clock 50 % to Q 50 % | worst over the five corners | 2.526 ns | at most 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | 1.556 ns (0.9941 ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.111 ns | at most 3.5 ns | extracted |
+| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.786 ns, 0.7873 ns | at most 1.0 ns | extracted |
+| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.025 ns | goal 3.5 ns | extracted |
+| Bits read right, checkerboard and inverse | every corner and ss at -40 C | 128 of 128 | 128 | extracted |
 | Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2891 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
-| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | FIGURE(precharge_release) ns, 0.1905 ns ahead | at least 0 ns | extracted |
-| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | FIGURE(bias_at_wordline) %, 1.218 % | within 10 % | extracted |
-| Standby current | ff_1p32V_m40C at 125 C | FIGURE(standby_current) uA | stretch 2 uA | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2931 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
+| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05353 ns (ff_1p32V_m40C), 0.1683 ns ahead | at least 0 ns | extracted |
+| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1837 ns (ff_1p32V_m40C), 0.4899 ns | at least 0.1 ns | extracted |
+| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 7.481 % (tt_1p20V_27C), 4.189 % | within 10 % | extracted |
+| Standby current | ff_1p32V_m40C at 125 C | 5.836 uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst | 13.47 % | at most 15 % | extracted |
+| Access growth under that ripple | worst | 12.61 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 169.8 mV | at least 120 mV | schematic |
 | Cell read current | ss_1p08V_125C | 33.9 uA | at least 15 uA | schematic |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.567 ns | at most 1.5 ns | schematic |
-| Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | FIGURE(stage_gain_lowest) to FIGURE(stage_gain_highest) | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 30 seeds | 10.19 mV | at most 10 mV | schematic (model bench) |
+| Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | 3.137 to 4.423 | 3 to 6 | schematic |
+| Stage 1 input offset sigma | tt_1p20V_27C, 60 seeds | 8.307 mV | at most 10 mV | schematic (model bench) |
 | Latch hysteresis against the stage-3 swing | worst corner | 8.216 % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | 0.7047 | at most 1.5 | extracted |
-| Supply droop during reads | worst | FIGURE(read_droop) mV | at most 60 mV | extracted |
-| Largest unselected wordline excursion | worst | FIGURE(wl_glitch) mV | at most 100 mV | extracted |
+| Supply tank Q | tt and ff_1p32V_m40C | 0.7053 | at most 1.5 | extracted |
+| Supply droop during reads | worst | 47.08 mV | at most 60 mV | extracted |
+| Largest unselected wordline excursion | worst | 5.563 mV | at most 100 mV | extracted |
 | Reads right after a reset late in an access | ss and ff | 8 of 8, 0 other cells disturbed | 8, 0 | extracted |
-| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 5.373 mV | 16, 0, at most 100 mV | extracted |
+| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 5.463 mV | 16, 0, at most 100 mV | extracted |
 | Setup of A, WE and D in the pins bench | ss and ff | 1.5 ns | at most 1.5 ns | extracted |
 | Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | 0.226 ns | at most 0.3 ns | flow |
-| Model access against transistor access | tt_1p20V_27C | 0.6064 % | at most 10 % | model and extracted |
-| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 1.756 % | at most 10 % | model and extracted |
+| Model access against transistor access | tt_1p20V_27C | 2.728 % | at most 10 % | model and extracted |
+| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 5.094 % | at most 10 % | model and extracted |
 | Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
 | Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | 0.0775 ns | at least 0 | flow |
 | Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | 0.074 ns, 0 | at least 0, 0 | flow |
@@ -256,22 +255,23 @@ data within 0.55 ns of the clock's rise (`flow/constraint.sdc`).
 
 Each curve names its run. The butterfly, the macro's reads and the delay against SAE
 timing are drawn by `scripts/plots.py` from the run folders of the CI check run of
-47b9e50, the front end of revision 2 (gear integration, slice extracted). In that run the
-slice_read bench raises CLKEN only 40 ps before its wordline driver and drops it as SAE
-rises, so at ss_1p08V_125C its held VBN stays short of its level and its delays, 2.4 to
-2.7 ns, are longer than the macro's own read (access 2.59 ns from the clock, of which
-0.78 ns to the wordline, in `signoff sim` of the macro on the same design). The access
-sweep below was not redrawn: it is still of commit 9046f52.
+3b9d64f, the front end of revision 2 with the bias held at its settled level (slice
+extracted). The slice_read bench raises CLKEN 40 ps before its wordline driver and drops
+it as SAE rises, and starts with the bias at its settled level; its delays at
+ss_1p08V_125C run from 1.2 ns with SAE at the wordline to 2.24 ns with SAE 1 ns late.
 
 ### Access against supply and temperature
 
 ![Access against supply and temperature](access_sweep.png)
 
-`make access-sweep` on commit 9046f52 ran the macro bench at tt transistors at 1.08, 1.20
-and 1.32 V and at -40, 27 and 125 C, with the slice extracted and the sequencer as RTL
-(`doc/records/access_sweep.md`). Access runs from 1.64 ns (1.32 V, -40 C) to 2.62 ns
-(1.08 V, 125 C), and every one of the 128 bits of each run was read right. The sweep
-ran the front end before its revision and was not rerun on the revised one.
+`make access-sweep` on commit 566b94e ran the macro bench at tt transistors at 1.08, 1.20
+and 1.32 V and at -40, 27 and 125 C, with the slice extracted and the routed sequencer
+(`doc/records/access_sweep.md`). Every one of the 128 bits of each run was read right.
+Read current passes 0.3 mA at 1.32 V and at -40 C, where the specification does not state
+it. VBN at a read's wordline stays within 10 % of the bias's settled level at eight of
+the nine points (4.9 to 8.9 %) and misses at 1.32 V and -40 C with 10.5 %, a point that no
+signed corner holds (ff_1p32V_m40C, with fast transistors, reads 8.6 % in the `macro`
+bench of 229bdb5); the sweep's log, not the record, holds these figures.
 
 ### Read butterfly
 
@@ -336,13 +336,13 @@ in `signoff/pending`.
 - The figure for read access with SAE 1 ns late is not a run of the whole macro. The goal
   `late_sae_access_ns` sums the macro's worst clock to wordline and the slice's worst
   wordline to Q over SAE timings up to 1 ns late, at ss and both temperatures, which can
-  only overstate it (3.520 ns against 3.5 ns).
+  only overstate it (3.025 ns against 3.5 ns).
 - The bit slice's own sign-off row runs through a stand-in item, since the cells around
   the slice in its bench (bitcell, wordline driver, precharge, bias and SAE driver) are
   not drawn yet (README).
 - Stage 1's gain is 2.80 at ff transistors with 1.08 V and 125 C, below its own row of 3,
   a crossing outside the locked corners. The chain still reads there.
-- Standby current is a stretch row that gates nothing, FIGURE(standby_current) uA against
+- Standby current is a stretch row that gates nothing, 5.836 uA against
   2 uA at ff and 125 C.
 - Pin setup is run on transistors for A, WE and D at ss and ff only. The setup of RST_N's
   rise and every hold come from the flow's timing of the sequencer.
