@@ -270,8 +270,8 @@ and 1.32 V and at -40, 27 and 125 C, with the slice extracted and the routed seq
 Read current passes 0.3 mA at 1.32 V and at -40 C, where the specification does not state
 it. VBN at a read's wordline stays within 10 % of the bias's settled level at eight of
 the nine points (4.9 to 8.9 %) and misses at 1.32 V and -40 C with 10.5 %, a point that no
-signed corner holds (ff_1p32V_m40C, with fast transistors, reads 8.6 % in the `macro`
-bench of 229bdb5); the sweep's log, not the record, holds these figures.
+signed corner holds (every corner, ff_1p32V_m40C with it, reads at most 7.5 % in the CI
+check run of 3b9d64f); the sweep's log, not the record, holds these figures.
 
 ### Read butterfly
 
