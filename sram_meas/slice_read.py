@@ -46,7 +46,8 @@ SAE_LAGS = [0, 250, 500, 750, 1_000]
 SAME_READS = [(3, 0, 0), (0, 0, 1), (2, 0, 1)]
 # CLKEN rises this long before the WL driver input. CLKEN 50% then leads the wordline 50%
 # by 0.12 ns (ff, -40 C) to 0.20 ns (ss, 125 C), no more than the macro's shortest spacing
-# (0.219 ns at ff_1p32V_m40C), so SAE at the wordline meets a bias no older than the macro's.
+# (0.205 ns at ff_1p32V_m40C in the CI check run of 3b9d64f), so SAE at the wordline meets
+# a bias no older than the macro's.
 CLKEN_LEAD = 40
 # The bias holds VBN on its hold capacitor between reads. In the macro, reset holds CLKEN
 # high and every read tops VBN up, so the reads find it within a few percent of the bias's
@@ -54,7 +55,8 @@ CLKEN_LEAD = 40
 # operating point puts VBN at that level, and keeps it high for two cycles.
 CHARGE_CYCLES = 2
 BIAS_CHARGE = (0, CHARGE_CYCLES * 6_500 - 500)
-# The SAE driver is about 50 ps slower than the WL driver, so SAE_IN leads to land the lags on time.
+# The SAE driver is slower than the WL driver, so SAE_IN leads by 50 ps; the lags then land
+# about 55 ps late at ss (sae_lag_min_ns), so the late read's SAE is at least 1 ns late.
 SAE_LEAD = 50
 JUDGE_BEFORE_END = 100
 
@@ -118,8 +120,10 @@ def pwl(name, node, points):
 def pulses(windows):
     """Level points of a signal high over each (rise, fall) window, in ps; a window from 0 starts high."""
     points = [(0, "0")]
-    for rise, fall in windows:
+    for index, (rise, fall) in enumerate(windows):
         if rise == 0:
+            if index:
+                raise ValueError("only the first window may start at 0")
             points = [(0, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
             continue
         points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]

@@ -273,3 +273,10 @@ def test_settled_level_at_zero_fails():
     data["v(vbn_ref)"] = np.zeros_like(data["v(vbn_ref)"])
     with pytest.raises(MeasurementError, match="settled level"):
         slice_read.measure(data, SUPPLY)
+
+
+def test_pulses_refuse_a_late_window_from_zero():
+    print("checking that only the first window may start high at 0 ps")
+    assert slice_read.pulses([(0, 500)])[0] == (0, "{vdd}")
+    with pytest.raises(ValueError):
+        slice_read.pulses([(100, 500), (0, 900)])
