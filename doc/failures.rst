@@ -655,3 +655,27 @@ Stage-1 offset sigma over 10 mV with 30 seeds
    same design (``signoff sim`` of ``model`` at tt_1p20V_27C), and the planted fault on
    stage 1's pair, which failed its check while the row missed without it, has a row that
    holds again.
+
+CI over its CPU budget of 150 minutes
+   The CI check run of 3b9d64f took 170 CPU-minutes, over the 150 that this machine is
+   allowed. Two causes were found by timing scratch copies of its run folders on one
+   thread (ngspice's ``rusage``, not committed):
+
+   - The bias copy that the macro bench added for its VBN row had no node sets. Newton's
+     first pass from the seeded start then failed, and the operating point took dynamic
+     gmin stepping at tt_1p20V_27C and fs_1p08V_125C (450 iterations, 87 s of CPU at tt).
+     With node sets at the copy's enabled levels it converges in 4 iterations, and the
+     tt run printed the same figures to every digit (834 s of CPU against 921 s).
+   - ``slice_read``, 46 runs a sign-off, ran gear with Sparse 1.3 and a 50 ps step
+     ceiling, 42 s of CPU at tt. Trap with KLU and a 100 ps ceiling takes 21 s at tt, 19 s
+     at ss, 24 s at ff and 21 s at sf. Against a reference run (gear, reltol 1e-5, 10 ps
+     steps), delay_max_ns reads within 0.4 % at tt_1p20V_27C, ss_1p08V_125C,
+     ff_1p32V_m40C and sf_1p08V_m40C (2.2431 against 2.2349 ns at ss), each of the ten
+     reads' delays within 1.4 % at tt, 0.8 % at ss and sf and 2.4 % at ff (0.4557 against
+     0.4448 ns), on both sides; the old settings read within 1.0 %, all fast. Trap alone
+     at 50 ps read within 0.4 % but saved only 5 %; a 150 or 250 ps ceiling saved little
+     more and erred by up to 2.5 %.
+
+   Tried and not kept: reltol 2e-3 in the macro deck (18 % less CPU time, but precharge
+   release moved from 0.095 to 0.050 ns at tt), ``xtrtol`` of 10 and 14 and ``itl4=30``
+   (the same time points and iterations to the count: no rejected step was Newton's).

@@ -239,12 +239,14 @@ def deck_text():
     lines.append(f".ic v(q)={q} v(xslice.qb)={qb}")
     lines += [
         "",
-        "* ngspice's default reltol, as the whole-macro decks have: the run takes 28 % less CPU time",
-        "* and read 2.238 ns for 2.230 ns at reltol 1e-4 (ss_1p08V_125C, delay_max_ns)",
-        ".option reltol=1e-3",
+        "* ngspice's default reltol, trap and KLU, as the whole-macro decks have, and steps of at",
+        "* most 100 ps: half the CPU time of gear, Sparse and a 50 ps ceiling. Against gear at",
+        "* reltol 1e-5 with 10 ps steps, delay_max_ns is within 0.4 % at tt, ss, ff and sf, and",
+        "* each read's delay within 2.4 % (doc/failures.rst, slice bench's CPU time)",
+        ".option reltol=1e-3 method=trap klu",
         "",
         ".control",
-        f"tran 50p {stop}p",
+        f"tran 50p {stop}p 0 100p",
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {WAVES} v(wl) v(sae) v(q) v(clken) v(vbn) v(vbn_ref)",
