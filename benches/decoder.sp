@@ -92,6 +92,9 @@ CCSELB2 CSELB2 0 30f
 CCSEL3 CSEL3 0 30f
 CCSELB3 CSELB3 0 30f
 
+* KLU, 15 % less CPU time than Sparse 1.3 here
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -679,3 +679,11 @@ CI over its CPU budget of 150 minutes
    Tried and not kept: reltol 2e-3 in the macro deck (18 % less CPU time, but precharge
    release moved from 0.095 to 0.050 ns at tt), ``xtrtol`` of 10 and 14 and ``itl4=30``
    (the same time points and iterations to the count: no rejected step was Newton's).
+
+   After the CI check run of d333860 (158.7 CPU-minutes, with three layout workers on the
+   same machine), three smaller savings that leave every figure as it was: the model
+   bench's mismatch decks sweep their fine 200 uV grid over 120 mV around the chain's
+   balance, found by a 2 mV sweep of the whole 400 mV, in place of the whole span (the
+   same offsets to 0.01 uV on seed 1, 21 % less CPU time a seed with KLU), and the model
+   bench's SAE timing deck and the decoder bench take KLU (20 % and 15 % less, the same
+   figures to every printed digit at tt_1p20V_27C and ss_1p08V_125C, ``signoff sim``).

@@ -68,6 +68,37 @@ def test_offsets_fail_when_a_stage_never_balances():
         model_bench.offsets(data)
 
 
+def sweep(low, high, points):
+    vdiff = np.linspace(low, high, points)
+    return {"v(inp)": np.full_like(vdiff, 1.2), "v(inn)": 1.2 + vdiff}
+
+
+def test_fine_sweep_on_its_grid_passes():
+    model_bench.check_fine_sweep(sweep(-0.06, 0.06, 601))
+
+
+def test_fine_sweep_at_twice_its_step_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.check_fine_sweep(sweep(-0.06, 0.06, 301))
+
+
+def test_coarse_sweep_left_by_a_failed_window_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.check_fine_sweep(sweep(-0.2, 0.2, 201))
+
+
+def test_fine_sweep_too_short_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.check_fine_sweep(sweep(-0.01, 0.01, 101))
+
+
+def test_fine_sweep_without_its_input_fails():
+    data = chain((0.0, 0.0, 0.0))
+    del data["v(inn)"]
+    with pytest.raises(MeasurementError):
+        model_bench.check_fine_sweep(data)
+
+
 def test_pole_of_a_single_pole_response():
     tau = 150e-12
     frequency = np.logspace(6, 11, 101)
