@@ -8,13 +8,13 @@ VWLSRC WLSRC 0 pwl(0 0 0.5n 0 0.58n {vdd})
 RWL WLSRC WL 1k
 
 * read cell holding QB low, bitlines held at the supply
-X1 RBL RBLB WL VDD 0 bitcell
+X1 RBL RBLB WL VDD 0 Q1 QB1 bitcell
 VRBL RBL 0 {vdd}
 VRBLB RBLB 0 {vdd}
 
 * write cell holding Q high, bitlines precharged and left floating
 * 25 fF per bitline stands for 15 idle cells' drains and the column wire (array budget).
-X2 WBL WBLB WL VDD 0 bitcell
+X2 WBL WBLB WL VDD 0 Q2 QB2 bitcell
 CWBL WBL 0 25f
 CWBLB WBLB 0 25f
 XPRE WBL WBLB VDD VDD precharge
@@ -37,14 +37,14 @@ RWEN WENSRC WEN 1k
 XWD SBL WEN 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * stored data and precharged lines
-.ic v(x1.q)={vdd} v(x1.qb)=0 v(x2.q)={vdd} v(x2.qb)=0
+.ic v(q1)={vdd} v(qb1)=0 v(q2)={vdd} v(qb2)=0
 .ic v(wbl)={vdd} v(wblb)={vdd} v(sbl)={vdd} v(sblb)={vdd}
 
 .control
 set wr_vecnames
 set wr_singlescale
 tran 20p 3n
-wrdata cell.txt v(wl) i(vrblb) v(x1.qb) v(x2.q) v(x2.qb)
+wrdata cell.txt v(wl) i(vrblb) v(qb1) v(q2) v(qb2)
 .endc
 
 .end

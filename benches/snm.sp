@@ -1,18 +1,19 @@
 * Bitcell read static noise margin
-* One bitcell instance is swept twice from its own storage nodes, so both halves
-* of the butterfly come from the same mismatch draw. A node is forced through 1 milliohm
-* and left free through 1 teraohm, swapped with alter between the sweeps.
+* One bitcell instance is swept twice through its storage node ports Q and QB, so both
+* halves of the butterfly come from the same mismatch draw, and the extracted cell is
+* forced and read exactly at DC. A node is forced through 1 milliohm and left free
+* through 1 teraohm, swapped with alter between the sweeps.
 
 * cell in read bias
-X1 BL BLB WL VDD 0 bitcell
+X1 BL BLB WL VDD 0 Q QB bitcell
 VSUPPLY VDD 0 {vdd}
 VBL BL 0 {vdd}
 VBLB BLB 0 {vdd}
 VWL WL 0 {vdd}
 
 * forcing sources on the storage nodes
-RFORCEQ x1.q FORCEQ 1e12
-RFORCEQB x1.qb FORCEQB 1e12
+RFORCEQ Q FORCEQ 1e12
+RFORCEQB QB FORCEQB 1e12
 VFORCEQ FORCEQ 0 0
 VFORCEQB FORCEQB 0 0
 
@@ -25,13 +26,13 @@ set wr_singlescale
 * QB inverter with Q forced
 alter rforceq 1e-3
 dc vforceq 0 $&sweep_top 1m
-wrdata snm_force_q.txt v(x1.q) v(x1.qb)
+wrdata snm_force_q.txt v(q) v(qb)
 
 * Q inverter with QB forced
 alter rforceq 1e12
 alter rforceqb 1e-3
 dc vforceqb 0 $&sweep_top 1m
-wrdata snm_force_qb.txt v(x1.q) v(x1.qb)
+wrdata snm_force_qb.txt v(q) v(qb)
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * 6T bitcell
-.subckt bitcell BL BLB WL VDD VSS
+.subckt bitcell BL BLB WL VDD VSS Q QB
 
 * storage inverters
 * pull-down 2.5x the pass gate, for read SNM above 170 mV at fs, 1.08 V, 125 C

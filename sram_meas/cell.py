@@ -8,19 +8,19 @@ WAVE_FILE = "cell.txt"
 
 def measure(data, supply):
     """Read current in uA and write time in ns."""
-    for name in ("time", "v(wl)", "i(vrblb)", "v(x1.qb)", "v(x2.q)", "v(x2.qb)"):
+    for name in ("time", "v(wl)", "i(vrblb)", "v(qb1)", "v(q2)", "v(qb2)"):
         if name not in data:
             raise waves.MeasurementError(f"{WAVE_FILE}: no vector {name}")
     time = data["time"]
     wordline = timing.first_crossing(time, data["v(wl)"], supply / 2, True)
 
     # read current settled at the end of the run, with the read cell still holding
-    if timing.value_at(time, data["v(x1.qb)"], time[-1]) > supply / 2:
+    if timing.value_at(time, data["v(qb1)"], time[-1]) > supply / 2:
         raise waves.MeasurementError("the read flipped the cell")
     read_current = -timing.value_at(time, data["i(vrblb)"], time[-1])
 
     # write ends where Q falls through QB
-    difference = data["v(x2.q)"] - data["v(x2.qb)"]
+    difference = data["v(q2)"] - data["v(qb2)"]
     flipped = timing.first_crossing(time, difference, 0.0, False, wordline)
     return {"cell_read_ua": 1e6 * read_current, "write_ns": 1e9 * (flipped - wordline)}
 

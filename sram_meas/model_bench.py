@@ -51,9 +51,9 @@ VSUP{k} VDD{k} 0 {{vdd{delta:+g}}}
 VBL{k} BL{k} 0 {{vdd{delta:+g}}}
 VBLB{k} BLB{k} 0 {{vdd{delta:+g}}}
 VWL{k} WL{k} 0 {{vdd{delta:+g}}}
-X{k} BL{k} BLB{k} WL{k} VDD{k} 0 bitcell
-.ic v(x{k}.q)={{vdd{delta:+g}}} v(x{k}.qb)=0
-.nodeset v(x{k}.q)={{vdd{delta:+g}}} v(x{k}.qb)=0
+X{k} BL{k} BLB{k} WL{k} VDD{k} 0 Q{k} QB{k} bitcell
+.ic v(q{k})={{vdd{delta:+g}}} v(qb{k})=0
+.nodeset v(q{k})={{vdd{delta:+g}}} v(qb{k})=0
 """
 
 STAGE_CHAIN = """* supply with an ammeter on each stage, enables and inputs through 200 ohm
@@ -801,20 +801,21 @@ def timing_deck_text(header, netlist, plan, clken_lead, pre_lead, drivers=(WL_DR
         array.append(f"* column {column} and its precharge")
         for row in range(slice_read.ROWS):
             wordline = "WL" if row == slice_read.READ_ROW else "WLOFF"
-            array.append(f"XC{row}_{column} BL{column} BLB{column} {wordline} VDD 0 bitcell")
+            array.append(slice_read.cell_line(f"XC{row}_{column}", f"BL{column}", f"BLB{column}", wordline))
         array += [f"XPRE{column} BL{column} BLB{column} PRE_N VDD precharge",
                   f"CBL{column} BL{column} 0 {slice_read.BITLINE_WIRE_FF}f",
                   f"CBLB{column} BLB{column} 0 {slice_read.BITLINE_WIRE_FF}f", ""]
     array.append("* the other cells of the row, each on its own precharged bitline pair")
     for index in range(slice_read.OTHER_CELLS):
-        array += [f"XO{index} OBL{index} OBLB{index} WL VDD 0 bitcell",
+        array += [slice_read.cell_line(f"XO{index}", f"OBL{index}", f"OBLB{index}", "WL"),
                   f"XOPRE{index} OBL{index} OBLB{index} PRE_N VDD precharge",
                   f"COBL{index} OBL{index} 0 {slice_read.OTHER_BITLINE_FF}f",
                   f"COBLB{index} OBLB{index} 0 {slice_read.OTHER_BITLINE_FF}f"]
     ics = []
     for name, bit in slice_read.cell_states().items():
         q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        ics.append(f".ic v({name}.q)={q} v({name}.qb)={qb}")
+        net_q, net_qb = slice_read.storage_nets(name)
+        ics.append(f".ic v({net_q})={q} v({net_qb})={qb}")
     q, qb = ("0", "{vdd}") if plan[0][2] else ("{vdd}", "0")
     ics += [f".ic v(q)={q} v(xslice.qb)={qb}", ".ic v(vbn)=0"]
     return TIMING_DECK.format(

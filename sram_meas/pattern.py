@@ -16,8 +16,10 @@ RESET_ROW = 9
 RESET_LATE = 3_500_000
 ORDER = [0, 1, 2, 3, 5, 4, 7, 6, 8, 9, 10, 11, 13, 12, 15, 14]
 
-# storage nodes, relative to the top instance
-CELL = "xdut.xarray.xrow{row}.xc{column}"
+# storage nodes, relative to the top instance; a cell's Q and QB are nets of the array,
+# so they keep their names in the extracted array
+CELL_Q = "xdut.xarray.q{row}_{column}"
+CELL_QB = "xdut.xarray.qb{row}_{column}"
 SLICE = "xdut.xslice{bit}"
 # The output latch's keeper: Q on the macro's pin and its complement QB inside the slice.
 # QB is a net of the slice itself, so it keeps its name in the extracted slice.
@@ -80,7 +82,7 @@ def column(bit, ca):
 
 def cell_pairs():
     """Every bitcell's (q, qb) node pair with its row and column."""
-    return [(row, col, f"{CELL.format(row=row, column=col)}.q", f"{CELL.format(row=row, column=col)}.qb")
+    return [(row, col, CELL_Q.format(row=row, column=col), CELL_QB.format(row=row, column=col))
             for row in range(ROWS) for col in range(COLUMNS)]
 
 

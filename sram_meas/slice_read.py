@@ -96,6 +96,17 @@ def every_read():
     return reads() + same_reads()
 
 
+def storage_nets(name):
+    """A cell instance's own Q and QB nets, which its ports Q and QB reach."""
+    return f"{name}_q", f"{name}_qb"
+
+
+def cell_line(name, bitline, bitline_bar, wordline):
+    """One bitcell instance with Q and QB on nets of its own."""
+    q, qb = storage_nets(name)
+    return f"{name} {bitline} {bitline_bar} {wordline} VDD 0 {q} {qb} bitcell"
+
+
 def cell_states():
     """Start state of every cell as {instance: bit}, read row fixed, the rest seeded."""
     draw = random.Random(SEED)
@@ -103,9 +114,9 @@ def cell_states():
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = ROW_DATA[column] if row == READ_ROW else draw.randint(0, 1)
-            states[f"xc{row}_{column}"] = bit
+            states[f"XC{row}_{column}"] = bit
     for index in range(OTHER_CELLS):
-        states[f"xo{index}"] = draw.randint(0, 1)
+        states[f"XO{index}"] = draw.randint(0, 1)
     return states
 
 
@@ -197,7 +208,7 @@ def deck_text():
         lines.append(f"* column {column}; {BITLINE_WIRE_FF} fF stands for about 40 um of bitline wire")
         for row in range(ROWS):
             wordline = "WL" if row == READ_ROW else "WLOFF"
-            lines.append(f"XC{row}_{column} BL{column} BLB{column} {wordline} VDD 0 bitcell")
+            lines.append(cell_line(f"XC{row}_{column}", f"BL{column}", f"BLB{column}", wordline))
         lines += [f"XPRE{column} BL{column} BLB{column} PRE_N VDD precharge",
                   f"CBL{column} BL{column} 0 {BITLINE_WIRE_FF}f",
                   f"CBLB{column} BLB{column} 0 {BITLINE_WIRE_FF}f", ""]
@@ -206,7 +217,7 @@ def deck_text():
     lines.append(f"* the other {OTHER_CELLS} cells of the row, each on its own precharged bitline pair")
     lines.append(f"* ({OTHER_BITLINE_FF} fF stands for 15 unselected cells and the wire)")
     for index in range(OTHER_CELLS):
-        lines += [f"XO{index} OBL{index} OBLB{index} WL VDD 0 bitcell",
+        lines += [cell_line(f"XO{index}", f"OBL{index}", f"OBLB{index}", "WL"),
                   f"XOPRE{index} OBL{index} OBLB{index} PRE_N VDD precharge",
                   f"COBL{index} OBL{index} 0 {OTHER_BITLINE_FF}f",
                   f"COBLB{index} OBLB{index} 0 {OTHER_BITLINE_FF}f"]
@@ -233,7 +244,8 @@ def deck_text():
     ]
     for name, bit in states.items():
         q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".ic v({name}.q)={q} v({name}.qb)={qb}")
+        net_q, net_qb = storage_nets(name)
+        lines.append(f".ic v({net_q})={q} v({net_qb})={qb}")
     first = plan[0][2]
     q, qb = ("0", "{vdd}") if first else ("{vdd}", "0")
     lines.append(f".ic v(q)={q} v(xslice.qb)={qb}")

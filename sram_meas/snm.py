@@ -9,6 +9,10 @@ from sram_meas import waves
 FORCED_Q_FILE = "snm_force_q.txt"
 FORCED_QB_FILE = "snm_force_qb.txt"
 
+# the cell's storage node ports as the bench names them
+Q = "v(q)"
+QB = "v(qb)"
+
 
 def lobe_squares(curve_a, curve_b):
     """Side of the largest square inside each lobe of a butterfly, in volts.
@@ -54,19 +58,27 @@ def read_snm(curve_a, curve_b):
 
 
 def load_curve(path, forced, sensed, supply):
-    """Read one half sweep and check that it spans the supply."""
+    """Read one half sweep and check that it forced the node it names and moved the other."""
     data = waves.read_wrdata(path)
     for name in (forced, sensed):
         if name not in data:
             raise waves.MeasurementError(f"{path}: no vector {name}")
+    sweep = data[next(iter(data))]
     x = data[forced]
     y = data[sensed]
     if x.size < 20:
         raise waves.MeasurementError(f"{path}: only {x.size} points")
     if abs(x.min()) > 0.01 * supply or abs(x.max() - supply) > 0.01 * supply:
         raise waves.MeasurementError(f"{path}: {forced} sweeps {x.min():.3f} to {x.max():.3f} V, not 0 to {supply} V")
+
+    # the forced node follows the source through 1 milliohm, so a node forced through
+    # another name, or a port that reaches no node, shows here
+    if np.max(np.abs(x - sweep)) > 0.001 * supply:
+        raise waves.MeasurementError(f"{path}: {forced} does not follow the sweep; the bench forced another node")
     if y.min() < -0.1 * supply or y.max() > 1.1 * supply:
         raise waves.MeasurementError(f"{path}: {sensed} leaves the supply range")
+    if not y.min() < supply / 2 < y.max():
+        raise waves.MeasurementError(f"{path}: {sensed} stays on one side of half the supply; no inverter drives it")
     return data
 
 
@@ -74,12 +86,12 @@ def main():
     folder = waves.run_dir()
     supply = waves.vdd()
     print(f"snm: reading the butterfly in {folder}", flush=True)
-    forced_q = load_curve(folder / FORCED_Q_FILE, "v(x1.q)", "v(x1.qb)", supply)
-    forced_qb = load_curve(folder / FORCED_QB_FILE, "v(x1.qb)", "v(x1.q)", supply)
+    forced_q = load_curve(folder / FORCED_Q_FILE, Q, QB, supply)
+    forced_qb = load_curve(folder / FORCED_QB_FILE, QB, Q, supply)
 
     # both curves in the (q, qb) plane
-    curve_a = (forced_q["v(x1.q)"], forced_q["v(x1.qb)"])
-    curve_b = (forced_qb["v(x1.q)"], forced_qb["v(x1.qb)"])
+    curve_a = (forced_q[Q], forced_q[QB])
+    curve_b = (forced_qb[Q], forced_qb[QB])
     side_q_low, side_q_high = lobe_squares(curve_a, curve_b)
     print(f"snm: lobe with Q low {1e3 * side_q_low:.1f} mV, with Q high {1e3 * side_q_high:.1f} mV", flush=True)
     print(f"read_snm_mv = {1e3 * min(side_q_low, side_q_high):.2f}")

@@ -22,15 +22,15 @@ def bench(read_current=30e-6, flip_at=0.94e-9, read_flips=False):
 
     # current out of the BLB source is negative in ngspice's sign
     data["i(vrblb)"] = ramp(time, 0.5e-9, 0.7e-9, 0.0, -read_current)
-    data["v(x1.qb)"] = ramp(time, 1e-9, 1.2e-9, 0.0, SUPPLY if read_flips else 0.1)
+    data["v(qb1)"] = ramp(time, 1e-9, 1.2e-9, 0.0, SUPPLY if read_flips else 0.1)
 
     # the written cell's nodes pass each other at the crossing time
     if flip_at is None:
-        data["v(x2.q)"] = np.full_like(time, SUPPLY)
-        data["v(x2.qb)"] = np.full_like(time, 0.05)
+        data["v(q2)"] = np.full_like(time, SUPPLY)
+        data["v(qb2)"] = np.full_like(time, 0.05)
     else:
-        data["v(x2.q)"] = ramp(time, flip_at - 0.1e-9, flip_at + 0.1e-9, SUPPLY, 0.0)
-        data["v(x2.qb)"] = ramp(time, flip_at - 0.2e-9, flip_at + 0.2e-9, 0.0, SUPPLY)
+        data["v(q2)"] = ramp(time, flip_at - 0.1e-9, flip_at + 0.1e-9, SUPPLY, 0.0)
+        data["v(qb2)"] = ramp(time, flip_at - 0.2e-9, flip_at + 0.2e-9, 0.0, SUPPLY)
     return data
 
 

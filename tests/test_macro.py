@@ -99,9 +99,10 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     for cycle in cycles:
         if cycle.op == "write":
             for bit in range(pattern.BITS):
-                cell = pattern.CELL.format(row=cycle.row, column=pattern.column(bit, cycle.ca))
+                place = {"row": cycle.row, "column": pattern.column(bit, cycle.ca)}
                 value = cycle.word >> bit & 1
-                end[f"{cell}.q"], end[f"{cell}.qb"] = value * VDD, (1 - value) * VDD
+                end[pattern.CELL_Q.format(**place)] = value * VDD
+                end[pattern.CELL_QB.format(**place)] = (1 - value) * VDD
     write_nodes(folder / "start.txt", start)
     write_nodes(folder / "end.txt", end)
     return cycles
@@ -311,10 +312,9 @@ def test_cells_disturbed(tmp_path, monkeypatch, capsys):
     end = macro.read_nodes(tmp_path / "end.txt", pattern.storage_nodes())
 
     # flip one unwritten cell and leave one written cell at the first checkerboard
-    unwritten = pattern.CELL.format(row=0, column=1)
-    written = pattern.CELL.format(row=0, column=0)
-    for cell in (unwritten, written):
-        end[f"{cell}.q"], end[f"{cell}.qb"] = end[f"{cell}.qb"], end[f"{cell}.q"]
+    for column in (1, 0):
+        q, qb = pattern.CELL_Q.format(row=0, column=column), pattern.CELL_QB.format(row=0, column=column)
+        end[q], end[qb] = end[qb], end[q]
     write_nodes(tmp_path / "end.txt", end)
     run(tmp_path, monkeypatch)
     assert printed(capsys)[0]["cells_disturbed"] == 4
@@ -357,8 +357,8 @@ def test_missing_file_fails(tmp_path, monkeypatch, name):
     ("macro.dat", "idd", "i(vsup)"),
     ("macro.dat", "e-09 ", "e-09x "),
     ("start.txt", " 1.2\n", " 1,2\n"),
-    ("start.txt", ".q 0\n", ".q\n"),
-    ("end.txt", "xrow3.xc5.q ", "xrow3.xc5.qq "),
+    ("start.txt", ".q0_0 ", ".q0_0\n"),
+    ("end.txt", ".q3_5 ", ".qq3_5 "),
 ])
 def test_garbled_file_fails(tmp_path, monkeypatch, name, old, new):
     synthetic_run(tmp_path, "macro_schedule.csv")

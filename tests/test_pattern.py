@@ -440,7 +440,7 @@ def test_pins_start():
         assert start[q] != start[qb]
 
     def held(row, ca):
-        return sum(start[f"{pattern.CELL.format(row=row, column=pattern.column(bit, ca))}.q"] << bit
+        return sum(start[pattern.CELL_Q.format(row=row, column=pattern.column(bit, ca))] << bit
                    for bit in range(4))
 
     # every column group of the rows that the bench writes or reads

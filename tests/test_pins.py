@@ -123,9 +123,10 @@ def synthetic_run(folder, access=1.5, moved=None, settle=None, glitches=(), wron
     for cycle in cycles:
         if cycle.op == "write":
             for bit in range(pattern.BITS):
-                cell = pattern.CELL.format(row=cycle.row, column=pattern.column(bit, cycle.ca))
+                place = {"row": cycle.row, "column": pattern.column(bit, cycle.ca)}
                 value = cycle.word >> bit & 1
-                end[f"{cell}.q"], end[f"{cell}.qb"] = value * VDD, (1 - value) * VDD
+                end[pattern.CELL_Q.format(**place)] = value * VDD
+                end[pattern.CELL_QB.format(**place)] = (1 - value) * VDD
     write_nodes(folder / "start.txt", start)
     write_nodes(folder / "end.txt", end)
     return cycles
@@ -280,9 +281,10 @@ def test_write_landing_on_the_next_row(tmp_path, monkeypatch, capsys):
     index = early_read()
     end = macro.read_nodes(tmp_path / "end.txt", pattern.storage_nodes())
     for bit in range(pattern.BITS):
-        cell = pattern.CELL.format(row=cycles[index].row, column=pattern.column(bit, cycles[index - 1].ca))
+        place = {"row": cycles[index].row, "column": pattern.column(bit, cycles[index - 1].ca)}
         value = cycles[index - 1].word >> bit & 1
-        end[f"{cell}.q"], end[f"{cell}.qb"] = value * VDD, (1 - value) * VDD
+        end[pattern.CELL_Q.format(**place)] = value * VDD
+        end[pattern.CELL_QB.format(**place)] = (1 - value) * VDD
     write_nodes(tmp_path / "end.txt", end)
     run(tmp_path, monkeypatch)
     assert printed(capsys)[0]["cells_disturbed"] == 2 * pattern.BITS

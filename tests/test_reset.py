@@ -32,8 +32,8 @@ def test_row_zero_overwritten_counts_both_nodes():
     print("checking row 0 taking row 9's data")
     start, end = start_and_end()
     for col in range(pattern.COLUMNS):
-        end[f"xdut.xarray.xrow0.xc{col}.q"] = SUPPLY
-        end[f"xdut.xarray.xrow0.xc{col}.qb"] = 0.0
+        end[pattern.CELL_Q.format(row=0, column=col)] = SUPPLY
+        end[pattern.CELL_QB.format(row=0, column=col)] = 0.0
     assert reset.cells_disturbed(end, start, cycles(), SUPPLY) == 2 * pattern.COLUMNS
 
 
@@ -42,8 +42,8 @@ def test_aborted_write_cells_are_not_judged():
     start, end = start_and_end()
     for bit in range(pattern.BITS):
         col = pattern.column(bit, 1)
-        end[f"xdut.xarray.xrow{pattern.RESET_ROW}.xc{col}.q"] = 0.0
-        end[f"xdut.xarray.xrow{pattern.RESET_ROW}.xc{col}.qb"] = SUPPLY
+        end[pattern.CELL_Q.format(row=pattern.RESET_ROW, column=col)] = 0.0
+        end[pattern.CELL_QB.format(row=pattern.RESET_ROW, column=col)] = SUPPLY
     assert reset.cells_disturbed(end, start, cycles(), SUPPLY) == 0
     assert len(reset.aborted_cells(cycles())) == pattern.BITS
 

@@ -85,8 +85,8 @@ def test_wrong_quiet_read_fails(tmp_path, monkeypatch, capsys):
 def test_disturbed_cell(tmp_path, monkeypatch, capsys):
     synthetic_run(tmp_path, SCHEDULE, events=delays(2.0, 2.0))
     end = macro.read_nodes(tmp_path / "end.txt", pattern.storage_nodes())
-    cell = pattern.CELL.format(row=7, column=11)
-    end[f"{cell}.q"] = VDD - end[f"{cell}.q"]
+    cell = pattern.CELL_Q.format(row=7, column=11)
+    end[cell] = VDD - end[cell]
     write_nodes(tmp_path / "end.txt", end)
     run(tmp_path, monkeypatch, ripple)
     assert printed(capsys)[0]["cells_disturbed"] == 1
@@ -95,7 +95,7 @@ def test_disturbed_cell(tmp_path, monkeypatch, capsys):
 def test_start_near_half_supply_fails(tmp_path, monkeypatch, capsys):
     synthetic_run(tmp_path, SCHEDULE, events=delays(2.0, 2.0))
     start = macro.read_nodes(tmp_path / "start.txt", pattern.storage_nodes())
-    start[pattern.CELL.format(row=3, column=4) + ".qb"] = VDD / 2 - 0.25
+    start[pattern.CELL_QB.format(row=3, column=4)] = VDD / 2 - 0.25
     write_nodes(tmp_path / "start.txt", start)
     with pytest.raises(SystemExit) as failure:
         run(tmp_path, monkeypatch, ripple)

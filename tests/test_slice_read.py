@@ -94,7 +94,7 @@ def test_start_states_are_seeded_and_complete():
     states = slice_read.cell_states()
     assert states == slice_read.cell_states()
     assert len(states) == slice_read.ROWS * slice_read.COLUMNS + slice_read.OTHER_CELLS
-    assert [states[f"xc{slice_read.READ_ROW}_{c}"] for c in range(4)] == slice_read.ROW_DATA
+    assert [states[f"XC{slice_read.READ_ROW}_{c}"] for c in range(4)] == slice_read.ROW_DATA
     assert set(states.values()) == {0, 1}
 
 
@@ -107,8 +107,13 @@ def test_deck_has_distinct_cells_and_full_starts():
     cells = re.findall(r"^(X\S+) .* bitcell$", text, flags=re.M)
     assert len(cells) == len(set(cells)) == 76
     assert " m=" not in text
-    starts = re.findall(r"^\.ic v\((\S+)\.q\)=(\S+) v\(\1\.qb\)=(\S+)$", text, flags=re.M)
+
+    # each cell's Q and QB on nets of its own, and each pair started
+    nodes = re.findall(r"^X\S+ .* (\S+) (\S+) bitcell$", text, flags=re.M)
+    assert len({node for pair in nodes for node in pair}) == 2 * 76
+    starts = re.findall(r"^\.ic v\((\S+)_q\)=(\S+) v\(\1_qb\)=(\S+)$", text, flags=re.M)
     assert len(starts) == 76
+    assert {(f"{name}_q", f"{name}_qb") for name, _, _ in starts} == set(nodes)
     assert all({q, qb} == {"0", "{vdd}"} for _, q, qb in starts)
 
 

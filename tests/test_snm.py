@@ -66,8 +66,8 @@ def test_files_sampled_steps(tmp_path, monkeypatch, capsys):
     print("sampled sweeps through the files")
     supply = 1.08
     sweep = np.linspace(0.0, supply, 1081)
-    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.where(sweep < 0.45, supply, 0.0), "v(x1.q)", "v(x1.qb)")
-    write_sweep(tmp_path / snm.FORCED_QB_FILE, sweep, np.where(sweep < 0.7, supply, 0.0), "v(x1.qb)", "v(x1.q)")
+    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.where(sweep < 0.45, supply, 0.0), snm.Q, snm.QB)
+    write_sweep(tmp_path / snm.FORCED_QB_FILE, sweep, np.where(sweep < 0.7, supply, 0.0), snm.QB, snm.Q)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(supply))
     assert snm.main() == 0
@@ -96,9 +96,53 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 def test_short_sweep_fails(tmp_path, monkeypatch):
     print("sweep that stops short of the supply")
     sweep = np.linspace(0.0, 0.9, 901)
-    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.where(sweep < 0.6, 1.2, 0.0), "v(x1.q)", "v(x1.qb)")
-    write_sweep(tmp_path / snm.FORCED_QB_FILE, sweep, np.where(sweep < 0.6, 1.2, 0.0), "v(x1.qb)", "v(x1.q)")
+    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.where(sweep < 0.6, 1.2, 0.0), snm.Q, snm.QB)
+    write_sweep(tmp_path / snm.FORCED_QB_FILE, sweep, np.where(sweep < 0.6, 1.2, 0.0), snm.QB, snm.Q)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(waves.MeasurementError, match="sweeps"):
+        snm.main()
+
+
+def write_steps(folder, supply, trip_a=0.45, trip_b=0.7):
+    """Both half sweeps of two ideal inverters, each file naming its forced node first."""
+    sweep = np.linspace(0.0, supply, 1081)
+    write_sweep(folder / snm.FORCED_Q_FILE, sweep, np.where(sweep < trip_a, supply, 0.0), snm.Q, snm.QB)
+    write_sweep(folder / snm.FORCED_QB_FILE, sweep, np.where(sweep < trip_b, supply, 0.0), snm.QB, snm.Q)
+    return sweep
+
+
+def test_swapped_node_fails(tmp_path, monkeypatch):
+    print("sweep that forced QB where the file says Q")
+    supply = 1.2
+    sweep = write_steps(tmp_path, supply)
+    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.where(sweep < 0.45, supply, 0.0), snm.QB, snm.Q)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(supply))
+    with pytest.raises(waves.MeasurementError, match="does not follow the sweep"):
+        snm.main()
+
+
+def test_missing_node_fails(tmp_path, monkeypatch):
+    print("sweep file without the QB vector")
+    supply = 1.2
+    sweep = write_steps(tmp_path, supply)
+    with open(tmp_path / snm.FORCED_Q_FILE, "w") as file:
+        file.write(f" v-sweep  {snm.Q}\n")
+        for x in sweep:
+            file.write(f" {x:.10e}  {x:.10e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(supply))
+    with pytest.raises(waves.MeasurementError, match=r"no vector v\(qb\)"):
+        snm.main()
+
+
+def test_node_that_nothing_drives_fails(tmp_path, monkeypatch):
+    print("QB port that reaches no inverter, so QB stays put while Q is forced")
+    supply = 1.2
+    sweep = write_steps(tmp_path, supply)
+    write_sweep(tmp_path / snm.FORCED_Q_FILE, sweep, np.full_like(sweep, supply), snm.Q, snm.QB)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(supply))
+    with pytest.raises(waves.MeasurementError, match="stays on one side"):
         snm.main()

@@ -20,7 +20,7 @@ xdut.sae                           2.1e-07
 xdut.wlen_b                              1.079
 xdut.xctrl.xsan.mid                      0.054
 xdut.xrowdec.xsel1.m1                    0.972
-xdut.xarray.xrow0.xc0.q                   1.08
+xdut.xarray.q0_0                          1.08
 xdut.xslice0.xs1_tail                    0.05
 xdut.xslice0.qb                           1.08
 xdut.xdecap.mid                           1.08
