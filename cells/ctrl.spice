@@ -73,7 +73,7 @@ XWLB WLE WLEN_B VDD VSS ctrl_inv wp=5u wn=3u
 * pass-gate load (12 of its 32 gates of 0.2 um). RWL then leads the far end of a real WL
 * by about the SAE gates' own delay.
 XRNOR VSS VSS WLEN_B RWL_IN VDD VSS ctrl_nor3
-XRDRV RWL_IN RWL VDD VSS wl_driver scale=0.5
+XRDRV RWL_IN RWL VDD VSS ctrl_replica_driver
 XRL0 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL1 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRL2 VSS RWL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
@@ -115,6 +115,16 @@ XPR3 PR2 PRE_N VDD VSS ctrl_inv wp=10u wn=5u
 XCKX SAE_B RD CLK_I CLKENX VDD VSS ctrl_nand3 wp=0.45u wn=3u
 XCKE ACC CLKENX CLKEN VDD VSS ctrl_nand2 wp=4u wn=0.6u
 .ends ctrl
+
+* wordline driver at half width, for the row replica
+* The wl_driver cell is drawn at full width and its extracted netlist takes no parameters,
+* so the replica's half-width copy is a subcircuit of its own.
+.subckt ctrl_replica_driver IN WL VDD VSS
+XP1 MID IN VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XN1 MID IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP2 WL MID VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+XN2 WL MID VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends ctrl_replica_driver
 
 .subckt ctrl_nor3 A B C Y VDD VSS
 XPA M1 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
