@@ -81,12 +81,15 @@ pending:
 # everything that CI runs
 check: test signoff pending
 
-# draw the sense slice into build/gds/slice.gds; it takes a few seconds, so it always runs
+# draw the slice, the bitcell, the array and the fixtures into build/gds; it takes a few seconds, so it always runs
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/slice.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/bitcell.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/array.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fixtures.py
 
 # picture of the drawn slice for the documents
 layout-png: layout

@@ -5,8 +5,8 @@ import pya
 
 # column pitch of the bitcell array, nm, and the bitlines' x inside a cell from its left edge;
 # odd columns are mirrored copies of even ones
-COLUMN_PITCH = 3000
-BITLINE_OFFSETS = {"BL": 600, "BLB": 2400}
+COLUMN_PITCH = 3590
+BITLINE_OFFSETS = {"BL": 410, "BLB": 3180}
 MIRRORED_COLUMNS = True
 
 # the slice is no wider than four columns
