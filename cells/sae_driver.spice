@@ -9,11 +9,11 @@ XN1 MID IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP2 SAE MID VDD VDD sg13_lv_pmos w=4u l=0.13u
 XN2 SAE MID VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* kick compensation into the tail bias, the smallest MIM capacitor (MIM.f: 1.30 um2)
-* SAE's rise couples charge into VBN through the tails' switches and the slice's wiring,
-* and the 16 tails then draw their channels' charge from VBN; the coupling is the larger
-* by a few fC. MID swings the other way, so this capacitor takes that back. With 12 fF
-* here, VBN fell by 16 mV as SAE rose at ss, 125 C, the held VBN sat 10 % under the
-* bias's settled level at tt, and the late read was 0.13 ns slower (doc/failures.rst).
-XCK MID VBN cap_cmim w=1.14u l=1.15u
+* kick compensation into the tail bias, 2.2 um square (about 7 fF)
+* SAE's edges couple charge into VBN through the tails' switches and the slice's wiring,
+* and MID swings the other way, so this capacitor takes it back. With the slice drawn at
+* the column pitch, SAE's fall left the held VBN 12 % under its settled level at the next
+* wordline at fs, 125 C with the smallest MIM capacitor, and 8.9 % with this one
+* (doc/failures.rst).
+XCK MID VBN cap_cmim w=2.2u l=2.2u
 .ends sae_driver

@@ -337,12 +337,14 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
      - The butterfly forces one storage node and reads the other, but a drawn bitcell's
        ports are BL, BLB, WL, VDD and VSS, so the extracted cell has no node to force.
      - medium
-     - Part of the next step, which draws the bitcell with Q and QB labelled as pins of
-       the cell, left open at array level, in a configuration of its own whose one row is
-       the read SNM on the extracted cell.
-     - The bitcell configuration's SNM row and a measurement test that fails on a swapped
-       or missing node, both with the next step. Until then ``read_snm`` runs on the
-       schematic cell.
+     - The drawn bitcell (``layout/bitcell.py``) has Q and QB as labelled pins, and the
+       schematic cell has them as ports, left on nets of their own at array level. The
+       snm bench forces one port through 1 milliohm and reads the other, on the extracted
+       cell in ``signoff/bitcell.toml``.
+     - Locked row ``read_snm_drawn`` (30 samples at tt) and own row
+       ``read_snm_drawn_corners`` (30 samples at every corner) in
+       ``signoff/bitcell.toml``, READ_SNM_DRAWN; ``tests/test_snm.py`` fails on a
+       swapped node, a missing vector and a node that nothing drives.
 
 Review of the design as built through the model, logic and flow
 -----------------------------------------------------------------
@@ -400,11 +402,11 @@ whole-macro run at ss with sense enable held back in a scratch copy.
        itself reported that the slice bench's fixtures had no layout yet, a part not
        built.
      - low
-     - The pending row of ``slice_sense_timing`` is worded as a part not built: the
-       bench's fixtures (bitcell, wordline driver, precharge, bias and SAE driver) have no
-       layout yet, and the next step draws them.
-     - ``signoff/pending``. Until then the item ``slice_sense_timing/schematic`` of the
-       same run simulates the extracted slice with the fixtures as schematics.
+     - The pending row of ``slice_sense_timing`` was worded as a part not built, and the
+       fixtures (bitcell, wordline driver, precharge, bias and SAE driver) are now drawn,
+       so the row has left ``signoff/pending``.
+     - Locked row ``slice_sense_timing`` on the slice configuration, every cell of its
+       bench extracted: SLICE_SENSE_TIMING.
    * - X5
      - 203 CPU-minutes on a slower machine for the commit that took 158 on another,
        past the budget of 180 and about 105 minutes on two cores.

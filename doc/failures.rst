@@ -687,3 +687,34 @@ CI over its CPU budget of 150 minutes
    same offsets to 0.01 uV on seed 1, 21 % less CPU time a seed with KLU), and the model
    bench's SAE timing deck and the decoder bench take KLU (20 % and 15 % less, the same
    figures to every printed digit at tt_1p20V_27C and ss_1p08V_125C, ``signoff sim``).
+
+Bitcell wider than the slice's first pitch
+   The slice was redrawn for a column pitch of 3.0 um, the narrow end of what a thin cell
+   under logic rules was expected to need. The drawn cell came out 3.59 um wide: with both
+   pull-ups side by side, the NWell's spacing to the pull-downs' active (0.31 um each way)
+   and the 0.5 um pull-downs fix the width. Stacking the two pull-ups in one column made
+   the cell narrower but 1.53 um tall, and over 5 um2 with its well tie. The cell stays at
+   3.59 by 1.36 um (4.88 um2), and the slice takes the pitch from two constants at the top
+   of its script, which move only the mux and its bitline jogs.
+
+Kick capacitor under the smallest MIM area
+   The SAE driver's kick compensation, drawn at its schematic's 1.14 by 1.14 um, failed
+   the kit's MIM.f rule (area at least 1.30 um2, against 1.2996). It is now 1.14 by
+   1.15 um in the schematic and the drawing, 0.9 % more capacitance.
+
+Held bias kicked low by SAE's fall in the slice drawn at the column pitch
+   The CI check run of 88bf1d8, the first with the array, the fixtures and the slice drawn
+   at the column pitch, read bias_at_wordline 12.11 % at fs_1p08V_125C against the own
+   row's 10 % (8.34 % at tt, 9.75 % at ss, 9.33 % at ff), where the slice as first drawn
+   gave 7.48 % at tt. In that run's waveforms at fs, VBN rose 58 mV at SAE's rise, which
+   the enabled bias took back, and fell 54 mV at SAE's fall, with the bias off, so the
+   next read's short CLKEN window started from a low held level. The kick compensation
+   in the SAE driver was then sized up (``macro`` bench at fs_1p08V_125C, ``signoff sim``
+   on scratch copies of 88bf1d8, not committed):
+
+   - 1.14 by 1.15 um, the kit's smallest MIM area: 12.11 % (the CI run).
+   - 2.2 um square: 8.89 %, 128 bits, access 1.955 ns. Kept. The same run's -40 C
+     variant at fs, which no row of the specification runs, stopped 1.06 ns in with
+     too small a time step.
+   - 3.0 um square: 6.93 % at fs, but the run at tt_1p20V_27C stopped 321 ns in with too
+     small a time step, so it was not kept.

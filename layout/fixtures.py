@@ -14,6 +14,9 @@ BLB_X = 3180
 # take the driver mirrored, so rows 1 and 2, 3 and 4 and so on share their rails and ties.
 ROW = 1360
 
+# side of the SAE driver's square kick compensation capacitor, nm
+KICK_CAP = 2200
+
 OUT = "build/gds"
 
 # distances in nm
@@ -377,12 +380,13 @@ def sae_driver():
 
     # MID on its track past the last inverter to the capacitor's top plate
     cap_x = right + 700
-    cap_y = rows.tracks[0] - 570
-    top_via = cap_x + 3300
+    cap_y = rows.tracks[0] - KICK_CAP // 2
+    top_via = cap_x + KICK_CAP + 2160
     sheet.m1h(rows.tracks[0], mid_x, top_via)
     sheet.via(top_via, rows.tracks[0], "TopMetal1")
-    sheet.put(sheet.pcell("cmim", w="1.14u", l="1.15u"), cap_x, cap_y)
-    sheet.box(sheet.TOPMETAL1, cap_x - 60, rows.tracks[0] - 820, top_via, rows.tracks[0] + 820)
+    sheet.put(sheet.pcell("cmim", w=f"{KICK_CAP / 1000:g}u", l=f"{KICK_CAP / 1000:g}u"), cap_x, cap_y)
+    half = max(820, KICK_CAP // 2 + 60)
+    sheet.box(sheet.TOPMETAL1, cap_x - 60, rows.tracks[0] - half, top_via, rows.tracks[0] + half)
     sheet.landing(top_via, rows.tracks[0])
 
     # VBN from the bottom plate

@@ -6,10 +6,11 @@ from pathlib import Path
 
 from .waves import MeasurementError
 
-# The cells and latches have their .ic values, and the decap's and the bridges' nodes are
-# device-internal. The slice's nets keep the extracted slice's names, which a run with
-# the slice's schematic warns of and ignores.
-SKIP = re.compile(r"^xdut\.(xarray|xdecap)\.|^xdut\.xslice[0-9]+\.qb$|_d$|#")
+# The cells and latches have their .ic values, and the decap's, the bridges' and the MIM
+# capacitors' numbered nodes are device-internal; a drawn cell's extraction has no such
+# node. The slice's nets keep the extracted slice's names, which a run with the slice's
+# schematic warns of and ignores.
+SKIP = re.compile(r"^xdut\.(xarray|xdecap)\.|^xdut\.xslice[0-9]+\.qb$|_d$|#|\.[0-9]+$")
 TOP = ("vdd", "vdd_pkg")
 ROW = re.compile(r"^(\S+)\s+(-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 

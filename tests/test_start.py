@@ -24,6 +24,7 @@ xdut.xarray.q0_0                          1.08
 xdut.xslice0.xs1_tail                    0.05
 xdut.xslice0.qb                           1.08
 xdut.xdecap.mid                           1.08
+xdut.xctrl.xsad.xck.1                     1.08
 xdut.pre_n_d                                 0
 lsup#branch                        1.81638e-08
 

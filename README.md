@@ -122,29 +122,62 @@ Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.72
 positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
 its own row asks for.
 
-## The drawn slice
+## Drawn blocks
 
-One bit slice (column mux and write driver, sense line precharge, the three stages and the
-output latch) is drawn by `layout/slice.py`, a KLayout script that places the kit's SG13_dev
-PCells and wires them with its own straight segments. `make layout` writes
-`build/gds/slice.gds`, which is never committed. Each stage's input pair is an ABBA common
-centroid with a dummy at each end, and each stage's loads and tail are mirrored pairs with
-dummies. The slice passes the kit's KLayout DRC with no error and LVS through
-`signoff run signoff/slice.toml`, and every macro bench simulates its extracted netlist
-(coupling capacitors only) through the slice's layout key in `signoff/sram64x4.toml`.
+The array and every block of the slice's bench are drawn by short KLayout scripts under
+`layout/` that place the kit's SG13_dev PCells (the bitcell in plain layers) and wire them
+with straight segments. `make layout` writes them into `build/gds/`, which is never
+committed. Each passes the kit's KLayout DRC with no error and LVS against its schematic,
+and every bench that instantiates it simulates its extracted netlist (coupling capacitors
+only) through its layout key in `signoff/sram64x4.toml` and `signoff/slice.toml`.
 
-| Figure | Value |
-|---|---|
-| size | 47.1 x 24.1 um (1133 um2 as LVS counts it) |
-| devices | 68 in the schematic, 92 drawn (dummies and split pair halves) |
-| wire on the comparator outputs OUT1, OUT2, O2B | 2.3, 2.9, 1.3 fF (budget 1 to 1.5 fF, missed) |
-| wire on S3P, S3N | 4.8, 7.1 fF (budget 3 fF, missed) |
+| Block | Script | Size (um) | Area (um2) |
+|---|---|---|---|
+| bitcell | `layout/bitcell.py` | 3.59 x 1.36 pitch | 4.88 at its pitch (8.87 as LVS counts its drawn box) |
+| array, 16 x 16 cells | `layout/array.py` | 57.44 x 21.76 | 1250 |
+| slice, four columns | `layout/slice.py` | 14.36 x 45.14 | 648.2 |
+| precharge, one column | `layout/fixtures.py` | 3.59 x 3.99 | 14.32 |
+| wl_driver, one row | `layout/fixtures.py` | 19.56 x 1.86 (1.36 row pitch) | 36.38 |
+| sae_driver | `layout/fixtures.py` | 11.14 x 6.56 | 73.08 |
+| bias | `layout/fixtures.py` | 17.40 x 7.18 | 124.9 |
 
-The wire figures are summed from `build/extracted/slice.spice` (`signoff extract
-signoff/slice.toml slice`) of the final drawing. The misses are why the extracted slice
-is about 0.5 ns slower than the schematic at ss.
+Areas are `signoff run`'s `CELL.area_um2` figures; sizes are the GDS bounding boxes.
+
+The bitcell is a thin cell under the kit's logic rules, both inverters side by side along
+the wordline with the NWell in the middle. BL and BLB run on Metal2 along the column, the
+wordline on Metal3 along the row. Q and QB are pins of the drawn cell, so that the
+butterfly of `benches/snm.sp` forces one and reads the other on the extracted netlist; in
+the array each cell's Q and QB are nets of their own. The array places the cell with
+mirrored neighbours, so wells, supplies and contacts are shared, and its schematic
+`cells/array.spice` has no wire capacitors, since the extraction carries them. Extracted,
+each bitline carries 7.05 to 7.59 fF of wire and each wordline 21.4 to 21.8 fF, against
+the 10 fF that the schematic array estimated for each.
+
+The slice is four bitcells wide, with the column mux at the edge that abuts the array's
+bitlines, then the sense line precharge, the write driver, the three stages, the latch and
+the Q driver. Each stage's input pair is an ABBA common centroid with a dummy at each end,
+and its loads and tail are mirrored pairs with dummies. Every stage and comparator node is
+inside its wire budget (`python3 -m sram_meas.wiring build/extracted/slice.spice`, after
+`signoff extract signoff/slice.toml slice`):
+
+| Node | Wire (fF) | Before the redraw (fF) | Budget (fF) |
+|---|---|---|---|
+| S1P, S1N | 2.80, 1.77 | 2.67, 3.81 | 3 |
+| S2P, S2N | 1.63, 2.57 | 2.54, 4.04 | 3 |
+| S3P, S3N | 2.68, 2.14 | 4.83, 7.17 | 3 |
+| OUT1, OUT2, O2B | 1.16, 1.46, 1.04 | 2.34, 2.93, 1.34 | 1.5 |
+
+SAE_TO_Q_PARAGRAPH
+
+`ctrl` and `rowdec` bring their own copies of `wl_driver` and `sae_driver` into the
+whole-macro decks, so those decks simulate these two cells as schematics; `slice_read`
+and the cell and snm benches simulate every drawn cell extracted. The picture below places
+the array with the precharge row above it and the four slices under it; the assembly is a
+picture only, and is not checked as one cell.
 
 ![Drawn slice](doc/slice_layout.png)
+
+![Array with the precharge row and four slices](doc/array_layout.png)
 
 ## Crossings
 
@@ -263,7 +296,7 @@ pair, about 6 CPU-minutes each (its own count of CPU time in the run of 95e15d4)
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `array.spice` is written by `scripts/array_gen.py` |
-| `layout/` | the KLayout script of the drawn slice and its picture script |
+| `layout/` | the KLayout scripts of the drawn blocks and the picture script |
 | `rtl/` | the sequencer and the wrapper of its routed netlist |
 | `model/` | the real-number model of the read path and of the macro, its benches and parameter files |
 | `tb/` | Icarus testbenches of the sequencer and the model |
