@@ -343,7 +343,7 @@ reference. Nothing was simulated, and the plan was fixed before the circuits cha
        cell in ``signoff/bitcell.toml``.
      - Locked row ``read_snm_drawn`` (30 samples at tt) and own row
        ``read_snm_drawn_corners`` (30 samples at every corner) in
-       ``signoff/bitcell.toml``, READ_SNM_DRAWN; ``tests/test_snm.py`` fails on a
+       ``signoff/bitcell.toml``, 226.4 mV at tt and 153.0 mV at fs_1p08V_125C in the CI check run of 40e0eb7; ``tests/test_snm.py`` fails on a
        swapped node, a missing vector and a node that nothing drives.
 
 Review of the design as built through the model, logic and flow
@@ -406,13 +406,12 @@ whole-macro run at ss with sense enable held back in a scratch copy.
        fixtures (bitcell, wordline driver, precharge, bias and SAE driver) are now drawn,
        so the row has left ``signoff/pending``.
      - Locked row ``slice_sense_timing`` on the slice configuration, every cell of its
-       bench extracted: SLICE_SENSE_TIMING.
+       bench extracted: 10 of 10 reads at every corner in the CI check run of 40e0eb7, which ended SIGNOFF PASS on that configuration.
    * - X5
      - 203 CPU-minutes on a slower machine for the commit that took 158 on another,
        past the budget of 180 and about 105 minutes on two cores.
      - medium
      - CI has a budget of 150 CPU-minutes on the developers' machine, and new cases come
        as short benches: the ``pins`` bench runs nine cycles at two corners.
-     - The CPU table in the README: 170 CPU-minutes in the CI check run of 3b9d64f,
-       against 150, with up to five other simulations on the machine beside it;
-       missed (see the README).
+     - The CPU table in the README: 169 CPU-minutes in the CI check run of 40e0eb7, with
+       the drawn bitcell's configuration added, against 150; missed (see the README).

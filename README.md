@@ -56,26 +56,30 @@ between reads, so a read finds the tails biased, and it charges VBN through rese
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-3b9d64f with an empty HOME (`signoff run` on both configurations). Every
-macro, ripple, reset, standby, tank, pins and slice_read figure simulates the extracted
-slice and the routed sequencer; stage, decoder, cell and snm figures are schematic. A
-value is the worst over the corners that the row names. The slice configuration ended
-SIGNOFF OPEN on its part not built, and sram64x4 SIGNOFF OPEN on read_current_margin
-(`signoff/pending`).
+40e0eb7 with an empty HOME (`signoff run` on the three configurations, 169
+CPU-minutes). Every macro, ripple, reset, standby, tank and pins figure simulates the
+extracted array, slice, precharge and bias with the routed sequencer, and the wordline and
+SAE drivers as schematics (see "Drawn blocks"); slice_read, cell and snm figures simulate
+every cell they use extracted; stage and decoder figures are schematic. A value is the
+worst over the corners that the row names. The bitcell and slice configurations ended
+SIGNOFF PASS, and sram64x4 SIGNOFF OPEN on the rows and the fault of `signoff/pending`.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
 | function_typical | 128 bits | 128 | tt_1p20V_27C |
 | checkerboard, checkerboard_ss_cold | 128 bits | 128, 128 | every corner, ss at -40 C |
-| access | <= 3.5 ns | 2.526 ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | 2.111 ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | 0.2931 mA | tt_1p20V_27C |
+| access | <= 3.5 ns | 2.327 ns | ss_1p08V_125C; |
+| access_ss_cold | <= 3.5 ns | 2.031 ns | ss, 1.08 V, -40 C |
+| read_current | <= 0.3 mA | 0.2886 mA | tt_1p20V_27C |
 | sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 12.61 % | sf_1p08V_m40C |
-| read_snm | >= 120 mV, 30 samples | 169.8 mV | fs_1p08V_125C |
-| model_agreement | <= 10 % | 2.728 % | tt_1p20V_27C |
+| ripple_access | <= 15 % | 11.31 % | sf_1p08V_m40C; |
+| read_snm | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
+| read_snm_drawn (bitcell configuration) | >= 120 mV, 30 samples | 226.3 mV | tt_1p20V_27C |
+| read_snm_drawn_corners (own row, bitcell configuration) | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
+| slice_sense_timing (slice configuration) | 10 reads | 10 | every corner |
+| model_agreement | <= 10 % | 1.575 % | tt_1p20V_27C |
 | logic_bench | 0 failures | 0 | Icarus |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0, 0.0775 ns, 0.074 ns | slow Liberty |
 
@@ -83,41 +87,41 @@ Own rows of the front end (revision 2):
 
 | Own row | Limit | Value |
 |---|---|---|
-| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.786 ns, 0.7873 ns |
-| late_sae_access_ns (goal) | <= 3.5 ns | 3.025 ns |
-| precharge_release, _cold | >= 0 ns | 0.05353 ns (ff_1p32V_m40C), 0.1683 ns |
-| bias_at_wordline, _cold | <= 10 % | 7.481 % (tt_1p20V_27C), 4.189 % |
-| din_before_wen, _cold | >= 0.1 ns | 0.1837 ns (ff_1p32V_m40C), 0.4899 ns |
-| read_current_margin | <= 0.285 mA | 0.2931 mA, missed (pending, four attempts) |
-| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 5.463 mV, 1.5 ns |
+| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7975 ns, 0.8075 ns |
+| late_sae_access_ns (goal) | <= 3.5 ns | 3.002 ns |
+| precharge_release, _cold | >= 0 ns | 0.05555 ns (ff_1p32V_m40C;), 0.175 ns |
+| bias_at_wordline, _cold | <= 10 % | 8.893 % (fs_1p08V_125C;), 5.099 % |
+| din_before_wen, _cold | >= 0.1 ns | 0.1844 ns (ff_1p32V_m40C;), 0.4896 ns |
+| read_current_margin | <= 0.285 mA | 0.2886 mA, missed (pending, four attempts) |
+| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 16.44 mV, 1.5 ns |
 | pin_hold | <= 0.3 ns | 0.226 ns |
-| sae_timing_agreement | <= 10 % | 5.094 % |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2046 ns (ff_1p32V_m40C), 0.1955 ns |
+| sae_timing_agreement | <= 10 % | 4.862 % |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2093 ns (ff_1p32V_m40C;), 0.1916 ns |
 
 Other own rows:
 
 | Own row | Limit | Value |
 |---|---|---|
-| model_stage1_offset | <= 10 mV | 8.307 mV |
+| model_stage1_offset | <= 10 mV | 8.29 mV |
 | latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.216 %, 8.552 %, 110.8 mV |
 | same_reads, _ss_cold, _mismatch | 2 reads | 2, 2, 2 |
-| wlen_after_predecode, _cold | >= 0 ns | 1.402 ns, 1.414 ns |
-| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 5.563 mV, 47.08 mV |
+| wlen_after_predecode, _cold | >= 0 ns | 1.396 ns, 1.409 ns |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 16.67 mV, 41.24 mV |
 | write_disturb, reset_reads, reset_disturb | 0, 8, 0 | 0, 8, 0 |
-| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.93 uA, 0.5668 ns |
+| cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.93 uA, 0.5778 ns |
 | stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.415 (lowest of each row), 217 mV, 14.35 uA |
 | decap_leak | <= 0.3 uA | 1e-06 uA |
-| tank_q | <= 1.5 | 0.7053 |
+| tank_q | <= 1.5 | 0.795 |
 
-Stretch rows, printed and gating nothing: standby current 5.836 uA
-against 2 uA, and late_sense_delay 2.238 ns at 125 C and
-1.947 ns at -40 C against 2.1 ns (the slice's wordline to Q with SAE
+Stretch rows, printed and gating nothing: standby current 5.832 uA
+against 2 uA, and late_sense_delay 2.194 ns at 125 C and
+1.892 ns at -40 C against 2.1 ns (the slice's wordline to Q with SAE
 1 ns late at ss). Listed misses that do not fail CI: the decoder bench's early passes
 (WLEN_B before the predecode settles), which the new front end no longer runs, since WLEN_B
 falls long after the predecode has settled in the low phase (wlen_after_predecode).
 
 Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.726 to
-0.786 ns and access from 2.978 to 2.526 ns; the breakdown is in
+0.7975 ns and access from 2.978 to 2.327 ns; the breakdown is in
 `doc/failures.rst`. The late-SAE goal is met, and the sequencer's setup slack is
 positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
 its own row asks for.
@@ -167,7 +171,11 @@ inside its wire budget (`python3 -m sram_meas.wiring build/extracted/slice.spice
 | S3P, S3N | 2.68, 2.14 | 4.83, 7.17 | 3 |
 | OUT1, OUT2, O2B | 1.16, 1.46, 1.04 | 2.34, 2.93, 1.34 | 1.5 |
 
-SAE_TO_Q_PARAGRAPH
+With SAE 1 ns late at ss_1p08V_125C the slice took 2.243 ns from wordline to Q as first
+drawn and 2.055 ns redrawn (1.954 and 1.787 ns at -40 C), both with the fixtures as
+schematics (`signoff sim` of `slice_read`). With every fixture extracted and the larger
+kick capacitor of the SAE driver, the CI check run of 40e0eb7 reads 2.194 ns at 125 C and
+1.892 ns at -40 C, against the stretch row's 2.1 ns.
 
 `ctrl` and `rowdec` bring their own copies of `wl_driver` and `sae_driver` into the
 whole-macro decks, so those decks simulate these two cells as schematics; `slice_read`
@@ -264,32 +272,33 @@ prints its figures.
 
 ### CPU time
 
-The CI check run of 3b9d64f took 36.1 minutes of wall time and 170 CPU-minutes (user plus
-system time of `.ci/run`, 10194 s, `/usr/bin/time -v`) on eight cores, with the access
-sweep's three runs and, for its first quarter hour, a `make macro` of two runs on the same
-machine. The run of 95e15d4 before it, with the model records on one core beside it, took
-30.9 minutes and 166 CPU-minutes; since then slice_read runs at ngspice's default reltol,
-which took 28 % off each of its 46 runs (about 10 CPU-minutes). Neither run was on an idle
-machine, and neither is within the budget of 150 CPU-minutes on this machine: the figure
-misses it by some 6 to 20 CPU-minutes. It is inside the 180 core-minutes of the slowest CI
-machine that the kit notes allow, about 85 minutes on two cores. The bench run times of the
-ngspice decks in the run of 3b9d64f, from `python3 -m sram_meas.runtimes` on its folders
-(wall times of each run, so inflated by the other runs on the machine; command benches and
-faults not included):
+The CI check run of 40e0eb7 took 30.8 minutes of wall time and 169 CPU-minutes (user plus
+system time of `.ci/run`, 10134 s, `/usr/bin/time -v`) on eight cores, with a `make
+macro` of two runs beside it for its last three minutes. That misses the budget of 150
+CPU-minutes on this machine by some 19 minutes. It is inside the 180 core-minutes of the
+slowest CI machine that the kit notes allow. Since the run of 3b9d64f (170 CPU-minutes)
+slice_read runs on trap with KLU and a 100 ps step ceiling, the macro's bias copy starts
+from node sets, and the model bench sweeps less (about 25 CPU-minutes in all, recorded in
+`doc/failures.rst`), while the drawn bitcell's configuration (150 snm runs and the drawn
+checks) and the slice configuration's own slice_read runs were added. The bench run times
+of the ngspice decks in the run of 40e0eb7, from `python3 -m sram_meas.runtimes` on its
+folders (wall times of each run, so inflated by the other runs on the machine; command
+benches and faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro | 6 | 95.1 | 16.7 |
-| ripple | 5 | 46.8 | 9.7 |
-| slice_read | 46 | 28.7 | 0.9 |
-| decoder | 2 | 5.7 | 3.2 |
-| pins | 2 | 4.4 | 2.4 |
-| reset | 2 | 3.7 | 1.9 |
-| others (stage, snm, tank, standby, cell, decap) | 172 | 5.9 | |
-| all | 235 | 190.5 | |
+| macro | 6 | 79.9 | 13.6 |
+| ripple | 5 | 36.1 | 7.5 |
+| slice_read | 41 | 15.6 | 0.6 |
+| decoder | 2 | 4.2 | 2.3 |
+| pins | 2 | 3.3 | 1.7 |
+| reset | 2 | 2.8 | 1.5 |
+| snm | 300 | 1.9 | 0.0 |
+| others (stage, tank, standby, cell, decap) | 22 | 3.6 | |
+| all | 380 | 147.5 | |
 
 The model bench runs twice, once for its rows and once for the planted fault on stage 1's
-pair, about 6 CPU-minutes each (its own count of CPU time in the run of 95e15d4).
+pair, about 6.3 CPU-minutes each (its own count of CPU time in the run of 40e0eb7).
 
 ## Files
 

@@ -204,44 +204,45 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-3b9d64f with an empty HOME (`signoff run` on both configurations), unless
+40e0eb7 with an empty HOME (`signoff run` on the three configurations), unless
 the row names another run.
-"Extracted" means the macro with the drawn slice's extracted netlist and every other block
-as schematic with estimated wire loads; "schematic" means a block bench on the schematic;
+"Extracted" means the macro with the extracted netlists of the drawn array, slice,
+precharge and bias, and the other blocks as schematics (the cell and snm benches simulate
+the extracted bitcell); "schematic" means a block bench on the schematic;
 "model" means the real-number model. A worst value is the worst over the corners that the
 row names; mismatch rows use 30 fixed-seed samples.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Read access, clock 50 % to Q 50 % | worst over the five corners | 2.526 ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | 1.556 ns (0.9941 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.111 ns | at most 3.5 ns | extracted |
-| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.786 ns, 0.7873 ns | at most 1.0 ns | extracted |
-| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.025 ns | goal 3.5 ns | extracted |
+| Read access, clock 50 % to Q 50 % | worst over the five corners | 2.327 ns | at most 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | 1.417 ns (0.9248 ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.031 ns | at most 3.5 ns | extracted |
+| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7975 ns, 0.8075 ns | at most 1.0 ns | extracted |
+| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.002 ns | goal 3.5 ns | extracted |
 | Bits read right, checkerboard and inverse | every corner and ss at -40 C | 128 of 128 | 128 | extracted |
 | Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2931 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
-| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05353 ns (ff_1p32V_m40C), 0.1683 ns ahead | at least 0 ns | extracted |
-| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1837 ns (ff_1p32V_m40C), 0.4899 ns | at least 0.1 ns | extracted |
-| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 7.481 % (tt_1p20V_27C), 4.189 % | within 10 % | extracted |
-| Standby current | ff_1p32V_m40C at 125 C | 5.836 uA | stretch 2 uA | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2886 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
+| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05555 ns (ff_1p32V_m40C;), 0.175 ns ahead | at least 0 ns | extracted |
+| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1844 ns (ff_1p32V_m40C;), 0.4896 ns | at least 0.1 ns | extracted |
+| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 8.893 % (fs_1p08V_125C;), 5.099 % | within 10 % | extracted |
+| Standby current | ff_1p32V_m40C at 125 C | 5.832 uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst | 12.61 % | at most 15 % | extracted |
-| Read static noise margin | worst of 30 samples, fs_1p08V_125C | 169.8 mV | at least 120 mV | schematic |
-| Cell read current | ss_1p08V_125C | 33.9 uA | at least 15 uA | schematic |
-| Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.567 ns | at most 1.5 ns | schematic |
+| Access growth under that ripple | worst | 11.31 % | at most 15 % | extracted |
+| Read static noise margin | worst of 30 samples, fs_1p08V_125C | 153 mV | at least 120 mV | extracted cell |
+| Cell read current | ss_1p08V_125C | 33.93 uA | at least 15 uA | extracted cell |
+| Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.5778 ns | at most 1.5 ns | extracted cell |
 | Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | 3.137 to 4.423 | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 60 seeds | 8.307 mV | at most 10 mV | schematic (model bench) |
+| Stage 1 input offset sigma | tt_1p20V_27C, 60 seeds | 8.29 mV | at most 10 mV | schematic (model bench) |
 | Latch hysteresis against the stage-3 swing | worst corner | 8.216 % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | 0.7053 | at most 1.5 | extracted |
-| Supply droop during reads | worst | 47.08 mV | at most 60 mV | extracted |
-| Largest unselected wordline excursion | worst | 5.563 mV | at most 100 mV | extracted |
+| Supply tank Q | tt and ff_1p32V_m40C | 0.795 | at most 1.5 | extracted |
+| Supply droop during reads | worst | 41.24 mV | at most 60 mV | extracted |
+| Largest unselected wordline excursion | worst | 16.67 mV | at most 100 mV | extracted |
 | Reads right after a reset late in an access | ss and ff | 8 of 8, 0 other cells disturbed | 8, 0 | extracted |
-| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 5.463 mV | 16, 0, at most 100 mV | extracted |
+| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 16.44 mV | 16, 0, at most 100 mV | extracted |
 | Setup of A, WE and D in the pins bench | ss and ff | 1.5 ns | at most 1.5 ns | extracted |
 | Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | 0.226 ns | at most 0.3 ns | flow |
-| Model access against transistor access | tt_1p20V_27C | 2.728 % | at most 10 % | model and extracted |
-| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 5.094 % | at most 10 % | model and extracted |
+| Model access against transistor access | tt_1p20V_27C | 1.575 % | at most 10 % | model and extracted |
+| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 4.862 % | at most 10 % | model and extracted |
 | Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
 | Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | 0.0775 ns | at least 0 | flow |
 | Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | 0.074 ns, 0 | at least 0, 0 | flow |
@@ -325,8 +326,12 @@ run on transistors. At about 640 cycles it would take some ten times the macro b
 
 ![Drawn slice](slice_layout.png)
 
-One bit slice drawn by `layout/slice.py`, 47.1 by 24.1 um. Each stage's input pair is an
-ABBA common centroid with dummies at its ends.
+One bit slice drawn by `layout/slice.py`, 14.36 by 45.14 um, four bitcells wide. Each
+stage's input pair is an ABBA common centroid with dummies at its ends. The array, the
+bitcell and the slice's fixtures are drawn too; the README's "Drawn blocks" gives their
+sizes.
+
+![Array with the precharge row and four slices](array_layout.png)
 
 ## What is not covered
 
