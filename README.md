@@ -232,9 +232,9 @@ draws the slice (a few seconds). It then runs the macro twice side by side, at t
 and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes, so
 about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
 when both have ended, and nothing while they run. It exits with 1 while a row that it runs
-is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of 95e15d4
-with an empty HOME it took 14.7 minutes of wall time and 26 CPU-minutes, and read all 128
-bits at tt in both runs, with access 1.556 ns and read current 0.2931 mA at 27 C.
+is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of 40e0eb7
+with an empty HOME it took 15.0 minutes of wall time and 29 CPU-minutes, and read all 128
+bits at tt in both runs, with access 1.417 ns and read current 0.2886 mA at 27 C.
 
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
 every configuration, then the pending list):
