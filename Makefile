@@ -178,3 +178,14 @@ start-nodesets: build layout
 	signoff sim $(CONFIG) tank --corner tt_1p20V_27C --samples 0 --out build/start
 	$(PYTHON) -m sram_meas.start build/start/spec/tank/tt_1p20V_27C/run.log \
 	  "the tank bench's operating point at tt_1p20V_27C (signoff sim, extracted slice)" tests/cases/macro_start.spice
+
+# rewrite the wake bench's start node sets from its own standby start at tt, about five
+# CPU-minutes; a node set on a node that no longer exists stops ngspice, so the old file
+# is emptied first
+.PHONY: wake-nodesets
+wake-nodesets: build layout
+	echo "* emptied by make wake-nodesets while it reruns the wake bench" > tests/cases/wake_start.spice
+	-signoff sim $(CONFIG) wake --corner tt_1p20V_27C --samples 0 --out build/start-wake
+	$(PYTHON) -m sram_meas.start build/start-wake/spec/wake/tt_1p20V_27C/run.log \
+	  "the wake bench's operating point at tt_1p20V_27C (signoff sim, extracted slice and bias)" \
+	  tests/cases/wake_start.spice

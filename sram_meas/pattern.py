@@ -53,6 +53,14 @@ PINS_ACCESSES = [("write", 5, 1, 0b0101, False), ("write", 10, 2, 0b1010, False)
                  ("read", 3, 3, 0b1010, False)]
 
 
+# Wake bench: from a standby of any length, a write of each word to the first and the
+# last address, then reads that alternate between them, so that every address pin and
+# every Q toggles on each read. The output latches start on the complement of the first
+# word read, so that the first read after the standby must move every Q.
+WAKE_WRITES = [(0, 0, 0b1010), (15, 3, 0b0101)]
+WAKE_READS = 10
+
+
 @dataclass
 class Cycle:
     index: int
@@ -320,6 +328,32 @@ def save_lines(title, extra=()):
     return lines
 
 
+def wake_cycles():
+    """Writes straight from a standby, with no reset, then the alternating reads."""
+    cycles = [Cycle(index, "write", row, ca, data, 1) for index, (row, ca, data) in enumerate(WAKE_WRITES)]
+    for number in range(WAKE_READS):
+        row, ca, data = WAKE_WRITES[number % len(WAKE_WRITES)]
+        cycles.append(Cycle(len(cycles), "read", row, ca, data, 1))
+    return cycles
+
+
+def wake_start():
+    """Random cells, and the output latches at the complement of the first word read."""
+    cells, _ = random_start()
+    first = WAKE_WRITES[0][2]
+    return cells, [1 - (first >> bit & 1) for bit in range(BITS)]
+
+
+def check_toggles(cycles):
+    """Raise unless every read moves every address pin and every bit of Q."""
+    reads = [cycle for cycle in cycles if cycle.op == "read"]
+    full = (1 << BITS) - 1
+    for before, after in zip(reads, reads[1:]):
+        address = (before.row << 2 | before.ca) ^ (after.row << 2 | after.ca)
+        if address != (1 << 6) - 1 or before.word ^ after.word != full:
+            raise ValueError(f"cycle {after.index} does not toggle every address pin and every bit")
+
+
 def pins_cycles():
     """Two resets, then the pins bench's writes and reads."""
     cycles = [Cycle(0, "reset"), Cycle(1, "reset")]
@@ -463,9 +497,11 @@ def files():
     ripple = ripple_cycles()
     reset = reset_cycles()
     pins = pins_cycles()
+    wake = wake_cycles()
     check_reads_change(macro)
     check_reads_change(ripple)
     check_pins(pins)
+    check_toggles(wake)
 
     texts = {
         "macro_stimulus.spice": stimulus_lines(macro, MACRO_PERIOD, "Macro bench pins"),
@@ -489,6 +525,11 @@ def files():
         "pins_ic.spice": ic_lines(*pins_start(), "Pins bench start"),
         "pins_probe.spice": probe_lines("Pins bench storage node probes"),
         "pins_save.spice": save_lines("Pins bench saved vectors", PINS_TIMED),
+        "wake_stimulus.spice": stimulus_lines(wake, MACRO_PERIOD, "Wake bench pins"),
+        "wake_schedule.csv": schedule_lines(wake, MACRO_PERIOD, False),
+        "wake_ic.spice": ic_lines(*wake_start(), "Wake bench start"),
+        "wake_probe.spice": probe_lines("Wake bench storage node probes"),
+        "wake_save.spice": save_lines("Wake bench saved vectors", MACRO_EXTRA),
     }
     return {name: "\n".join(lines).rstrip("\n") + "\n" for name, lines in texts.items()}
 

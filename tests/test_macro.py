@@ -13,7 +13,7 @@ FIRST_Q = [1, 0, 1, 0]
 
 def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.25e-3, clock_shift=0.0,
                   wordline=1.2, slow_row=None, clken=0.7, late_clken=None, glitches=(), dips=(), races=None,
-                  late_precharge=None, vbn_steps=(), late_data=(), settled=0.6):
+                  late_precharge=None, vbn_steps=(), late_data=(), settled=0.6, vbn_start=0.6):
     """Write the files of a run whose reads all come right, unless events say otherwise.
 
     events maps (cycle, bit) to a list of (ns after the clock's 50% point, Q level).
@@ -23,11 +23,12 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
     PRE_N rises 0.3 ns after every access's clock, late_precharge = (cycle, ns) once
     later; VBN sits at 0.6 V, vbn_steps lists (cycle, percent) by which it stands off
     that level from the clock to 0.5 ns before its fall, and the bias's settled level is
-    settled V.
+    settled V; VBN starts at vbn_start V and steps to 0.6 V at the first clock.
     In every write, DIN moves 0.5 ns after the clock and WEN rises 0.8 ns after it;
     late_data lists (cycle, ns) where DIN moves later.
     """
-    cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if "ripple" in schedule else [])
+    bench = schedule.split("_")[0]
+    cycles = macro.read_schedule(pattern.CASES / schedule, extra=["ripple"] if bench == "ripple" else [])
     events = events or {}
     stop = cycles[-1].end
     half_edge = 0.05 * NS
@@ -73,24 +74,23 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
 
     # sample every vector on the union of the corners
     vectors = [clock] + outputs + [current]
-    if "macro" in schedule:
+    if bench != "ripple":
         vectors += [enable, supply]
     time = np.unique(np.concatenate([[point[0] for point in vector] for vector in vectors] + [[stop]]))
     time = time[time <= stop]
     columns = [np.interp(time, *zip(*vector)) for vector in vectors]
-    name = "ripple.dat" if "ripple" in schedule else "macro.dat"
-    with open(folder / name, "w") as stream:
-        stream.write(" ".join(macro.MACRO_VECTORS if "macro" in schedule else macro.VECTORS) + "\n")
+    with open(folder / f"{bench}.dat", "w") as stream:
+        stream.write(" ".join(macro.VECTORS if bench == "ripple" else macro.MACRO_VECTORS) + "\n")
         for row in zip(time, *columns):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
     # wordline of each read row, high from the given delay to the clock fall
-    if name == "macro.dat":
-        write_wordlines(folder / "macro_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {},
-                        late_precharge, vbn_steps, late_data, settled)
+    if bench != "ripple":
+        write_wordlines(folder / f"{bench}_wl.dat", cycles, stop, wordline, slow_row, glitches, races or {},
+                        late_precharge, vbn_steps, late_data, settled, vbn_start)
 
     # storage nodes at the start and the end
-    ic_name = "ripple_ic.spice" if "ripple" in schedule else "macro_ic.spice"
+    ic_name = f"{bench}_ic.spice"
     start = {}
     for line in (pattern.CASES / ic_name).read_text().splitlines()[1:]:
         node, level = line[len(".ic v("):].split(")=")
@@ -109,7 +109,7 @@ def synthetic_run(folder, schedule, rise=2.0, fall=2.0, events=None, idd_read=0.
 
 
 def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races=None, late_precharge=None,
-                    vbn_steps=(), late_data=(), settled=0.6):
+                    vbn_steps=(), late_data=(), settled=0.6, vbn_start=0.6):
     """Wordline vectors: the accessed row rises delay ns after the clock (0.5 ns later on slow_row's reads).
 
     glitches lists (cycle, row, mV), a triangle peaking 2 ns after that cycle's clock.
@@ -154,7 +154,7 @@ def write_wordlines(path, cycles, stop, delay, slow_row=None, glitches=(), races
 
     # precharge release and tail bias of each access
     release = [(0.0, 0.0)]
-    bias = [(0.0, 0.6)]
+    bias = [(0.0, vbn_start), (cycles[0].clk_rise - 1e-12, vbn_start), (cycles[0].clk_rise, 0.6)]
     steps = dict(vbn_steps)
     for cycle in (cycle for cycle in cycles if cycle.op in ("read", "write")):
         after = late_precharge[1] if late_precharge and late_precharge[0] == cycle.index else 0.3
