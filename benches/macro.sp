@@ -59,8 +59,12 @@ XBIASREF VDD_REF VBN_REF VDD_REF 0 bias
 * (doc/failures.rst).
 .option method=trap reltol=1e-3 klu
 
+* Cap the time step at 0.1 ns: the SAE driver's pulse delay ramps slowly through the high
+* phase, far from any source's breakpoint, and with steps of 0.15 to 0.2 ns there the runs
+* stopped with too small a time step in its ramp or at the pulse's end (doc/failures.rst).
+
 .control
-tran 1n 665n
+tran 1n 665n 0 0.1n
 
 * write the vectors for the measurement
 set wr_vecnames

@@ -111,8 +111,11 @@ XPR3 PR2 PRE_N VDD VSS ctrl_inv wp=10u wn=5u
 * charged
 * The bias holds VBN between reads, so CLKEN on the access edge finds it settled. It only
 * tops VBN up before SAE rises and then leaves it to hold, since the SAE driver takes back
-* SAE's kick on VBN; a replica on through the clock-high phase drew 8 uA more.
-XCKX SAE_B RD CLK_I CLKENX VDD VSS ctrl_nand3 wp=0.45u wn=3u
+* SAE's kick on VBN; a replica on through the clock-high phase drew 8 uA more. CLKEN ends
+* on the SAE driver's input, since SAE itself falls at the end of its pulse, while the
+* clock is still high, and would turn the bias on again.
+XSAIB SAE_IN SAE_IN_B VDD VSS ctrl_inv wp=0.3u wn=0.15u
+XCKX SAE_IN_B RD CLK_I CLKENX VDD VSS ctrl_nand3 wp=0.45u wn=3u
 XCKE ACC CLKENX CLKEN VDD VSS ctrl_nand2 wp=4u wn=0.6u
 .ends ctrl
 

@@ -718,3 +718,73 @@ Held bias kicked low by SAE's fall in the slice drawn at the column pitch
      too small a time step.
    - 3.0 um square: 6.93 % at fs, but the run at tt_1p20V_27C stopped 321 ns in with too
      small a time step, so it was not kept.
+
+Reads after a standby found the held bias gone
+   With CLKEN low nothing drove VBN, and the hold capacitor's gate and the diode with its
+   open source switch leaked it away. Held with CLKEN low, the bias cell alone floats VBN
+   to 0.012 V at tt_1p20V_27C, 0.060 V at ss_1p08V_125C, 0.030 V at ff_1p32V_m40C,
+   0.016 V at ff, 1.32 V, 125 C, 0.006 V at fs_1p08V_125C and 0.21 V at sf_1p08V_m40C
+   (operating points of the schematic cell, ngspice, not committed), in some 5 to 70 us.
+   Every bench started from reset, where CLKEN is high, and ran under a microsecond, so
+   none saw it. The ``wake`` bench now starts the whole macro from its standby operating
+   point (CLK low, RST_N high, CLKEN low), writes two words and reads them ten times. On
+   the old bias at tt (``signoff sim``, scratch run) VBN started at 0.011 V against
+   0.668 V, each read's CLKEN window put back 0.06 to 0.19 V (0.029, 0.216, 0.299, 0.367
+   and 0.426 V at successive reads), the first four reads left every 1 at 0, and the run
+   stopped 68 ns in with too small a time step while Q sat at 0.56 V.
+
+   The fix is a standby keeper in the bias: the replica and the diode scaled down 80
+   times, always on, four 0.4 by 13 um PMOS over sixty 0.3 by 0.2 um NMOS in series. It
+   holds VBN within 3.1 % of the enabled level at every corner and ff at 125 C (+1.8 % at
+   tt, +3.1 % at ss, -40 C, -2.0 % at ff, 125 C) for 0.13 to 0.40 uA. Tried first, on the
+   same operating points:
+
+   - Stacks of 0.15 um units for both devices, 8 to 30 high: VBN 1 to 12 % off, spread
+     over the corners by the narrow devices' thresholds.
+   - NMOS units of 0.4 or 0.6 um length: 11 to 19 % low, since the long units lose the
+     main diode's short-channel threshold.
+   - Equal units of the main devices, sixteen each: within +1.2 to +2.3 %, but 1.2 to
+     2.0 uA, a third of the standby current again.
+
+Read current with every address pin and Q toggling
+   Continuous reads that alternate between addresses 0x00 and 0x3F, so that every address
+   pin and every Q toggles, drew 0.311 mA at tt_1p20V_27C against the specification's
+   0.3 mA (``wake`` bench, keeper in, ``signoff sim``, scratch run), where the
+   checkerboard's read pass, one row a cycle, drew 0.2886 mA. A scratch copy of the top
+   with an ammeter in each block's supply (not committed) gave the four slices 173 uA, ctrl
+   68.5, precharge 27.2, the row decoder 17.2, the column decoder 11.3, the input buffers
+   9.7 and the bias 4.1 uA. The slices drew 89 % of their charge while SAE was high, about
+   310 uA for the four over 4.7 ns of each 10 ns read, since SAE stayed up until the
+   clock's fall. Precharge, which restores every bitline, took only 27 uA, and at tt the
+   unselected bitlines reached 0 V 0.35 ns after the wordline's 50 % point and the
+   selected one in 0.8 ns, so a pulsed read wordline could save at most some 14 uA and only
+   by ending before the selected split reached 0.3 V. It was not tried.
+
+   The SAE driver now ends its pulse 2.4 ns after SAE rises at tt (1.6 to 2.9 ns over the
+   corners, at least twice the chain's slowest SAE to Q), through a NAND of its input with
+   a delay of three long-NMOS inverters, and the keeper in the output latch holds Q after
+   it. CLKEN ends on the SAE driver's input, so the bias does not turn on again when the
+   pulse ends with the clock still high. The ``wake`` bench at tt then drew 0.2498 mA
+   (``signoff sim`` on the design as committed, the run of ``make wake-nodesets``).
+
+SAE pulse and the whole-macro runs' time step
+   The first pulse delay, three inverters whose 0.15 by 3.8 um NMOS drove only the next
+   gate, kicked each next node 0.2 to 0.4 V past the rails through the long gates, and
+   whole-macro runs stopped with too small a time step, at the pulse's end or in the
+   delay's ramp, by trap and by gear alike: the ``macro`` bench at tt, sf, ff and at ss and
+   fs at -40 C, and the ``wake`` bench at tt and sf. Three changes made them run through:
+
+   - A 1 by 1 um NMOS gate capacitor on each delay node, with 1.5 um NMOS for the same
+     delay: the kicks fell under 50 mV, in a bench of the driver alone.
+   - CLKEN ended on the SAE driver's input, since its return at the pulse's end while the
+     clock was high turned the bias on in a quiet phase (a ``wake`` run at tt, -40 C that
+     had stopped ran through with it).
+   - A step ceiling of 0.1 ns in the whole-macro decks that read. With the ceiling of
+     1 ns, steps of 0.15 to 0.2 ns ran into the delay's ramp, far from any source's
+     breakpoint (``macro`` at ff_1p32V_m40C stopped 306.7 ns in, 1.67 ns after a clock
+     rise). With 0.1 ns the ``macro`` bench ran through at tt, ss, ff and fs, and at ss
+     and fs at -40 C, with 16 to 18 % more time points.
+
+   From the standby start, trap also stopped in the first write at fs_1p08V_125C with
+   ceilings of 1 and 0.2 ns, on the old bias and SAE driver too; with 0.1 ns that run
+   went through.

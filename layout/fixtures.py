@@ -17,6 +17,10 @@ ROW = 1360
 # side of the SAE driver's square kick compensation capacitor, nm
 KICK_CAP = 2200
 
+# the bias keeper's diode stack, rows of gates in one folded strip
+STACK_ROWS = 6
+STACK_GATES = 10
+
 OUT = "build/gds"
 
 # distances in nm
@@ -37,6 +41,7 @@ class Sheet:
         self.cells = {}
         self.ACTIV = self.layout.layer(1, 0)
         self.POLY = self.layout.layer(5, 0)
+        self.CONT = self.layout.layer(6, 0)
         self.METAL1 = self.layout.layer(8, 0)
         self.METAL2 = self.layout.layer(10, 0)
         self.PSD = self.layout.layer(14, 0)
@@ -233,10 +238,16 @@ class Rows:
             sheet.ntap(x, self.vdd - 500)
         for x in ptaps:
             sheet.ptap(x, self.vss - 390)
-        p_left = min(device.left for device in self.p_devices)
-        p_right = max(device.right for device in self.p_devices)
-        p_top = max(device.top for device in self.p_devices)
-        sheet.box(sheet.PSD, p_left - 180, self.p_bottom - 300, p_right + 180, p_top + 300)
+        # one implant over each group of PMOS less than 1 um apart, so that well ties fit between groups
+        groups = []
+        for device in sorted(self.p_devices, key=lambda device: device.left):
+            if groups and device.left - max(other.right for other in groups[-1]) < 1000:
+                groups[-1].append(device)
+            else:
+                groups.append([device])
+        for group in groups:
+            sheet.box(sheet.PSD, min(device.left for device in group) - 180, self.p_bottom - 300,
+                      max(device.right for device in group) + 180, max(device.top for device in group) + 300)
         sheet.box(sheet.NWELL, left, self.p_bottom - 310, right, self.vdd + 740)
 
 
@@ -364,45 +375,173 @@ def wl_driver():
 
 
 def sae_driver():
-    """Two inverters and the kick compensation MIM capacitor from MID to VBN."""
+    """Last inverter, NAND of IN and its delayed inverse, pulse delay and kick compensation MIM capacitor."""
     sheet = Sheet("sae_driver")
-    rows = Rows(sheet, tracks=1, p_height=2000, n_height=1000)
+    rows = Rows(sheet, tracks=2, p_height=2000, n_height=1000)
 
-    # first inverter, fanout about 5
-    in_x, mid_x = rows.inverter(500, (1.0, 0.13), (0.5, 0.13), 0)
-    sheet.label(sheet.TEXT1, "IN", in_x, rows.tracks[0])
+    def slow_inverter(x):
+        """A pulse delay inverter at x, its long NMOS to the right with its drain under the PMOS drain."""
+        p = rows.pmos(0.3, 0.13, x)
+        n = rows.nmos(0.15, 1.5, p.strips[1] - 150)
+        p.pads_bottom()
+        n.pads_top()
+        pickup = x - 350
+        sheet.bar(rows.p_pads, pickup, p.gates[-1])
+        sheet.bar(rows.n_pads, pickup, n.gates[-1])
+        sheet.m1v(pickup, rows.n_pads - 80, rows.p_pads + 80)
+        rows.to_vdd(p, [0])
+        rows.to_vss(n, [1])
+        rows.output(p.strips[1], p, n, rows.tracks[0])
+        return pickup, p.strips[1], n
 
-    # last inverter, two fingers each
-    _, sae_x = rows.inverter(mid_x + 1000, (4.0, 0.13), (2.0, 0.13), None, ng=2)
+    def gate_capacitor(n):
+        """A gate capacitor 0.21 um right of a long NMOS, its gate pad on the NMOS pad line."""
+        capacitor = rows.nmos(1.0, 1.0, n.right + 210)
+        capacitor.pads_top()
+        rows.to_vss(capacitor, [0, 1])
+        return capacitor
+
+    # last inverter on the left, two fingers each, its gate picked up on its right
+    inverter_x = 400
+    last_p = rows.pmos(4.0, 0.13, inverter_x, ng=2)
+    last_n = rows.nmos(2.0, 0.13, inverter_x, ng=2)
+    last_p.pads_bottom()
+    last_n.pads_top()
+    mid_x = max(last_p.right, last_n.right) + 350
+    sheet.bar(rows.p_pads, last_p.gates[0], mid_x)
+    sheet.bar(rows.n_pads, last_n.gates[0], mid_x)
+    sheet.m1v(mid_x, rows.n_pads - 80, rows.p_pads + 80)
+    rows.to_vdd(last_p, [0, 2])
+    rows.to_vss(last_n, [0, 2])
+    rows.output(last_p.strips[1], last_p, last_n, None)
+    sae_x = last_p.strips[1]
     sheet.label(sheet.TEXT2, "SAE", sae_x, rows.tracks[0])
-    right = sae_x + 3500
-    rows.rails(0, right, [sae_x + 1200], [sae_x + 1300])
 
-    # MID on its track past the last inverter to the capacitor's top plate
-    cap_x = right + 700
+    # first gate: PMOS strips MID VDD MID, NMOS strips VSS NS MID, so that IN takes the finger next to MID
+    # LATE_B's pickup keeps its Metal3 0.21 um clear of the landings of MID's via stack.
+    late_pickup = mid_x + 560
+    nand_x = late_pickup + 350
+    nand_p = rows.pmos(2.0, 0.13, nand_x, ng=2)
+    nand_n = rows.nmos(2.0, 0.13, nand_x, ng=2)
+    nand_p.pads_bottom()
+    nand_n.pads_top()
+    in_pickup = nand_p.right + 350
+    for pads in (rows.p_pads, rows.n_pads):
+        sheet.bar(pads, late_pickup, nand_p.gates[0])
+        sheet.bar(pads, nand_p.gates[1], in_pickup)
+    sheet.m1v(late_pickup, rows.n_pads - 80, rows.p_pads + 80)
+    rows.to_vdd(nand_p, [1])
+    rows.to_vss(nand_n, [0])
+
+    # MID: the PMOS outer strips joined on Metal2 over the PMOS, then down to the last inverter's pickup
+    rows.output(nand_p.strips[2], nand_p, nand_n, None)
+    outer_x, mid_y = nand_p.strips[0], nand_p.middle
+    sheet.box(sheet.METAL1, outer_x - 145, mid_y - 170, outer_x + 145, mid_y + 170)
+    sheet.via(outer_x, mid_y)
+    sheet.box(sheet.METAL2, mid_x - 100, mid_y - 100, nand_p.strips[2] + 100, mid_y + 100)
+    sheet.box(sheet.METAL2, mid_x - 100, rows.tracks[0], mid_x + 100, mid_y)
+
+    # pulse delay right of the gate, the first inverter sharing the gate's IN pickup
+    # Each gate capacitor sits between its inverter's long NMOS and the next NMOS, 0.21 um from both.
+    first_x = in_pickup + 350
+    _, output, n = slow_inverter(first_x)
+    sheet.label(sheet.TEXT1, "IN", in_pickup, rows.tracks[1])
+    stages = [first_x]
+    for _ in range(2):
+        capacitor = gate_capacitor(n)
+        x = capacitor.right + 210 - (n.left - stages[-1])
+        pickup, next_output, n = slow_inverter(x)
+        sheet.bar(rows.n_pads, capacitor.gates[0], pickup)
+        sheet.m1h(rows.tracks[0], output, pickup)
+        output = next_output
+        stages.append(x)
+
+    # two fast inverters into LATE_B
+    capacitor = gate_capacitor(n)
+    pickup, d4_x = rows.inverter(capacitor.right + 210, (0.3, 0.13), (0.15, 0.13), 0)
+    sheet.bar(rows.n_pads, capacitor.gates[0], pickup)
+    sheet.m1h(rows.tracks[0], output, pickup)
+    pickup, late_x = rows.inverter(d4_x + 1100, (0.6, 0.13), (0.3, 0.13), None)
+    sheet.m1h(rows.tracks[0], d4_x, pickup)
+
+    # LATE_B back over the delay on Metal3, from the last output to the gate's pickup
+    sheet.via(late_x, rows.tracks[1], "Metal3")
+    sheet.box(sheet.METAL1, late_x - 145, rows.tracks[1] - 150, late_x + 145, rows.tracks[1] + 170)
+    sheet.via(late_pickup, rows.tracks[1], "Metal3")
+    sheet.box(sheet.METAL2, late_pickup - 100, rows.tracks[1] - 660, late_pickup + 100, rows.tracks[1] + 100)
+    sheet.box(sheet.METAL3, late_pickup - 145, rows.tracks[1] - 100, late_x + 145, rows.tracks[1] + 100)
+
+    # well and substrate ties under the first and the third delay inverter's long NMOS
+    ties = [stages[0] + 1700, stages[2] + 1700]
+    right = max(device.right for device in rows.p_devices) + 400
+    rows.rails(0, right, ties, ties)
+
+    # capacitor over the gate and the first delay inverter, its top plate reaching MID's via stack on the track
+    cap_x = mid_x + 2160
     cap_y = rows.tracks[0] - KICK_CAP // 2
-    top_via = cap_x + KICK_CAP + 2160
-    sheet.m1h(rows.tracks[0], mid_x, top_via)
-    sheet.via(top_via, rows.tracks[0], "TopMetal1")
+    sheet.via(mid_x, rows.tracks[0], "TopMetal1")
     sheet.put(sheet.pcell("cmim", w=f"{KICK_CAP / 1000:g}u", l=f"{KICK_CAP / 1000:g}u"), cap_x, cap_y)
     half = max(820, KICK_CAP // 2 + 60)
-    sheet.box(sheet.TOPMETAL1, cap_x - 60, rows.tracks[0] - half, top_via, rows.tracks[0] + half)
-    sheet.landing(top_via, rows.tracks[0])
+    sheet.box(sheet.TOPMETAL1, mid_x, rows.tracks[0] - half, cap_x + KICK_CAP + 60, rows.tracks[0] + half)
+    sheet.landing(mid_x, rows.tracks[0])
 
-    # VBN from the bottom plate
-    vbn_x = cap_x + 570
-    vbn_y = cap_y - 400
+    # VBN from the bottom plate above the MIM, between the gate's MID strip and the first delay PMOS
+    vbn_x = nand_p.right + 420
+    vbn_y = cap_y + KICK_CAP + 400
     sheet.via(vbn_x, vbn_y, "Metal5")
     sheet.landing(vbn_x, vbn_y)
-    sheet.m1v(vbn_x, rows.vss + 400, vbn_y)
-    sheet.label(sheet.TEXT1, "VBN", vbn_x, rows.vss + 500)
+    sheet.box(sheet.METAL1, vbn_x - 145, vbn_y - 170, vbn_x + 145, vbn_y + 170)
+    sheet.label(sheet.TEXT1, "VBN", vbn_x, vbn_y)
     sheet.write()
 
 
+def stack(sheet, middle, top, rows, gates, width=300, length=200):
+    """NMOS in series in plain layers: one active strip folded into rows, contacts at its two ends only.
+
+    The strip, centred on middle, runs right along the top row and turns at alternate ends,
+    0.21 um between rows. The gates are poly lines through every row, joined by a bar above
+    the top row. Returns the places of the two end contacts, the top row's first, and the
+    strip's right edge.
+    """
+    space = 180                     # poly space between gates on the strip
+    end = 530                       # strip beyond the outer gates: 0.23 um to a turn, the turn 0.3 um
+    pitch = width + 210
+    x = middle - (2 * end + gates * (length + space) - space) // 2
+    right = x + 2 * end + gates * (length + space) - space
+    bottom = top - rows * pitch + 210
+
+    # rows and the turns between them
+    for row in range(rows):
+        sheet.box(sheet.ACTIV, x, top - row * pitch - width, right, top - row * pitch)
+        if row < rows - 1:
+            turn_x = right - 300 if row % 2 == 0 else x
+            sheet.box(sheet.ACTIV, turn_x, top - (row + 1) * pitch - width, turn_x + 300, top - row * pitch)
+
+    # gate lines and the bar that joins them
+    for gate in range(gates):
+        gate_x = x + end + gate * (length + space)
+        sheet.box(sheet.POLY, gate_x, bottom - 180, gate_x + length, top + 180)
+    sheet.box(sheet.POLY, x + end, top + 180, right - end, top + 380)
+
+    # end contacts, 0.11 um from the outer gates
+    last = rows - 1
+    last_x = x + end - 190 if last % 2 == 1 else right - end + 190
+    ends = [(x + end - 190, top - width // 2), (last_x, top - last * pitch - width // 2)]
+    for contact_x, contact_y in ends:
+        sheet.box(sheet.CONT, contact_x - 80, contact_y - 80, contact_x + 80, contact_y + 80)
+        sheet.box(sheet.METAL1, contact_x - 80, contact_y - 130, contact_x + 80, contact_y + 130)
+    return ends, right
+
+
 def bias():
-    """Enable inverters, replica into the switched diode, and the hold capacitor."""
+    """Enable inverters, replica into the switched diode, the standby keeper and the hold capacitor."""
     sheet = Sheet("bias")
-    rows = Rows(sheet, tracks=2, p_height=1200, n_height=2000)
+
+    # The keeper's diode stack hangs under the main diode: diode 0.4 um, poly end, gate bar and
+    # poly end above the stack, and 0.4 um under it to the VSS rail's centre.
+    stack_height = STACK_ROWS * 300 + (STACK_ROWS - 1) * 210
+    stack_top = -(400 + 180 + 200 + 180)
+    rows = Rows(sheet, tracks=2, p_height=1200, n_height=-stack_top + stack_height + 400 - 450)
 
     # enable inverters; CLKENB on the upper track, SWITCH on the lower
     clken_x, clkenb_x = rows.inverter(500, (0.3, 0.13), (0.15, 0.13), 0)
@@ -428,8 +567,17 @@ def bias():
     sheet.strip_stub(vbn_x, replica.middle, diode.middle)
     sheet.label(sheet.TEXT2, "VBN", vbn_x, rows.tracks[0])
 
-    # source switch right of the diode, DS joined at mid height
-    switch = rows.nmos(2.0, 0.13, diode.right + 280)
+    # keeper's diode stack centred under the main diode, its gate bar on the diode's gate
+    ends, stack_right = stack(sheet, diode.gates[0], diode.poly_bottom - 380, STACK_ROWS, STACK_GATES, 300, 200)
+    (start_x, start_y), (end_x, end_y) = ends
+    link_y = diode.poly_bottom - 100
+    sheet.m1v(start_x, start_y, link_y + 80)
+    sheet.m1h(link_y, start_x, diode.strips[0])
+    sheet.m1v(diode.strips[0], link_y - 80, diode.bottom + 100)
+    sheet.m1v(end_x, rows.vss, end_y)
+
+    # source switch right of the stack, DS joined at the diode's mid height
+    switch = rows.nmos(2.0, 0.13, stack_right + 300)
     switch.pads_top()
     sheet.m1h(diode.middle, diode.strips[1], switch.strips[0])
     switch_pickup = switch.right + 400
@@ -446,7 +594,31 @@ def bias():
     sheet.box(sheet.METAL2, vbn_x - 100, hold_pad - 100, hold.gates[0] + 100, hold_pad + 100)
     rows.to_vss(hold, [0, 1])
     tie = hold.right + 300
-    rows.rails(0, right, [replica.right + 500], [switch.right + 270, tie], tie + 980)
+    ntap_x = replica.right + 500
+    rows.rails(0, right, [ntap_x], [switch.right + 270, tie], tie + 980)
+
+    # keeper's PMOS over the rails, four long devices stacked so that their gates merge into one plate
+    # They clear the well tie under them and reach the cell's right edge.
+    keeper_right = sheet.pcell("pmos", w="0.4u", l="13u", ng="1").bbox().right
+    keeper_y = rows.vdd + 500 + 330
+    keeper = [Device(sheet, "pmos", 0.4, 13.0, tie + 980 - keeper_right, keeper_y + k * 610) for k in range(4)]
+    first, last = keeper[0], keeper[-1]
+    sheet.m1v(first.strips[0], rows.vdd, first.bottom + 100)
+    for lower, upper, strip in zip(keeper, keeper[1:], (1, 0, 1)):
+        sheet.m1v(lower.strips[strip], lower.bottom, upper.top)
+
+    # keeper's gates to VSS down the hold capacitor's right strip
+    gate_y = first.poly_bottom - 150
+    sheet.gate_pad(hold.strips[1], gate_y)
+    sheet.m1v(hold.strips[1], hold.top - 100, gate_y + 80)
+
+    # keeper's VBN end down on Metal2, over to the replica's drain above the PMOS row
+    jog_y = rows.vdd - 500
+    sheet.box(sheet.METAL1, last.strips[0] - 145, last.middle - 170, last.strips[0] + 145, last.middle + 170)
+    sheet.via(last.strips[0], last.middle)
+    sheet.box(sheet.METAL2, last.strips[0] - 100, jog_y - 100, last.strips[0] + 100, last.middle)
+    sheet.box(sheet.METAL2, last.strips[0] - 100, jog_y - 100, vbn_x + 100, jog_y + 100)
+    sheet.box(sheet.METAL2, vbn_x - 100, replica.middle, vbn_x + 100, jog_y + 100)
     sheet.write()
 
 

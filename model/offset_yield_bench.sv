@@ -60,6 +60,9 @@ module offset_yield_bench;
         stored = value;
         wl_time = $realtime + CLK_TO_WL_NS;
         fork
+            #(CLK_TO_WL_NS + timing + SAE_HIGH_NS) sae = 1'b0;
+        join_none
+        fork
             #(CLK_TO_CLKEN_NS) clken = 1'b1;
             #(CLK_TO_PRE_NS) pre_n = 1'b1;
             #(CLK_TO_WL_NS) wl = 1'b1;
@@ -68,7 +71,7 @@ module offset_yield_bench;
         join
         #(wl_time - CLK_TO_WL_NS + HALF_PERIOD_NS - $realtime);
         fork
-            #(CLK_FALL_TO_SAE_NS) begin
+            #(CLK_FALL_TO_WEN_NS) begin
                 error = q !== value;
                 access = changed > wl_time ? changed - wl_time : -1.0;
                 sae = 1'b0;

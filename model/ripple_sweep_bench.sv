@@ -18,7 +18,7 @@ module ripple_sweep_bench;
     localparam real HALF_PERIOD_NS = 5.0;
     // VBN is charged as through a reset long enough to settle it, four of its rise times
     localparam real RESET_NS = 4.0 * BIAS_RISE_NS;
-    localparam real JUDGE_NS = HALF_PERIOD_NS + CLK_FALL_TO_SAE_NS - CLK_TO_WL_NS;
+    localparam real JUDGE_NS = HALF_PERIOD_NS + CLK_FALL_TO_WEN_NS - CLK_TO_WL_NS;
     localparam integer PHASES = 16;
 
     logic wl = 1'b0;
@@ -67,6 +67,9 @@ module ripple_sweep_bench;
         #(wl_time - CLK_TO_WL_NS - $realtime);
         stored = value;
         fork
+            #(CLK_TO_RWL_NS + RWL_TO_SAE_NS + SAE_HIGH_NS) sae = 1'b0;
+        join_none
+        fork
             #(CLK_TO_CLKEN_NS) clken = 1'b1;
             #(CLK_TO_PRE_NS) pre_n = 1'b1;
             #(CLK_TO_WL_NS) wl = 1'b1;
@@ -75,7 +78,7 @@ module ripple_sweep_bench;
         join
         #(wl_time - CLK_TO_WL_NS + HALF_PERIOD_NS - $realtime);
         fork
-            #(CLK_FALL_TO_SAE_NS) begin
+            #(CLK_FALL_TO_WEN_NS) begin
                 error = q !== value;
                 access = changed > wl_time ? changed - wl_time : JUDGE_NS;
                 sae = 1'b0;

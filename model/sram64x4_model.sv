@@ -44,20 +44,31 @@ module sram64x4_model (
     assign #(CLK_TO_RWL_NS, CLK_FALL_TO_RWL_NS) rwl = gate;
 
     // sense and write enables, the clock on a read or a write once the replica is high
-    // Writes take the read's timing, which no figure depends on.
-    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) sae = clk & rd & rwl;
-    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_SAE_NS) wen = clk & wr & rwl;
+    // Writes take the read's rise, which no figure depends on. The SAE driver ends its pulse
+    // SAE_HIGH_NS after the rise, unless the clock's fall ends it first.
+    logic sae_level;
+    logic sae_open = 1'b0;
+    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_WEN_NS) sae_level = clk & rd & rwl;
+    assign #(RWL_TO_SAE_NS, CLK_FALL_TO_WEN_NS) wen = clk & wr & rwl;
+
+    always @(posedge sae_level) begin
+        sae_open = 1'b1;
+        #(SAE_HIGH_NS) sae_open = 1'b0;
+    end
+
+    assign sae = sae_level & sae_open;
 
     // precharge off from the access edge until the replica is low again
     assign #(CLK_TO_PRE_NS, RWL_FALL_TO_PRE_NS) pre_n = gate | rwl;
 
     // bias enable, the clock on a read until SAE rises, and on through reset
-    assign #(CLK_TO_CLKEN_NS, SAE_TO_CLKEN_FALL_NS) clken = clk & rd & ~sae | ~acc;
+    // It ends on SAE's rise and does not come back at the end of SAE's pulse.
+    assign #(CLK_TO_CLKEN_NS, SAE_TO_CLKEN_FALL_NS) clken = clk & rd & ~sae_level | ~acc;
 
     // refuse a model without its ordering delays
     initial begin
         if (!(CLK_TO_WL_NS > 0 && CLK_FALL_TO_WL_NS > 0 && CLK_TO_RWL_NS > 0 && CLK_FALL_TO_RWL_NS > 0
-              && RWL_TO_SAE_NS > 0 && CLK_FALL_TO_SAE_NS > 0 && CLK_TO_PRE_NS > 0 && RWL_FALL_TO_PRE_NS > 0
+              && RWL_TO_SAE_NS > 0 && SAE_HIGH_NS > 0 && CLK_FALL_TO_WEN_NS > 0 && CLK_TO_PRE_NS > 0 && RWL_FALL_TO_PRE_NS > 0
               && CLK_TO_CLKEN_NS > 0 && SAE_TO_CLKEN_FALL_NS > 0))
             $fatal(1, "sram64x4_model: an ordering delay is missing or not positive");
     end
@@ -84,6 +95,7 @@ module sram64x4_model (
     end
 
     // four read paths, each with its own copy of the one tail bias, all on the same CLKEN
+    // VBN starts settled, as the operating point in reset, or a standby, leaves it.
     logic [3:0] word_bits;
     always_comb begin
         for (int b = 0; b < 4; b++)
@@ -97,7 +109,7 @@ module sram64x4_model (
                 .SUPPLY(SUPPLY), .CELL_CURRENT(CELL_CURRENT),
                 .CELL_CURRENT_PER_VOLT(CELL_CURRENT_PER_VOLT),
                 .SENSE_CAPACITANCE(SENSE_CAPACITANCE), .SPLIT_START_NS(SPLIT_START_NS),
-                .BIAS_LEVEL(BIAS_LEVEL), .BIAS_RISE_NS(BIAS_RISE_NS),
+                .BIAS_LEVEL(BIAS_LEVEL), .BIAS_RISE_NS(BIAS_RISE_NS), .VBN_START(BIAS_LEVEL),
                 .STAGE1_GAIN(STAGE1_GAIN), .STAGE1_SWING(STAGE1_SWING), .STAGE1_TAU_NS(STAGE1_TAU_NS),
                 .STAGE1_TAU_PER_VOLT(STAGE1_TAU_PER_VOLT), .STAGE1_ENABLE_NS(STAGE1_ENABLE_NS),
                 .STAGE2_GAIN(STAGE2_GAIN), .STAGE2_SWING(STAGE2_SWING), .STAGE2_TAU_NS(STAGE2_TAU_NS),

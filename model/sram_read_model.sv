@@ -9,6 +9,7 @@ module sram_read_model #(
     parameter real SPLIT_START_NS = 0.0,
     parameter real BIAS_LEVEL = 0.0,
     parameter real BIAS_RISE_NS = 0.0,
+    parameter real VBN_START = 0.0,
     parameter real STAGE1_GAIN = 0.0,
     parameter real STAGE1_SWING = 0.0,
     parameter real STAGE1_TAU_NS = 0.0,
@@ -65,7 +66,7 @@ module sram_read_model #(
     // constants), and a stage's tail is taken as on from that point.
     localparam real BIAS_TAU_NS = BIAS_RISE_NS / 2.302585;
     localparam real BIAS_READY = 0.9;
-    real vbn = 0.0;
+    real vbn = VBN_START;
     logic biased = 1'b0;
     real biased_time = 0.0;
 
@@ -102,7 +103,7 @@ module sram_read_model #(
         shift = supply - SUPPLY;
 
         // tail bias: VBN follows CLKEN toward its settled level, and holds while CLKEN is low
-        // Nothing pulls VBN while CLKEN is low; its leakage over a long idle is left out.
+        // While CLKEN is low the bias's keeper holds VBN within a few percent of its level.
         if (clken === 1'b1)
             vbn = settle(vbn, BIAS_LEVEL, BIAS_TAU_NS);
         if (vbn >= BIAS_READY * BIAS_LEVEL) begin

@@ -241,7 +241,8 @@ CQ3 Q3 0 10f
 * the macro benches' start node sets, for a start without gmin stepping
 .include {start}
 
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl) {wordlines} {senses}
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.wen) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl) {wordlines}
++ {senses}
 
 * the macro bench's solver settings, for the same reason
 .option reltol=1e-3 klu
@@ -250,7 +251,8 @@ CQ3 Q3 0 10f
 tran 50p {stop}
 set wr_vecnames
 set wr_singlescale
-wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl) {wordlines} {senses}
+wrdata model_macro.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.wen) v(xdut.pre_n) v(xdut.clken) v(xdut.rwl)
++ {wordlines} {senses}
 .endc
 .end
 """
@@ -535,7 +537,7 @@ def split_slope(time, sbl, sblb, start, stop, expected):
 
 
 EDGE_DELAYS = ["clk_to_wl", "clk_to_rwl", "rwl_to_sae", "wl_to_sae", "clk_to_pre", "clk_to_clken",
-               "clken_to_wl", "clken_to_sae", "sae_to_clken_fall", "clk_fall_to_sae", "clk_fall_to_wl",
+               "clken_to_wl", "clken_to_sae", "sae_to_clken_fall", "sae_high", "clk_fall_to_wen", "clk_fall_to_wl",
                "clk_fall_to_rwl", "rwl_fall_to_pre", "clk_fall_to_pre"]
 
 
@@ -544,11 +546,13 @@ def edge_delays(data, cycles, supply):
 
     Each is taken between 50 % crossings: on the rise from the CLK rise, or from the replica's
     rise for SAE; on the fall from the CLK fall, or from the replica's fall for precharge, and
-    the bias enable's fall from SAE's rise, which ends it.
+    the bias enable's fall from SAE's rise, which ends it. SAE's own pulse or the CLK fall,
+    whichever comes first, ends SAE, so its fall is taken as its time high (sae_high). The
+    clock's fall ends WEN in the same gates, so the writes give the clock-fall delay of both.
     """
     t = data["time"]
     half = supply / 2
-    for name in ("v(clk)", "v(xdut.sae)", "v(xdut.pre_n)", "v(xdut.clken)", "v(xdut.rwl)"):
+    for name in ("v(clk)", "v(xdut.sae)", "v(xdut.wen)", "v(xdut.pre_n)", "v(xdut.clken)", "v(xdut.rwl)"):
         if name not in data:
             raise MeasurementError(f"the short run has no {name}")
     rows = {name: [] for name in EDGE_DELAYS}
@@ -566,15 +570,15 @@ def edge_delays(data, cycles, supply):
         pre = first_crossing(t, data["v(xdut.pre_n)"], half, True, cycle.start, cycle.end)
         clken = first_crossing(t, data["v(xdut.clken)"], half, True, cycle.start, cycle.end)
 
-        # falling edges after the clock fall
-        sae_fall = first_crossing(t, data["v(xdut.sae)"], half, False, clock_fall)
+        # falling edges, SAE's after its rise and the others after the clock fall
+        sae_fall = first_crossing(t, data["v(xdut.sae)"], half, False, sae)
         rwl_fall = first_crossing(t, data["v(xdut.rwl)"], half, False, clock_fall)
         clken_fall = first_crossing(t, data["v(xdut.clken)"], half, False, clken, cycle.end)
         figures = {
             "clk_to_wl": wl - clock, "clk_to_rwl": rwl - clock, "rwl_to_sae": sae - rwl,
             "wl_to_sae": sae - wl, "clk_to_pre": pre - clock, "clk_to_clken": clken - clock,
             "clken_to_wl": wl - clken, "clken_to_sae": sae - clken,
-            "clk_fall_to_sae": sae_fall - clock_fall,
+            "sae_high": sae_fall - sae,
             "sae_to_clken_fall": clken_fall - sae,
             "clk_fall_to_wl": first_crossing(t, line, half, False, clock_fall) - clock_fall,
             "clk_fall_to_rwl": rwl_fall - clock_fall,
@@ -585,6 +589,14 @@ def edge_delays(data, cycles, supply):
             rows[name].append(value)
     if not rows["clk_to_wl"]:
         raise MeasurementError("no read cycle in the short run")
+
+    # write enable's fall after the clock fall
+    for cycle in (cycle for cycle in cycles if cycle.op == "write"):
+        clock = first_crossing(t, data["v(clk)"], half, True, cycle.start, cycle.end)
+        clock_fall = first_crossing(t, data["v(clk)"], half, False, clock, cycle.end)
+        rows["clk_fall_to_wen"].append(first_crossing(t, data["v(xdut.wen)"], half, False, clock_fall) - clock_fall)
+    if not rows["clk_fall_to_wen"]:
+        raise MeasurementError("no write cycle in the short run")
     return {name: float(np.mean(values)) for name, values in rows.items()}
 
 
@@ -657,12 +669,13 @@ TIMING_CLK_FALL = 4_200
 TIMING_WL_OFF = 4_400
 TIMING_PRECHARGE = 4_600
 TIMING_JUDGE_BEFORE_END = 100
-# Input 50 % to output 50 % of the wordline and SAE drivers with their loads, from a run of
-# this deck at tt_1p20V_27C, where the short run's clock to wordline was 0.498 ns. At another
-# corner both scale with the short run's clock to wordline. The deck measures the edges that
-# it gets, and the model runs on those.
+# Input 50 % to output 50 % of the wordline and SAE drivers with their loads, from runs of
+# this deck at tt_1p20V_27C, each scaled to a short run's clock to wordline of 0.498 ns. At
+# another corner both scale with the short run's clock to wordline. The deck measures the
+# edges that it gets, and the model runs on those. The SAE driver's first gate is the NAND
+# of its pulse, 31 ps slower than the inverter before it at tt.
 WL_DRIVER_PS = 105
-SAE_DRIVER_PS = 168
+SAE_DRIVER_PS = 200
 DRIVER_CLK_TO_WL = 0.498e-9
 # An edge of the deck may land this far from its aim before the deck is refused.
 TIMING_TOLERANCE = 40e-12

@@ -239,7 +239,7 @@ def test_split_reached_and_its_bounds():
 # clock gate delays of the short run
 
 DELAYS = {"clk_to_wl": 0.50e-9, "clk_to_rwl": 0.45e-9, "rwl_to_sae": 0.20e-9, "clk_to_pre": 0.30e-9,
-          "clk_to_clken": 0.15e-9, "clk_fall_to_sae": 0.12e-9, "sae_to_clken_fall": 0.25e-9,
+          "clk_to_clken": 0.15e-9, "sae_high": 2.5e-9, "clk_fall_to_wen": 0.12e-9, "sae_to_clken_fall": 0.25e-9,
           "clk_fall_to_wl": 0.35e-9, "clk_fall_to_rwl": 0.40e-9, "rwl_fall_to_pre": 0.25e-9}
 
 
@@ -251,14 +251,18 @@ def step(t, rise, fall):
 
 
 def short_run(delays=DELAYS):
-    """Two reads of rows 5 and 10 with the clock gates at known delays from the clock."""
+    """A write and two reads of rows 5 and 10 with the clock gates at known delays from the clock.
+
+    SAE falls sae_high after its rise or clk_fall_to_wen after the clock's fall, whichever
+    comes first, and WEN clk_fall_to_wen after the clock's fall.
+    """
     cycles = [macro.Cycle(index=k, start=k * 10e-9 + 4.95e-9, clk_rise=k * 10e-9 + 5e-9, end=k * 10e-9 + 14.95e-9, op=op,
                           row=row, ca=0, word=0, pass_number=1, ripple=0)
               for k, (op, row) in enumerate([("write", 5), ("read", 5), ("read", 10)])]
     t = np.linspace(0, 40e-9, 40001)
     data = {"time": t, "v(clk)": sum(step(t, c.clk_rise, c.clk_rise + 5e-9) for c in cycles)}
     reads = [c for c in cycles if c.op == "read"]
-    for name in ("sae", "clken", "pre_n", "rwl"):
+    for name in ("sae", "wen", "clken", "pre_n", "rwl"):
         data[f"v(xdut.{name})"] = np.zeros_like(t)
     for row in (5, 10):
         data[f"v(xdut.wl{row})"] = np.zeros_like(t)
@@ -268,9 +272,11 @@ def short_run(delays=DELAYS):
         data[f"v(xdut.wl{c.row})"] += step(t, rise + delays["clk_to_wl"], fall + delays["clk_fall_to_wl"])
         data["v(xdut.rwl)"] += step(t, *rwl)
         sae = rwl[0] + delays["rwl_to_sae"]
-        data["v(xdut.sae)"] += step(t, sae, fall + delays["clk_fall_to_sae"])
+        data["v(xdut.sae)"] += step(t, sae, min(sae + delays["sae_high"], fall + delays["clk_fall_to_wen"]))
         data["v(xdut.clken)"] += step(t, rise + delays["clk_to_clken"], sae + delays["sae_to_clken_fall"])
         data["v(xdut.pre_n)"] += step(t, rise + delays["clk_to_pre"], rwl[1] + delays["rwl_fall_to_pre"])
+    for c in (c for c in cycles if c.op == "write"):
+        data["v(xdut.wen)"] += step(t, c.clk_rise + 0.6e-9, c.clk_rise + 5e-9 + delays["clk_fall_to_wen"])
     return data, cycles
 
 
@@ -297,6 +303,25 @@ def test_edge_delays_keep_the_replica_apart_from_the_wordline():
     assert found["clk_fall_to_pre"] == pytest.approx(0.45e-9, abs=2e-12)
     assert found["sae_to_clken_fall"] == pytest.approx(0.25e-9, abs=2e-12)
     assert found["clken_to_sae"] == pytest.approx(0.65e-9, abs=2e-12)
+
+
+def test_sae_ended_by_the_clock_before_its_pulse():
+    # a pulse longer than the clock's high phase: SAE falls 0.12 ns after the clock, 5 ns
+    # after the clock's rise, against its rise 0.65 ns after it
+    delays = dict(DELAYS, sae_high=6e-9)
+    found = model_bench.edge_delays(*short_run(delays), 1.2)
+    assert found["sae_high"] == pytest.approx(5.12e-9 - 0.65e-9, abs=2e-12)
+    assert found["clk_fall_to_wen"] == pytest.approx(0.12e-9, abs=2e-12)
+
+
+def test_edge_delays_fail_without_a_write():
+    data, cycles = short_run()
+    with pytest.raises(MeasurementError):
+        model_bench.edge_delays(data, [c for c in cycles if c.op == "read"], 1.2)
+    data, cycles = short_run()
+    del data["v(xdut.wen)"]
+    with pytest.raises(MeasurementError):
+        model_bench.edge_delays(data, cycles, 1.2)
 
 
 def test_edge_delays_fail_without_the_replica_or_a_read():
@@ -343,9 +368,9 @@ def test_timing_deck_places_clken_and_precharge_before_the_wordline():
     precharge = pwl_points(text, "PRE")
     assert (27_305, "0") in precharge and (33_805, "0") in precharge
     sense = pwl_points(text, "SAE")
-    assert (27_445 + 1_000 - 208, "0") in sense and (33_737, "0") in sense
+    assert (27_445 + 1_000 - 240, "0") in sense and (33_705, "0") in sense
     # the last read, SAE 1 ns late
-    assert (91_000 + 1_445 + 1_000 - 168 - 40, "0") in sense
+    assert (91_000 + 1_445 + 1_000 - 200 - 40, "0") in sense
     assert ".ic v(vbn)=0" in text and "XBIAS CLKEN VBN VDD 0 bias" in text
     assert text.count(" bitcell") == 4 * slice_read.ROWS + slice_read.OTHER_CELLS
 
@@ -477,8 +502,8 @@ def test_timing_errors_pick_the_worst_timing_in_both_directions():
 
 
 def test_driver_delays_scale_with_the_clock_to_wordline():
-    assert model_bench.driver_delays(0.498e-9) == (105, 168)
-    assert model_bench.driver_delays(0.996e-9) == (210, 336)
+    assert model_bench.driver_delays(0.498e-9) == (105, 200)
+    assert model_bench.driver_delays(0.996e-9) == (210, 400)
     with pytest.raises(MeasurementError):
         model_bench.driver_delays(0.0)
 

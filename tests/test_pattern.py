@@ -425,7 +425,7 @@ def test_pins_schedule_setups():
 
     # the deck runs to the schedule's end
     deck = pattern.CASES.parent.parent / "benches" / "pins.sp"
-    assert f"tran 1n {cycles[-1].end / NS:g}n" in deck.read_text().splitlines()
+    assert f"tran 1n {cycles[-1].end / NS:g}n 0 0.1n" in deck.read_text().splitlines()
 
 
 def test_pins_start():

@@ -132,3 +132,8 @@ def test_standby_bias_alone():
     assert wake.standby_bias(wordlines) == pytest.approx(90.0)
     with pytest.raises(MeasurementError):
         wake.standby_bias({"v(xdut.vbn)": np.array([0.1])})
+
+
+def test_deck_runs_to_the_schedule_end():
+    deck = pattern.CASES.parent.parent / "benches" / "wake.sp"
+    assert f"tran 1n {cycles()[-1].end / 1e-9:g}n 0 0.1n" in deck.read_text().splitlines()
