@@ -415,3 +415,30 @@ whole-macro run at ss with sense enable held back in a scratch copy.
        as short benches: the ``pins`` bench runs nine cycles at two corners.
      - The CPU table in the README: 169 CPU-minutes in the CI check run of 40e0eb7, with
        the drawn bitcell's configuration added, against 150; missed (see the README).
+
+Findings on the design in use
+-----------------------------
+
+Two cases that the benches had not run were found on the design of 40e0eb7 and mended
+(``doc/failures.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - After a standby or a run of writes of some 5 to 70 us, VBN had leaked to
+       0.01 to 0.2 V and the first reads returned wrong bits.
+     - high
+     - A standby keeper in the bias holds VBN within 3.1 %.
+     - ``wake_reads``, ``wake_access``: 40 of 40, 2.253 ns (CI check run of 7f6edcc).
+   * - Y2
+     - Reads toggling every address pin and Q drew 0.311 mA at tt.
+     - medium
+     - SAE ends its pulse 2.4 ns after rising at tt.
+     - ``read_current_toggling``: 0.2498 mA (CI check run of 7f6edcc).

@@ -8,7 +8,9 @@ for low power, high reliability and high speed in SRAM" (Kenichi Osada, 2004), s
 low-gain NMOS-pair stages with PMOS loads and current-source tails gated by sense enable.
 The third stage drives an output latch made of two small comparators with a dead band of
 about 7% of the stage-3 swing, which drive Q straight, and a keeper that holds Q while
-sense enable is low. The chain follows the bitline split as it grows and never commits
+sense enable is low. Sense enable is a pulse that its driver ends 2.4 ns after it rises at
+tt (1.6 to 2.9 ns over the corners, about twice the chain's slowest resolution), or the
+clock's fall if that comes first, since the tails are most of a read's current. The chain follows the bitline split as it grows and never commits
 early, so the read does not depend on when sense enable fires. The wordline, precharge
 and sense enable are fired straight from the clock edge by clock gates on transistors,
 and a small SystemVerilog sequencer latches the address and write enable and presents
@@ -29,14 +31,15 @@ gives its figures over corners and mismatch.
  [sram_seq]  rtl/sram_seq.sv, routed, in d_cosim: A and WE in latches open while CLK and
    |         RWL are low, D in flip-flops on CLK rise; RA CA DIN and the levels ACC RD WR
  [ctrl]      clock gates: CLK_I AND ACC fires WLEN_B and releases PRE_N; SAE = CLK_I RD RWL,
-   |         WEN = CLK_I WR RWL (one long inverter later), CLKEN = RD CLK_I until SAE; on
-   |         CLK fall SAE and WEN, then
+   |         WEN = CLK_I WR RWL (one long inverter later), CLKEN = RD CLK_I until SAE_IN; the
+   |         SAE driver ends SAE's pulse after a delay of five inverters; on CLK fall SAE and WEN, then
    |         WL, then RWL, then precharge; RWL is the far-end row replica
  [rowdec] NAND2 predecode, NOR3 with WLEN_B, wl_driver  ->  WL[15:0]
  [coldec] CA[1:0] -> CSEL[3:0], CSELB[3:0]
  [array]  256 bitcells, BL/BLB[15:0], [precharge] on every column
  [bias]   replica load into a diode under a source switch, VBN held between reads on a
-          0.4 pF hold capacitor; the SAE driver takes back SAE's kick on VBN
+          0.4 pF hold capacitor and through any standby by a keeper, the replica and diode
+          scaled down 80 times; the SAE driver takes back SAE's kick on VBN
  [slice] x4, drawn: colmux + write driver -> SBL/SBLB (+ precharge) -> sa_stage1
    |         -> sa_stage -> sa_stage -> outlatch (two comparators, keeper) -> Q[i] (10 fF)
  [decap]  33 ohm in series with 8.1 pF MIM on VDD
@@ -50,81 +53,96 @@ The sequencer's latches pass A and WE while CLK and the row replica are both low
 row reaches the predecoders only once every wordline is off, and the rising edge takes
 the pins (setup 1.5 ns, hold 0.3 ns, `doc/datasheet.md`). No edge that times the array
 passes through the sequencer. CLKEN, which enables the sense bias and nothing else, rises
-with the clock on reads only and stays on until the replica falls. The bias holds VBN
-between reads, so a read finds the tails biased, and it charges VBN through reset.
+with the clock on reads only and stays on until the SAE driver's input rises. The bias
+holds VBN between reads and its keeper through a standby of any length, so a read finds
+the tails biased, and it charges VBN through reset.
 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-40e0eb7 with an empty HOME (`signoff run` on the three configurations, 169
-CPU-minutes). Every macro, ripple, reset, standby, tank and pins figure simulates the
-extracted array, slice, precharge and bias with the routed sequencer, and the wordline and
-SAE drivers as schematics (see "Drawn blocks"); slice_read, cell and snm figures simulate
-every cell they use extracted; stage and decoder figures are schematic. A value is the
-worst over the corners that the row names. The bitcell and slice configurations ended
-SIGNOFF PASS, and sram64x4 SIGNOFF OPEN on the rows and the fault of `signoff/pending`.
+7f6edcc with an empty HOME (`signoff run` on the three configurations; its CPU time is
+under "CPU time"). Every macro, ripple, reset, standby, tank, pins and wake figure
+simulates the extracted array, slice, precharge and bias with the routed sequencer, and the
+wordline and SAE drivers as schematics (see "Drawn blocks"); slice_read, cell and snm
+figures simulate every cell they use extracted; stage and decoder figures are schematic. A
+value is the worst over the corners that the row names. The bitcell and slice
+configurations ended SIGNOFF PASS, and sram64x4 SIGNOFF OPEN on the fault of
+`signoff/pending`.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
 | function_typical | 128 bits | 128 | tt_1p20V_27C |
 | checkerboard, checkerboard_ss_cold | 128 bits | 128, 128 | every corner, ss at -40 C |
-| access | <= 3.5 ns | 2.327 ns | ss_1p08V_125C; |
-| access_ss_cold | <= 3.5 ns | 2.031 ns | ss, 1.08 V, -40 C |
-| read_current | <= 0.3 mA | 0.2886 mA | tt_1p20V_27C |
+| access | <= 3.5 ns | 2.251 ns | ss_1p08V_125C |
+| access_ss_cold | <= 3.5 ns | 2.001 ns | ss, 1.08 V, -40 C |
+| read_current, checkerboard read pass, one row a cycle | <= 0.3 mA | 0.2271 mA | tt_1p20V_27C |
+| read_current_toggling (own row), every address pin and every Q toggling on each read | <= 0.3 mA | 0.2498 mA | tt_1p20V_27C |
 | sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 11.31 % | sf_1p08V_m40C; |
+| ripple_access | <= 15 % | 11.12 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
 | read_snm_drawn (bitcell configuration) | >= 120 mV, 30 samples | 226.3 mV | tt_1p20V_27C |
 | read_snm_drawn_corners (own row, bitcell configuration) | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
 | slice_sense_timing (slice configuration) | 10 reads | 10 | every corner |
-| model_agreement | <= 10 % | 1.575 % | tt_1p20V_27C |
+| model_agreement | <= 10 % | 1.238 % | tt_1p20V_27C |
 | logic_bench | 0 failures | 0 | Icarus |
 | flow_routed, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0, 0.0775 ns, 0.074 ns | slow Liberty |
+
+Reads straight after a standby (wake bench, own rows):
+
+| Own row | Limit | Value | Worst at |
+|---|---|---|---|
+| wake_reads, wake_reads_ss_cold | 40 bits | 40, 40 | every corner, ss at -40 C |
+| wake_access, wake_access_ss_cold | <= 3.5 ns | 2.253 ns, 2.081 ns | ss_1p08V_125C, ss at -40 C |
+| wake_disturb | 0 | 0 | every corner |
+
+The first read after the standby takes 1.402 ns at tt and 2.253 ns at ss_1p08V_125C, as
+long as the later ones, since the keeper leaves VBN within 3.1 % of its enabled level
+(the bench's vbn_standby_pct, -0.5 to -3.1 %, VBN above that level).
 
 Own rows of the front end (revision 2):
 
 | Own row | Limit | Value |
 |---|---|---|
-| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7975 ns, 0.8075 ns |
-| late_sae_access_ns (goal) | <= 3.5 ns | 3.002 ns |
-| precharge_release, _cold | >= 0 ns | 0.05555 ns (ff_1p32V_m40C;), 0.175 ns |
-| bias_at_wordline, _cold | <= 10 % | 8.893 % (fs_1p08V_125C;), 5.099 % |
-| din_before_wen, _cold | >= 0.1 ns | 0.1844 ns (ff_1p32V_m40C;), 0.4896 ns |
-| read_current_margin | <= 0.285 mA | 0.2886 mA, missed (pending, four attempts) |
-| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 16.44 mV, 1.5 ns |
+| clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7963 ns, 0.8047 ns |
+| late_sae_access_ns (goal) | <= 3.5 ns | 2.973 ns |
+| precharge_release, _cold | >= 0 ns | 0.05515 ns (ff_1p32V_m40C), 0.1818 ns |
+| bias_at_wordline, _cold | <= 10 % | 6.700 % (ff_1p32V_m40C), 3.544 % |
+| din_before_wen, _cold | >= 0.1 ns | 0.1834 ns (ff_1p32V_m40C), 0.4860 ns |
+| read_current_margin | <= 0.285 mA | 0.2271 mA |
+| pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 16.63 mV, 1.5 ns |
 | pin_hold | <= 0.3 ns | 0.226 ns |
-| sae_timing_agreement | <= 10 % | 4.862 % |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2093 ns (ff_1p32V_m40C;), 0.1916 ns |
+| sae_timing_agreement | <= 10 % | 3.999 % |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2078 ns (ff_1p32V_m40C), 0.1916 ns |
 
 Other own rows:
 
 | Own row | Limit | Value |
 |---|---|---|
-| model_stage1_offset | <= 10 mV | 8.29 mV |
-| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.216 %, 8.552 %, 110.8 mV |
+| model_stage1_offset | <= 10 mV | 7.04 mV |
+| latch_hysteresis, _low_supply, _floor | <= 40 %, >= 20 mV | 8.220 %, 8.565 %, 111.3 mV |
 | same_reads, _ss_cold, _mismatch | 2 reads | 2, 2, 2 |
-| wlen_after_predecode, _cold | >= 0 ns | 1.396 ns, 1.409 ns |
-| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 16.67 mV, 41.24 mV |
+| wlen_after_predecode, _cold | >= 0 ns | 1.403 ns, 1.397 ns |
+| wl_glitch, read_droop | <= 100 mV, <= 60 mV | 16.76 mV, 42.69 mV |
 | write_disturb, reset_reads, reset_disturb | 0, 8, 0 | 0, 8, 0 |
 | cell_read_current, cell_write | >= 15 uA, <= 1.5 ns | 33.93 uA, 0.5778 ns |
-| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.415 (lowest of each row), 217 mV, 14.35 uA |
+| stage gains, headroom at 0.95 V, tail at ss | 3 to 6, >= 200 mV, >= 12 uA | 3.137 to 3.420 (lowest of each row), 216 mV, 14.36 uA |
 | decap_leak | <= 0.3 uA | 1e-06 uA |
-| tank_q | <= 1.5 | 0.795 |
+| tank_q | <= 1.5 | 0.817 |
 
-Stretch rows, printed and gating nothing: standby current 5.832 uA
-against 2 uA, and late_sense_delay 2.194 ns at 125 C and
-1.892 ns at -40 C against 2.1 ns (the slice's wordline to Q with SAE
-1 ns late at ss). Listed misses that do not fail CI: the decoder bench's early passes
-(WLEN_B before the predecode settles), which the new front end no longer runs, since WLEN_B
-falls long after the predecode has settled in the low phase (wlen_after_predecode).
+Stretch rows, printed and gating nothing: standby current 6.185 uA against 2 uA, with
+the bias's standby keeper (5.832 uA before it, in the CI check run of 40e0eb7), and
+late_sense_delay 2.168 ns at 125 C and 1.875 ns at -40 C against 2.1 ns (the slice's
+wordline to Q with SAE 1 ns late at ss). Listed misses that do not fail CI: the decoder
+bench's early passes (WLEN_B before the predecode settles), which the new front end no
+longer runs, since WLEN_B falls long after the predecode has settled in the low phase
+(wlen_after_predecode).
 
-Against the CI run of ed73480, clock to wordline at ss_1p08V_125C fell from 1.726 to
-0.7975 ns and access from 2.978 to 2.327 ns; the breakdown is in
-`doc/failures.rst`. The late-SAE goal is met, and the sequencer's setup slack is
-positive. Read current is inside its 0.3 mA but with less than the 15 uA of margin that
-its own row asks for.
+Read current fell from 0.2886 mA (checkerboard read pass) and 0.311 mA (every address
+pin and Q toggling) once the SAE driver ends its pulse before the clock's fall, since the
+sense tails drew most of a read's current through the whole clock-high phase
+(`doc/failures.rst`).
 
 ## Drawn blocks
 
@@ -142,8 +160,8 @@ only) through its layout key in `signoff/sram64x4.toml` and `signoff/slice.toml`
 | slice, four columns | `layout/slice.py` | 14.36 x 45.14 | 648.2 |
 | precharge, one column | `layout/fixtures.py` | 3.59 x 3.99 | 14.32 |
 | wl_driver, one row | `layout/fixtures.py` | 19.56 x 1.86 (1.36 row pitch) | 36.38 |
-| sae_driver | `layout/fixtures.py` | 11.14 x 6.56 | 73.08 |
-| bias | `layout/fixtures.py` | 17.40 x 7.18 | 124.9 |
+| sae_driver | `layout/fixtures.py` | 21.50 x 6.98 | 150.1 |
+| bias | `layout/fixtures.py` | 19.32 x 11.57 | 223.5 |
 
 Areas are `signoff run`'s `CELL.area_um2` figures; sizes are the GDS bounding boxes.
 
@@ -174,8 +192,15 @@ inside its wire budget (`python3 -m sram_meas.wiring build/extracted/slice.spice
 With SAE 1 ns late at ss_1p08V_125C the slice took 2.243 ns from wordline to Q as first
 drawn and 2.055 ns redrawn (1.954 and 1.787 ns at -40 C), both with the fixtures as
 schematics (`signoff sim` of `slice_read`). With every fixture extracted and the larger
-kick capacitor of the SAE driver, the CI check run of 40e0eb7 reads 2.194 ns at 125 C and
-1.892 ns at -40 C, against the stretch row's 2.1 ns.
+kick capacitor of the SAE driver, the CI check run of 40e0eb7 read 2.194 ns at 125 C and
+1.892 ns at -40 C, and with the SAE driver's pulse the CI check run of 7f6edcc reads 2.168
+and 1.875 ns, against the stretch row's 2.1 ns.
+
+The bias draws its standby keeper's sixty 0.3 by 0.2 um NMOS in plain layers, one active
+strip folded into six rows of ten gates, centred under the main diode so that the two
+diodes see the same gradients, and the keeper's four 13 um PMOS above the VDD rail. The
+SAE driver places its last inverter, the NAND and the pulse delay in one row, each long
+NMOS of the delay beside its 1 by 1 um gate capacitor.
 
 `ctrl` and `rowdec` bring their own copies of `wl_driver` and `sae_driver` into the
 whole-macro decks, so those decks simulate these two cells as schematics; `slice_read`
@@ -197,7 +222,8 @@ which has the design of the CI run of ca2dfc5 and the stage bench's solver optio
 later commits change the model bench, which these runs do not use). It took 26 minutes of
 wall time and 123 CPU-minutes with eight runs at a time. The benches that hold the slice
 simulated its extracted netlist. The crossings were not rerun on the front end of revision
-2, so the table below is of the design before it.
+2, nor on the bias's keeper and the SAE driver's pulse, so the table below is of the design
+before them.
 
 | Crossing | What was run | Result |
 |---|---|---|
@@ -258,6 +284,7 @@ prints its figures.
 | ripple | 16 reads at 16 phases of a 100 mV, 200 MHz supply square, then 16 without |
 | reset | reset falling late in a read and in a write, then reads |
 | standby | macro idle with the clock low after writes |
+| wake | whole macro from its standby operating point (CLK low, RST_N high, CLKEN low, VBN where the bias holds it), two writes and ten reads alternating between addresses 0x00 and 0x3F, so that every address pin and every Q toggles |
 | tank | whole macro idle behind the package, a 20 fC current pulse into VDD, impedance from 300 MHz to 10 GHz by Fourier integrals |
 | decap | the decap alone behind the package, its DC leakage from a 2 ns transient |
 | slice_read | one slice, 64 cells, two cycles with the bias enabled from its settled level, ten reads with SAE 0 to 1 ns after the wordline, then three with SAE at it (two of them same-data reads), CLKEN from 40 ps before the wordline driver input until SAE rises |
@@ -347,7 +374,7 @@ the default is the tt file, found from the project's root).
 |---|---|
 | cell read current and its supply sensitivity | bitcell at DC with bitlines and wordline at the supply, schematic |
 | bitline plus sense line capacitance | cell current over the slope of SBL - SBLB from 20 to 120 mV in the short macro run, extracted slice |
-| clock to wordline, wordline to SAE, clock fall to SAE, wordline and precharge | short macro run |
+| clock to wordline, wordline to SAE, SAE's time high, clock fall to WEN, wordline and precharge | short macro run |
 | stage gains, swings, poles and enable delays, latch trip points and delay | the drawn slice's extracted netlist: DC sweeps, AC at balance, SAE steps on the split that the short run meets at SAE |
 | stage and latch offset sigmas | the schematic sense chain (`cells/sa_stage1.spice` and the others), 60 fixed seeds with the kit's `_mismatch` sections |
 
@@ -364,15 +391,19 @@ set by the cells' start. The bench runs the model on the same reads and prints
 | ss_1p08V_125C, `make model-parameters` on cf72658 | 2.883 ns | 2.820 ns | 2.19 | 7.76 | about 3 min |
 | tt_1p20V_27C, CI run of 3b0db1d | 1.799 ns | 1.780 ns | 1.04 | 7.39 | about 3 min |
 | tt_1p20V_27C, CI run of 3b9d64f | 1.397 ns | 1.435 ns | 2.728 | 8.31 | about 6 min |
+| tt_1p20V_27C, `make model-parameters` on 7f6edcc | 1.4175 ns | 1.435 ns | 1.238 | 7.04 | about 12 min |
+| ss_1p08V_125C, `make model-parameters` on 7f6edcc | 2.311 ns | 2.275 ns | 1.575 | 7.21 | about 12 min |
 
 With revision 2 the model carries the bias as the front end has it. VBN is a level
 (`BIAS_LEVEL`, the settled VBN of the short macro run) that moves toward its settled value
 with the rise time that the bench measures on the bias with its hold capacitor
-(`BIAS_RISE_NS`) while CLKEN is high, and holds while CLKEN is low, and a stage's tail
-counts as on only once VBN is within 10 % of its level. The clock gates are delays from
-the clock edges measured in the short run (`CLK_TO_WL_NS`, `CLK_TO_RWL_NS`,
-`RWL_TO_SAE_NS`, `CLK_TO_CLKEN_NS` and the fall order), and a behavioural row replica
-feeds the sequencer's latches as RWL does in the macro.
+(`BIAS_RISE_NS`) while CLKEN is high, and holds while CLKEN is low, as the bias's keeper
+holds it, and a stage's tail counts as on only once VBN is within 10 % of its level. The
+whole-macro model starts with VBN settled, as the operating point in reset leaves it. The
+clock gates are delays from the clock edges measured in the short run (`CLK_TO_WL_NS`,
+`CLK_TO_RWL_NS`, `RWL_TO_SAE_NS`, `CLK_TO_CLKEN_NS` and the fall order), SAE stays high
+for `SAE_HIGH_NS` (its pulse, or the clock's fall where that comes first), and a
+behavioural row replica feeds the sequencer's latches as RWL does in the macro.
 
 The bench also writes a slice deck with its fixtures (the drawn slice's extracted netlist,
 a wordline driver loaded as a full row, four columns of 16 cells, precharge, the bias and
@@ -381,7 +412,7 @@ timings,
 0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
 It runs the model on the same timings and prints each timing's two delays and
 `sae_timing_error_pct`, the worst relative error, which the own row
-`sae_timing_agreement` holds to 10 % at tt (5.094 % in the CI run of 3b9d64f).
+`sae_timing_agreement` holds to 10 % at tt (3.999 % in the CI check run of 7f6edcc).
 This is the comparison that showed the old model 0.47 ns short at early SAE, when it left
 out VBN's rise after CLKEN.
 
@@ -400,7 +431,8 @@ slice is not patched, so the macro run does not change.
 
 Each record names the commit of its run and that of the parameters: the offset yield ran
 on 964a2ef, the ripple sweep on 84094ee and the march on e1ccf5a, all with the parameters
-that `make model-parameters` measured on cf72658 (the bias started as in the macro). The
+that `make model-parameters` measured on cf72658 (the bias started as in the macro). They
+were not rerun on the parameters of 7f6edcc, with SAE's pulse and the bias's keeper. The
 offset-yield bench steps the model in 10 ps (the others in 5 ps), which shows as gaps in
 its histograms. Over the 100,000 reads at each corner no read was wrong, and the worst
 wordline to Q was 1.51 ns at tt and 1.86 ns at ss with SAE 1 ns late. The march read all
@@ -454,9 +486,11 @@ same slacks.
 The routed sequencer has 33 cells (five of them ties) in 640.5 um2, and no route
 violation. The own row `pin_hold` holds the worst needed hold to the stated 0.3 ns.
 
-Every whole-macro deck (macro, ripple, reset, standby, tank, pins) runs the routed
+Every whole-macro deck (macro, ripple, reset, standby, tank, pins, wake) runs the routed
 netlist on the kit's cell models in d_cosim, compiled by `make build` into
-`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay. d_cosim adds the flow's
+`build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay. The decks run by trap at
+reltol 1e-3 with KLU, and those that read cap the time step at 0.1 ns; at reltol 1e-4 the
+co-simulated sequencer can miss an input change, so a write can land in the wrong row. d_cosim adds the flow's
 clock-to-DIN delay at the Liberty of the supply (0.45, 0.28 and 0.19 ns at slow, typical
 and fast), and a digital buffer gives the latched levels the rest of their latest delay,
 the latch opening's (0.99, 0.62 and 0.40 ns in all), as `cells/sram64x4.spice` states;

@@ -58,12 +58,17 @@ The selected cells pull one line of each column pair, the column multiplexer pas
 addressed column to the sense line pair, and the three stages amplify the split until the
 latch trips. Q is valid the access time after the rising edge of CLK.
 
-The bias enable (CLKEN) is on from the rising edge until SAE rises, so that the bias tops
-VBN up before each read and then leaves it to hold. The SAE driver takes back the charge
-that SAE's edges put on VBN through the tails.
+The bias enable (CLKEN) is on from the rising edge until the SAE driver's input rises,
+just before SAE, so that the bias tops VBN up before each read and then leaves it to hold.
+The SAE driver takes back the charge that SAE's edges put on VBN through the tails.
 
-On the falling edge SAE falls first. The wordline enable waits until SAE is low, and the
-wordline and then RWL fall. Then precharge turns back on and the latches open for the
+SAE is a pulse. Its driver ends it 2.4 ns after it rises at tt, 1.6 ns at ff_1p32V_m40C,
+2.4 ns at sf_1p08V_m40C and 2.9 ns at ss, 1.08 V, -40 C, about twice the chain's slowest
+time from SAE to a settled Q, or the falling edge ends it first. The latch's keeper then
+holds Q, and the tails, most of a read's current, are off for the rest of the cycle.
+
+On the falling edge SAE falls first, where its pulse has not already ended it. The
+wordline enable waits until SAE is low, and the wordline and then RWL fall. Then precharge turns back on and the latches open for the
 next address. Q holds.
 
 ### Write
@@ -95,10 +100,16 @@ rising edge that follows the release by the setup time.
 
 ### Standby
 
-Hold CLK low. Precharge stays on and CLKEN is low, so the bias and the sense stages draw
-no current, and the cells and Q keep their values. VBN is left on the tails' gates and
-the bias's hold capacitor. Hold CLK low rather than high, since CLK held high after a read
-keeps the wordline and the sense stages on.
+Hold CLK low. Precharge stays on and CLKEN is low, so the sense stages draw no current,
+and the cells and Q keep their values. The bias's keeper, its replica and diode scaled down
+80 times, holds VBN on the tails' gates within 3.1 % of its enabled level for as long as
+the standby lasts, for 0.13 to 0.40 uA, so the first read after a standby of any length,
+or after any run of writes, is an ordinary read. The wake bench starts the whole macro
+from its standby operating point, writes two words and reads them back alternately: every
+bit was right at every corner and at ss, 1.08 V, -40 C, and the first read took 1.402 ns
+at tt and 2.253 ns at ss_1p08V_125C, as long as the later ones (CI check run of 7f6edcc,
+extracted). Standby current is 6.185 uA at ff_1p32V_m40C and 125 C in the same run. Hold
+CLK low rather than high, since CLK held high after a read keeps the wordline on.
 
 ### Timing
 
@@ -111,7 +122,7 @@ PRE_N   _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 CLKEN   _________________/‾‾‾‾‾‾\_________________________________________/‾‾‾‾   read only, until SAE rises
 WL      ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________/‾   from the same gated edge
 RWL     _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/   far-end row replica
-SAE     _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________   read only, once RWL is high
+SAE     _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________________   read only, once RWL is high, a pulse
 WEN     ______________________________________________________________________   write only, in place of SAE
 Q       ==============================X=======================================   valid the access time after the rise
 ```
@@ -125,8 +136,8 @@ write data, which it registers on the rising edge. Clock gates on transistors in
 control block AND the clock with those levels. One gated edge lowers WLEN_B and releases
 precharge, and SAE and WEN are the clock ANDed with the read or write level and RWL. Apart
 from a reset, which ends an access at once, a level changes only while CLK is low, so no
-gate can glitch. Clock to far-end wordline is 0.786 ns at ss_1p08V_125C and
-0.7873 ns at ss, 1.08 V, -40 C.
+gate can glitch. Clock to far-end wordline is 0.7963 ns at ss_1p08V_125C and
+0.8047 ns at ss, 1.08 V, -40 C (CI check run of 7f6edcc, extracted).
 
 The falling edge always ends an access in the same order: SAE and WEN, then the wordline,
 then RWL, then precharge. The latches reopen only once RWL is low,
@@ -200,11 +211,12 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 | Clock | 100 MHz, 50 % duty, 100 ps edges |
 | Inputs | 100 ohm source, 100 ps edges |
 | Output load | 10 fF on each Q |
+| Simulator | ngspice 45, method=trap, reltol=1e-3, KLU, time step at most 0.1 ns in the whole-macro decks that read. At reltol=1e-4 the co-simulated sequencer can miss an input change, so a write can land in the wrong row. |
 
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-40e0eb7 with an empty HOME (`signoff run` on the three configurations), unless
+7f6edcc with an empty HOME (`signoff run` on the three configurations), unless
 the row names another run.
 "Extracted" means the macro with the extracted netlists of the drawn array, slice,
 precharge and bias, and the other blocks as schematics (the cell and snm benches simulate
@@ -214,35 +226,38 @@ row names; mismatch rows use 30 fixed-seed samples.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Read access, clock 50 % to Q 50 % | worst over the five corners | 2.327 ns | at most 3.5 ns | extracted |
-| Read access | tt_1p20V_27C | 1.417 ns (0.9248 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.031 ns | at most 3.5 ns | extracted |
-| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7975 ns, 0.8075 ns | at most 1.0 ns | extracted |
-| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 3.002 ns | goal 3.5 ns | extracted |
+| Read access, clock 50 % to Q 50 % | worst over the five corners | 2.251 ns | at most 3.5 ns | extracted |
+| Read access | tt_1p20V_27C | 1.408 ns (0.9512 ns at ff_1p32V_m40C) | | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.001 ns | at most 3.5 ns | extracted |
+| Bits read right, two writes and ten reads straight after a standby of any length | every corner and ss at -40 C | 40 of 40 | 40 | extracted |
+| Read access after a standby, the first read included | worst, ss_1p08V_125C, and ss at -40 C | 2.253 ns, 2.081 ns | at most 3.5 ns | extracted |
+| Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7963 ns, 0.8047 ns | at most 1.0 ns | extracted |
+| Read access with SAE 1 ns late | ss at 125 C and -40 C, worst clock to wordline plus worst wordline to Q | 2.973 ns | goal 3.5 ns | extracted |
 | Bits read right, checkerboard and inverse | every corner and ss at -40 C | 128 of 128 | 128 | extracted |
 | Reads right at five SAE timings | every corner, and 30 mismatch samples at tt | 10 of 10 | 10 | extracted |
-| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded | 0.2886 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
-| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05555 ns (ff_1p32V_m40C;), 0.175 ns ahead | at least 0 ns | extracted |
-| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1844 ns (ff_1p32V_m40C;), 0.4896 ns | at least 0.1 ns | extracted |
-| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 8.893 % (fs_1p08V_125C;), 5.099 % | within 10 % | extracted |
-| Standby current | ff_1p32V_m40C at 125 C | 5.832 uA | stretch 2 uA | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded, checkerboard read pass, one row a cycle | 0.2271 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
+| Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded, every address pin and every Q toggling on each read (0x00 and 0x3F in turn) | 0.2498 mA | at most 0.3 mA | extracted |
+| Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05515 ns (ff_1p32V_m40C), 0.1818 ns ahead | at least 0 ns | extracted |
+| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1834 ns (ff_1p32V_m40C), 0.4860 ns | at least 0.1 ns | extracted |
+| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 6.700 % (ff_1p32V_m40C), 3.544 % | within 10 % | extracted |
+| Standby current | ff_1p32V_m40C at 125 C | 6.185 uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst | 11.31 % | at most 15 % | extracted |
+| Access growth under that ripple | worst | 11.12 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 153 mV | at least 120 mV | extracted cell |
 | Cell read current | ss_1p08V_125C | 33.93 uA | at least 15 uA | extracted cell |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.5778 ns | at most 1.5 ns | extracted cell |
-| Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | 3.137 to 4.423 | 3 to 6 | schematic |
-| Stage 1 input offset sigma | tt_1p20V_27C, 60 seeds | 8.29 mV | at most 10 mV | schematic (model bench) |
-| Latch hysteresis against the stage-3 swing | worst corner | 8.216 % | at most 40 % | schematic |
-| Supply tank Q | tt and ff_1p32V_m40C | 0.795 | at most 1.5 | extracted |
-| Supply droop during reads | worst | 41.24 mV | at most 60 mV | extracted |
-| Largest unselected wordline excursion | worst | 16.67 mV | at most 100 mV | extracted |
+| Sense stage gains | worst over corners, rows stage1_gain to stage3_gain | 3.137 to 4.424 | 3 to 6 | schematic |
+| Stage 1 input offset sigma | tt_1p20V_27C, 60 seeds | 7.04 mV | at most 10 mV | schematic (model bench) |
+| Latch hysteresis against the stage-3 swing | worst corner | 8.220 % | at most 40 % | schematic |
+| Supply tank Q | tt and ff_1p32V_m40C | 0.817 | at most 1.5 | extracted |
+| Supply droop during reads | worst | 42.69 mV | at most 60 mV | extracted |
+| Largest unselected wordline excursion | worst | 16.76 mV | at most 100 mV | extracted |
 | Reads right after a reset late in an access | ss and ff | 8 of 8, 0 other cells disturbed | 8, 0 | extracted |
-| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 16.44 mV | 16, 0, at most 100 mV | extracted |
+| Pins at the setup limit: bits read right, cells disturbed, unselected wordline | ss and ff | 16 of 16, 0, 16.63 mV | 16, 0, at most 100 mV | extracted |
 | Setup of A, WE and D in the pins bench | ss and ff | 1.5 ns | at most 1.5 ns | extracted |
 | Hold that A, WE, D and RST_N need at the pins | slow and fast Liberty, 5 % derate, plus the clock's input buffer | 0.226 ns | at most 0.3 ns | flow |
-| Model access against transistor access | tt_1p20V_27C | 1.575 % | at most 10 % | model and extracted |
-| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 4.862 % | at most 10 % | model and extracted |
+| Model access against transistor access | tt_1p20V_27C | 1.238 % | at most 10 % | model and extracted |
+| Model wordline to Q against the slice's, five SAE timings | tt_1p20V_27C | 3.999 % | at most 10 % | model and extracted |
 | Sequencer benches, reset test, glitch check | Icarus | 0 failures | 0 | logic |
 | Sequencer routed, setup slack | slow and fast Liberty, 5 % derate | 0.0775 ns | at least 0 | flow |
 | Sequencer routed, hold slack, route violations | slow and fast Liberty, 5 % derate | 0.074 ns, 0 | at least 0, 0 | flow |
@@ -341,20 +356,15 @@ in `signoff/pending`.
 - The figure for read access with SAE 1 ns late is not a run of the whole macro. The goal
   `late_sae_access_ns` sums the macro's worst clock to wordline and the slice's worst
   wordline to Q over SAE timings up to 1 ns late, at ss and both temperatures, which can
-  only overstate it (3.025 ns against 3.5 ns).
-- The bit slice's own sign-off row runs through a stand-in item, since the cells around
-  the slice in its bench (bitcell, wordline driver, precharge, bias and SAE driver) are
-  not drawn yet (README).
+  only overstate it (2.973 ns against 3.5 ns).
 - Stage 1's gain is 2.80 at ff transistors with 1.08 V and 125 C, below its own row of 3,
   a crossing outside the locked corners. The chain still reads there.
-- Standby current is a stretch row that gates nothing, 5.836 uA against
+- Standby current is a stretch row that gates nothing, 6.185 uA against
   2 uA at ff and 125 C.
 - Pin setup is run on transistors for A, WE and D at ss and ff only. The setup of RST_N's
   rise and every hold come from the flow's timing of the sequencer.
-- How long VBN holds its level through a long standby or a long run of writes, and the
-  first read after one, were not run. Nor was the time that reset needs to charge VBN
-  after power-up, since every bench starts from the operating point with RST_N low, where
-  VBN has settled.
+- The time that reset needs to charge VBN after power-up was not run, since every bench
+  starts from an operating point, with RST_N low or in a standby, where VBN has settled.
 - Noise and the full March C- on transistors are not characterised. The whole-macro
   benches run the routed sequencer at zero delay with the flow's latest delay of each
   output's role, so a glitch of its outputs shows only in the logic bench's gate-level run.
