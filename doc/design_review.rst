@@ -420,7 +420,7 @@ Findings on the design in use
 -----------------------------
 
 Two cases that the benches had not run were found on the design of 40e0eb7 and mended
-(``doc/failures.rst``).
+(``doc/failures.rst``), and one on the documents of 8f12a2a.
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +442,8 @@ Two cases that the benches had not run were found on the design of 40e0eb7 and m
      - medium
      - SAE ends its pulse 2.4 ns after rising at tt.
      - ``read_current_toggling``: 0.2498 mA (CI check run of 7f6edcc).
+   * - Y3
+     - A 10 ps step ceiling lost pin changes at ss; ripple growth stood under 100 MHz.
+     - low
+     - Documents name 0.1 ns as the finest ceiling, and the ripple bench's clock.
+     - Datasheet's Simulator and ripple rows; locked ripple listed unrun.

@@ -80,7 +80,7 @@ configurations ended SIGNOFF PASS, and sram64x4 SIGNOFF OPEN on the fault of
 | sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access | <= 15 % | 11.12 % | sf_1p08V_m40C |
+| ripple_access, 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | <= 15 % | 11.12 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
 | read_snm_drawn (bitcell configuration) | >= 120 mV, 30 samples | 226.3 mV | tt_1p20V_27C |
 | read_snm_drawn_corners (own row, bitcell configuration) | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
@@ -489,8 +489,10 @@ violation. The own row `pin_hold` holds the worst needed hold to the stated 0.3 
 Every whole-macro deck (macro, ripple, reset, standby, tank, pins, wake) runs the routed
 netlist on the kit's cell models in d_cosim, compiled by `make build` into
 `build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay. The decks run by trap at
-reltol 1e-3 with KLU, and those that read cap the time step at 0.1 ns; at reltol 1e-4 the
-co-simulated sequencer can miss an input change, so a write can land in the wrong row. d_cosim adds the flow's
+reltol 1e-3 with KLU, and those that read cap the time step at 0.1 ns (tran's TMAX). Do
+not run the netlist with a finer ceiling or a tighter reltol while its pins change: with a
+10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes, and at
+reltol 1e-4 it can miss an input change, so a write lands in the wrong row. d_cosim adds the flow's
 clock-to-DIN delay at the Liberty of the supply (0.45, 0.28 and 0.19 ns at slow, typical
 and fast), and a digital buffer gives the latched levels the rest of their latest delay,
 the latch opening's (0.99, 0.62 and 0.40 ns in all), as `cells/sram64x4.spice` states;

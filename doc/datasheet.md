@@ -211,7 +211,7 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 | Clock | 100 MHz, 50 % duty, 100 ps edges |
 | Inputs | 100 ohm source, 100 ps edges |
 | Output load | 10 fF on each Q |
-| Simulator | ngspice 45, method=trap, reltol=1e-3, KLU, time step at most 0.1 ns in the whole-macro decks that read. At reltol=1e-4 the co-simulated sequencer can miss an input change, so a write can land in the wrong row. |
+| Simulator | ngspice 45, method=trap, reltol=1e-3, KLU; a time-step ceiling (tran's TMAX) of 0.1 ns in the whole-macro decks that read. Run the netlist with neither a finer ceiling nor a tighter reltol while its pins change: with a 10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes, and at reltol=1e-4 it can miss an input change, so a write lands in the wrong row. |
 
 ## Results
 
@@ -242,7 +242,7 @@ row names; mismatch rows use 30 fixed-seed samples.
 | VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 6.700 % (ff_1p32V_m40C), 3.544 % | within 10 % | extracted |
 | Standby current | ff_1p32V_m40C at 125 C | 6.185 uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst | 11.12 % | at most 15 % | extracted |
+| Access growth under that ripple | worst, sf_1p08V_m40C; 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | 11.12 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 153 mV | at least 120 mV | extracted cell |
 | Cell read current | ss_1p08V_125C | 33.93 uA | at least 15 uA | extracted cell |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.5778 ns | at most 1.5 ns | extracted cell |
@@ -368,5 +368,7 @@ in `signoff/pending`.
 - Noise and the full March C- on transistors are not characterised. The whole-macro
   benches run the routed sequencer at zero delay with the flow's latest delay of each
   output's role, so a glitch of its outputs shows only in the logic bench's gate-level run.
+- A ripple locked to the 100 MHz clock, which meets every read at the same phase, was not
+  run.
 - The model's figures hold the clock-to-wordline delay fixed under ripple, and its worst
   read edge (Q falling) is not the transistors' (Q rising).
