@@ -179,6 +179,15 @@ start-nodesets: build layout
 	$(PYTHON) -m sram_meas.start build/start/spec/tank/tt_1p20V_27C/run.log \
 	  "the tank bench's operating point at tt_1p20V_27C (signoff sim, extracted slice)" tests/cases/macro_start.spice
 
+# rewrite the start node sets of the bias copy in the macro and wake decks from the
+# slice_read bench's start at tt, whose copy is enabled alike, under a minute
+.PHONY: biasref-nodesets
+biasref-nodesets: build layout
+	signoff sim $(CONFIG) slice_read --corner tt_1p20V_27C --samples 0 --out build/start-biasref
+	$(PYTHON) -m sram_meas.start --under xbiasref build/start-biasref/spec/slice_read/tt_1p20V_27C/run.log \
+	  "the slice_read bench's operating point at tt_1p20V_27C (signoff sim, extracted bias)" \
+	  tests/cases/biasref_start.spice
+
 # rewrite the wake bench's start node sets from its own standby start at tt, about five
 # CPU-minutes; a node set on a node that no longer exists stops ngspice, so the old file
 # is emptied first

@@ -26,10 +26,10 @@ CQ3 Q3 0 10f
 * It runs from a copy of the macro's supply node, so that its current stays out of idd.
 EBIASREF VDD_REF 0 VDD 0 1
 XBIASREF VDD_REF VBN_REF VDD_REF 0 bias
-* start the copy at its enabled levels: without them the operating point takes dynamic gmin
-* stepping at tt and fs, about 90 s of CPU of each run (VBN_REF 0.668 V at tt)
-.nodeset v(vdd_ref)={vdd} v(xbiasref.clkenb)=0 v(xbiasref.switch)={vdd} v(xbiasref.pgate)=0
-.nodeset v(xbiasref.ds)=0 v(vbn_ref)={0.557*vdd}
+* start the copy at its enabled levels, its keeper's stack included (make biasref-nodesets):
+* without them the operating point takes dynamic gmin stepping, 49 s of CPU against 5 s at tt
+.nodeset v(vdd_ref)={vdd} v(vbn_ref)={0.557*vdd}
+.include tests/cases/biasref_start.spice
 
 * the sequencer's access level as a standby leaves it, until the first clock edge
 * The sequencer in d_cosim presents its outputs only after its delay, so in the operating

@@ -26,6 +26,10 @@ xdut.xslice0.qb                           1.08
 xdut.xdecap.mid                           1.08
 xdut.xctrl.xsad.xck.1                     1.08
 xdut.pre_n_d                                 0
+vbn_ref                                  0.601
+xbiasref.kn1                             0.253
+xbiasref.kp2                             1.079
+xbiasref.kn7.1                           0.162
 lsup#branch                        1.81638e-08
 
 No. of Data Rows : 59
@@ -45,6 +49,22 @@ def test_known_levels():
         ".nodeset v(xdut.xrowdec.xsel1.m1)={0.900*vdd}",
         ".nodeset v(xdut.xslice0.xs1_tail)={0.046*vdd}",
     ]
+
+
+def test_instance_copy_alone():
+    print("the bias copy's own nodes, without the supply, the macro or its top-level port")
+    lines = start.nodeset_lines(start.operating_point(LOG), "a test table", "xbiasref")
+    assert lines[0].startswith("* Start node sets of the instance xbiasref")
+    assert lines[1:] == [
+        ".nodeset v(xbiasref.kn1)={0.234*vdd}",
+        ".nodeset v(xbiasref.kp2)={vdd}",
+    ]
+
+
+def test_missing_instance_fails():
+    print("an instance that the table does not hold")
+    with pytest.raises(MeasurementError):
+        start.nodeset_lines(start.operating_point(LOG), "a test table", "xbiasre")
 
 
 def test_level_is_relative_to_the_supply():
