@@ -788,3 +788,23 @@ SAE pulse and the whole-macro runs' time step
    From the standby start, trap also stopped in the first write at fs_1p08V_125C with
    ceilings of 1 and 0.2 ns, on the old bias and SAE driver too; with 0.1 ns that run
    went through.
+
+Whole-macro start by gmin stepping with the bias's keeper
+   With the bias's standby keeper (a stack of 60 NMOS under four long PMOS) and the SAE
+   driver's pulse delay in, every whole-macro run of the CI check run of 8f12a2a and the
+   model bench's short macro run began with dynamic gmin stepping again, which took that
+   run to 236 CPU-minutes. The keeper's stack nodes and the delay's nodes had no node set,
+   in the macro's bias and in the bias copy of the macro and wake decks. In scratch copies
+   of that run's decks cut to 0.5 ns (not committed), Newton converged at once only with
+   node sets on both keeper stacks and on the pulse delay; the start then took 5.4 s of
+   CPU against 54 s at tt, and 5.7 to 7.6 s at ss, ff and fs. ``sram_meas.start`` rewrote
+   ``tests/cases/macro_start.spice`` with those nodes from that run's tank log at tt, as
+   ``make start-nodesets`` does, and wrote the copy's node sets,
+   ``tests/cases/biasref_start.spice``, from its slice_read log at tt, as ``make
+   biasref-nodesets`` does.
+   The CI check run of aeba536 took 212.5 CPU-minutes and printed the same figures to the
+   fourth digit, but for ripple_access (11.02 against 11.12 %), bias_at_wordline (6.669 %
+   at fs against 6.700 % at ff), access_ss_cold, clken_lead and din_before_wen (a unit in
+   the last digit). The macro, ripple and wake runs at sf_1p08V_m40C and the wake run at
+   ss at -40 C still step gmin, about 40 s each: node sets at the sf run's own levels on
+   every node that has one did not stop it, so the node that needs one is still to find.

@@ -60,7 +60,7 @@ the tails biased, and it charges VBN through reset.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-7f6edcc with an empty HOME (`signoff run` on the three configurations; its CPU time is
+aeba536 with an empty HOME (`signoff run` on the three configurations; its CPU time is
 under "CPU time"). Every macro, ripple, reset, standby, tank, pins and wake figure
 simulates the extracted array, slice, precharge and bias with the routed sequencer, and the
 wordline and SAE drivers as schematics (see "Drawn blocks"); slice_read, cell and snm
@@ -74,13 +74,13 @@ configurations ended SIGNOFF PASS, and sram64x4 SIGNOFF OPEN on the fault of
 | function_typical | 128 bits | 128 | tt_1p20V_27C |
 | checkerboard, checkerboard_ss_cold | 128 bits | 128, 128 | every corner, ss at -40 C |
 | access | <= 3.5 ns | 2.251 ns | ss_1p08V_125C |
-| access_ss_cold | <= 3.5 ns | 2.001 ns | ss, 1.08 V, -40 C |
+| access_ss_cold | <= 3.5 ns | 2.000 ns | ss, 1.08 V, -40 C |
 | read_current, checkerboard read pass, one row a cycle | <= 0.3 mA | 0.2271 mA | tt_1p20V_27C |
 | read_current_toggling (own row), every address pin and every Q toggling on each read | <= 0.3 mA | 0.2498 mA | tt_1p20V_27C |
 | sense_timing, sense_timing_ss_cold | 10 reads | 10, 10 | every corner |
 | sense_timing_mismatch | 10 reads, 30 samples | 10 | tt_1p20V_27C |
 | ripple_reads | 64 bits | 64 | every corner |
-| ripple_access, 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | <= 15 % | 11.12 % | sf_1p08V_m40C |
+| ripple_access, 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | <= 15 % | 11.02 % | sf_1p08V_m40C |
 | read_snm | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
 | read_snm_drawn (bitcell configuration) | >= 120 mV, 30 samples | 226.3 mV | tt_1p20V_27C |
 | read_snm_drawn_corners (own row, bitcell configuration) | >= 120 mV, 30 samples | 153 mV | fs_1p08V_125C |
@@ -108,13 +108,13 @@ Own rows of the front end (revision 2):
 | clk_to_wl, clk_to_wl_cold | <= 1.0 ns at ss | 0.7963 ns, 0.8047 ns |
 | late_sae_access_ns (goal) | <= 3.5 ns | 2.973 ns |
 | precharge_release, _cold | >= 0 ns | 0.05515 ns (ff_1p32V_m40C), 0.1818 ns |
-| bias_at_wordline, _cold | <= 10 % | 6.700 % (ff_1p32V_m40C), 3.544 % |
-| din_before_wen, _cold | >= 0.1 ns | 0.1834 ns (ff_1p32V_m40C), 0.4860 ns |
+| bias_at_wordline, _cold | <= 10 % | 6.669 % (fs_1p08V_125C), 3.544 % |
+| din_before_wen, _cold | >= 0.1 ns | 0.1835 ns (ff_1p32V_m40C), 0.4860 ns |
 | read_current_margin | <= 0.285 mA | 0.2271 mA |
 | pins_reads, pins_disturb, pins_wl_glitch, pins_setup | 16 bits, 0, <= 100 mV, 1.5 ns | 16, 0, 16.63 mV, 1.5 ns |
 | pin_hold | <= 0.3 ns | 0.226 ns |
 | sae_timing_agreement | <= 10 % | 3.999 % |
-| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2078 ns (ff_1p32V_m40C), 0.1916 ns |
+| clken_lead, slice_clken_lead | >= 0.2 ns, <= 0.2 ns | 0.2074 ns (ff_1p32V_m40C), 0.1916 ns |
 
 Other own rows:
 
@@ -193,7 +193,7 @@ With SAE 1 ns late at ss_1p08V_125C the slice took 2.243 ns from wordline to Q a
 drawn and 2.055 ns redrawn (1.954 and 1.787 ns at -40 C), both with the fixtures as
 schematics (`signoff sim` of `slice_read`). With every fixture extracted and the larger
 kick capacitor of the SAE driver, the CI check run of 40e0eb7 read 2.194 ns at 125 C and
-1.892 ns at -40 C, and with the SAE driver's pulse the CI check run of 7f6edcc reads 2.168
+1.892 ns at -40 C, and with the SAE driver's pulse the CI check run of aeba536 reads 2.168
 and 1.875 ns, against the stretch row's 2.1 ns.
 
 The bias draws its standby keeper's sixty 0.3 by 0.2 um NMOS in plain layers, one active
@@ -257,10 +257,10 @@ On a fresh clone it first builds the sequencer through the flow (about a minute)
 draws the slice (a few seconds). It then runs the macro twice side by side, at the corner
 and at the corner at -40 C (for the cold rows), each about 15 to 20 CPU-minutes, so
 about 20 minutes on two cores. It prints the two runs' figures and each row's verdict
-when both have ended, and nothing while they run. It exits with 1 while a row that it runs
-is missed, as read_current_margin is now (`signoff/pending`). On a fresh clone of 40e0eb7
-with an empty HOME it took 15.0 minutes of wall time and 29 CPU-minutes, and read all 128
-bits at tt in both runs, with access 1.417 ns and read current 0.2886 mA at 27 C.
+when both have ended, and nothing while they run. It exits with 1 if a row that it runs
+is missed. On a fresh clone of aeba536 with an empty HOME, beside a CI run, it took 19.9
+minutes of wall time and 31 CPU-minutes, exited with 0, and read all 128 bits at tt in
+both runs, with access 1.408 ns and read current 0.2271 mA at 27 C.
 
 Pass the tests as CI does (build, measurement tests, the slice layout, `signoff run` on
 every configuration, then the pending list):
@@ -299,33 +299,35 @@ prints its figures.
 
 ### CPU time
 
-The CI check run of 40e0eb7 took 30.8 minutes of wall time and 169 CPU-minutes (user plus
-system time of `.ci/run`, 10134 s, `/usr/bin/time -v`) on eight cores, with a `make
-macro` of two runs beside it for its last three minutes. That misses the budget of 150
-CPU-minutes on this machine by some 19 minutes. It is inside the 180 core-minutes of the
-slowest CI machine that the kit notes allow. Since the run of 3b9d64f (170 CPU-minutes)
-slice_read runs on trap with KLU and a 100 ps step ceiling, the macro's bias copy starts
-from node sets, and the model bench sweeps less (about 25 CPU-minutes in all, recorded in
-`doc/failures.rst`), while the drawn bitcell's configuration (150 snm runs and the drawn
-checks) and the slice configuration's own slice_read runs were added. The bench run times
-of the ngspice decks in the run of 40e0eb7, from `python3 -m sram_meas.runtimes` on its
-folders (wall times of each run, so inflated by the other runs on the machine; command
-benches and faults not included):
+The CI check run of aeba536 took 41.2 minutes of wall time and 212.5 CPU-minutes (user
+plus system time of `.ci/run`, 12752 s, `/usr/bin/time -v`) on eight cores, with a `make
+macro` of two runs beside it for its first 20 minutes. That misses the budget of 150
+CPU-minutes on this machine by some 63 minutes, and the 180 core-minutes of the slowest CI
+machine that the kit notes allow as well. The whole-macro runs take most of it: each is
+bound by the PSP devices' evaluation at some 11,000 to 12,400 time points for 665 ns, with
+the 0.1 ns step ceiling that the SAE driver's pulse delay needs (`doc/failures.rst`), and
+the wake bench's six runs came in with the bias's keeper. Their starts converge without
+gmin stepping from `tests/cases/macro_start.spice` and `tests/cases/biasref_start.spice`,
+except in the macro, ripple and wake runs at sf_1p08V_m40C and the wake run at ss at
+-40 C, which still step gmin, about 40 s of CPU each (a scratch copy of the macro deck at sf, cut to 0.5 ns). The bench run times of the ngspice decks in the run of
+aeba536, from `python3 -m sram_meas.runtimes` on its folders (wall times of each run, so
+inflated by the other runs on the machine; command benches and faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| macro | 6 | 79.9 | 13.6 |
-| ripple | 5 | 36.1 | 7.5 |
-| slice_read | 41 | 15.6 | 0.6 |
-| decoder | 2 | 4.2 | 2.3 |
-| pins | 2 | 3.3 | 1.7 |
-| reset | 2 | 2.8 | 1.5 |
-| snm | 300 | 1.9 | 0.0 |
-| others (stage, tank, standby, cell, decap) | 22 | 3.6 | |
-| all | 380 | 147.5 | |
+| macro | 6 | 110.9 | 19.5 |
+| ripple | 5 | 42.7 | 10.1 |
+| slice_read | 41 | 25.5 | 0.8 |
+| wake | 6 | 20.3 | 5.0 |
+| pins | 2 | 3.8 | 2.0 |
+| decoder | 2 | 3.5 | 1.9 |
+| reset | 2 | 2.9 | 1.5 |
+| stage | 13 | 2.9 | 0.3 |
+| others (tank, standby, snm, cell, decap) | 159 | 2.5 | |
+| all | 236 | 215.0 | |
 
 The model bench runs twice, once for its rows and once for the planted fault on stage 1's
-pair, about 6.3 CPU-minutes each (its own count of CPU time in the run of 40e0eb7).
+pair, 547 and 569 s of CPU (its own count of CPU time in the run of aeba536).
 
 ## Files
 
@@ -412,7 +414,7 @@ timings,
 0 to 1 ns after the wordline's 50 %, with CLKEN and precharge at the short run's leads.
 It runs the model on the same timings and prints each timing's two delays and
 `sae_timing_error_pct`, the worst relative error, which the own row
-`sae_timing_agreement` holds to 10 % at tt (3.999 % in the CI check run of 7f6edcc).
+`sae_timing_agreement` holds to 10 % at tt (3.999 % in the CI check run of aeba536).
 This is the comparison that showed the old model 0.47 ns short at early SAE, when it left
 out VBN's rise after CLKEN.
 

@@ -107,7 +107,7 @@ the standby lasts, for 0.13 to 0.40 uA, so the first read after a standby of any
 or after any run of writes, is an ordinary read. The wake bench starts the whole macro
 from its standby operating point, writes two words and reads them back alternately: every
 bit was right at every corner and at ss, 1.08 V, -40 C, and the first read took 1.402 ns
-at tt and 2.253 ns at ss_1p08V_125C, as long as the later ones (CI check run of 7f6edcc,
+at tt and 2.253 ns at ss_1p08V_125C, as long as the later ones (CI check run of aeba536,
 extracted). Standby current is 6.185 uA at ff_1p32V_m40C and 125 C in the same run. Hold
 CLK low rather than high, since CLK held high after a read keeps the wordline on.
 
@@ -137,7 +137,7 @@ control block AND the clock with those levels. One gated edge lowers WLEN_B and 
 precharge, and SAE and WEN are the clock ANDed with the read or write level and RWL. Apart
 from a reset, which ends an access at once, a level changes only while CLK is low, so no
 gate can glitch. Clock to far-end wordline is 0.7963 ns at ss_1p08V_125C and
-0.8047 ns at ss, 1.08 V, -40 C (CI check run of 7f6edcc, extracted).
+0.8047 ns at ss, 1.08 V, -40 C (CI check run of aeba536, extracted).
 
 The falling edge always ends an access in the same order: SAE and WEN, then the wordline,
 then RWL, then precharge. The latches reopen only once RWL is low,
@@ -216,7 +216,7 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 ## Results
 
 Every figure in this table comes from one run of `.ci/run` on a clean clone of commit
-7f6edcc with an empty HOME (`signoff run` on the three configurations), unless
+aeba536 with an empty HOME (`signoff run` on the three configurations), unless
 the row names another run.
 "Extracted" means the macro with the extracted netlists of the drawn array, slice,
 precharge and bias, and the other blocks as schematics (the cell and snm benches simulate
@@ -228,7 +228,7 @@ row names; mismatch rows use 30 fixed-seed samples.
 |---|---|---|---|---|
 | Read access, clock 50 % to Q 50 % | worst over the five corners | 2.251 ns | at most 3.5 ns | extracted |
 | Read access | tt_1p20V_27C | 1.408 ns (0.9512 ns at ff_1p32V_m40C) | | extracted |
-| Read access | ss, 1.08 V, -40 C | 2.001 ns | at most 3.5 ns | extracted |
+| Read access | ss, 1.08 V, -40 C | 2.000 ns | at most 3.5 ns | extracted |
 | Bits read right, two writes and ten reads straight after a standby of any length | every corner and ss at -40 C | 40 of 40 | 40 | extracted |
 | Read access after a standby, the first read included | worst, ss_1p08V_125C, and ss at -40 C | 2.253 ns, 2.081 ns | at most 3.5 ns | extracted |
 | Clock 50 % to far-end read wordline 50 % | ss_1p08V_125C, and ss at -40 C | 0.7963 ns, 0.8047 ns | at most 1.0 ns | extracted |
@@ -238,11 +238,11 @@ row names; mismatch rows use 30 fixed-seed samples.
 | Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded, checkerboard read pass, one row a cycle | 0.2271 mA | at most 0.3 mA (own row 0.285 mA) | extracted |
 | Read current, continuous reads at 100 MHz | tt_1p20V_27C, sequencer excluded, every address pin and every Q toggling on each read (0x00 and 0x3F in turn) | 0.2498 mA | at most 0.3 mA | extracted |
 | Precharge off before the accessed wordline reaches 10 % | every access, every corner and ss at -40 C | 0.05515 ns (ff_1p32V_m40C), 0.1818 ns ahead | at least 0 ns | extracted |
-| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1834 ns (ff_1p32V_m40C), 0.4860 ns | at least 0.1 ns | extracted |
-| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 6.700 % (ff_1p32V_m40C), 3.544 % | within 10 % | extracted |
+| Write data settled before WEN rises | every write that changes them, every corner and ss at -40 C | 0.1835 ns (ff_1p32V_m40C), 0.4860 ns | at least 0.1 ns | extracted |
+| VBN at each read's wordline against the bias's settled level | every corner and ss at -40 C | 6.669 % (fs_1p08V_125C), 3.544 % | within 10 % | extracted |
 | Standby current | ff_1p32V_m40C at 125 C | 6.185 uA | stretch 2 uA | extracted |
 | Reads right under 100 mV, 200 MHz supply ripple | every corner | 64 of 64 | 64 | extracted |
-| Access growth under that ripple | worst, sf_1p08V_m40C; 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | 11.12 % | at most 15 % | extracted |
+| Access growth under that ripple | worst, sf_1p08V_m40C; 16 reads at 16 phases of the ripple, clock period 10.3125 ns, against the 16 reads after it | 11.02 % | at most 15 % | extracted |
 | Read static noise margin | worst of 30 samples, fs_1p08V_125C | 153 mV | at least 120 mV | extracted cell |
 | Cell read current | ss_1p08V_125C | 33.93 uA | at least 15 uA | extracted cell |
 | Write time, wordline rise to cell flip | worst, ss_1p08V_125C | 0.5778 ns | at most 1.5 ns | extracted cell |
