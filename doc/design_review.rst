@@ -443,7 +443,7 @@ Two cases that the benches had not run were found on the design of 40e0eb7 and m
      - SAE ends its pulse 2.4 ns after rising at tt.
      - ``read_current_toggling``: 0.2498 mA (CI check run of 7f6edcc).
    * - Y3
-     - A 10 ps step ceiling lost pin changes at ss; ripple growth stood under 100 MHz.
+     - 10 ps steps lost pin changes at ss; ripple growth stood under 100 MHz.
      - low
-     - Documents name 0.1 ns as the finest ceiling, and the ripple bench's clock.
-     - Datasheet's Simulator and ripple rows; locked ripple listed unrun.
+     - Documents name 0.1 ns as finest ceiling, and the ripple clock.
+     - Simulator and ripple rows; 10 ps case and locked ripple not rerun.

@@ -309,8 +309,8 @@ the 0.1 ns step ceiling that the SAE driver's pulse delay needs (`doc/failures.r
 the wake bench's six runs came in with the bias's keeper. Their starts converge without
 gmin stepping from `tests/cases/macro_start.spice` and `tests/cases/biasref_start.spice`,
 except in the macro, ripple and wake runs at sf_1p08V_m40C and the wake run at ss at
--40 C, which still step gmin, about 40 s of CPU each (a scratch copy of the macro deck at sf, cut to 0.5 ns). The bench run times of the ngspice decks in the run of
-aeba536, from `python3 -m sram_meas.runtimes` on its folders (wall times of each run, so
+-40 C, which still step gmin, about 40 s of CPU each (a scratch copy of the macro deck at
+sf, cut to 0.5 ns). The bench run times of the ngspice decks in the run of aeba536, from `python3 -m sram_meas.runtimes` on its folders (wall times of each run, so
 inflated by the other runs on the machine; command benches and faults not included):
 
 | Bench | Runs | Minutes, all runs | Longest run |
@@ -493,7 +493,8 @@ netlist on the kit's cell models in d_cosim, compiled by `make build` into
 `build/seq/sram_seq_gate.vvp`. Icarus runs it at zero delay. The decks run by trap at
 reltol 1e-3 with KLU, and those that read cap the time step at 0.1 ns (tran's TMAX). Do
 not run the netlist with a finer ceiling or a tighter reltol while its pins change: with a
-10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes, and at
+10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes (a reported
+case, not rerun here), and at
 reltol 1e-4 it can miss an input change, so a write lands in the wrong row. d_cosim adds the flow's
 clock-to-DIN delay at the Liberty of the supply (0.45, 0.28 and 0.19 ns at slow, typical
 and fast), and a digital buffer gives the latched levels the rest of their latest delay,

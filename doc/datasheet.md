@@ -211,7 +211,7 @@ change A, WE and D 2.5 ns before the rising edge of CLK.
 | Clock | 100 MHz, 50 % duty, 100 ps edges |
 | Inputs | 100 ohm source, 100 ps edges |
 | Output load | 10 fF on each Q |
-| Simulator | ngspice 45, method=trap, reltol=1e-3, KLU; a time-step ceiling (tran's TMAX) of 0.1 ns in the whole-macro decks that read. Run the netlist with neither a finer ceiling nor a tighter reltol while its pins change: with a 10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes, and at reltol=1e-4 it can miss an input change, so a write lands in the wrong row. |
+| Simulator | ngspice 45, method=trap, reltol=1e-3, KLU; a time-step ceiling (tran's TMAX) of 0.1 ns in the whole-macro decks that read. Run the netlist with neither a finer ceiling nor a tighter reltol while its pins change: with a 10 ps ceiling at ss_1p08V_125C the co-simulated sequencer missed pin changes (a reported case, not rerun here), and at reltol=1e-4 it can miss an input change, so a write lands in the wrong row. |
 
 ## Results
 
